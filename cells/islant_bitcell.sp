@@ -1,0 +1,27 @@
+* islant_bitcell: the 6T storage cell of the array and of the replica column's load cells.
+* Q is the storage node on the BL side: the cell holds 1 when Q is high, and a read of 1 leaves BL
+* high while BLB falls.
+*
+* Strengths, not widths, set the ratios (architecture: islant_bitcell; design review R11). Currents
+* are each device alone at |VGS| = |VDS| = VDD (first-cut runs in DESIGN_NOTES.md, "Bitcell"):
+*   access   W 0.15 L 3.0: 7.4 uA typ, 7.5 uA fast_hot, 13 uA ff 1.32 V -40 C, 3.6 uA ss 1.08 V 125 C
+*   pull-down W 0.15 L 0.13: 82 uA typ, about 11x the access device (at least 1.5x for read SNM)
+*   pull-up  W 0.15 L 2.0: 0.32x to 0.47x the access device over the five corners (at most 0.6x, write)
+* R11: the read current of the cell (access and pull-down in series) is 7.3 uA at fast_hot, so on an
+* estimated 20 fF bitline the slew is 0.37 mV/ps (at most 0.4 mV/ps). The long access device is
+* also what keeps the read SNM near the hold SNM. Its off current, 10 nA at fast_hot, is most of the
+* array's standby current (long sg13_lv devices have the lower threshold; see DESIGN_NOTES.md).
+*
+* Junctions: BL and BLB contacts, VSS and VDD are shared with the mirrored neighbour cell (half
+* area and perimeter each); Q and QB are the cell's own (W x 0.34 um).
+.subckt islant_bitcell BL BLB WL VDD VSS
+* access devices: long channel for R11, minimum width
+XAL BL  WL Q  VSS sg13_lv_nmos w=0.15u l=3.0u ng=1 ad=2.55e-14 as=5.1e-14 pd=0.49e-6 ps=0.98e-6 m=1
+XAR BLB WL QB VSS sg13_lv_nmos w=0.15u l=3.0u ng=1 ad=2.55e-14 as=5.1e-14 pd=0.49e-6 ps=0.98e-6 m=1
+* pull-downs: minimum device is already 11x the access strength; larger only adds leakage and area
+XDL Q  QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
+XDR QB Q  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
+* pull-ups: long channel so the access device wins a write (at most 0.6x its strength)
+XUL Q  QB VDD VDD sg13_lv_pmos w=0.15u l=2.0u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
+XUR QB Q  VDD VDD sg13_lv_pmos w=0.15u l=2.0u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
+.ends islant_bitcell

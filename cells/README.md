@@ -1,0 +1,29 @@
+# cells: one hand-written SPICE subcircuit a block
+
+Each file `cells/NAME.sp` holds `.subckt NAME` with the ports of ../docs (architecture: the
+partition table). Devices are the kit's sg13_lv_nmos / sg13_lv_pmos only. Bus bit n of a port X is
+written Xn (A0..A3, D0..D15, WL0..WL15, BL0..BL15, BLB0..BLB15, Q0..Q15).
+
+## Junction areas
+
+Every device carries ad, as, pd, ps. A diffusion at a device's end is W x 0.34 um with perimeter
+2 (W + 0.34 um), as the kit's own standard cells draw it; a diffusion shared with a neighbour
+(a mirrored cell's bitline contact, a stack's middle node) is half of that, and says so.
+
+## Estimated wire loads (until the block is drawn)
+
+The core is not drawn yet. Wire loads are estimates from an assumed floorplan and the metal
+capacitances of the kit's Magic extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech: Metal2
+18 aF/um2 area and 35 aF/um fringe to substrate, 41 aF/um sidewall term, 67 aF/um2 over Metal1):
+
+| item | assumed | capacitance used |
+|---|---|---|
+| bitcell pitch | 3.0 um along the wordline (x) by 4.5 um along the bitline (y) | |
+| bitline, Metal2, min width, between neighbours | 4.5 um a cell | 0.2 fF/um: 0.9 fF a cell |
+| wordline, Metal3 strap over the cell's poly | 3.0 um a cell | 0.2 fF/um: 0.6 fF a cell |
+| array | 16 x 16 cells: 48 um wide, 72 um tall; replica and dummy columns add 6 um | |
+| bitline end, array edge to the sense amplifier | 8 um | 1.6 fF |
+| periphery signal wire (predecode, WLEN, PRE_N, SAE, WEN), Metal2 | its run along the array | 0.15 fF/um |
+
+Wire resistance of these metals (about 0.1 ohm a square) is a few ohms along 60 um, below 1% of any
+driver's output resistance, and is left out except where a block names it.
