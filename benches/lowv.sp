@@ -1,0 +1,67 @@
+* lowv: reads at low supply on the critical deck (rows low_supply_checkerboard at 1.0 V,
+* low_supply_0v9_stretch at 0.9 V). The array holds a checkerboard on the critical row and column;
+* reads only (R12): row 15, all 16 bits, then row 0, whose column 15 is the critical column's
+* nearest cell. Then the same from the inverse checkerboard: pat = 1 flips every preload, and the
+* transient runs again in the same mismatch sample.
+* GO comes from the controller's own GO flop and clear logic (islant_go, kit-cell transistors at
+* the same supply) with DONE connected, so the self-timed loop closes as in the product: DONE
+* clears GO, the wordline closes, precharge restores RBL and SAE falls. A bench source that held GO
+* would keep SAE high and let a slow latch resolve that the product would cut short (design review
+* of the plan, second round, case 2). A, WE and D come from the kit's buffers.
+* benches/measure.py lowv prints errors (Q at the next CLK edge, right only within 10% of its rail,
+* R10), split_min_mv (the least split at SAE over the bits read, positive in the data's direction),
+* t_sae_q_max_ns (the slowest Q after SAE) and found_sae_q.
+.include islant_crit.sp
+.include ../build/ctrl/islant_go.sp
+.include stim/lowv.sp
+.param vdd=1.0
+.csparam tstopc={tstop}
+VDDM vddm 0 {vdd}
+VDDC vddc 0 {vdd}
+XGO clk rst_n me done go vddc 0 islant_go
+XCRIT vddm 0 a_i0 a_i1 a_i2 a_i3 d_i0 d_i1 d_i2 d_i3 d_i4 d_i5 d_i6 d_i7 d_i8 d_i9 d_i10 d_i11 d_i12 d_i13 d_i14 d_i15 we_i go done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 islant_crit
+* the next stage of each Q: a flip-flop's D pin, clocked, and 20 fF of wire
+XQF0 qf0 clk q0 vddc vddc 0 sg13g2_dfrbpq_1
+XQW0 q0 0 cparasitic c=20f
+XQF1 qf1 clk q1 vddc vddc 0 sg13g2_dfrbpq_1
+XQW1 q1 0 cparasitic c=20f
+XQF2 qf2 clk q2 vddc vddc 0 sg13g2_dfrbpq_1
+XQW2 q2 0 cparasitic c=20f
+XQF3 qf3 clk q3 vddc vddc 0 sg13g2_dfrbpq_1
+XQW3 q3 0 cparasitic c=20f
+XQF4 qf4 clk q4 vddc vddc 0 sg13g2_dfrbpq_1
+XQW4 q4 0 cparasitic c=20f
+XQF5 qf5 clk q5 vddc vddc 0 sg13g2_dfrbpq_1
+XQW5 q5 0 cparasitic c=20f
+XQF6 qf6 clk q6 vddc vddc 0 sg13g2_dfrbpq_1
+XQW6 q6 0 cparasitic c=20f
+XQF7 qf7 clk q7 vddc vddc 0 sg13g2_dfrbpq_1
+XQW7 q7 0 cparasitic c=20f
+XQF8 qf8 clk q8 vddc vddc 0 sg13g2_dfrbpq_1
+XQW8 q8 0 cparasitic c=20f
+XQF9 qf9 clk q9 vddc vddc 0 sg13g2_dfrbpq_1
+XQW9 q9 0 cparasitic c=20f
+XQF10 qf10 clk q10 vddc vddc 0 sg13g2_dfrbpq_1
+XQW10 q10 0 cparasitic c=20f
+XQF11 qf11 clk q11 vddc vddc 0 sg13g2_dfrbpq_1
+XQW11 q11 0 cparasitic c=20f
+XQF12 qf12 clk q12 vddc vddc 0 sg13g2_dfrbpq_1
+XQW12 q12 0 cparasitic c=20f
+XQF13 qf13 clk q13 vddc vddc 0 sg13g2_dfrbpq_1
+XQW13 q13 0 cparasitic c=20f
+XQF14 qf14 clk q14 vddc vddc 0 sg13g2_dfrbpq_1
+XQW14 q14 0 cparasitic c=20f
+XQF15 qf15 clk q15 vddc vddc 0 sg13g2_dfrbpq_1
+XQW15 q15 0 cparasitic c=20f
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(xcrit.sae) v(xcrit.bl0) v(xcrit.bl1) v(xcrit.bl2) v(xcrit.bl3) v(xcrit.bl4) v(xcrit.bl5) v(xcrit.bl6) v(xcrit.bl7) v(xcrit.bl8) v(xcrit.bl9) v(xcrit.bl10) v(xcrit.bl11) v(xcrit.bl12) v(xcrit.bl13) v(xcrit.bl14) v(xcrit.bl15) v(xcrit.blb0) v(xcrit.blb1) v(xcrit.blb2) v(xcrit.blb3) v(xcrit.blb4) v(xcrit.blb5) v(xcrit.blb6) v(xcrit.blb7) v(xcrit.blb8) v(xcrit.blb9) v(xcrit.blb10) v(xcrit.blb11) v(xcrit.blb12) v(xcrit.blb13) v(xcrit.blb14) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+tran 100p $&tstopc
+wrdata lowv_0.txt v(clk) v(xcrit.sae) v(xcrit.bl0) v(xcrit.bl1) v(xcrit.bl2) v(xcrit.bl3) v(xcrit.bl4) v(xcrit.bl5) v(xcrit.bl6) v(xcrit.bl7) v(xcrit.bl8) v(xcrit.bl9) v(xcrit.bl10) v(xcrit.bl11) v(xcrit.bl12) v(xcrit.bl13) v(xcrit.bl14) v(xcrit.bl15) v(xcrit.blb0) v(xcrit.blb1) v(xcrit.blb2) v(xcrit.blb3) v(xcrit.blb4) v(xcrit.blb5) v(xcrit.blb6) v(xcrit.blb7) v(xcrit.blb8) v(xcrit.blb9) v(xcrit.blb10) v(xcrit.blb11) v(xcrit.blb12) v(xcrit.blb13) v(xcrit.blb14) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+alterparam pat=1
+reset
+tran 100p $&tstopc
+wrdata lowv_1.txt v(clk) v(xcrit.sae) v(xcrit.bl0) v(xcrit.bl1) v(xcrit.bl2) v(xcrit.bl3) v(xcrit.bl4) v(xcrit.bl5) v(xcrit.bl6) v(xcrit.bl7) v(xcrit.bl8) v(xcrit.bl9) v(xcrit.bl10) v(xcrit.bl11) v(xcrit.bl12) v(xcrit.bl13) v(xcrit.bl14) v(xcrit.bl15) v(xcrit.blb0) v(xcrit.blb1) v(xcrit.blb2) v(xcrit.blb3) v(xcrit.blb4) v(xcrit.blb5) v(xcrit.blb6) v(xcrit.blb7) v(xcrit.blb8) v(xcrit.blb9) v(xcrit.blb10) v(xcrit.blb11) v(xcrit.blb12) v(xcrit.blb13) v(xcrit.blb14) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+.end

@@ -1,0 +1,403 @@
+"""Measurements of the Islant benches, from the waveforms that each deck writes with wrdata.
+
+Product code: each bench's `post` runs `python benches/measure.py BENCH`, which reads the deck's
+tables in $SIGNOFF_DIR and prints its figures as `name = number`. A missing or garbled table raises
+MeasureError and exits non-zero (a check that can't run fails). An edge that the circuit never made
+prints its found flag as 0 and leaves the figures that rest on it unprinted, so the row is missed.
+
+Conventions: times in seconds inside, printed in ns; voltages in volts, printed in mV where the name
+says _mv. A bit is read as 1 or 0 only within 10% of VDD of its rail (R10); anything between is
+neither, and counts as an error.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import stimulus  # noqa: E402  (the benches' cycles, shared with the decks' generator)
+
+RAIL_FRACTION = 0.10
+
+
+class MeasureError(Exception):
+    """The input can't be measured: a missing file, a garbled line, an empty or short table."""
+
+
+# --- reading ---------------------------------------------------------------------------------
+
+def read_table(path):
+    """A wrdata table written with wr_singlescale and wr_vecnames: {name: array}, time under 'time'
+    (or the sweep's name). Every line must hold one number for each name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table (the deck did not write it)")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: {len(lines)} lines, too short to be a table")
+    names = [name.lower() for name in lines[0]]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated names in the header: {names}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {' '.join(words)[:80]}") from None
+        if not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        rows.append(row)
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: the first column ({names[0]}) does not rise")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError(f"the table has no column {name}; it has {', '.join(table)}") from None
+
+
+# --- waveform primitives -----------------------------------------------------------------------
+
+def crossing(t, v, level, edge, start, stop):
+    """The first time in [start, stop] where v crosses level going up (edge 'rise') or down ('fall'),
+    by linear interpolation; None if it never does there."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge is rise or fall, not {edge!r}")
+    inside = np.nonzero((t >= start) & (t <= stop))[0]
+    if len(inside) < 2:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s holds {len(inside)} points")
+    for i in inside[:-1]:
+        a, b = v[i] - level, v[i + 1] - level
+        if (edge == "rise" and a < 0 <= b) or (edge == "fall" and a > 0 >= b):
+            return t[i] + (t[i + 1] - t[i]) * a / (a - b)
+    return None
+
+
+def value_at(t, v, when):
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the run ({t[0]:.4g} to {t[-1]:.4g} s)")
+    return float(np.interp(when, t, v))
+
+
+def bit(voltage, vdd):
+    """1 or 0 within RAIL_FRACTION of VDD of a rail, else None (neither: an error when read)."""
+    if voltage >= (1 - RAIL_FRACTION) * vdd:
+        return 1
+    if voltage <= RAIL_FRACTION * vdd:
+        return 0
+    return None
+
+
+def time_above(t, a, b, level, start, stop):
+    """How long a and b are both above level within [start, stop] (the overlap of two pulses)."""
+    grid = np.linspace(start, stop, 20001)
+    both = (np.interp(grid, t, a) > level) & (np.interp(grid, t, b) > level)
+    return float(np.count_nonzero(both) * (grid[1] - grid[0]))
+
+
+def average(t, v, start, stop):
+    """Time average of v over [start, stop], trapezoidal on the simulator's own points."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+    grid = np.union1d(t[(t > start) & (t < stop)], [start, stop])
+    values = np.interp(grid, t, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def snm_lobes(x_a, y_a, x_b, y_b):
+    """The two lobes' noise margins of a butterfly (Seevinck's largest square): curve A is
+    y = f(x) of one half-cell, curve B is x = g(y) of the other, both given as points (x, y).
+    Rotating by 45 degrees makes each curve a function of u = (x - y)/sqrt 2; the largest square
+    in a lobe has as its diagonal the widest gap between the curves there, so its side is that gap
+    over sqrt 2. Returns (lobe where A lies above B, the other lobe), in volts; a lobe that does not
+    exist (a monostable cell) is 0."""
+    root2 = math.sqrt(2)
+    curves = []
+    for x, y in ((x_a, y_a), (x_b, y_b)):
+        u, w = (np.asarray(x) - np.asarray(y)) / root2, (np.asarray(x) + np.asarray(y)) / root2
+        order = np.argsort(u)
+        curves.append((u[order], w[order]))
+    (ua, wa), (ub, wb) = curves
+    low, high = max(ua[0], ub[0]), min(ua[-1], ub[-1])
+    if high <= low:
+        raise MeasureError("the two transfer curves do not overlap")
+    u = np.linspace(low, high, 4001)
+    gap = np.interp(u, ua, wa) - np.interp(u, ub, wb)
+    return max(gap.max(), 0.0) / root2, max(-gap.min(), 0.0) / root2
+
+
+# --- printing ----------------------------------------------------------------------------------
+
+def say(name, value, digits=6):
+    print(f"{name} = {value:.{digits}g}")
+
+
+# --- benches -----------------------------------------------------------------------------------
+
+def snm(folder, vdd):
+    """Read SNM: the butterfly of two half-cells with the wordline high and both bitlines at VDD."""
+    a, b = read_table(folder / "snm_a.txt"), read_table(folder / "snm_b.txt")
+    x_a, y_a = column(a, "v-sweep"), column(a, "v(xa.q)")
+    y_b, x_b = column(b, "v-sweep"), column(b, "v(xb.qb)")
+    for sweep in (x_a, y_b):
+        if sweep[0] > 0.01 * vdd or sweep[-1] < 0.99 * vdd:
+            raise MeasureError(f"the sweep runs {sweep[0]:.3g} to {sweep[-1]:.3g} V, not 0 to VDD ({vdd:g} V)")
+    lobe_1, lobe_2 = snm_lobes(x_a, y_a, x_b, y_b)
+    say("snm_lobe1_mv", lobe_1 * 1e3)
+    say("snm_lobe2_mv", lobe_2 * 1e3)
+    say("read_snm_mv", min(lobe_1, lobe_2) * 1e3)
+
+
+def _bench(name, folder, files):
+    bench = stimulus.BENCHES[name]
+    tables = [read_table(folder / f) for f in files]
+    for table, file in zip(tables, files):
+        t = column(table, "time")
+        if t[-1] < bench.stop() - stimulus.EDGE:
+            raise MeasureError(f"{file}: the run ends at {t[-1]:.4g} s, before {bench.stop():.4g} s")
+    return bench, tables
+
+
+def _clock_edges(bench, t, clk, vdd):
+    """The 50% rising CLK edges at the controller's pin, one near each cycle's source edge."""
+    found = []
+    for edge in bench.edges():
+        crossed = crossing(t, clk, vdd / 2, "rise", edge - 0.5e-9, edge + 1e-9)
+        if crossed is None:
+            raise MeasureError(f"no rising CLK edge near {edge:.4g} s: the clock buffer did not switch")
+        found.append(crossed)
+    return found
+
+
+def _sampled_errors(t, table, edges, reads, vdd, invert=False):
+    """Bits wrong at the CLK edge after each read (right only within 10% of the rail, R10)."""
+    wrong = 0
+    for index, word, mask in reads:
+        if invert:
+            word = ~word & stimulus.MASK
+        for c in range(stimulus.BITS):
+            if mask >> c & 1:
+                got = bit(value_at(t, column(table, f"v(q{c})"), edges[index + 1]), vdd)
+                wrong += got != (word >> c & 1)
+    return wrong
+
+
+def _read_edges(t, table, start, stop, word, before, vdd, mask=stimulus.MASK):
+    """{bit: 50% crossing time} of the Q bits that must move from before to word in [start, stop];
+    None for a bit that never moved."""
+    found = {}
+    for c in range(stimulus.BITS):
+        if mask >> c & 1 and (word ^ before) >> c & 1:
+            edge = "rise" if word >> c & 1 else "fall"
+            found[c] = crossing(t, column(table, f"v(q{c})"), vdd / 2, edge, start, stop)
+    return found
+
+
+def _split(t, table, when, word, columns, prefix="xcrit"):
+    """{column: bitline split at time when, in volts, positive in the direction of the data}:
+    a 1 leaves BL high."""
+    found = {}
+    for c in columns:
+        bl = value_at(t, column(table, f"v({prefix}.bl{c})"), when)
+        blb = value_at(t, column(table, f"v({prefix}.blb{c})"), when)
+        found[c] = (bl - blb) if word >> c & 1 else (blb - bl)
+    return found
+
+
+def read(folder, vdd):
+    """The measured read is the bench's third cycle (index 2); the first read only sets Q to ~X."""
+    bench, (table,) = _bench("read", folder, ["read.txt"])
+    t = column(table, "time")
+    edges = _clock_edges(bench, t, column(table, "v(clk)"), vdd)
+    reads = bench.reads()
+    say("errors", _sampled_errors(t, table, edges, reads, vdd))
+    (_, before, _), (index, word, _) = reads[0], reads[-1]
+    start, stop = edges[index], edges[index + 1]
+    go = crossing(t, column(table, "v(go)"), vdd / 2, "rise", start, stop)
+    sae = crossing(t, column(table, "v(xcrit.sae)"), vdd / 2, "rise", start, stop)
+    q = _read_edges(t, table, start, stop, word, before, vdd)
+    found_q = all(time is not None for time in q.values())
+    say("found_go", int(go is not None))
+    say("found_sae", int(sae is not None))
+    say("found_q", int(found_q))
+    if go is not None:
+        say("t_clk_go_ns", (go - start) * 1e9)
+    if found_q:
+        rises = [time - start for c, time in q.items() if word >> c & 1]
+        falls = [time - start for c, time in q.items() if not word >> c & 1]
+        say("t_q_rise_ns", max(rises) * 1e9)
+        say("t_q_fall_ns", max(falls) * 1e9)
+        say("t_access_ns", max(rises + falls) * 1e9)
+    if sae is not None:
+        split = _split(t, table, sae, word, range(stimulus.BITS))
+        say("split_mv", split[stimulus.BITS - 1] * 1e3)
+        say("split_min_mv", min(split.values()) * 1e3)
+        if go is not None:
+            say("t_go_sae_ns", (sae - go) * 1e9)
+        if found_q:
+            say("t_sae_q_ns", max(time - sae for time in q.values()) * 1e9)
+
+
+def _overruns(t, table, edges, vdd):
+    """Cycles whose GO is still high, or whose DONE has not fallen, at the next CLK edge: the
+    self-timed cycle did not end within its period."""
+    late = 0
+    for k in range(len(edges) - 1):
+        go, done = value_at(t, column(table, "v(go)"), edges[k + 1]), value_at(t, column(table, "v(done)"), edges[k + 1])
+        late += go > vdd / 2 or done > vdd / 2
+    return late
+
+
+def write(folder, vdd):
+    """Writes of X and of ~X into row 15 at 10 ns, each read back; Q must not move in a write (R3).
+    At the far cell (row 15, column 15): the flip time, from its wordline's 50% rise to the cell's
+    Q and QB crossing, and the window where its wordline and WEN are both above VDD/2 (R5)."""
+    bench, (table,) = _bench("write", folder, ["write.txt"])
+    t = column(table, "time")
+    edges = _clock_edges(bench, t, column(table, "v(clk)"), vdd)
+    readback = _sampled_errors(t, table, edges, bench.reads(), vdd)
+    moved = 0
+    for index, _ in bench.writes():
+        start, stop = edges[index], edges[index + 1]
+        for c in range(stimulus.BITS):
+            q = column(table, f"v(q{c})")
+            inside = (t >= start) & (t <= stop)
+            moved += np.max(np.abs(q[inside] - value_at(t, q, start))) > RAIL_FRACTION * vdd
+    late = _overruns(t, table, edges, vdd)
+    say("q_changes", moved)
+    say("overruns", late)
+    say("errors", readback + moved + late)
+    wl, wen = column(table, "v(xcrit.wl15)"), column(table, "v(xcrit.xper.wen)")
+    node_q, node_qb = column(table, "v(xcrit.xcore.xr15.xc15.q)"), column(table, "v(xcrit.xcore.xr15.xc15.qb)")
+    flips, windows = [], []
+    for index, word in bench.writes():
+        start, stop = edges[index], edges[index + 1]
+        rise = crossing(t, wl, vdd / 2, "rise", start, stop)
+        windows.append(time_above(t, wl, wen, vdd / 2, start, stop))
+        if rise is None:
+            flips.append(None)
+            continue
+        # the cell flips where Q - QB changes sign: upwards when a 1 is written into column 15
+        diff = node_q - node_qb
+        edge = "rise" if word >> (stimulus.BITS - 1) & 1 else "fall"
+        cross = crossing(t, diff, 0.0, edge, start, stop)
+        flips.append(None if cross is None else cross - rise)
+    found = all(flip is not None for flip in flips)
+    say("found_flip", int(found))
+    say("window_ns", min(windows) * 1e9)
+    if found:
+        say("flip_ns", max(flips) * 1e9)
+        say("window_over_flip", min(w / f for w, f in zip(windows, flips)))
+
+
+def lowv(folder, vdd):
+    """Reads only, at low supply: row 15 (the critical row, all 16 bits) and row 0 (column 15's
+    nearest cell) of a checkerboard, then the same of its inverse (second transient, pat = 1).
+    Prints the errors, the least split at SAE over the bits read, and the slowest SAE-to-Q."""
+    bench, tables = _bench("lowv", folder, ["lowv_0.txt", "lowv_1.txt"])
+    errors, splits, settle, found = 0, [], [], True
+    for invert, table in enumerate(tables):
+        t = column(table, "time")
+        edges = _clock_edges(bench, t, column(table, "v(clk)"), vdd)
+        reads = bench.reads()
+        errors += _sampled_errors(t, table, edges, reads, vdd, bool(invert))
+        before = bench.latch if not invert else ~bench.latch & stimulus.MASK
+        for index, word, mask in reads:
+            word = ~word & stimulus.MASK if invert else word
+            start, stop = edges[index], edges[index + 1]
+            sae = crossing(t, column(table, "v(xcrit.sae)"), vdd / 2, "rise", start, stop)
+            if sae is None:
+                found = False
+                continue
+            columns = [c for c in range(stimulus.BITS) if mask >> c & 1]
+            splits += _split(t, table, sae, word, columns).values()
+            for c, time in _read_edges(t, table, start, stop, word, before, vdd, mask).items():
+                if time is None:
+                    found = False
+                else:
+                    settle.append(time - sae)
+            before = (before & ~mask) | (word & mask)
+    say("errors", errors)
+    say("found_sae_q", int(found))
+    if found and splits:
+        say("split_min_mv", min(splits) * 1e3)
+    if found and settle:
+        say("t_sae_q_max_ns", max(settle) * 1e9)
+
+
+def rw(folder, vdd):
+    """The whole circuit: errors of every read of the March sequence, and the highest voltage on a
+    wordline that its cycle did not address (R1, R4, R9)."""
+    bench, (table,) = _bench("rw", folder, ["rw.txt"])
+    t = column(table, "time")
+    edges = _clock_edges(bench, t, column(table, "v(clk)"), vdd)
+    errors = _sampled_errors(t, table, edges, bench.reads(), vdd)
+    late = _overruns(t, table, edges, vdd)
+    highest = 0.0
+    for k, op in enumerate(bench.ops):
+        inside = (t >= edges[k]) & (t <= edges[k + 1])
+        for row in range(stimulus.WORDS):
+            if row != op.addr or op.kind == "N":
+                highest = max(highest, float(np.max(column(table, f"v(xmac.wl{row})")[inside])))
+    say("overruns", late)
+    say("errors", errors + late)
+    say("wl_unselected_max_mv", highest * 1e3)
+
+
+def _supply_current(folder, name, start_cycle, stop_cycle):
+    bench, (table,) = _bench(name, folder, [f"{name}.txt"])
+    t = column(table, "time")
+    edges = bench.edges()
+    # ngspice gives a source's current flowing into its positive node: the macro draws -i
+    return bench, -average(t, column(table, "i(vddm)"), edges[start_cycle], edges[stop_cycle])
+
+
+def standby(folder, vdd):
+    """The macro's standby current, averaged over the last idle cycle, after a write set a known
+    state and two idle cycles let it settle; the cycle before is printed beside it."""
+    bench, last = _supply_current(folder, "standby", len(stimulus.BENCHES["standby"].ops) - 1, len(stimulus.BENCHES["standby"].ops))
+    _, before = _supply_current(folder, "standby", len(bench.ops) - 2, len(bench.ops) - 1)
+    say("i_standby_ua", last * 1e6)
+    say("i_standby_before_ua", before * 1e6)
+
+
+def power(folder, vdd):
+    """The macro's supply current at 100 MHz, reads and writes alternating, averaged over cycles 2
+    to 5 (write, read, write, read) after two cycles of warm-up; the controller is on VDDC."""
+    _, current = _supply_current(folder, "power", 2, 6)
+    say("i_avg_ma", current * 1e3)
+    say("energy_pj", current * vdd * stimulus.PERIOD * 1e12)
+
+
+BENCHES = {"snm": snm, "read": read, "write": write, "lowv": lowv, "rw": rw, "standby": standby, "power": power}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}  (reads $SIGNOFF_DIR, $SIGNOFF_VDD)", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"measure.py: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder, vdd)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

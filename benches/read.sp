@@ -1,0 +1,65 @@
+* read: read access, bitline split at sense enable, on the critical deck with the controller
+* (rows read_access, bitline_split, bitline_split_mismatch, read_access_stretch).
+* Three cycles of 10 ns (benches/stimulus.py, bench read): read row 15 holding ~X, so every Q moves
+* to ~X; write X into row 15; read row 15 again, the measured read, in which every Q must move back
+* (R7) and half the bits rise while half fall. In the reads D is driven with the opposite of the
+* word read, so a write driver that fired in a read (R2) would flip the cells being read.
+* The rest of each bitline holds the data that leaks most against X (islant_crit's loads).
+* Sources: the kit's buffers from 100 ps PWL edges, CLK through sg13g2_buf_8; each Q drives a
+* sg13g2_dfrbpq_1 D pin and 20 fF. Macro (VDDM) and controller (VDDC) supplies are separate.
+* benches/measure.py read prints: t_access_ns (the worse Q edge, CLK at the controller pin to Q
+* at the macro pin, of the measured read), t_q_rise_ns and t_q_fall_ns, t_clk_go_ns apart (R15),
+* split_mv on the critical column at SAE rising (positive when in the direction of the data),
+* split_min_mv over all 16 columns, t_sae_q_ns (the slowest Q after SAE, R10), errors (every bit of
+* both reads, sampled at the next CLK edge and right only within 10% of its rail), and found flags.
+.include islant_crit.sp
+.include ../build/ctrl/islant_ctrl.sp
+.include ../build/ctrl/islant_go.sp
+.include stim/read.sp
+.param vdd=1.2
+.csparam tstopc={tstop}
+VDDM vddm 0 {vdd}
+VDDC vddc 0 {vdd}
+XCTRL clk rst_n me we_i a_i0 a_i1 a_i2 a_i3 d_i0 d_i1 d_i2 d_i3 d_i4 d_i5 d_i6 d_i7 d_i8 d_i9 d_i10 d_i11 d_i12 d_i13 d_i14 d_i15 done a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we go vddc 0 islant_ctrl
+XCRIT vddm 0 a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we go done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 islant_crit
+* the next stage of each Q: a flip-flop's D pin, clocked, and 20 fF of wire
+XQF0 qf0 clk q0 vddc vddc 0 sg13g2_dfrbpq_1
+XQW0 q0 0 cparasitic c=20f
+XQF1 qf1 clk q1 vddc vddc 0 sg13g2_dfrbpq_1
+XQW1 q1 0 cparasitic c=20f
+XQF2 qf2 clk q2 vddc vddc 0 sg13g2_dfrbpq_1
+XQW2 q2 0 cparasitic c=20f
+XQF3 qf3 clk q3 vddc vddc 0 sg13g2_dfrbpq_1
+XQW3 q3 0 cparasitic c=20f
+XQF4 qf4 clk q4 vddc vddc 0 sg13g2_dfrbpq_1
+XQW4 q4 0 cparasitic c=20f
+XQF5 qf5 clk q5 vddc vddc 0 sg13g2_dfrbpq_1
+XQW5 q5 0 cparasitic c=20f
+XQF6 qf6 clk q6 vddc vddc 0 sg13g2_dfrbpq_1
+XQW6 q6 0 cparasitic c=20f
+XQF7 qf7 clk q7 vddc vddc 0 sg13g2_dfrbpq_1
+XQW7 q7 0 cparasitic c=20f
+XQF8 qf8 clk q8 vddc vddc 0 sg13g2_dfrbpq_1
+XQW8 q8 0 cparasitic c=20f
+XQF9 qf9 clk q9 vddc vddc 0 sg13g2_dfrbpq_1
+XQW9 q9 0 cparasitic c=20f
+XQF10 qf10 clk q10 vddc vddc 0 sg13g2_dfrbpq_1
+XQW10 q10 0 cparasitic c=20f
+XQF11 qf11 clk q11 vddc vddc 0 sg13g2_dfrbpq_1
+XQW11 q11 0 cparasitic c=20f
+XQF12 qf12 clk q12 vddc vddc 0 sg13g2_dfrbpq_1
+XQW12 q12 0 cparasitic c=20f
+XQF13 qf13 clk q13 vddc vddc 0 sg13g2_dfrbpq_1
+XQW13 q13 0 cparasitic c=20f
+XQF14 qf14 clk q14 vddc vddc 0 sg13g2_dfrbpq_1
+XQW14 q14 0 cparasitic c=20f
+XQF15 qf15 clk q15 vddc vddc 0 sg13g2_dfrbpq_1
+XQW15 q15 0 cparasitic c=20f
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(go) v(done) v(xcrit.sae) v(xcrit.wl15) v(xcrit.bl0) v(xcrit.bl1) v(xcrit.bl2) v(xcrit.bl3) v(xcrit.bl4) v(xcrit.bl5) v(xcrit.bl6) v(xcrit.bl7) v(xcrit.bl8) v(xcrit.bl9) v(xcrit.bl10) v(xcrit.bl11) v(xcrit.bl12) v(xcrit.bl13) v(xcrit.bl14) v(xcrit.bl15) v(xcrit.blb0) v(xcrit.blb1) v(xcrit.blb2) v(xcrit.blb3) v(xcrit.blb4) v(xcrit.blb5) v(xcrit.blb6) v(xcrit.blb7) v(xcrit.blb8) v(xcrit.blb9) v(xcrit.blb10) v(xcrit.blb11) v(xcrit.blb12) v(xcrit.blb13) v(xcrit.blb14) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+tran 50p $&tstopc
+wrdata read.txt v(clk) v(go) v(done) v(xcrit.sae) v(xcrit.wl15) v(xcrit.bl0) v(xcrit.bl1) v(xcrit.bl2) v(xcrit.bl3) v(xcrit.bl4) v(xcrit.bl5) v(xcrit.bl6) v(xcrit.bl7) v(xcrit.bl8) v(xcrit.bl9) v(xcrit.bl10) v(xcrit.bl11) v(xcrit.bl12) v(xcrit.bl13) v(xcrit.bl14) v(xcrit.bl15) v(xcrit.blb0) v(xcrit.blb1) v(xcrit.blb2) v(xcrit.blb3) v(xcrit.blb4) v(xcrit.blb5) v(xcrit.blb6) v(xcrit.blb7) v(xcrit.blb8) v(xcrit.blb9) v(xcrit.blb10) v(xcrit.blb11) v(xcrit.blb12) v(xcrit.blb13) v(xcrit.blb14) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+.end

@@ -1,0 +1,56 @@
+* standby: standby current of array and periphery (row standby_current, fast_hot). The whole
+* macro with its controller (on VDDC, not counted): one write sets a known state, then three cycles
+* with ME low. benches/measure.py standby prints i_standby_ua, the macro supply's current averaged
+* over the last idle cycle, and i_standby_before_ua over the cycle before it, which shows that it
+* had settled. The preload (.ic) puts every cell and latch in a known state before the op.
+.include ../cells/islant_macro.sp
+.include ../build/ctrl/islant_ctrl.sp
+.include ../build/ctrl/islant_go.sp
+.include stim/standby.sp
+.param vdd=1.2
+.csparam tstopc={tstop}
+VDDM vddm 0 {vdd}
+VDDC vddc 0 {vdd}
+XCTRL clk rst_n me we_i a_i0 a_i1 a_i2 a_i3 d_i0 d_i1 d_i2 d_i3 d_i4 d_i5 d_i6 d_i7 d_i8 d_i9 d_i10 d_i11 d_i12 d_i13 d_i14 d_i15 done a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we go vddc 0 islant_ctrl
+XMAC vddm 0 a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we go done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 islant_macro
+* the next stage of each Q: a flip-flop's D pin, clocked, and 20 fF of wire
+XQF0 qf0 clk q0 vddc vddc 0 sg13g2_dfrbpq_1
+XQW0 q0 0 cparasitic c=20f
+XQF1 qf1 clk q1 vddc vddc 0 sg13g2_dfrbpq_1
+XQW1 q1 0 cparasitic c=20f
+XQF2 qf2 clk q2 vddc vddc 0 sg13g2_dfrbpq_1
+XQW2 q2 0 cparasitic c=20f
+XQF3 qf3 clk q3 vddc vddc 0 sg13g2_dfrbpq_1
+XQW3 q3 0 cparasitic c=20f
+XQF4 qf4 clk q4 vddc vddc 0 sg13g2_dfrbpq_1
+XQW4 q4 0 cparasitic c=20f
+XQF5 qf5 clk q5 vddc vddc 0 sg13g2_dfrbpq_1
+XQW5 q5 0 cparasitic c=20f
+XQF6 qf6 clk q6 vddc vddc 0 sg13g2_dfrbpq_1
+XQW6 q6 0 cparasitic c=20f
+XQF7 qf7 clk q7 vddc vddc 0 sg13g2_dfrbpq_1
+XQW7 q7 0 cparasitic c=20f
+XQF8 qf8 clk q8 vddc vddc 0 sg13g2_dfrbpq_1
+XQW8 q8 0 cparasitic c=20f
+XQF9 qf9 clk q9 vddc vddc 0 sg13g2_dfrbpq_1
+XQW9 q9 0 cparasitic c=20f
+XQF10 qf10 clk q10 vddc vddc 0 sg13g2_dfrbpq_1
+XQW10 q10 0 cparasitic c=20f
+XQF11 qf11 clk q11 vddc vddc 0 sg13g2_dfrbpq_1
+XQW11 q11 0 cparasitic c=20f
+XQF12 qf12 clk q12 vddc vddc 0 sg13g2_dfrbpq_1
+XQW12 q12 0 cparasitic c=20f
+XQF13 qf13 clk q13 vddc vddc 0 sg13g2_dfrbpq_1
+XQW13 q13 0 cparasitic c=20f
+XQF14 qf14 clk q14 vddc vddc 0 sg13g2_dfrbpq_1
+XQW14 q14 0 cparasitic c=20f
+XQF15 qf15 clk q15 vddc vddc 0 sg13g2_dfrbpq_1
+XQW15 q15 0 cparasitic c=20f
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(go) v(done) i(vddm)
+tran 100p $&tstopc
+wrdata standby.txt v(clk) v(go) v(done) i(vddm)
+.endc
+.end

@@ -1,0 +1,236 @@
+"""The cycles of the Islant benches: one description that writes each deck's sources and preloads
+(benches/gen_stimulus.py -> benches/stim/BENCH.sp) and tells benches/measure.py what each cycle
+must read back. A cycle starts at a rising CLK edge; inputs change 3 ns before the edge
+that captures them, through the kit's buffers, with 100 ps source edges (architecture: loads and
+sources).
+"""
+
+import dataclasses
+
+import numpy as np
+
+PERIOD = 10e-9          # one cycle; a write completes within it (row write_readback)
+EDGE = 100e-12          # every source's edge
+FIRST = 4e-9            # the first rising CLK edge
+SETUP = 3e-9            # inputs change this long before the edge that captures them
+RESET_END = 0.5e-9      # RST_N rises here, before the first inputs change
+WORDS, BITS = 16, 16
+MASK = (1 << BITS) - 1
+
+X = 0xC5A3              # the read and write benches' word: bits 15 and 0 are 1, both values in each nibble
+
+
+@dataclasses.dataclass(frozen=True)
+class Op:
+    kind: str           # "R" read, "W" write, "N" no cycle (ME low)
+    addr: int = 0
+    data: int = 0       # the word written ("W")
+
+
+@dataclasses.dataclass
+class Bench:
+    name: str
+    ops: list
+    preload: dict       # word address -> stored word, for the cells that the deck holds
+    latch: int = 0      # the Q latches' preload (opposite of the first read, so every bit must move)
+    loads: dict = dataclasses.field(default_factory=dict)   # critical deck: column -> load cell's Q
+    column_preload: dict = dataclasses.field(default_factory=dict)  # critical deck: row -> column 15's Q
+    valid: dict = dataclasses.field(default_factory=dict)   # op index -> mask of bits that are real reads
+    deck: str = "macro"  # "macro" (xmac, the whole array) or "crit" (xcrit, the critical deck)
+    invert: bool = False  # lowv: the preloads are written as expressions of the parameter pat
+
+    def edges(self):
+        return [FIRST + k * PERIOD for k in range(len(self.ops) + 1)]
+
+    def stop(self):
+        """The run's end: the edge after the last cycle (where its Q is sampled) and 1 ns more."""
+        return self.edges()[-1] + 1e-9
+
+    def reads(self):
+        """[(op index, expected word, mask of bits that count)] in order, from the preload and the
+        writes before each read."""
+        memory, found = dict(self.preload), []
+        for index, op in enumerate(self.ops):
+            if op.kind == "W":
+                memory[op.addr] = op.data & MASK
+            elif op.kind == "R":
+                if op.addr in memory:
+                    word = memory[op.addr]
+                elif op.addr in self.column_preload:
+                    word = self.column_preload[op.addr] << (BITS - 1)
+                else:
+                    raise ValueError(f"bench {self.name} reads word {op.addr}, which nothing stored")
+                found.append((index, word, self.valid.get(index, MASK)))
+        return found
+
+    def writes(self):
+        return [(index, op.data & MASK) for index, op in enumerate(self.ops) if op.kind == "W"]
+
+
+def bits(word):
+    return [(word >> b) & 1 for b in range(BITS)]
+
+
+def checkerboard(row):
+    """The checkerboard's word on a row: cell (r, c) holds (r + c) mod 2."""
+    return sum(((row + c) % 2) << c for c in range(BITS))
+
+
+def _rw_data():
+    """Data unique to each of the four words, every bit taking both values among them."""
+    return {0: 0x3C5A, 5: 0xA5C3, 10: 0x5A3C, 15: 0xC3A5}
+
+
+def _random_words(seed, skip=()):
+    rng = np.random.default_rng(seed)
+    return {w: int(rng.integers(0, 1 << BITS)) for w in range(WORDS) if w not in skip}
+
+
+def _rw():
+    data = _rw_data()
+    words = sorted(data)
+    ops = [Op("W", w, data[w]) for w in words]                                       # up: write D
+    ops += [op for w in words for op in (Op("R", w), Op("W", w, ~data[w] & MASK))]  # up: read D, write ~D
+    ops += [Op("R", w) for w in reversed(words)]                                     # down: read ~D
+    preload = _random_words(1) | {w: ~data[w] & MASK for w in words}
+    return Bench("rw", ops, preload, latch=0)
+
+
+def _crit(name, ops, extra=None):
+    """A critical-deck bench whose measured data is X on row 15."""
+    bench = Bench(name, ops, {15: ~X & MASK}, latch=X, deck="crit")
+    # loads hold the data that leaks most against the read of X: their Q is the opposite of X's bit
+    bench.loads = {c: 1 - ((X >> c) & 1) for c in range(BITS - 1)}
+    bench.column_preload = {r: 1 - ((X >> (BITS - 1)) & 1) for r in range(WORDS - 1)}
+    return bench
+
+
+def _lowv():
+    board = {r: checkerboard(r) for r in range(WORDS)}
+    bench = Bench("lowv", [Op("R", 15), Op("R", 0)], {15: board[15]}, deck="crit", invert=True)
+    bench.column_preload = {r: (board[r] >> (BITS - 1)) & 1 for r in range(WORDS - 1)}
+    bench.loads = {c: 1 - ((board[15] >> c) & 1) for c in range(BITS - 1)}
+    bench.latch = ~board[15] & MASK
+    bench.valid = {1: 1 << (BITS - 1)}   # a read of row 0 holds real cells in column 15 only
+    return bench
+
+
+def _standby():
+    ops = [Op("W", 5, X), Op("N"), Op("N"), Op("N")]
+    return Bench("standby", ops, _random_words(2), latch=0)
+
+
+def _power():
+    y = 0x6B94          # neither X nor ~X, so every read of the window moves Q
+    ops = [Op("W", 3, X), Op("R", 3), Op("W", 12, y), Op("R", 12), Op("W", 3, ~X & MASK), Op("R", 3)]
+    return Bench("power", ops, _random_words(3), latch=0)
+
+
+BENCHES = {
+    "read": _crit("read", [Op("R", 15), Op("W", 15, X), Op("R", 15)]),
+    "write": _crit("write", [Op("R", 15), Op("W", 15, X), Op("R", 15), Op("W", 15, ~X & MASK), Op("R", 15)]),
+    "lowv": _lowv(),
+    "rw": _rw(),
+    "standby": _standby(),
+    "power": _power(),
+}
+
+
+# --- the deck's text ---------------------------------------------------------------------------
+
+def _pwl(changes, start_level):
+    """A PWL between 0 and vdd: changes is [(time, level)], each a 100 ps edge starting at time."""
+    points, level = [(0.0, start_level)], start_level
+    for time, new in changes:
+        if new != level:
+            points += [(time, level), (time + EDGE, new)]
+            level = new
+    return "pwl(" + " ".join(f"{t * 1e9:.4f}n {{vdd*{v}}}" for t, v in points) + ")"
+
+
+def _launched(bench, value_of):
+    """Changes of one input: value_of(op) for each op, launched SETUP before its edge; after the
+    last op the input holds."""
+    return [(edge - SETUP, value_of(op)) for edge, op in zip(bench.edges(), bench.ops)]
+
+
+def sources(bench):
+    """PWL sources and the kit's buffers in front of the controller's inputs (or, in lowv, the GO
+    flop's and the macro's): CLK through sg13g2_buf_8 (the last stage of a clock tree), the rest
+    through sg13g2_buf_2, all on the controller's supply VDDC."""
+    reads = {index: word for index, word, _ in bench.reads()}
+    lines = []
+    clock = []
+    for edge in bench.edges():
+        clock += [(edge, 1), (edge + PERIOD / 2, 0)]
+    inputs = [("clk", clock, 0, "sg13g2_buf_8"), ("rst_n", [(RESET_END, 1)], 0, "sg13g2_buf_2"),
+              ("me", _launched(bench, lambda op: int(op.kind != "N")), 0, "sg13g2_buf_2"),
+              ("we_i", _launched(bench, lambda op: int(op.kind == "W")), 0, "sg13g2_buf_2")]
+    for b in range(4):
+        inputs.append((f"a_i{b}", _launched(bench, lambda op, b=b: (op.addr >> b) & 1), 0, "sg13g2_buf_2"))
+    ops = list(enumerate(bench.ops))
+    for b in range(BITS):
+        # a read drives D with the opposite of the word it reads: a write driver that fires in a read
+        # (R2) would then flip the cells it must read
+        def data(pair, b=b):
+            index, op = pair
+            word = op.data if op.kind == "W" else ~reads.get(index, 0)
+            return (word >> b) & 1
+        changes = [(edge - SETUP, data(pair)) for edge, pair in zip(bench.edges(), ops)]
+        inputs.append((f"d_i{b}", changes, 0, "sg13g2_buf_2"))
+    for net, changes, start, buffer in inputs:
+        lines.append(f"VS_{net} s_{net} 0 {_pwl(changes, start)}")
+        lines.append(f"XB_{net} {net} s_{net} vddc 0 {buffer}")
+    return lines
+
+
+def _cell_nodes(bench, row, column):
+    if bench.deck == "macro":
+        return f"xmac.xcore.xarr.xr{row}.xc{column}"
+    if row == 15:
+        return f"xcrit.xcore.xr15.xc{column}"
+    if column == BITS - 1:
+        return f"xcrit.xcore.xc{row}"
+    return None
+
+
+def _level(bit, invert):
+    """A node's preload: vdd times the bit, or in a bench run twice, an expression of pat (0 for
+    the pattern, 1 for its inverse)."""
+    return f"{{vdd*abs({bit}-pat)}}" if invert else f"{{vdd*{bit}}}"
+
+
+def preloads(bench):
+    """.ic lines: each cell's Q and QB, the loads and the Q latches."""
+    lines = []
+
+    def cell(node, value):
+        lines.append(f".ic v({node}.q)={_level(value, bench.invert)} v({node}.qb)={_level(1 - value, bench.invert)}")
+
+    for row, word in sorted(bench.preload.items()):
+        for column in range(BITS):
+            node = _cell_nodes(bench, row, column)
+            if node:
+                cell(node, (word >> column) & 1)
+    for row, value in sorted(bench.column_preload.items()):
+        if row not in bench.preload:
+            cell(_cell_nodes(bench, row, BITS - 1), value)
+    for column, value in sorted(bench.loads.items()):
+        cell(f"xcrit.xcore.xld{column}", value)
+    top = "xmac" if bench.deck == "macro" else "xcrit"
+    for column in range(BITS):
+        value = (bench.latch >> column) & 1
+        lines.append(f".ic v({top}.xper.xsa{column}.qi)={_level(value, bench.invert)} "
+                     f"v({top}.xper.xsa{column}.qib)={_level(1 - value, bench.invert)}")
+    return lines
+
+
+def deck_text(bench):
+    head = [f"* Stimulus of bench {bench.name}: generated by benches/gen_stimulus.py from",
+            "* benches/stimulus.py (make stimulus); edit those, not this file.",
+            f"* {len(bench.ops)} cycles of {PERIOD * 1e9:g} ns from {FIRST * 1e9:g} ns: "
+            + " ".join(f"{op.kind}{op.addr}" + (f"={op.data:04X}" if op.kind == "W" else "") for op in bench.ops),
+            f".param tstop={bench.stop() * 1e9:.4f}n"]
+    if bench.invert:
+        head.append(".param pat=0")
+    return "\n".join(head + sources(bench) + preloads(bench)) + "\n"

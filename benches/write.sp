@@ -1,0 +1,61 @@
+* write: writes at 10 ns on the critical deck with the controller (row write_readback).
+* Five cycles (benches/stimulus.py, bench write): read row 15 holding ~X; write X; read it back;
+* write ~X; read it back. The far cell (row 15, column 15) flips both ways. In the reads D is
+* driven with the opposite of the word read (R2).
+* benches/measure.py write prints: errors (wrong bits of the three reads, sampled at the next CLK
+* edge within 10% of the rail; Q bits that moved during a write, R3; cycles not ended by the next
+* edge), q_changes and overruns apart, flip_ns (the slower flip of the far cell, from its
+* wordline's 50% rise to Q and QB crossing), window_ns (the shorter time both its wordline and WEN
+* are above VDD/2, R5), window_over_flip, found_flip.
+* Sources and loads as in benches/read.sp.
+.include islant_crit.sp
+.include ../build/ctrl/islant_ctrl.sp
+.include ../build/ctrl/islant_go.sp
+.include stim/write.sp
+.param vdd=1.2
+.csparam tstopc={tstop}
+VDDM vddm 0 {vdd}
+VDDC vddc 0 {vdd}
+XCTRL clk rst_n me we_i a_i0 a_i1 a_i2 a_i3 d_i0 d_i1 d_i2 d_i3 d_i4 d_i5 d_i6 d_i7 d_i8 d_i9 d_i10 d_i11 d_i12 d_i13 d_i14 d_i15 done a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we go vddc 0 islant_ctrl
+XCRIT vddm 0 a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we go done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 islant_crit
+* the next stage of each Q: a flip-flop's D pin, clocked, and 20 fF of wire
+XQF0 qf0 clk q0 vddc vddc 0 sg13g2_dfrbpq_1
+XQW0 q0 0 cparasitic c=20f
+XQF1 qf1 clk q1 vddc vddc 0 sg13g2_dfrbpq_1
+XQW1 q1 0 cparasitic c=20f
+XQF2 qf2 clk q2 vddc vddc 0 sg13g2_dfrbpq_1
+XQW2 q2 0 cparasitic c=20f
+XQF3 qf3 clk q3 vddc vddc 0 sg13g2_dfrbpq_1
+XQW3 q3 0 cparasitic c=20f
+XQF4 qf4 clk q4 vddc vddc 0 sg13g2_dfrbpq_1
+XQW4 q4 0 cparasitic c=20f
+XQF5 qf5 clk q5 vddc vddc 0 sg13g2_dfrbpq_1
+XQW5 q5 0 cparasitic c=20f
+XQF6 qf6 clk q6 vddc vddc 0 sg13g2_dfrbpq_1
+XQW6 q6 0 cparasitic c=20f
+XQF7 qf7 clk q7 vddc vddc 0 sg13g2_dfrbpq_1
+XQW7 q7 0 cparasitic c=20f
+XQF8 qf8 clk q8 vddc vddc 0 sg13g2_dfrbpq_1
+XQW8 q8 0 cparasitic c=20f
+XQF9 qf9 clk q9 vddc vddc 0 sg13g2_dfrbpq_1
+XQW9 q9 0 cparasitic c=20f
+XQF10 qf10 clk q10 vddc vddc 0 sg13g2_dfrbpq_1
+XQW10 q10 0 cparasitic c=20f
+XQF11 qf11 clk q11 vddc vddc 0 sg13g2_dfrbpq_1
+XQW11 q11 0 cparasitic c=20f
+XQF12 qf12 clk q12 vddc vddc 0 sg13g2_dfrbpq_1
+XQW12 q12 0 cparasitic c=20f
+XQF13 qf13 clk q13 vddc vddc 0 sg13g2_dfrbpq_1
+XQW13 q13 0 cparasitic c=20f
+XQF14 qf14 clk q14 vddc vddc 0 sg13g2_dfrbpq_1
+XQW14 q14 0 cparasitic c=20f
+XQF15 qf15 clk q15 vddc vddc 0 sg13g2_dfrbpq_1
+XQW15 q15 0 cparasitic c=20f
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(go) v(done) v(xcrit.wl15) v(xcrit.xper.wen) v(xcrit.xcore.xr15.xc15.q) v(xcrit.xcore.xr15.xc15.qb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+tran 50p $&tstopc
+wrdata write.txt v(clk) v(go) v(done) v(xcrit.wl15) v(xcrit.xper.wen) v(xcrit.xcore.xr15.xc15.q) v(xcrit.xcore.xr15.xc15.qb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+.end

@@ -25,5 +25,8 @@ capacitances of the kit's Magic extraction rules (libs.tech/magic/ihp-sg13g2-ext
 | bitline end, array edge to the sense amplifier | 8 um | 1.6 fF |
 | periphery signal wire (predecode, WLEN, PRE_N, SAE, WEN), Metal2 | its run along the array | 0.15 fF/um |
 
+Wire loads are the kit's wire parasitics, `cparasitic` (and `Rparasitic` where a resistance is
+kept), so they follow the corner's cap (and res) setting: 0.9x at bcs, 1.1x at wcs.
+
 Wire resistance of these metals (about 0.1 ohm a square) is a few ohms along 60 um, below 1% of any
 driver's output resistance, and is left out except where a block names it.

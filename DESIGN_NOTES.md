@@ -1,0 +1,50 @@
+# Design notes
+
+Each design failure met while building Islant, with its cause and its fix. Figures name the run
+that made them; all are schematic (nothing is drawn yet).
+
+## Bitcell: long-channel threshold and leakage
+- Seen: sizing the access device for R11 (bitline slew at most 0.4 mV/ps at fast_hot) needed
+  L = 3 um at W = 0.15 um (7.3 uA at fast_hot), and at that length the off current at fast_hot is
+  10 nA, five times the minimum-length device's 2.2 nA (single-device ngspice runs, fast_hot).
+- Cause: sg13_lv devices have a strong halo (reverse short-channel) doping, so the threshold falls
+  with length (tables: Vth of W 0.15 um at typ, 531 mV at L 0.13 um, 229 mV at L 3 um).
+- Fix: none inside the 6T cell at this length; the array's standby share is budgeted from it, and
+  the sizer keeps the access length as a variable. Recorded so the standby figure is read with it.
+
+## Tool trap: alterparam on device geometry
+- Seen: a .control loop of `alterparam la=...; reset; op` over the access length gave currents
+  that did not fall with L beyond 1 um (9.5 uA at L 4 um where a deck written for that length gives
+  5.5 uA, tt).
+- Cause: not found; the loop's results did not follow the parameter.
+- Fix: one deck for each geometry (make tables does so); alterparam is used only for the lowv
+  pattern parameter, whose effect on the preloads is checked by its own two tables.
+
+## Replica ratio and the untracked share
+- Seen: on a first column bench (one column, the replica, a sense amplifier, wordlines from
+  inverters), K_REP = 6 gave a split of 183 mV at typ and 201 mV at ff 1.32 V -40 C; going to 10 cut
+  it only to 147 and 163 mV.
+- Cause: the split is A/K_REP + B with B (the untracked share, the bitline's fall from the trip to
+  SAE) about 90 mV at typ on that bench, the trip inverter switching slowly on RBL's slope.
+- Fix: K_REP = 10 for the first cut (123 to 163 mV at typ, ss 1.08 V 125 C, ff 1.32 V -40 C and
+  sf_cold on the column bench). The untracked share is above R11's 80 mV at typ and stays an open
+  item for the sizer (a faster, higher trip point).
+
+## Long access devices push charge into the bitline
+- Seen: RBL rose from 1.22 V to 1.56 V (tt, 1.2 V) as RWL rose, before falling; each data bitline
+  on a cell's 0 side rose by about 35 mV.
+- Cause: as the 3 um channel forms from its source (the 0 node), the model's charge partition
+  draws part of the inversion charge from the drain, the bitline.
+- Fix: none needed for the split: RBL takes K_REP such steps and falls K_REP times faster, so the
+  step cancels; it delays the trip by about 0.1 ns at typ and is counted in the access time.
+
+## Q latch: slow fall
+- Seen: in the first read bench at typ, Q rose 0.24 ns after SAE but fell 0.76 ns after it.
+- Cause: the first Q latch was written by NMOS stacks against a weak keeper (PMOS 0.15/0.5 um);
+  a 0 pulled QI low quickly, but QIB, and with it Q, then rose only through that keeper.
+- Fix: a set-reset latch of NAND gates, gated by SAE (ratioless, both edges driven).
+
+## Tool: signoff does not read the kit's Rparasitic
+- Seen: `signoff sim` stopped with "the schematic of islant_replica has no .subckt Rparasitic".
+- Cause: signoff's netlist reader knows the kit's cparasitic as a wire load, but not Rparasitic.
+- Fix: the 27 ohm replica wordline wire is a plain resistor; signoff/pending keeps a tool: row.
