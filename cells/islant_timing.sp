@@ -14,7 +14,7 @@
 * WLEN crosses VDD/2 at least 2.34 FO4 after the latest predecode line at every corner run (183 ps at
 * typ, 288 ps at ss 1.08 V 125 C, 125 ps at ff 1.32 V -40 C; scratch runs on this schematic), so an A
 * bit may reach the macro that long after GO without pulsing a wrong wordline (swept: the old row stays
-* below 3 mV for skews up to 130 ps at ff -40 C, 200 ps at typ, 300 ps at ss 125 C, and pulses to 0.24 V
+* below 3 mV for skews up to 130 ps at ff -40 C, 200 ps at typ, 300 ps at ss 125 C, and pulses to 0.26 V
 * at 160 ps, 0.55 V at 250 ps and 0.57 V at 400 ps respectively). The controller's
 * flow must hold the output skew of A against GO below the margin (at least two FO4, as specified).
 * The copy errs late by 10-24 ps: its line also carries the GO_LATE inverter.

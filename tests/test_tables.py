@@ -3,10 +3,10 @@ damaged ngspice output in tests/cases/tables_*. Only test_ngspice_smoke_one_deck
 (marked ngspice; it runs by default and fails if ngspice or the kit is missing).
 
 Cases (tests/cases/):
-  tables_good.raw       a real ngspice-45 ASCII raw file: nmos W 1 L 0.13 typ, VDS 0.6 V, 11 points
-  tables_truncated.raw  the same cut off inside point 5
-  tables_garbled.raw    the same with one value damaged ('-3.78499887#030390e-06')
-  tables_empty.raw      an empty file
+  tables_good_raw.txt       a real ngspice-45 ASCII raw file: nmos W 1 L 0.13 typ, VDS 0.6 V, 11 points
+  tables_truncated_raw.txt  the same cut off inside point 5
+  tables_garbled_raw.txt    the same with one value damaged ('-3.78499887#030390e-06')
+  tables_empty_raw.txt      an empty file
   tables_error.log      ngspice's log of a deck naming an unknown subcircuit
   tables_opfail.log     a log where gmin and source stepping failed and ngspice fell back to a
                         transient op (toolnotes: such a point is not to be trusted)
@@ -169,13 +169,13 @@ def test_inverter_delays_raise_on_unsettled_output():
 # ------------------------------------------------------------------ (4) ngspice output
 
 def test_good_raw_file_parses():
-    r = read_raw_ascii(CASES / "tables_good.raw", expect_vars=("v(g)", "v(d)", "i(vd)"), expect_points=11)
+    r = read_raw_ascii(CASES / "tables_good_raw.txt", expect_vars=("v(g)", "v(d)", "i(vd)"), expect_points=11)
     assert np.allclose(r["v(g)"], np.arange(11) * 0.12)
     assert np.allclose(r["v(d)"], 0.6)
     assert r["i(vd)"][10] == pytest.approx(-3.525157107010580e-04)
 
 
-@pytest.mark.parametrize("case", ["tables_truncated.raw", "tables_garbled.raw", "tables_empty.raw"])
+@pytest.mark.parametrize("case", ["tables_truncated_raw.txt", "tables_garbled_raw.txt", "tables_empty_raw.txt"])
 def test_damaged_raw_file_raises(case):
     with pytest.raises(NgspiceError):
         read_raw_ascii(CASES / case)
@@ -183,7 +183,7 @@ def test_damaged_raw_file_raises(case):
 
 def test_raw_file_with_wrong_point_count_raises():
     with pytest.raises(NgspiceError):
-        read_raw_ascii(CASES / "tables_good.raw", expect_points=121)
+        read_raw_ascii(CASES / "tables_good_raw.txt", expect_points=121)
 
 
 @pytest.mark.parametrize("case", ["tables_error.log", "tables_opfail.log"])
@@ -213,14 +213,14 @@ def test_run_deck_raises_when_output_missing(tmp_path):
     """ngspice exits 0 but writes nothing: an old file of an earlier run must not stand in."""
     run = tmp_path / "run"
     run.mkdir()
-    (run / "lin.raw").write_text((CASES / "tables_good.raw").read_text())  # stale
+    (run / "lin.raw").write_text((CASES / "tables_good_raw.txt").read_text())  # stale
     exe = _fake_ngspice(tmp_path, "exit 0")
     with pytest.raises(NgspiceError, match="wrote no lin.raw"):
         run_deck(run, "* deck\n.end\n", ["lin.raw"], exe=exe)
 
 
 def test_run_deck_raises_on_truncated_output(tmp_path):
-    exe = _fake_ngspice(tmp_path, f"cp {CASES / 'tables_truncated.raw'} lin.raw; exit 0")
+    exe = _fake_ngspice(tmp_path, f"cp {CASES / 'tables_truncated_raw.txt'} lin.raw; exit 0")
     with pytest.raises(NgspiceError, match="truncated"):
         run_deck(tmp_path / "run", "* deck\n.end\n", ["lin.raw"], exe=exe)
 
