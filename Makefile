@@ -1,5 +1,6 @@
 # Islant: 16x16-bit self-timed SRAM macro on IHP SG13G2.
-#   make            builds what the benches need: the controller netlist, the tables, the stimulus
+#   make            builds what the benches need: the controller netlist and the tables
+#   make stimulus   rewrites the benches' committed stimulus (benches/stim) from benches/stimulus.py
 #   make demo       the whole circuit writes and reads at typ and prints its figures (bench rw)
 #   make test       pytest, then signoff run on each configuration in signoff/, then the pending list
 SHELL := /bin/bash
@@ -11,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all ctrl tables stimulus demo test pytest signoff clean
-all: ctrl tables stimulus
+all: ctrl tables
 
 # The controller: SystemVerilog -> Yosys on the kit's cells -> SPICE on the kit's cell subcircuits.
 ctrl: build/ctrl/islant_ctrl.sp build/ctrl/islant_go.sp
@@ -28,7 +29,8 @@ build/tables/.done: $(wildcard tables/*.py)
 	$(PY) tables/make_tables.py --out build/tables --docs docs
 	touch $@
 
-# The benches' generated stimulus (committed; tests/test_benches.py checks it is current).
+# The benches' generated stimulus: committed, and not rewritten by `make`, so that
+# tests/test_benches.py can show a stale copy.
 stimulus:
 	$(PY) benches/gen_stimulus.py benches/stim
 
@@ -40,7 +42,7 @@ pytest: ctrl
 
 # signoff run, whole, on each configuration; SIGNOFF FAIL or ERROR fails the target.
 signoff: ctrl
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p build; set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \

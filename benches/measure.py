@@ -302,9 +302,12 @@ def write(folder, vdd):
 def lowv(folder, vdd):
     """Reads only, at low supply: row 15 (the critical row, all 16 bits) and row 0 (column 15's
     nearest cell) of a checkerboard, then the same of its inverse (second transient, pat = 1).
-    Prints the errors, the least split at SAE over the bits read, and the slowest SAE-to-Q."""
+    Prints the errors, the least split at SAE over the bits read, the slowest SAE-to-Q, and
+    q_before_sae_fall_ns: the least time by which each Q edge comes before its SAE falls. The Q
+    latch closes as SAE falls, and in the product DONE ends SAE (lowv runs the controller's own GO
+    flop with DONE connected), so a latch slower than the self-timed pulse makes this negative."""
     bench, tables = _bench("lowv", folder, ["lowv_0.txt", "lowv_1.txt"])
-    errors, splits, settle, found = 0, [], [], True
+    errors, splits, settle, margins, found = 0, [], [], [], True
     for invert, table in enumerate(tables):
         t = column(table, "time")
         edges = _clock_edges(bench, t, column(table, "v(clk)"), vdd)
@@ -318,13 +321,15 @@ def lowv(folder, vdd):
             if sae is None:
                 found = False
                 continue
+            sae_fall = crossing(t, column(table, "v(xcrit.sae)"), vdd / 2, "fall", sae, stop)
             columns = [c for c in range(stimulus.BITS) if mask >> c & 1]
             splits += _split(t, table, sae, word, columns).values()
             for c, time in _read_edges(t, table, start, stop, word, before, vdd, mask).items():
-                if time is None:
+                if time is None or sae_fall is None:
                     found = False
                 else:
                     settle.append(time - sae)
+                    margins.append(sae_fall - time)
             before = (before & ~mask) | (word & mask)
     say("errors", errors)
     say("found_sae_q", int(found))
@@ -332,6 +337,7 @@ def lowv(folder, vdd):
         say("split_min_mv", min(splits) * 1e3)
     if found and settle:
         say("t_sae_q_max_ns", max(settle) * 1e9)
+        say("q_before_sae_fall_ns", min(margins) * 1e9)
 
 
 def rw(folder, vdd):

@@ -103,9 +103,12 @@ XSP2 SAEN WEB  VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 
 * each, about 100 fF) and 60 um of Metal2 at 0.15 fF/um (9 fF, in islant_macro): four fingers
 XDN SAE SAEN VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=5.624e-13 as=7.844e-13 pd=4.48e-6 ps=6.56e-6 m=1
 XDP SAE SAEN VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=8.512e-13 as=1.187e-12 pd=6e-6 ps=8.84e-6 m=1
-* --- DONE with the write extension: TDN = !TRIP delayed by five slow inverters (long channels, so
+* --- DONE with the write extension: TDN = !TRIP delayed by nine slow inverters (long channels, so
 * the delay follows the corner as the cell's flip does); X = NAND(TDN, WE) = TRIP_delayed | !WE;
-* DONE = TRIP & X. First cut about 1 ns at typ; set from the write bench's flip time and window.
+* DONE = TRIP & X. Five such inverters left the far cell's window (wordline and WEN both high) at
+* 1.6x its flip time at ff 1.32 V 125 C, where the flip is slowest against the chain (write bench;
+* DESIGN_NOTES.md, "Write window"); nine aim at 2x there. A chain that follows the cell's write
+* current (a write replica) is the sizer's and the next issue's.
 XE1N E1 TRIP VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
 XE1P E1 TRIP VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
 XE2N E2 E1 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
@@ -114,8 +117,16 @@ XE3N E3 E2 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.9
 XE3P E3 E2 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
 XE4N E4 E3 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
 XE4P E4 E3 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XE5N TDN E4 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE5P TDN E4 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+XE5N E5 E4 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
+XE5P E5 E4 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+XE6N E6 E5 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
+XE6P E6 E5 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+XE7N E7 E6 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
+XE7P E7 E6 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+XE8N E8 E7 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
+XE8P E8 E7 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+XE9N TDN E8 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
+XE9P TDN E8 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
 * X = NAND(TDN, WE)
 XXN1 XW TDN XN1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=1.02e-13 pd=1.88e-6 ps=0.94e-6 m=1
 XXN2 XN1 WE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=1.02e-13 as=2.04e-13 pd=0.94e-6 ps=1.88e-6 m=1

@@ -1011,10 +1011,20 @@ def test_lowv_known_answer(key, split_min, slow, t_max, tmp_path, monkeypatch, c
     _write_lowv(tmp_path, settle={slow: t_max}, splits={key: split_min / 1e3})
     rc, found, _ = run("lowv", tmp_path, monkeypatch, capsys)
     assert rc == 0
-    assert set(found) == {"errors", "found_sae_q", "split_min_mv", "t_sae_q_max_ns"}
+    assert set(found) == {"errors", "found_sae_q", "split_min_mv", "t_sae_q_max_ns", "q_before_sae_fall_ns"}
     assert found["errors"] == 0 and found["found_sae_q"] == 1
     assert found["split_min_mv"] == pytest.approx(split_min, abs=1e-3)
     assert found["t_sae_q_max_ns"] == pytest.approx(t_max, abs=T_TOL)
+    # SAE is high from 1.5 to 3.2 ns: the slowest Q comes 3.2 - 1.5 - t_max before SAE falls
+    assert found["q_before_sae_fall_ns"] == pytest.approx(3.2 - LOWV_SAE - t_max, abs=T_TOL)
+
+
+def test_lowv_q_after_sae_fall_is_negative(tmp_path, monkeypatch, capsys):
+    """A Q edge 0.3 ns after its SAE fell (a latch slower than the self-timed pulse) prints a
+    negative q_before_sae_fall_ns."""
+    _write_lowv(tmp_path, settle={(0, 0, 4): 3.2 - LOWV_SAE + 0.3})
+    rc, found, _ = run("lowv", tmp_path, monkeypatch, capsys)
+    assert rc == 0 and found["q_before_sae_fall_ns"] == pytest.approx(-0.3, abs=T_TOL)
 
 
 def test_lowv_split_sign_against_the_data(tmp_path, monkeypatch, capsys):

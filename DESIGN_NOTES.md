@@ -48,3 +48,42 @@ that made them; all are schematic (nothing is drawn yet).
 - Seen: `signoff sim` stopped with "the schematic of islant_replica has no .subckt Rparasitic".
 - Cause: signoff's netlist reader knows the kit's cparasitic as a wire load, but not Rparasitic.
 - Fix: the 27 ohm replica wordline wire is a plain resistor; signoff/pending keeps a tool: row.
+
+## Decoder and timing (scratch benches of the decoder and timing blocks, schematic)
+- The first copy of the predecode path in islant_timing did not bound the real path: it copied
+  the select edge and ran up to 16 ps ahead of the slowest real line, which is a deselect. Fix: the
+  copy follows the deselect edge (GO straight into the copy, polarity restored after the line);
+  it now runs 10 to 24 ps behind the worst real line.
+- Cells started at their metastable point: with BL = BLB = VDD the symmetric cell's operating
+  point sat at mid-rail, and the first wordline rose in 94 ps against 119 ps once the cells had
+  settled. Fix: every bench preloads each cell's Q and QB (.ic, benches/stimulus.py).
+- A 77 fF capacitor understates a wordline's rise (108 ps against 119 ps on a real row), because
+  the access gates take most of their charge late in the swing. Fix: the driver was sized on a row
+  of 16 real cells.
+- A false 1.15 V reading on an unselected wordline at the fast corners came from a measuring window
+  that took in the next cycle's wordline. Fix: each window ends at the next address change (in
+  benches/measure.py, each cycle's window ends at the next CLK edge, before which no address moves).
+- Open: GO to WL is 0.69 ns at ss 1.08 V 125 C against the 0.6 ns budget (predecode copy about
+  2.0 FO4, skew margin 2.3 FO4, NAND3 and driver 1.3 FO4); decoder and timing leak 3.0 uA at
+  fast_hot, 136 um of it the off PMOS of the 17 wordline drivers. A shared 24 um header PMOS gated
+  by GO cut that to 1.4 uA and slowed GO to WL by 22 to 33 ps; it needs a port that the partition
+  does not have yet, and stays a choice for the standby issue.
+
+## Write window at the hot corners
+- Seen: the write bench's window at the far cell (its wordline and WEN both above VDD/2) was only
+  1.6x the cell's flip time at ff 1.32 V 125 C (2.67 ns against 1.66 ns), 1.95x at sf 1.08 V 125 C
+  and 1.98x at typ 125 C, against the 2x that R3's write extension aims at; every write still read
+  back right (full signoff run of the first cut).
+- Cause: the flip is slowest when hot (the long access device loses current with temperature,
+  against a pull-up that loses less), while the five-inverter extension chain sped up at ff.
+- Fix: nine inverters in the chain: 3.99 ns against 1.66 ns (2.4x) at ff 1.32 V 125 C, 6.74 ns
+  against 1.96 ns (3.4x) at ss 1.08 V 125 C, with the write cycle still inside 10 ns (write bench,
+  one run at each). A chain that follows the cell's write current is left for the sizer.
+
+## Tool trap: timestep too small with KLU and the default reltol
+- Seen: in the full run, one of the 30 read runs (mismatch sample 8 at typ) stopped at 5.75 ns with
+  "Timestep too small ... trouble with node xb_clk.net1", a node inside the clock buffer that was
+  not switching then. The same deck repeats the failure.
+- Cause: not found; the run passes with any of reltol 1e-4 (2x the time), reltol 5e-4, vntol 1e-5,
+  abstol 1e-10 or rshunt 1e12, and with the SPARSE solver (3x the time).
+- Fix: rshunt = 1e12 in [spice] options (1.3 pA a node, far below any figure measured).
