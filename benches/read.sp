@@ -5,7 +5,8 @@
 * (R7) and half the bits rise while half fall. In the reads D is driven with the opposite of the
 * word read, so a write driver that fired in a read (R2) would flip the cells being read.
 * The rest of each bitline holds the data that leaks most against X (islant_crit's loads).
-* Sources: the kit's buffers from 100 ps PWL edges, CLK through sg13g2_buf_8; each Q drives a
+* Sources: the kit's buffers from 100 ps PWL edges, CLK through sg13g2_buf_2 and sg13g2_buf_8 (the last
+* stage of a clock tree); each Q drives a
 * sg13g2_dfrbpq_1 D pin and 20 fF. Macro (VDDM) and controller (VDDC) supplies are separate.
 * benches/measure.py read prints: t_access_ns (the worse Q edge, CLK at the controller pin to Q
 * at the macro pin, of the measured read), t_q_rise_ns and t_q_fall_ns, t_clk_go_ns apart (R15),

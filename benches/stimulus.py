@@ -156,8 +156,8 @@ def _launched(bench, value_of):
 
 def sources(bench):
     """PWL sources and the kit's buffers in front of the controller's inputs (or, in lowv, the GO
-    flop's and the macro's): CLK through sg13g2_buf_8 (the last stage of a clock tree), the rest
-    through sg13g2_buf_2, all on the controller's supply VDDC."""
+    flop's and the macro's): CLK through sg13g2_buf_2 and then sg13g2_buf_8 (the last stage of a
+    clock tree), the rest through sg13g2_buf_2, all on the controller's supply VDDC."""
     reads = {index: word for index, word, _ in bench.reads()}
     lines = []
     clock = []
@@ -180,7 +180,13 @@ def sources(bench):
         inputs.append((f"d_i{b}", changes, 0, "sg13g2_buf_2"))
     for net, changes, start, buffer in inputs:
         lines.append(f"VS_{net} s_{net} 0 {_pwl(changes, start)}")
-        lines.append(f"XB_{net} {net} s_{net} vddc 0 {buffer}")
+        if buffer == "sg13g2_buf_8":
+            # a clock tree of two stages, so that the last one sees a real edge (a PWL straight into
+            # sg13g2_buf_8 stopped three runs with 'timestep too small' at its inner node)
+            lines.append(f"XB_{net}0 {net}0 s_{net} vddc 0 sg13g2_buf_2")
+            lines.append(f"XB_{net} {net} {net}0 vddc 0 {buffer}")
+        else:
+            lines.append(f"XB_{net} {net} s_{net} vddc 0 {buffer}")
     return lines
 
 

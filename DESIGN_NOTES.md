@@ -80,10 +80,16 @@ that made them; all are schematic (nothing is drawn yet).
   against 1.96 ns (3.4x) at ss 1.08 V 125 C, with the write cycle still inside 10 ns (write bench,
   one run at each). A chain that follows the cell's write current is left for the sizer.
 
-## Tool trap: timestep too small with KLU and the default reltol
-- Seen: in the full run, one of the 30 read runs (mismatch sample 8 at typ) stopped at 5.75 ns with
-  "Timestep too small ... trouble with node xb_clk.net1", a node inside the clock buffer that was
-  not switching then. The same deck repeats the failure.
-- Cause: not found; the run passes with any of reltol 1e-4 (2x the time), reltol 5e-4, vntol 1e-5,
-  abstol 1e-10 or rshunt 1e12, and with the SPARSE solver (3x the time).
-- Fix: rshunt = 1e12 in [spice] options (1.3 pA a node, far below any figure measured).
+## Tool trap: timestep too small at the clock buffer's inner node
+- Seen: in the first full run, one of 30 read runs (mismatch sample 8 at typ) stopped at 5.75 ns
+  with "Timestep too small ... trouble with node xb_clk.net1"; with rshunt = 1e12 added, the next
+  full run passed it but stopped two of 41 lowv runs (samples 3 at -40 C and 9 at 125 C, 1.0 V) at
+  16.4 ns, at the same node. The same decks repeat their failures.
+- Cause: not found. Each time the node was the inner node of sg13g2_buf_8, the clock buffer, which
+  a PWL source drove directly, and the clock was not switching then. Each failing deck passes with
+  any one of: reltol 1e-4 (twice the time) or 5e-4, vntol 1e-5, abstol 1e-10, rshunt 1e12 (the read
+  case only), the SPARSE solver (three times the time), or a sg13g2_buf_2 in front of the
+  sg13g2_buf_8 (the lowv case).
+- Fix: every bench drives the sg13g2_buf_8 through a sg13g2_buf_2 (a two-stage clock tree, as the
+  architecture's "last stage of a clock tree" reads); rshunt = 1e12 and vntol = 1e-5 stay in
+  [spice] options as margin.
