@@ -80,16 +80,18 @@ that made them; all are schematic (nothing is drawn yet).
   against 1.96 ns (3.4x) at ss 1.08 V 125 C, with the write cycle still inside 10 ns (write bench,
   one run at each). A chain that follows the cell's write current is left for the sizer.
 
-## Tool trap: timestep too small at the clock buffer's inner node
+## Tool trap: timestep too small as DONE clears the GO flop
 - Seen: in the first full run, one of 30 read runs (mismatch sample 8 at typ) stopped at 5.75 ns
   with "Timestep too small ... trouble with node xb_clk.net1"; with rshunt = 1e12 added, the next
-  full run passed it but stopped two of 41 lowv runs (samples 3 at -40 C and 9 at 125 C, 1.0 V) at
-  16.4 ns, at the same node. The same decks repeat their failures.
-- Cause: not found. Each time the node was the inner node of sg13g2_buf_8, the clock buffer, which
-  a PWL source drove directly, and the clock was not switching then. Each failing deck passes with
-  any one of: reltol 1e-4 (twice the time) or 5e-4, vntol 1e-5, abstol 1e-10, rshunt 1e12 (the read
-  case only), the SPARSE solver (three times the time), or a sg13g2_buf_2 in front of the
-  sg13g2_buf_8 (the lowv case).
-- Fix: every bench drives the sg13g2_buf_8 through a sg13g2_buf_2 (a two-stage clock tree, as the
-  architecture's "last stage of a clock tree" reads); rshunt = 1e12 and vntol = 1e-5 stay in
-  [spice] options as margin.
+  full run stopped two of 41 lowv runs at about 16.4 ns; with a sg13g2_buf_2 in front of the clock
+  buffer and vntol = 1e-5 as well, three of 40 lowv runs, at the same node or at xb_we_i.net1.
+  Each failing deck repeats its failure.
+- Cause: not found. Every failure came as DONE cleared the GO flop (its clear net switching at
+  about 10 V/ns while CLK was high), where at the default reltol the simulator took its largest
+  step (50 ps) across edges of 100 ps; the nodes named were inner nodes of the kit's buffers.
+  Small changes of the run (tstop, the saved vectors, any one option) move or remove the failure.
+- Fix: reltol = 3e-4 in [spice] options. It carried every failing deck through, and all 41 runs of
+  lowv, the bench that failed most (signoff sim of lowv at typ, 20 samples at each temperature and
+  the 0.9 V run), at 1.2x the time; reltol 1e-4 did the same at 1.7x to 2x. rshunt = 1e12 and
+  vntol = 1e-5 stay as margin, and every bench keeps the two-stage clock tree (sg13g2_buf_2, then
+  sg13g2_buf_8), as the architecture's "last stage of a clock tree" reads.
