@@ -41,10 +41,30 @@ asks for after extraction stand open in signoff/pending until the core is drawn.
 
 ## Results
 
-Schematic figures, all from one `signoff run signoff/islant.toml` of this commit (the run recorded
-in runs/runtime.md); "worst" is over the points each row runs. Limits are the specification's.
+Schematic figures with estimated wire loads, all from the CI run of commit 93d1afe (`bash .ci/run`
+on a clean clone; signoff's table in runs/signoff-ci.md, its cost in runs/runtime.md); "worst" is
+over the corners, temperatures and samples each row runs. Limits are the specification's.
 
-RESULTS-TABLE
+| # | row | limit | figure (worst) | where | status |
+|---|---|---|---|---|---|
+| 1 | read_access: CLK at the controller pin to Q at the macro pin | at most 4.0 ns | 3.15 ns (1.23 ns at ff 1.32 V -40 C) | slow_cold at 125 C | met, schematic |
+| 2 | bitline_split at sense enable, critical column | 70 to 250 mV | 117 to 207 mV | sf_cold 125 C / fs_hot -40 C | met, schematic |
+| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 153 to 176 mV (mean 165, sigma 6.3) | typ | met, schematic |
+| 3 | read_snm | at least 130 mV | 257 mV (356 mV at typ) | fs_hot | met, schematic |
+| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 114 mV | typ at -40 and 125 C | met, schematic |
+| 4 | lowv_q_before_sae_fall (the project's own row, second review case 2) | at least 0 ns | 1.52 ns | typ 125 C, 1.0 V | met, schematic |
+| 5 | write_readback, 10 ns cycle | 0 errors | 0 errors; window 2.4x the far cell's flip time | ff 1.32 V 125 C | met, schematic |
+| 6 | standby_current | at most 4 uA | 7.93 uA | fast_hot | missed (signoff/pending) |
+| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.195 mA (2.3 pJ a cycle) | typ | met, schematic |
+| M | model_access_agreement | within 15% | not built | | signoff/pending |
+| F | function_typ, function: whole circuit with controller | 0 errors | 0 errors; unselected wordlines at most 5.5 mV | every corner | met, schematic |
+| L | ctrl_bench, ctrl_reset, ctrl_setup/hold_slow/fast, ctrl_route | | not built | | signoff/pending |
+| C | core_split (drawn core) | 70 to 250 mV | not drawn | | signoff/pending |
+| S | read_access_stretch | at most 2.5 ns | 3.15 ns | slow_cold 125 C | unmet (stretch, gates nothing) |
+| S | low_supply_0v9_stretch | 0 errors | 0 errors; least split 152 mV | typ, 0.9 V | met (stretch), schematic |
+
+At typ (25 C, the 20 mismatch runs' means): access 1.91 ns, CLK to GO 0.25 ns, GO to SAE 1.31 ns,
+SAE to Q 0.35 ns, split 165 mV; write flip time 0.93 ns at -40 C and 1.73 ns at 125 C.
 
 Budget misses that no row holds yet (DESIGN_NOTES.md): GO to WL 0.69 ns at ss 1.08 V 125 C against
 a 0.6 ns budget, and the periphery's standby leakage.
