@@ -3,14 +3,17 @@
 * high while BLB falls.
 *
 * Strengths, not widths, set the ratios (architecture: islant_bitcell; design review R11). Currents
-* are each device alone at |VGS| = |VDS| = VDD (first-cut runs in DESIGN_NOTES.md, "Bitcell"):
+* are each device alone at |VGS| = |VDS| = VDD, from single-device ngspice decks run while sizing
+* (not committed; typ and fast_hot are also in make tables' idw_*.csv, W 0.15 um):
 *   access   W 0.15 L 3.0: 7.4 uA typ, 7.5 uA fast_hot, 13 uA ff 1.32 V -40 C, 3.6 uA ss 1.08 V 125 C
 *   pull-down W 0.15 L 0.13: 82 uA typ, about 11x the access device (at least 1.5x for read SNM)
 *   pull-up  W 0.15 L 2.0: 0.32x to 0.47x the access device over the five corners (at most 0.6x, write)
-* R11: the read current of the cell (access and pull-down in series) is 7.3 uA at fast_hot, so on an
-* estimated 20 fF bitline the slew is 0.37 mV/ps (at most 0.4 mV/ps). The long access device is
-* also what keeps the read SNM near the hold SNM. Its off current, 10 nA at fast_hot, is most of the
-* array's standby current (long sg13_lv devices have the lower threshold; see DESIGN_NOTES.md).
+* R11: the read current of the cell (access and pull-down in series, a single-cell deck) is 7.3 uA
+* at fast_hot, so on an estimated 20 fF bitline the slew is 0.37 mV/ps (at most 0.4 mV/ps). The long
+* access device is also what keeps the read SNM near the hold SNM (257 mV at fs_hot, 356 mV at typ:
+* bench snm, CI run of 93d1afe). Its off current, 10 nA at fast_hot (make tables, ioff_fast_hot.csv),
+* is most of the array's standby current (long sg13_lv devices have the lower threshold;
+* DESIGN_NOTES.md, "Bitcell").
 *
 * Junctions: BL and BLB contacts, VSS and VDD are shared with the mirrored neighbour cell (half
 * area and perimeter each); Q and QB are the cell's own (W x 0.34 um).

@@ -13,9 +13,10 @@
 * (R3). DONE falls as soon as TRIP does (precharge restored RBL), whatever WE is.
 *
 * Split at SAE (architecture, the cycle): (VDD - V_trip) * C_RBL/(K_REP * C_BL) * I_cell/I_rep +
-* (I_cell/C_BL) * t_u. First cut K_REP = 10 (a column bench at K_REP 6, 8 and 10, DESIGN_NOTES.md
-* "Replica ratio"): 147 mV at typ, 123 mV at ss 1.08 V 125 C, 163 mV at ff 1.32 V -40 C, inside the
-* 95 to 190 mV target with room for mismatch; K_REP is a sizer variable.
+* (I_cell/C_BL) * t_u. First cut K_REP = 10, chosen on a scratch column bench at K_REP 6, 8 and 10
+* (DESIGN_NOTES.md, "Replica ratio"). In the macro (CI run of commit 93d1afe, runs/signoff-ci.md,
+* schematic) the split is 117 mV (sf 1.08 V 125 C) to 207 mV (fs 1.08 V -40 C): inside the 70 to
+* 250 mV limit, but above the 95 to 190 mV target at fs -40 C; K_REP is a sizer variable.
 * Each forced cell's long access device, as its channel forms, pushes about 35 mV into its bitline
 * (charge partition of a 3 um channel); RBL takes K_REP such steps and falls K_REP times faster, so
 * the step cancels in the split and only delays the trip (about 0.1 ns at typ).

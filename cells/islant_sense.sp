@@ -12,18 +12,21 @@
 * Junctions: each device's own diffusion is W x 0.34 um; the stacks' middle nodes and the pairs'
 * common sources are shared (half).
 .subckt islant_sense BL BLB PRE_N SAE Q VDD VSS
-* precharge: 20 fF bitline from 0 V (after a write) to within 10 mV of VDD in about 0.5 ns at
-* slow_cold; 0.5 um gives about 100 uA at typ
+* precharge: restores a 20 fF bitline from 0 V (after a write) before the next cycle; 0.5 um gives
+* about 100 uA at typ, so about 0.25 ns for the first 1.2 V (an estimate, I = C dV/dt; not measured
+* on its own, but every read after a write in benches read, write and rw reads right)
 XPC1 BL  PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 XPC2 BLB PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 * equalise: removes the precharge devices' mismatch before the wordline opens
 XEQ  BL  PRE_N BLB VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-* isolation: PMOS pass the near-VDD levels of the split; 0.5 um lets SL follow BL within a few mV
-* during development (SL is about 4 fF), and opens as SAE rises so the latch need not discharge 20 fF
+* isolation: PMOS pass the near-VDD levels of the split; 0.5 um is meant to let SL (about 4 fF,
+* estimated) follow BL during development, and opens as SAE rises so the latch need not discharge
+* 20 fF
 XIS1 BL  SAE SL  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 XIS2 BLB SAE SLB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
-* latch pair: W*L = 0.2 um2 each for an offset sigma near 10 mV (at most 12 mV untrimmed, budget);
-* L 0.2 um rather than minimum for matching, at a small cost in speed
+* latch pair: W*L = 0.2 um2 each, sized by area for an offset sigma near 10 mV (the budget: at most
+* 12 mV untrimmed); L 0.2 um rather than minimum for matching, at a small cost in speed. The offset
+* is not measured yet (signoff/pending, sense_offset)
 XLN1 SL  SLB TAIL VSS sg13_lv_nmos w=1.0u l=0.2u ng=1 ad=3.4e-13 as=1.7e-13 pd=2.68e-6 ps=1.34e-6 m=1
 XLN2 SLB SL  TAIL VSS sg13_lv_nmos w=1.0u l=0.2u ng=1 ad=3.4e-13 as=1.7e-13 pd=2.68e-6 ps=1.34e-6 m=1
 * latch loads: half the NMOS width, so the NMOS pair decides and the PMOS only restore the high side

@@ -2,9 +2,10 @@
 * low for D = 0 or BLB low for D = 1 through a two-NMOS stack; with WEN low both stacks are off and
 * the column belongs to the sense amplifier. WEN comes from WE & WLEN (R2) and ends on RWL_FAR
 * falling (R5), in islant_timing.
-* Sizes: each stack of two 1.0 um devices takes a 20 fF bitline from 1.2 V to 0.1 V in about 0.15 ns
-* at typ, well inside the flip time of the cell; it then holds the bitline against the 7 uA of the
-* cell's access device with a few mV of drop.
+* Sizes: each stack of two 1.0 um devices (about 150 uA at typ) takes a 20 fF bitline from 1.2 V to
+* near 0 V in about 0.15 ns (an estimate, I = C dV/dt), well inside the far cell's flip time (0.93 to
+* 2.0 ns over the corners, write bench, CI run of 93d1afe); it then holds the bitline against the
+* 7 uA of the cell's access device.
 * Junctions: the stack's middle node is shared (half); the bitline drain is the device's own.
 .subckt islant_wdrv D WEN BL BLB VDD VSS
 * D inverter: DB selects the BL stack

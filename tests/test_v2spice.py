@@ -1,5 +1,6 @@
 """Tests of ctrl/v2spice.py (structural Verilog -> SPICE on the kit's sg13g2 cells) and of the real
-controller build (ctrl/build.sh: Yosys + the writer). Inputs are in tests/cases/ctrl_*.
+controller build (ctrl/build.sh: Yosys + the writer). Inputs are in tests/cases/ctrl_*; the broken
+netlists are ctrl_small.v with one line changed, written by the tests themselves (BROKEN).
 
 Nothing here skips: without PDK_ROOT, the kit's files, or Yosys the tests fail.
 """
@@ -69,18 +70,54 @@ def test_small_netlist_gives_known_spice(tmp_path):
     assert got == want
 
 
+# Each broken netlist is ctrl_small.v with one line changed: (the line as it is, as it becomes).
+BROKEN = {
+    "ctrl_unknown.v": ("  sg13g2_inv_1 _2_ (", "  sg13g2_inv_7 _2_ ("),      # a cell the kit does not have
+    "ctrl_garbled.v": ("    .A(_0_),", "    .A(_0_)"),                  # a comma missing
+    "ctrl_badport.v": ("    .Y(\\u.n1 )", "    .Z(\\u.n1 )"),            # a port sg13g2_inv_1 does not have
+    "ctrl_missing.v": ("    .B(X[1]),", None),                          # port B of sg13g2_nand2_1 left out
+}
+
+
+def broken(folder: Path, name: str) -> Path:
+    """ctrl_small.v with the one change of BROKEN[name], written as folder/name; the line changed
+    must occur exactly once, so a change to ctrl_small.v can't leave a case unbroken."""
+    old, new = BROKEN[name]
+    lines = (CASES / "ctrl_small.v").read_text().split("\n")
+    assert lines.count(old) == 1, f"{name}: ctrl_small.v must hold {old!r} once"
+    at = lines.index(old)
+    lines[at:at + 1] = [] if new is None else [new]
+    path = folder / name
+    path.write_text("\n".join(lines))
+    return path
+
+
+def garbled_line() -> int:
+    """The line where the parser meets the garbled statement's end: the one after the changed one."""
+    return (CASES / "ctrl_small.v").read_text().split("\n").index(BROKEN["ctrl_garbled.v"][0]) + 2
+
+
 @pytest.mark.parametrize("case, message", [
     ("ctrl_unknown.v", r"unknown cell sg13g2_inv_7"),
-    ("ctrl_garbled.v", r"ctrl_garbled\.v:23: cannot parse"),
+    ("ctrl_garbled.v", None),
     ("ctrl_badport.v", r"sg13g2_inv_1: the kit cell has no port Z"),
     ("ctrl_missing.v", r"port B of the kit cell is not connected"),
     ("ctrl_empty.v", r"module ctrl_small: the module is empty"),
 ])
 def test_bad_netlist_fails(tmp_path, case, message):
-    r = run_v2spice(case, tmp_path)
+    inputs = tmp_path / "in"
+    inputs.mkdir()
+    source = broken(inputs, case) if case in BROKEN else CASES / case
+    if message is None:
+        message = rf"ctrl_garbled\.v:{garbled_line()}: cannot parse"
+    out = tmp_path / "out"
+    r = subprocess.run(
+        [sys.executable, str(V2SPICE), str(source), "--kit-spice", str(KIT_SPICE),
+         "--rtl", str(CASES / "ctrl_small.sv"), "--outdir", str(out)],
+        capture_output=True, text=True, env={**os.environ, "PDK_ROOT": PDK_ROOT})
     assert r.returncode != 0, f"{case} was accepted"
     assert re.search(message, r.stderr), r.stderr
-    assert not list(tmp_path.glob("*.sp")), "a failed run left a SPICE file"
+    assert not (out.exists() and list(out.glob("*.sp"))), "a failed run left a SPICE file"
 
 
 # --- the real build ------------------------------------------------------------------------------

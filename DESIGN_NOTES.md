@@ -21,8 +21,8 @@ that made them; all are schematic (nothing is drawn yet).
   pattern parameter, whose effect on the preloads is checked by its own two tables.
 
 ## Replica ratio and the untracked share
-- Seen: on a first column bench (one column, the replica, a sense amplifier, wordlines from
-  inverters), K_REP = 6 gave a split of 183 mV at typ and 201 mV at ff 1.32 V -40 C; going to 10 cut
+- Seen: on a scratch column bench (not committed: one column, the replica, a sense amplifier,
+  wordlines from inverters, schematic), K_REP = 6 gave a split of 183 mV at typ and 201 mV at ff 1.32 V -40 C; going to 10 cut
   it only to 147 and 163 mV.
 - Cause: the split is A/K_REP + B with B (the untracked share, the bitline's fall from the trip to
   SAE) about 90 mV at typ on that bench, the trip inverter switching slowly on RBL's slope.
@@ -31,7 +31,8 @@ that made them; all are schematic (nothing is drawn yet).
   item for the sizer (a faster, higher trip point).
 
 ## Long access devices push charge into the bitline
-- Seen: RBL rose from 1.22 V to 1.56 V (tt, 1.2 V) as RWL rose, before falling; each data bitline
+- Seen: on the same scratch column bench, RBL rose from 1.22 V to 1.56 V (tt, 1.2 V) as RWL rose,
+  before falling; each data bitline
   on a cell's 0 side rose by about 35 mV.
 - Cause: as the 3 um channel forms from its source (the 0 node), the model's charge partition
   draws part of the inversion charge from the drain, the bitline.
@@ -39,7 +40,9 @@ that made them; all are schematic (nothing is drawn yet).
   step cancels; it delays the trip by about 0.1 ns at typ and is counted in the access time.
 
 ## Q latch: slow fall
-- Seen: in the first read bench at typ, Q rose 0.24 ns after SAE but fell 0.76 ns after it.
+- Seen: in the first read bench at typ (signoff sim read at typ, 25 C, on the first cut; schematic),
+  Q rose 0.24 ns after SAE but fell 0.76 ns after it. With the set-reset latch the same run gave
+  0.34 ns for the slower edge.
 - Cause: the first Q latch was written by NMOS stacks against a weak keeper (PMOS 0.15/0.5 um);
   a 0 pulled QI low quickly, but QIB, and with it Q, then rose only through that keeper.
 - Fix: a set-reset latch of NAND gates, gated by SAE (ratioless, both edges driven).
@@ -95,3 +98,38 @@ that made them; all are schematic (nothing is drawn yet).
   the 0.9 V run), at 1.2x the time; reltol 1e-4 did the same at 1.7x to 2x. rshunt = 1e12 and
   vntol = 1e-5 stay as margin, and every bench keeps the two-stage clock tree (sg13g2_buf_2, then
   sg13g2_buf_8), as the architecture's "last stage of a clock tree" reads.
+
+## Tables: an operating point that fell back to a transient
+- Seen: with abstol = 1e-15 in the table decks, the DC operating point at VGS = 0 failed and ngspice
+  fell back to a transient solution (make tables' log check stopped the run).
+- Cause: an absolute current tolerance below what the PSP devices' off currents can be solved to.
+- Fix: reltol 1e-6 and abstol 1e-14 in the table decks; gds then moves by at most 0.7% against a
+  looser run, at the lowest currents only (make tables, tables/decks.py).
+
+## Bench and measurement faults that the tests found
+- benches/measure.py write read stimulus.RAIL_FRACTION, which stimulus.py does not define, so the
+  write bench crashed on every table (tests/test_measure.py). Fix: the module's own RAIL_FRACTION.
+- lowv printed split_min_mv when one read's SAE was missing, though the least split might have been
+  that read's. Fix: printed only when every read's SAE was found.
+- The power bench's second word, 0x3A5C, was ~X, so one read of the measured window moved no Q.
+  Fix: 0x6B94, neither X nor ~X.
+- The write bench took the far cell's flip direction from the cell's state at the wordline's rise,
+  which misses a cell that has already flipped. Fix: from the data written.
+
+## Standby current: row 6 missed
+- Seen: 7.93 uA at fast_hot against at most 4 uA (standby bench, CI run of 93d1afe). By block, from
+  one leakage deck of each block at ff 1.32 V 125 C (schematic, not committed): array 3.2 uA,
+  decoder 2.5, sense 1.0, timing 0.6, replica 0.4, write drivers 0.3.
+- Cause: the array's share is the 10 nA off current of each cell's long access device (R11's
+  length, low threshold); the decoder's is the off PMOS of the 17 wordline drivers (136 um).
+- Fix: not yet. Floating the bitlines in standby does not help (the cells' 1 sides then feed what
+  their 0 sides leak); a header on the wordline drivers halves the decoder's share (scratch runs,
+  "Decoder and timing" above). Open in signoff/pending.
+
+## Budget misses the rows do not hold (CI run of 93d1afe, schematic)
+- Read path at ss 1.08 V 125 C: GO to SAE 2.19 ns against the 1.5 ns of the budget's GO-to-WL plus
+  WL-to-SAE; SAE to Q 0.57 ns against 0.5 ns; access 3.15 ns against the 3.0 ns target (limit 4.0).
+- Split 207 mV at fs 1.08 V -40 C, above the 95 to 190 mV target (limit 250).
+- Decoder and wordline energy about 1 pJ a cycle against 0.5 pJ (scratch decoder runs); the macro's
+  whole supply current still meets row 7 (0.195 mA against 0.5 mA).
+These are the sizer's inputs; none is a row of the specification.

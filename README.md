@@ -66,8 +66,9 @@ over the corners, temperatures and samples each row runs. Limits are the specifi
 At typ (25 C, the 20 mismatch runs' means): access 1.91 ns, CLK to GO 0.25 ns, GO to SAE 1.31 ns,
 SAE to Q 0.35 ns, split 165 mV; write flip time 0.93 ns at -40 C and 1.73 ns at 125 C.
 
-Budget misses that no row holds yet (DESIGN_NOTES.md): GO to WL 0.69 ns at ss 1.08 V 125 C against
-a 0.6 ns budget, and the periphery's standby leakage.
+Budget misses that no row holds yet are listed in DESIGN_NOTES.md ("Budget misses"): at ss 1.08 V
+125 C, GO to SAE 2.19 ns and SAE to Q 0.57 ns (CI run above), GO to WL 0.69 ns against 0.6 ns
+(scratch decoder runs); the split's 207 mV at fs -40 C above the 190 mV target.
 
 ## Commands
 
