@@ -4,7 +4,8 @@
 then `signoff run signoff/islant.toml`, whose verdict was SIGNOFF OPEN (every failed item on
 signoff/pending); 1664 s of wall time for the whole of .ci/run, 1615 s of it the spec check.
 The table below is signoff's own summary of that run (build/signoff/islant/spec/table.md),
-copied here unchanged. Every figure is from the schematic with estimated wire loads: nothing is
+copied here unchanged. The CI run of commit a353515 (comments, docs and tests only changed; 1661 s)
+gave the same table to the last digit. Every figure is from the schematic with estimated wire loads: nothing is
 drawn yet, so "with the core extracted" in a row's wording is not yet true of its figure
 (signoff/pending, extract_*).
 
