@@ -10,7 +10,8 @@
 *     most against the read it measures;
 *   - on each other row's wordline, the gate load of its 15 missing cells as one islant_wlload15,
 *     plus that row's estimated wire.
-* Bitline and wordline wires are the same estimates as islant_array and islant_row.
+* Bitline, wordline and VSSA wires are the same estimates as islant_array and islant_row. Every cell
+* and load has its pull-down sources on VSSA, the array's switched ground, and its bodies on VSS (R17).
 * Until the core is drawn this deck is schematic throughout. Once islant_core is drawn and
 * extracted, the rows read_access, bitline_split(_mismatch) and write_readback must run on the
 * extracted cells: this deck is then to be generated from the extracted core (critical row, critical
@@ -20,12 +21,13 @@
 .include ../cells/islant_replica.sp
 .include ../cells/islant_periph.sp
 
-* The rest of one bitline pair: 15 cells as one cell of 15x width (gates low).
-.subckt islant_blload BL BLB VDD VSS
+* The rest of one bitline pair: 15 cells as one cell of 15x width (gates low); pull-down sources on
+* VSSA, bodies on VSS, as in islant_bitcell.
+.subckt islant_blload BL BLB VDD VSSA VSS
 XAL BL  VSS Q  VSS sg13_lv_nmos w=2.25u l=3.0u ng=1 ad=3.825e-13 as=7.65e-13 pd=7.35e-6 ps=14.7e-6 m=1
 XAR BLB VSS QB VSS sg13_lv_nmos w=2.25u l=3.0u ng=1 ad=3.825e-13 as=7.65e-13 pd=7.35e-6 ps=14.7e-6 m=1
-XDL Q  QB VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=7.65e-13 as=3.825e-13 pd=14.7e-6 ps=7.35e-6 m=1
-XDR QB Q  VSS VSS sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=7.65e-13 as=3.825e-13 pd=14.7e-6 ps=7.35e-6 m=1
+XDL Q  QB VSSA VSS sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=7.65e-13 as=3.825e-13 pd=14.7e-6 ps=7.35e-6 m=1
+XDR QB Q  VSSA VSS sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=7.65e-13 as=3.825e-13 pd=14.7e-6 ps=7.35e-6 m=1
 XUL Q  QB VDD VDD sg13_lv_pmos w=2.25u l=2.0u ng=1 ad=7.65e-13 as=3.825e-13 pd=14.7e-6 ps=7.35e-6 m=1
 XUR QB Q  VDD VDD sg13_lv_pmos w=2.25u l=2.0u ng=1 ad=7.65e-13 as=3.825e-13 pd=14.7e-6 ps=7.35e-6 m=1
 .ends islant_blload
@@ -40,24 +42,24 @@ XG1 VDD WL VDD VSS sg13_lv_nmos w=2.25u l=3.0u ng=1 ad=3.825e-13 as=7.65e-13 pd=
 .subckt islant_critcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N WE SAE DONE RWL_FAR VDD VSS
++ RWL PRE_N WE SAE DONE RWL_FAR VDD VSSA VSS
 XR15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL15 VDD VSS islant_row
-XC0 BL15 BLB15 WL0 VDD VSS islant_bitcell
-XC1 BL15 BLB15 WL1 VDD VSS islant_bitcell
-XC2 BL15 BLB15 WL2 VDD VSS islant_bitcell
-XC3 BL15 BLB15 WL3 VDD VSS islant_bitcell
-XC4 BL15 BLB15 WL4 VDD VSS islant_bitcell
-XC5 BL15 BLB15 WL5 VDD VSS islant_bitcell
-XC6 BL15 BLB15 WL6 VDD VSS islant_bitcell
-XC7 BL15 BLB15 WL7 VDD VSS islant_bitcell
-XC8 BL15 BLB15 WL8 VDD VSS islant_bitcell
-XC9 BL15 BLB15 WL9 VDD VSS islant_bitcell
-XC10 BL15 BLB15 WL10 VDD VSS islant_bitcell
-XC11 BL15 BLB15 WL11 VDD VSS islant_bitcell
-XC12 BL15 BLB15 WL12 VDD VSS islant_bitcell
-XC13 BL15 BLB15 WL13 VDD VSS islant_bitcell
-XC14 BL15 BLB15 WL14 VDD VSS islant_bitcell
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL15 VDD VSSA VSS islant_row
+XC0 BL15 BLB15 WL0 VDD VSSA VSS islant_bitcell
+XC1 BL15 BLB15 WL1 VDD VSSA VSS islant_bitcell
+XC2 BL15 BLB15 WL2 VDD VSSA VSS islant_bitcell
+XC3 BL15 BLB15 WL3 VDD VSSA VSS islant_bitcell
+XC4 BL15 BLB15 WL4 VDD VSSA VSS islant_bitcell
+XC5 BL15 BLB15 WL5 VDD VSSA VSS islant_bitcell
+XC6 BL15 BLB15 WL6 VDD VSSA VSS islant_bitcell
+XC7 BL15 BLB15 WL7 VDD VSSA VSS islant_bitcell
+XC8 BL15 BLB15 WL8 VDD VSSA VSS islant_bitcell
+XC9 BL15 BLB15 WL9 VDD VSSA VSS islant_bitcell
+XC10 BL15 BLB15 WL10 VDD VSSA VSS islant_bitcell
+XC11 BL15 BLB15 WL11 VDD VSSA VSS islant_bitcell
+XC12 BL15 BLB15 WL12 VDD VSSA VSS islant_bitcell
+XC13 BL15 BLB15 WL13 VDD VSSA VSS islant_bitcell
+XC14 BL15 BLB15 WL14 VDD VSSA VSS islant_bitcell
 XWL0 WL0 VDD VSS islant_wlload15
 XWL1 WL1 VDD VSS islant_wlload15
 XWL2 WL2 VDD VSS islant_wlload15
@@ -89,21 +91,21 @@ XCWL11 WL11 VSS cparasitic c=9.6f
 XCWL12 WL12 VSS cparasitic c=9.6f
 XCWL13 WL13 VSS cparasitic c=9.6f
 XCWL14 WL14 VSS cparasitic c=9.6f
-XLD0 BL0 BLB0 VDD VSS islant_blload
-XLD1 BL1 BLB1 VDD VSS islant_blload
-XLD2 BL2 BLB2 VDD VSS islant_blload
-XLD3 BL3 BLB3 VDD VSS islant_blload
-XLD4 BL4 BLB4 VDD VSS islant_blload
-XLD5 BL5 BLB5 VDD VSS islant_blload
-XLD6 BL6 BLB6 VDD VSS islant_blload
-XLD7 BL7 BLB7 VDD VSS islant_blload
-XLD8 BL8 BLB8 VDD VSS islant_blload
-XLD9 BL9 BLB9 VDD VSS islant_blload
-XLD10 BL10 BLB10 VDD VSS islant_blload
-XLD11 BL11 BLB11 VDD VSS islant_blload
-XLD12 BL12 BLB12 VDD VSS islant_blload
-XLD13 BL13 BLB13 VDD VSS islant_blload
-XLD14 BL14 BLB14 VDD VSS islant_blload
+XLD0 BL0 BLB0 VDD VSSA VSS islant_blload
+XLD1 BL1 BLB1 VDD VSSA VSS islant_blload
+XLD2 BL2 BLB2 VDD VSSA VSS islant_blload
+XLD3 BL3 BLB3 VDD VSSA VSS islant_blload
+XLD4 BL4 BLB4 VDD VSSA VSS islant_blload
+XLD5 BL5 BLB5 VDD VSSA VSS islant_blload
+XLD6 BL6 BLB6 VDD VSSA VSS islant_blload
+XLD7 BL7 BLB7 VDD VSSA VSS islant_blload
+XLD8 BL8 BLB8 VDD VSSA VSS islant_blload
+XLD9 BL9 BLB9 VDD VSSA VSS islant_blload
+XLD10 BL10 BLB10 VDD VSSA VSS islant_blload
+XLD11 BL11 BLB11 VDD VSSA VSS islant_blload
+XLD12 BL12 BLB12 VDD VSSA VSS islant_blload
+XLD13 BL13 BLB13 VDD VSSA VSS islant_blload
+XLD14 BL14 BLB14 VDD VSSA VSS islant_blload
 * estimated bitline wires, 16 fF each, as in islant_array
 XCBL0 BL0 VSS cparasitic c=16f
 XCBLB0 BLB0 VSS cparasitic c=16f
@@ -137,7 +139,9 @@ XCBL14 BL14 VSS cparasitic c=16f
 XCBLB14 BLB14 VSS cparasitic c=16f
 XCBL15 BL15 VSS cparasitic c=16f
 XCBLB15 BLB15 VSS cparasitic c=16f
-XREP RWL PRE_N WE SAE DONE RWL_FAR VDD VSS islant_replica
+* estimated VSSA wire, as in islant_array
+XCVSSA VSSA VSS cparasitic c=106f
+XREP RWL PRE_N WE SAE DONE RWL_FAR VDD VSSA VSS islant_replica
 .ends islant_critcore
 
 * islant_crit: islant_macro's ports, with islant_critcore in place of islant_core.
@@ -147,12 +151,12 @@ XREP RWL PRE_N WE SAE DONE RWL_FAR VDD VSS islant_replica
 XCORE BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N WE SAE DONE RWL_FAR VDD VSS islant_critcore
++ RWL PRE_N WE SAE DONE RWL_FAR VDD VSSA VSS islant_critcore
 XPER BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL PRE_N SAE RWL_FAR A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS islant_periph
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSSA VSS islant_periph
 XCDONE DONE VSS cparasitic c=6f
 .ends islant_crit

@@ -214,37 +214,55 @@ def _split(t, table, when, word, columns, prefix="xcrit"):
 
 
 def read(folder, vdd):
-    """The measured read is the bench's third cycle (index 2); the first read only sets Q to ~X."""
+    """The bench's one cycle is the measured read: row 15 preloaded with X, the Q latches with ~X.
+    Access and its segments (CLK to GO, GO to WL15, WL15 to SAE, SAE to the slowest Q), the split at
+    SAE on column 15, the untracked delay (TRIP to SAE) and share (R11) and SAE's 10-90% rise; a
+    found flag for each edge,
+    and the figures that rest on an edge only when it was found."""
     bench, (table,) = _bench("read", folder, ["read.txt"])
     t = column(table, "time")
     edges = _clock_edges(bench, t, column(table, "v(clk)"), vdd)
     reads = bench.reads()
     say("errors", _sampled_errors(t, table, edges, reads, vdd))
-    (_, before, _), (index, word, _) = reads[0], reads[-1]
+    index, word, _ = reads[-1]
     start, stop = edges[index], edges[index + 1]
     go = crossing(t, column(table, "v(go)"), vdd / 2, "rise", start, stop)
-    sae = crossing(t, column(table, "v(xcrit.sae)"), vdd / 2, "rise", start, stop)
-    q = _read_edges(t, table, start, stop, word, before, vdd)
+    wl = crossing(t, column(table, "v(xcrit.wl15)"), vdd / 2, "rise", start, stop)
+    trip = crossing(t, column(table, "v(xcrit.xcore.xrep.trip)"), vdd / 2, "rise", start, stop)
+    sae_v = column(table, "v(xcrit.sae)")
+    sae = crossing(t, sae_v, vdd / 2, "rise", start, stop)
+    sae_10 = crossing(t, sae_v, 0.1 * vdd, "rise", start, stop)
+    sae_90 = None if sae_10 is None else crossing(t, sae_v, 0.9 * vdd, "rise", sae_10, stop)
+    q = _read_edges(t, table, start, stop, word, bench.latch, vdd)
     found_q = all(time is not None for time in q.values())
-    say("found_go", int(go is not None))
-    say("found_sae", int(sae is not None))
+    found = {"go": go, "wl": wl, "trip": trip, "sae": sae, "sae_rise": sae_90}
+    for name, edge in found.items():
+        say(f"found_{name}", int(edge is not None))
     say("found_q", int(found_q))
     if go is not None:
         say("t_clk_go_ns", (go - start) * 1e9)
+    if go is not None and wl is not None:
+        say("t_go_wl_ns", (wl - go) * 1e9)
     if found_q:
         rises = [time - start for c, time in q.items() if word >> c & 1]
         falls = [time - start for c, time in q.items() if not word >> c & 1]
         say("t_q_rise_ns", max(rises) * 1e9)
         say("t_q_fall_ns", max(falls) * 1e9)
         say("t_access_ns", max(rises + falls) * 1e9)
+    if sae_90 is not None:
+        say("t_sae_rise_ns", (sae_90 - sae_10) * 1e9)
     if sae is not None:
-        split = _split(t, table, sae, word, range(stimulus.BITS))
-        say("split_mv", split[stimulus.BITS - 1] * 1e3)
-        say("split_min_mv", min(split.values()) * 1e3)
-        if go is not None:
-            say("t_go_sae_ns", (sae - go) * 1e9)
+        critical = stimulus.BITS - 1
+        say("split_mv", _split(t, table, sae, word, [critical])[critical] * 1e3)
+        if wl is not None:
+            say("t_wl_sae_ns", (sae - wl) * 1e9)
         if found_q:
             say("t_sae_q_ns", max(time - sae for time in q.values()) * 1e9)
+        if trip is not None:
+            say("t_trip_sae_ns", (sae - trip) * 1e9)
+            # the side that the data discharges: BLB for a 1 (a 1 leaves BL high)
+            falling = column(table, f"v(xcrit.{'blb' if word >> critical & 1 else 'bl'}{critical})")
+            say("untracked_mv", (value_at(t, falling, trip) - value_at(t, falling, sae)) * 1e3)
 
 
 def _overruns(t, table, edges, vdd):
@@ -367,13 +385,107 @@ def _supply_current(folder, name, start_cycle, stop_cycle):
     return bench, -average(t, column(table, "i(vddm)"), edges[start_cycle], edges[stop_cycle])
 
 
+STANDBY_BLOCKS = [("array", "vdda"), ("replica", "vddr"), ("footer", "vddf"), ("decoder", "vddd"),
+                  ("timing", "vddt"), ("sense", "vdds"), ("wdrv", "vddw")]
+
+
+def standby_levels_ok(table, vdd):
+    """1 if every standby output sits at its level through the whole run, within 10% of VDD of its
+    rail (R20): the wordlines and RWL, PRE_N (bitlines precharged), SAE and WEN low; each Q at
+    whichever rail it started at. Else 0."""
+    low = [f"v(xmac.wl{r})" for r in range(stimulus.WORDS)] + ["v(xmac.rwl)", "v(xmac.pre_n)", "v(xmac.sae)", "v(xmac.xper.wen)"]
+    ok = all(np.max(column(table, name)) <= RAIL_FRACTION * vdd for name in low)
+    for c in range(stimulus.BITS):
+        q = column(table, f"v(q{c})")
+        rail = vdd if q[0] > vdd / 2 else 0.0
+        ok = ok and np.max(np.abs(q - rail)) <= RAIL_FRACTION * vdd
+    return int(ok)
+
+
 def standby(folder, vdd):
-    """The macro's standby current, averaged over the last idle cycle, after a write set a known
-    state and two idle cycles let it settle; the cycle before is printed beside it."""
-    bench, last = _supply_current(folder, "standby", len(stimulus.BENCHES["standby"].ops) - 1, len(stimulus.BENCHES["standby"].ops))
-    _, before = _supply_current(folder, "standby", len(bench.ops) - 2, len(bench.ops) - 1)
-    say("i_standby_ua", last * 1e6)
-    say("i_standby_before_ua", before * 1e6)
+    """The macro's standby current, block by block, each from its own supply source, averaged over
+    the last of the bench's idle cycles, and their sum; the sum over the cycle before is printed
+    beside it (it shows the run has settled), and VSSA's level and drift over the measured cycle
+    (R16)."""
+    bench, (table,) = _bench("standby", folder, ["standby.txt"])
+    t = column(table, "time")
+    edges = bench.edges()
+    last, before = (edges[-2], edges[-1]), (edges[-3], edges[-2])
+    shares = {}
+    for block, source in STANDBY_BLOCKS:
+        # ngspice gives a source's current flowing into its positive node: a block draws -i
+        shares[block] = -average(t, column(table, f"i({source})"), *last)
+    total_before = sum(-average(t, column(table, f"i({source})"), *before) for _, source in STANDBY_BLOCKS)
+    vssa = column(table, "v(xmac.vssa)")
+    say("i_standby_ua", sum(shares.values()) * 1e6)
+    say("i_standby_before_ua", total_before * 1e6)
+    for block, current in shares.items():
+        say(f"i_{block}_ua", current * 1e6)
+    say("vssa_mv", value_at(t, vssa, last[1]) * 1e3)
+    say("vssa_drift_mv", (value_at(t, vssa, last[1]) - value_at(t, vssa, last[0])) * 1e3)
+    say("standby_levels_ok", standby_levels_ok(table, vdd))
+
+
+def retention(folder, vdd):
+    """Standby as a mode: the pattern held through the standby hold at VSSA's retention level, then
+    every word read back (benches/retention.sp defines the figures). The hold is the bench's first
+    ops, ME low; the wake edge is the first read's CLK edge."""
+    bench, (table,) = _bench("retention", folder, ["retention.txt"])
+    t = column(table, "time")
+    edges = _clock_edges(bench, t, column(table, "v(clk)"), vdd)
+    reads = bench.reads()
+    hold = reads[0][0]
+    if any(op.kind != "N" for op in bench.ops[:hold]) or hold == 0:
+        raise MeasureError("the retention bench must start with its standby hold (ME low) before the reads")
+    wake = edges[hold]
+    say("errors", _sampled_errors(t, table, edges, reads, vdd))
+    # the first read whose every bit is right at its sampling edge
+    first_right = None
+    for k, (index, word, mask) in enumerate(reads):
+        if _sampled_errors(t, table, edges, [(index, word, mask)], vdd) == 0:
+            first_right = k
+            break
+    found = first_right is not None
+    say("found_right_read", int(found))
+    if found:
+        index = reads[first_right][0]
+        say("wake_cycles", index + 1 - hold)
+        say("t_wake_ns", (edges[index + 1] - wake) * 1e9)
+    # access of each read, and the split at SAE over every read and column
+    sae_v = column(table, "v(xmac.sae)")
+    before, accesses, splits, found_sae = bench.latch, [], [], True
+    for index, word, mask in reads:
+        start, stop = edges[index], edges[index + 1]
+        q = _read_edges(t, table, start, stop, word, before, vdd, mask)
+        if q and all(time is not None for time in q.values()):
+            accesses.append(max(q.values()) - start)
+        elif q:
+            accesses.append(None)
+        sae = crossing(t, sae_v, vdd / 2, "rise", start, stop)
+        if sae is None:
+            found_sae = False
+        else:
+            splits += _split(t, table, sae, word, range(stimulus.BITS), prefix="xmac").values()
+        before = word
+    say("found_sae", int(found_sae))
+    if accesses and accesses[0] is not None:
+        say("t_wake_access_ns", accesses[0] * 1e9)
+    later = [a for a in accesses[1:]]
+    if later and all(a is not None for a in later):
+        say("t_access_max_ns", max(later) * 1e9)
+    if found_sae and splits:
+        say("split_min_mv", min(splits) * 1e3)
+    # the hold: VSSA and Q from the start to the wake edge
+    vssa = column(table, "v(xmac.vssa)")
+    say("vssa_hold_mv", value_at(t, vssa, wake) * 1e3)
+    say("vssa_hold_drift_mv", (value_at(t, vssa, wake) - vssa[0]) * 1e3)
+    inside = t <= wake
+    worst = 0.0
+    for c in range(stimulus.BITS):
+        qc = column(table, f"v(q{c})")[inside]
+        rail = vdd if bench.latch >> c & 1 else 0.0
+        worst = max(worst, float(np.max(np.abs(qc - rail))))
+    say("q_standby_from_rail_pct", worst / vdd * 100)
 
 
 def power(folder, vdd):
@@ -384,7 +496,39 @@ def power(folder, vdd):
     say("energy_pj", current * vdd * stimulus.PERIOD * 1e12)
 
 
-BENCHES = {"snm": snm, "read": read, "write": write, "lowv": lowv, "rw": rw, "standby": standby, "power": power}
+HOLD_END, WAKE_SAMPLE = 20e-9, 30e-9   # benches/hold.sp: the hold's end (PRE_N rises) and the sampling
+
+
+def hold(folder, vdd):
+    """The array's hold at VSSA's retention level and its wake (benches/hold.sp defines the figures):
+    a checkerboard, row r column c holding (r + c) mod 2."""
+    table = read_table(folder / "hold.txt")
+    t, vssa = column(table, "time"), column(table, "v(vssa)")
+    if t[-1] < WAKE_SAMPLE - 1e-12:
+        raise MeasureError(f"hold.txt: the run ends at {t[-1]:.4g} s, before {WAKE_SAMPLE:.4g} s")
+    during = t <= HOLD_END
+    lost, least = 0, math.inf
+    for r in range(stimulus.WORDS):
+        for c in range(stimulus.BITS):
+            high, low = ("q", "qb") if (r + c) % 2 else ("qb", "q")
+            node = f"xcore.xarr.xr{r}.xc{c}"
+            v_high, v_low = column(table, f"v({node}.{high})"), column(table, f"v({node}.{low})")
+            held = (np.min(v_high[during]) >= (1 - RAIL_FRACTION) * vdd
+                    and np.max((v_low - vssa)[during]) <= RAIL_FRACTION * vdd
+                    and bit(value_at(t, v_high, WAKE_SAMPLE), vdd) == 1
+                    and bit(value_at(t, v_low, WAKE_SAMPLE), vdd) == 0)
+            lost += not held
+            least = min(least, value_at(t, v_high, HOLD_END) - value_at(t, v_low, HOLD_END))
+    say("vssa_level_mv", value_at(t, vssa, HOLD_END) * 1e3)
+    say("vssa_drift_mv", (value_at(t, vssa, HOLD_END) - vssa[0]) * 1e3)
+    say("i_core_na", -average(t, column(table, "i(vdd)"), t[0], HOLD_END) * 1e9)
+    say("hold_diff_min_mv", least * 1e3)
+    say("vssa_wake_mv", value_at(t, vssa, WAKE_SAMPLE) * 1e3)
+    say("cells_lost", lost)
+
+
+BENCHES = {"snm": snm, "read": read, "write": write, "lowv": lowv, "rw": rw, "standby": standby, "power": power,
+           "hold": hold, "retention": retention}
 
 
 def main(argv):

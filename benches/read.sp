@@ -1,18 +1,25 @@
-* read: read access, bitline split at sense enable, on the critical deck with the controller
-* (rows read_access, bitline_split, bitline_split_mismatch, read_access_stretch).
-* Three cycles of 10 ns (benches/stimulus.py, bench read): read row 15 holding ~X, so every Q moves
-* to ~X; write X into row 15; read row 15 again, the measured read, in which every Q must move back
-* (R7) and half the bits rise while half fall. In the reads D is driven with the opposite of the
-* word read, so a write driver that fired in a read (R2) would flip the cells being read.
+* read: read access, bitline split at sense enable and the read path's timing, on the critical
+* deck with the controller (rows read_access, bitline_split, bitline_split_mismatch,
+* read_access_stretch, untracked_share).
+* One cycle of 10 ns (benches/stimulus.py, bench read): a read of row 15, which is preloaded with X,
+* while the Q latches are preloaded with ~X, so every Q must move (R7) and half the bits rise while
+* half fall. Preloads stand in for the first cut's two cycles before it (a read of ~X, a write of X);
+* the write-then-read case of R2 stays in the write bench. D is driven with the opposite of the word
+* read, so a write driver that fired in a read (R2) would flip the cells being read.
 * The rest of each bitline holds the data that leaks most against X (islant_crit's loads).
 * Sources: the kit's buffers from 100 ps PWL edges, CLK through sg13g2_buf_2 and sg13g2_buf_8 (the last
 * stage of a clock tree); each Q drives a
 * sg13g2_dfrbpq_1 D pin and 20 fF. Macro (VDDM) and controller (VDDC) supplies are separate.
 * benches/measure.py read prints: t_access_ns (the worse Q edge, CLK at the controller pin to Q
-* at the macro pin, of the measured read), t_q_rise_ns and t_q_fall_ns, t_clk_go_ns apart (R15),
-* split_mv on the critical column at SAE rising (positive when in the direction of the data),
-* split_min_mv over all 16 columns, t_sae_q_ns (the slowest Q after SAE, R10), errors (every bit of
-* both reads, sampled at the next CLK edge and right only within 10% of its rail), and found flags.
+* at the macro pin), t_q_rise_ns and t_q_fall_ns, split_mv on the critical column (15) at SAE
+* rising (positive when in the direction of the data), errors (every bit sampled at the next CLK
+* edge, right only within 10% of its rail, R10); the access in segments: t_clk_go_ns (R15),
+* t_go_wl_ns (GO to WL15; the row's wordline is one node, so WL15 is its far end too), t_wl_sae_ns,
+* t_sae_q_ns (the slowest Q after SAE); untracked_mv (R11: the fall of column 15's falling bitline
+* from RBL's trip, the replica's trip inverter output TRIP crossing VDD/2, to SAE crossing VDD/2 at
+* the sense amplifiers; SAE is one node along the sense row), t_trip_sae_ns (that delay) and
+* t_sae_rise_ns (SAE's 10-90% rise);
+* a found flag for each edge. Saved: only the nodes these need.
 .include islant_crit.sp
 .include ../build/ctrl/islant_ctrl.sp
 .include ../build/ctrl/islant_go.sp
@@ -59,8 +66,8 @@ XQW15 q15 0 cparasitic c=20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(go) v(done) v(xcrit.sae) v(xcrit.wl15) v(xcrit.bl0) v(xcrit.bl1) v(xcrit.bl2) v(xcrit.bl3) v(xcrit.bl4) v(xcrit.bl5) v(xcrit.bl6) v(xcrit.bl7) v(xcrit.bl8) v(xcrit.bl9) v(xcrit.bl10) v(xcrit.bl11) v(xcrit.bl12) v(xcrit.bl13) v(xcrit.bl14) v(xcrit.bl15) v(xcrit.blb0) v(xcrit.blb1) v(xcrit.blb2) v(xcrit.blb3) v(xcrit.blb4) v(xcrit.blb5) v(xcrit.blb6) v(xcrit.blb7) v(xcrit.blb8) v(xcrit.blb9) v(xcrit.blb10) v(xcrit.blb11) v(xcrit.blb12) v(xcrit.blb13) v(xcrit.blb14) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(clk) v(go) v(xcrit.wl15) v(xcrit.xcore.xrep.trip) v(xcrit.sae) v(xcrit.bl15) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 50p $&tstopc
-wrdata read.txt v(clk) v(go) v(done) v(xcrit.sae) v(xcrit.wl15) v(xcrit.bl0) v(xcrit.bl1) v(xcrit.bl2) v(xcrit.bl3) v(xcrit.bl4) v(xcrit.bl5) v(xcrit.bl6) v(xcrit.bl7) v(xcrit.bl8) v(xcrit.bl9) v(xcrit.bl10) v(xcrit.bl11) v(xcrit.bl12) v(xcrit.bl13) v(xcrit.bl14) v(xcrit.bl15) v(xcrit.blb0) v(xcrit.blb1) v(xcrit.blb2) v(xcrit.blb3) v(xcrit.blb4) v(xcrit.blb5) v(xcrit.blb6) v(xcrit.blb7) v(xcrit.blb8) v(xcrit.blb9) v(xcrit.blb10) v(xcrit.blb11) v(xcrit.blb12) v(xcrit.blb13) v(xcrit.blb14) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata read.txt v(clk) v(go) v(xcrit.wl15) v(xcrit.xcore.xrep.trip) v(xcrit.sae) v(xcrit.bl15) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

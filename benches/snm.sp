@@ -3,13 +3,13 @@
 * (Xa's QB, Xb's Q) from a swept source, and the other node is read: the two half-cell transfer
 * curves of the butterfly. benches/measure.py snm finds the largest square in each lobe and prints
 * both lobes and the smaller, read_snm_mv. The forcing sources are the measurement, not part of
-* the macro.
+* the macro. VSSA (the pull-down sources) is at VSS, as the footer holds it in an access.
 .include ../cells/islant_bitcell.sp
 .param vdd=1.2
 .csparam vddc={vdd}
 VDD vdd 0 {vdd}
-Xa vdd vdd vdd vdd 0 islant_bitcell
-Xb vdd vdd vdd vdd 0 islant_bitcell
+Xa vdd vdd vdd vdd 0 0 islant_bitcell
+Xb vdd vdd vdd vdd 0 0 islant_bitcell
 Va xa.qb 0 0
 Vb xb.q 0 0
 .control

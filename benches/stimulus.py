@@ -38,6 +38,9 @@ class Bench:
     valid: dict = dataclasses.field(default_factory=dict)   # op index -> mask of bits that are real reads
     deck: str = "macro"  # "macro" (xmac, the whole array) or "crit" (xcrit, the critical deck)
     invert: bool = False  # lowv: the preloads are written as expressions of the parameter pat
+    vssa: bool = False    # standby, retention: the macro starts in standby, with the array's ground
+                          # VSSA preloaded at its retention level (the deck's parameter vssa0, R16)
+                          # and each cell preloaded on its high node only, its low node following VSSA
 
     def edges(self):
         return [FIRST + k * PERIOD for k in range(len(self.ops) + 1)]
@@ -77,8 +80,11 @@ def checkerboard(row):
 
 
 def _rw_data():
-    """Data unique to each of the four words, every bit taking both values among them."""
-    return {0: 0x3C5A, 5: 0xA5C3, 10: 0x5A3C, 15: 0xC3A5}
+    """Data unique to each of the four words, every bit taking both values among them, and such that
+    the eight values D and ~D of the four words all differ: a read that returned another word's D or
+    ~D (an aliased row, two wordlines at once) then reads wrong in every cycle (R9). The first cut's
+    0x3C5A, 0xA5C3, 0x5A3C, 0xC3A5 were four values only (~D of word 0 was D of word 15)."""
+    return {0: 0x3C5A, 5: 0x96E1, 10: 0x5AC3, 15: 0xE187}
 
 
 def _random_words(seed, skip=()):
@@ -105,6 +111,28 @@ def _crit(name, ops, extra=None):
     return bench
 
 
+def _read():
+    """One read of X from row 15, the measured read, with row 15 preloaded at X and the Q latches at
+    ~X, so every Q must move (R7) and half the bits rise while half fall; preloads in place of the
+    first cut's read of ~X and write of X before it (two cycles, R18). The write-then-read case of
+    R2 is the write bench's, whose cycles keep it."""
+    bench = _crit("read", [Op("R", 15)])
+    bench.preload = {15: X}
+    bench.latch = ~X & MASK
+    return bench
+
+
+def _write():
+    """Writes of X and of ~X into row 15 (preloaded at ~X), each read back in the next cycle, whose D
+    is the opposite of the word read (R2: a write driver that fired at the write-then-read boundary
+    would flip the cells read). The Q latches are preloaded at ~X, so the write of X must leave Q at
+    ~X (R3) and the read after it must move every Q (R7); the preload stands in for the first cut's
+    opening read of ~X (one cycle of five, R18)."""
+    bench = _crit("write", [Op("W", 15, X), Op("R", 15), Op("W", 15, ~X & MASK), Op("R", 15)])
+    bench.latch = ~X & MASK
+    return bench
+
+
 def _lowv():
     board = {r: checkerboard(r) for r in range(WORDS)}
     bench = Bench("lowv", [Op("R", 15), Op("R", 0)], {15: board[15]}, deck="crit", invert=True)
@@ -116,8 +144,25 @@ def _lowv():
 
 
 def _standby():
-    ops = [Op("W", 5, X), Op("N"), Op("N"), Op("N")]
-    return Bench("standby", ops, _random_words(2), latch=0)
+    """Standby from the start: ME low for four cycles (the clock running), every cell and Q latch
+    preloaded and VSSA at its retention level, in place of a write cycle, which would switch the
+    footer on and leave VSSA to recharge on leakage alone for far longer than the run (R16)."""
+    ops = [Op("N"), Op("N"), Op("N"), Op("N")]
+    return Bench("standby", ops, _random_words(2), latch=0, vssa=True)
+
+
+RETENTION_HOLD = 2      # standby cycles before the macro is woken
+
+
+def _retention():
+    """Standby as a mode (R16, R20): every word holds a known pattern (preloaded in place of 16 write
+    cycles), ME is low for RETENTION_HOLD cycles with VSSA at its retention level, then ME rises and
+    every word is read back, 0 to 15. The words are 16 distinct values whose complements are none of
+    them, every bit taking both values (seed 4), so a word read from the wrong row, or inverted,
+    reads wrong; the Q latches start at ~word 0, so the first read after standby moves every Q."""
+    words = _random_words(4)
+    ops = [Op("N")] * RETENTION_HOLD + [Op("R", w) for w in range(WORDS)]
+    return Bench("retention", ops, words, latch=~words[0] & MASK, vssa=True)
 
 
 def _power():
@@ -127,11 +172,12 @@ def _power():
 
 
 BENCHES = {
-    "read": _crit("read", [Op("R", 15), Op("W", 15, X), Op("R", 15)]),
-    "write": _crit("write", [Op("R", 15), Op("W", 15, X), Op("R", 15), Op("W", 15, ~X & MASK), Op("R", 15)]),
+    "read": _read(),
+    "write": _write(),
     "lowv": _lowv(),
     "rw": _rw(),
     "standby": _standby(),
+    "retention": _retention(),
     "power": _power(),
 }
 
@@ -211,7 +257,11 @@ def preloads(bench):
     lines = []
 
     def cell(node, value):
-        lines.append(f".ic v({node}.q)={_level(value, bench.invert)} v({node}.qb)={_level(1 - value, bench.invert)}")
+        if bench.vssa:
+            # the high node only: the low node sits at VSSA through its on pull-down
+            lines.append(f".ic v({node}.{'q' if value else 'qb'})={{vdd}}")
+        else:
+            lines.append(f".ic v({node}.q)={_level(value, bench.invert)} v({node}.qb)={_level(1 - value, bench.invert)}")
 
     for row, word in sorted(bench.preload.items()):
         for column in range(BITS):
@@ -224,6 +274,8 @@ def preloads(bench):
     for column, value in sorted(bench.loads.items()):
         cell(f"xcrit.xcore.xld{column}", value)
     top = "xmac" if bench.deck == "macro" else "xcrit"
+    if bench.vssa:
+        lines.append(f".ic v({top}.vssa)={{vssa0}}")
     for column in range(BITS):
         value = (bench.latch >> column) & 1
         lines.append(f".ic v({top}.xper.xsa{column}.qi)={_level(value, bench.invert)} "

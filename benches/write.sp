@@ -1,8 +1,9 @@
 * write: writes at 10 ns on the critical deck with the controller (row write_readback).
-* Five cycles (benches/stimulus.py, bench write): read row 15 holding ~X; write X; read it back;
-* write ~X; read it back. The far cell (row 15, column 15) flips both ways. In the reads D is
-* driven with the opposite of the word read (R2).
-* benches/measure.py write prints: errors (wrong bits of the three reads, sampled at the next CLK
+* Four cycles (benches/stimulus.py, bench write): row 15 preloaded at ~X and the Q latches at ~X
+* (in place of the first cut's opening read of ~X, R18); write X; read it back; write ~X; read it
+* back. The far cell (row 15, column 15) flips both ways. In the reads D is driven with the opposite
+* of the word read (R2), so the write-then-read boundary is tested twice.
+* benches/measure.py write prints: errors (wrong bits of the two reads, sampled at the next CLK
 * edge within 10% of the rail; Q bits that moved during a write, R3; cycles not ended by the next
 * edge), q_changes and overruns apart, flip_ns (the slower flip of the far cell, from its
 * wordline's 50% rise to Q and QB crossing), window_ns (the shorter time both its wordline and WEN

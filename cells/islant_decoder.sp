@@ -24,9 +24,10 @@
 * middle), as = (ng/2 + 1) x (W/ng) x 0.34 um; perimeters likewise.
 *
 * Internal nodes: AkB address complement; Pk_N predecode NAND2 output, Pk_S its stack node; Pk the
-* predecode line; WLr_N the row's NAND3 output, WLr_S1 / WLr_S2 its stack nodes (S1 under WLEN).
+* predecode line; WLr_N the row's NAND3 output, WLr_S1 / WLr_S2 its stack nodes (S1 under WLEN);
+* VWL the wordline drivers' headed supply, HDR_N the header's gate.
 .subckt islant_decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
-+ WL14 WL15 RWL VDD VSS
++ WL14 WL15 RWL PRE_N VDD VSS
 
 * --- address complements ------------------------------------------------------------------------
 * AkB drives two predecode NAND2 inputs (2 x 5.7 fF) and a few um of local wire, about 12 fF; the
@@ -142,7 +143,7 @@ XP3E_WL0 WL0_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p
 XP3M_WL0 WL0_N P4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL0 WL0_N P0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL0 WL0 WL0_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL0 WL0 WL0_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL0 WL0 WL0_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL1: row 1, P4 & P1
 XN3T_WL1 WL1_N WLEN WL1_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL1 WL1_S1 P4 WL1_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -151,7 +152,7 @@ XP3E_WL1 WL1_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p
 XP3M_WL1 WL1_N P4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL1 WL1_N P1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL1 WL1 WL1_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL1 WL1 WL1_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL1 WL1 WL1_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL2: row 2, P4 & P2
 XN3T_WL2 WL2_N WLEN WL2_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL2 WL2_S1 P4 WL2_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -160,7 +161,7 @@ XP3E_WL2 WL2_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p
 XP3M_WL2 WL2_N P4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL2 WL2_N P2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL2 WL2 WL2_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL2 WL2 WL2_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL2 WL2 WL2_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL3: row 3, P4 & P3
 XN3T_WL3 WL3_N WLEN WL3_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL3 WL3_S1 P4 WL3_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -169,7 +170,7 @@ XP3E_WL3 WL3_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p
 XP3M_WL3 WL3_N P4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL3 WL3_N P3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL3 WL3 WL3_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL3 WL3 WL3_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL3 WL3 WL3_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL4: row 4, P5 & P0
 XN3T_WL4 WL4_N WLEN WL4_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL4 WL4_S1 P5 WL4_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -178,7 +179,7 @@ XP3E_WL4 WL4_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p
 XP3M_WL4 WL4_N P5 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL4 WL4_N P0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL4 WL4 WL4_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL4 WL4 WL4_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL4 WL4 WL4_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL5: row 5, P5 & P1
 XN3T_WL5 WL5_N WLEN WL5_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL5 WL5_S1 P5 WL5_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -187,7 +188,7 @@ XP3E_WL5 WL5_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p
 XP3M_WL5 WL5_N P5 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL5 WL5_N P1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL5 WL5 WL5_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL5 WL5 WL5_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL5 WL5 WL5_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL6: row 6, P5 & P2
 XN3T_WL6 WL6_N WLEN WL6_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL6 WL6_S1 P5 WL6_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -196,7 +197,7 @@ XP3E_WL6 WL6_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p
 XP3M_WL6 WL6_N P5 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL6 WL6_N P2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL6 WL6 WL6_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL6 WL6 WL6_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL6 WL6 WL6_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL7: row 7, P5 & P3
 XN3T_WL7 WL7_N WLEN WL7_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL7 WL7_S1 P5 WL7_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -205,7 +206,7 @@ XP3E_WL7 WL7_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p
 XP3M_WL7 WL7_N P5 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL7 WL7_N P3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL7 WL7 WL7_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL7 WL7 WL7_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL7 WL7 WL7_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL8: row 8, P6 & P0
 XN3T_WL8 WL8_N WLEN WL8_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL8 WL8_S1 P6 WL8_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -214,7 +215,7 @@ XP3E_WL8 WL8_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p
 XP3M_WL8 WL8_N P6 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL8 WL8_N P0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL8 WL8 WL8_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL8 WL8 WL8_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL8 WL8 WL8_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL9: row 9, P6 & P1
 XN3T_WL9 WL9_N WLEN WL9_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL9 WL9_S1 P6 WL9_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -223,7 +224,7 @@ XP3E_WL9 WL9_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p
 XP3M_WL9 WL9_N P6 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL9 WL9_N P1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL9 WL9 WL9_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL9 WL9 WL9_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL9 WL9 WL9_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL10: row 10, P6 & P2
 XN3T_WL10 WL10_N WLEN WL10_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL10 WL10_S1 P6 WL10_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -232,7 +233,7 @@ XP3E_WL10 WL10_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.40
 XP3M_WL10 WL10_N P6 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL10 WL10_N P2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL10 WL10 WL10_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL10 WL10 WL10_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL10 WL10 WL10_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL11: row 11, P6 & P3
 XN3T_WL11 WL11_N WLEN WL11_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL11 WL11_S1 P6 WL11_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -241,7 +242,7 @@ XP3E_WL11 WL11_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.40
 XP3M_WL11 WL11_N P6 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL11 WL11_N P3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL11 WL11 WL11_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL11 WL11 WL11_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL11 WL11 WL11_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL12: row 12, P7 & P0
 XN3T_WL12 WL12_N WLEN WL12_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL12 WL12_S1 P7 WL12_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -250,7 +251,7 @@ XP3E_WL12 WL12_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.40
 XP3M_WL12 WL12_N P7 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL12 WL12_N P0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL12 WL12 WL12_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL12 WL12 WL12_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL12 WL12 WL12_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL13: row 13, P7 & P1
 XN3T_WL13 WL13_N WLEN WL13_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL13 WL13_S1 P7 WL13_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -259,7 +260,7 @@ XP3E_WL13 WL13_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.40
 XP3M_WL13 WL13_N P7 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL13 WL13_N P1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL13 WL13 WL13_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL13 WL13 WL13_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL13 WL13 WL13_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL14: row 14, P7 & P2
 XN3T_WL14 WL14_N WLEN WL14_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL14 WL14_S1 P7 WL14_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -268,7 +269,7 @@ XP3E_WL14 WL14_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.40
 XP3M_WL14 WL14_N P7 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL14 WL14_N P2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL14 WL14 WL14_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL14 WL14 WL14_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL14 WL14 WL14_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL15: row 15, P7 & P3
 XN3T_WL15 WL15_N WLEN WL15_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_WL15 WL15_S1 P7 WL15_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -277,7 +278,7 @@ XP3E_WL15 WL15_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.40
 XP3M_WL15 WL15_N P7 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL15 WL15_N P3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_WL15 WL15 WL15_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
-XPWD_WL15 WL15 WL15_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+XPWD_WL15 WL15 WL15_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * RWL: replica row: both predecode inputs tied to VDD, WLEN alone
 XN3T_RWL RWL_N WLEN RWL_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 XN3M_RWL RWL_S1 VDD RWL_S2 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.34u ps=3.34u m=1
@@ -287,4 +288,26 @@ XP3M_RWL RWL_N VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p 
 XP3B_RWL RWL_N VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XNWD_RWL RWL RWL_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
 XPWD_RWL RWL RWL_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
+* --- shared header on the 16 wordline drivers (standby; DESIGN_NOTES.md, "Standby") ---------------
+* The wordline drivers' PMOS (136 um with RWL's, off with VDS = VDD while every wordline is low)
+* were 2.0 of the decoder's 2.4 uA at fast_hot. The 16 data wordline drivers' sources share VWL,
+* which the header ties to VDD only while PRE_N is high, from GO's rise until RWL_FAR has fallen
+* (islant_timing, R5): the whole of every access, from before WLEN rises until the wordline has
+* fallen. In standby and between accesses the header is off and VWL sags (to 1.11 V at typ in the
+* read bench's first 4 ns) until the header's own off current carries what the drivers leak; the
+* wordlines stay low on the drivers' NMOS, their NAND3s holding WLr_N high while WLEN is low.
+* RWL's driver stays on VDD: with it on VWL too, the two drivers rising at once dipped VWL by 150 mV
+* and RWL's later rise (and so SAE's) cost 59 ps of access at typ with a 24 um header, 29 ps (43 ps
+* at ss 1.08 V 125 C) with 48 um; with RWL on VDD, 24 um costs 2.6 ps of access and 12.8 ps of GO
+* to WL at ss 1.08 V 125 C, and 3.2 mV of split, for 0.1 uA more standby than RWL headed (read and
+* standby benches, scratch runs before the sizer's and the replica's changes, schematic; DESIGN_NOTES.md).
+* The decoder then leaks 0.91 uA at fast_hot, most of it the six low predecode lines' driver PMOS
+* (22 um) and the selected NAND2s' PMOS, RWL's driver and the header's own off current.
+* HDR_N = !PRE_N, nmos 2.0 / pmos 1.0: its fall (header on) is the edge that counts, 5.7 fF on PRE_N;
+*   the pmos only holds the header off. HDR_N falls about 0.3 ns after GO at typ, and VWL is back at
+*   VDD before WLEN rises.
+* Header pmos 24 um (ng=4), minimum length, for one driver rising at a time (3x its 8 um).
+XNHI HDR_N PRE_N VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XPHI HDR_N PRE_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XHDR VWL HDR_N VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u m=1
 .ends islant_decoder

@@ -3,18 +3,22 @@
 * between them (cells/README.md: Metal2 at 0.15 fF/um over the run stated beside each).
 * islant_macro joins it to islant_core; the critical deck (benches/islant_crit.sp) joins it to the
 * critical row and column, so both views share this one netlist of the periphery.
+* VSSA is the array's switched ground: islant_footer ties it to VSS in every access (on PRE_N) and
+* clamps it at its retention level in standby.
 .include islant_sense.sp
 .include islant_wdrv.sp
 .include islant_decoder.sp
 .include islant_timing.sp
+.include islant_footer.sp
 .subckt islant_periph BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL PRE_N SAE RWL_FAR A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
-XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS islant_decoder
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSSA VSS
+XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL PRE_N VDD VSS islant_decoder
 XTIM GO WE RWL_FAR WLEN WEN PRE_N VDD VSS islant_timing
+XFOOT PRE_N VSSA VDD VSS islant_footer
 XSA0 BL0 BLB0 PRE_N SAE Q0 VDD VSS islant_sense
 XSA1 BL1 BLB1 PRE_N SAE Q1 VDD VSS islant_sense
 XSA2 BL2 BLB2 PRE_N SAE Q2 VDD VSS islant_sense

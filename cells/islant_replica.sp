@@ -7,29 +7,33 @@
 * RBL falls K_REP times faster than a bitline under one cell. The other 16 - K_REP cells sit on RBL
 * with their gates off, as the load that a bitline's unselected cells are. RBL carries the bitline's
 * estimated wire (16 fF) and its precharge device, so C_RBL follows C_BL over corners.
-* RBL -> trip inverter (TRIP) -> NAND with !WE -> SAE driver: sense enable for 16 sense tails, kept
+* RBL -> trip inverter (TRIP) -> NAND with !WE -> two inverters -> SAE driver (islant_sae): sense
+* enable for 16 sense tails, kept
 * from the sense amplifiers in writes (R3). DONE comes from the ungated TRIP: at once in reads, and
 * in writes only after the extension chain, so the write window is at least twice the flip time
 * (R3). DONE falls as soon as TRIP does (precharge restored RBL), whatever WE is.
 *
 * Split at SAE (architecture, the cycle): (VDD - V_trip) * C_RBL/(K_REP * C_BL) * I_cell/I_rep +
-* (I_cell/C_BL) * t_u. First cut K_REP = 10, chosen on a scratch column bench at K_REP 6, 8 and 10
-* (DESIGN_NOTES.md, "Replica ratio"). In the macro (CI run of commit 93d1afe, runs/signoff-ci.md,
-* schematic) the split is 117 mV (sf 1.08 V 125 C) to 207 mV (fs 1.08 V -40 C): inside the 70 to
-* 250 mV limit, but above the 95 to 190 mV target at fs -40 C; K_REP is a sizer variable.
+* (I_cell/C_BL) * t_u. K_REP = 8 is the sizer's (make size, runs/size.md, lhs point 52; the first
+* cut's 10 came from a scratch column bench). With the faster SAE path the untracked share fell, so
+* fewer forced cells keep the split at sf 1.08 V 125 C above the 95 mV target (column deck: 97.3 to
+* 169.1 mV over sf and fs at both temperatures); the first cut gave 117 to 207 mV in the macro (CI
+* run of 93d1afe).
 * Each forced cell's long access device, as its channel forms, pushes about 35 mV into its bitline
 * (charge partition of a 3 um channel); RBL takes K_REP such steps and falls K_REP times faster, so
 * the step cancels in the split and only delays the trip (about 0.1 ns at typ).
 
-* The replica's forced cell: islant_bitcell's six devices, with the storage node Q tied to VSS.
-* Identical devices keep the layout and the loads of the array's cell.
-.subckt islant_rcell RBL RBLB RWLC VDD VSS
-XAL RBL  RWLC VSS VSS sg13_lv_nmos w=0.15u l=3.0u ng=1 ad=2.55e-14 as=5.1e-14 pd=0.49e-6 ps=0.98e-6 m=1
+* The replica's forced cell: islant_bitcell's six devices, with the storage node Q tied to VSSA,
+* the array's switched ground, so that a forced cell discharges RBL through the same footer (and
+* the same IR drop) as a read cell its bitline, and the replica keeps tracking the array. Bodies on
+* VSS, as in islant_bitcell (R17). Identical devices keep the layout and the loads of the array's cell.
+.subckt islant_rcell RBL RBLB RWLC VDD VSSA VSS
+XAL RBL  RWLC VSSA VSS sg13_lv_nmos w=0.15u l=3.0u ng=1 ad=2.55e-14 as=5.1e-14 pd=0.49e-6 ps=0.98e-6 m=1
 XAR RBLB RWLC QB  VSS sg13_lv_nmos w=0.15u l=3.0u ng=1 ad=2.55e-14 as=5.1e-14 pd=0.49e-6 ps=0.98e-6 m=1
-XDL VSS QB  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
-XDR QB  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
-XUL VSS QB  VDD VDD sg13_lv_pmos w=0.15u l=2.0u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
-XUR QB  VSS VDD VDD sg13_lv_pmos w=0.15u l=2.0u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
+XDL VSSA QB  VSSA VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
+XDR QB  VSSA VSSA VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
+XUL VSSA QB  VDD VDD sg13_lv_pmos w=0.15u l=2.0u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
+XUR QB  VSSA VDD VDD sg13_lv_pmos w=0.15u l=2.0u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
 .ends islant_rcell
 
 * The gate load that one cell puts on a wordline: the access device on the cell's 0 side (channel
@@ -41,7 +45,52 @@ XG0 VSS WL VSS VSS sg13_lv_nmos w=0.15u l=3.0u ng=1 ad=2.55e-14 as=5.1e-14 pd=0.
 XG1 VDD WL VDD VSS sg13_lv_nmos w=0.15u l=3.0u ng=1 ad=2.55e-14 as=5.1e-14 pd=0.49e-6 ps=0.98e-6 m=1
 .ends islant_wlload
 
-.subckt islant_replica RWL PRE_N WE SAE DONE RWL_FAR VDD VSS
+* The SAE path: RBL -> trip inverter (TRIP, also to the DONE logic) -> NAND with !WE -> two
+* inverters -> SAE driver, for the 16 sense amplifiers, kept from them in writes (R3). A subcircuit
+* of its own so that the sense bench (benches/sense.sp) fires its amplifier from this very path.
+* The first cut went from the NAND straight to the driver (stage efforts about 4 and 12): SAE rose
+* over 0.24 ns (10-90%, typ) and 0.36 ns (ss 1.08 V 125 C) with a shelf near mid-rail, where the
+* sense amplifiers' isolation devices were still on while their tails turned on (DESIGN_NOTES.md,
+* "SAE path"). Four stages, each skewed towards the edge that fires SAE (its other edge only ends
+* the pulse), keep every stage's effort near 4: SAE's rise is 3 times faster and TRIP to SAE is
+* shorter (scratch runs of the sense bench, nominal devices; the read bench's figures are in
+* DESIGN_NOTES.md). The driver's width is the sizer's; XB2 is sized for it (about a sixth of its
+* PMOS width).
+.subckt islant_sae RBL WE TRIP SAE VDD VSS
+* trip inverter: balanced (PMOS twice the NMOS width), so V_trip is near VDD/2 and follows VDD; it
+* drives the NAND and the DONE path, about 6 fF
+XTN TRIP RBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-6 ps=1.88e-6 m=1
+XTP TRIP RBL VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-6 ps=3.08e-6 m=1
+* write gating: WEB = !WE; SAEN = NAND(TRIP, WEB)
+XWN WEB WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+XWP WEB WE VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
+* NAND2 skewed low: its NMOS stack (1.2 um each) pulls SAEN down early in TRIP's slow rise (TRIP
+* follows RBL's slope: 10-90% in about 0.2 ns at typ, 0.35 ns at ss 1.08 V 125 C); PMOS 0.4 um only
+* restore SAEN as the cycle ends, and keep the NAND's input (1.6 um) off TRIP's back
+XSN1 SAEN TRIP SN1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=2.04e-13 pd=3.08e-6 ps=1.54e-6 m=1
+XSN2 SN1  WEB  VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=2.04e-13 as=4.08e-13 pd=1.54e-6 ps=3.08e-6 m=1
+XSP1 SAEN TRIP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-6 ps=1.48e-6 m=1
+XSP2 SAEN WEB  VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-6 ps=1.48e-6 m=1
+* XB1, skewed high (PMOS 1.6 um): SAEP rises as SAEN falls; drives XB2's 3.6 um (effort about 2)
+XB1N SAEP SAEN VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48e-6 ps=1.48e-6 m=1
+XB1P SAEP SAEN VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=5.44e-13 as=5.44e-13 pd=3.88e-6 ps=3.88e-6 m=1
+* XB2, skewed low (NMOS 2.4 um, two fingers): SAED falls as SAEP rises; drives the driver's 18 um
+* (effort about 5 on its fast edge)
+XB2N SAED SAEP VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 ad=4.08e-13 as=8.16e-13 pd=3.08e-6 ps=6.16e-6 m=1
+XB2P SAED SAEP VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-6 ps=3.08e-6 m=1
+* SAE driver, skewed high: raises SAE: 16 sense amplifiers (tail, two isolation 0.5 um and two NAND
+* 0.6 and 0.45 um gates each) and 60 um of Metal2 at 0.15 fF/um (9 fF, in islant_periph); the NMOS
+* ends the pulse. Width is the sizer's (make size, runs/size.md, lhs point 52: PMOS 7.28 um, NMOS in
+* the ratio 4/14 of the SAE-path mend's 14/4 um): the mend's 14 um PMOS leaked in standby, and the
+* Kriging search's best point (23.9 um, with a 3.2 um tail) took row 6 to 4.17 uA (DESIGN_NOTES.md,
+* "Sizer: the chosen point").
+* make size (runs/size.md, lhs point 52): W 2.081 um, was 4 um
+XDN SAE SAED VSS VSS sg13_lv_nmos w=2.08068u l=0.13u ng=2 ad=0.353715p as=0.70743p pd=2.76068u ps=5.52135u m=1
+* make size (runs/size.md, lhs point 52): W 7.282 um, was 14 um
+XDP SAE SAED VDD VDD sg13_lv_pmos w=7.28237u l=0.13u ng=4 ad=1.238p as=1.857p pd=8.64237u ps=12.9636u m=1
+.ends islant_sae
+
+.subckt islant_replica RWL PRE_N WE SAE DONE RWL_FAR VDD VSSA VSS
 * --- replica wordline: the dummy row, 16 cells' gate load, and its estimated wire: 48 um of Metal3
 * over the array and 6 um more to the replica column at 0.2 fF/um (10.8 fF) and about 27 ohm
 * (Metal3, 0.2 um wide, 0.1 ohm a square), split as a pi section so RWL_FAR lags RWL as the far
@@ -67,43 +116,30 @@ XCRW1 RWL VSS cparasitic c=5.4f
 * netlist reader stops at it; signoff/pending, tool_rparasitic)
 RRW RWL RWL_FAR 27
 XCRW2 RWL_FAR VSS cparasitic c=5.4f
-* --- replica bitline: K_REP = 10 forced cells on RWL_FAR, 6 load cells with gates off
-XF0 RBL VDD RWL_FAR VDD VSS islant_rcell
-XF1 RBL VDD RWL_FAR VDD VSS islant_rcell
-XF2 RBL VDD RWL_FAR VDD VSS islant_rcell
-XF3 RBL VDD RWL_FAR VDD VSS islant_rcell
-XF4 RBL VDD RWL_FAR VDD VSS islant_rcell
-XF5 RBL VDD RWL_FAR VDD VSS islant_rcell
-XF6 RBL VDD RWL_FAR VDD VSS islant_rcell
-XF7 RBL VDD RWL_FAR VDD VSS islant_rcell
-XF8 RBL VDD RWL_FAR VDD VSS islant_rcell
-XF9 RBL VDD RWL_FAR VDD VSS islant_rcell
-XL10 RBL VDD VSS VDD VSS islant_rcell
-XL11 RBL VDD VSS VDD VSS islant_rcell
-XL12 RBL VDD VSS VDD VSS islant_rcell
-XL13 RBL VDD VSS VDD VSS islant_rcell
-XL14 RBL VDD VSS VDD VSS islant_rcell
-XL15 RBL VDD VSS VDD VSS islant_rcell
+* --- replica bitline: K_REP = 8 forced cells on RWL_FAR, 8 load cells with gates off
+* make size (runs/size.md, lhs point 52): K_REP = 8 of 16 cells forced, was 10
+XF0 RBL VDD RWL_FAR VDD VSSA VSS islant_rcell
+XF1 RBL VDD RWL_FAR VDD VSSA VSS islant_rcell
+XF2 RBL VDD RWL_FAR VDD VSSA VSS islant_rcell
+XF3 RBL VDD RWL_FAR VDD VSSA VSS islant_rcell
+XF4 RBL VDD RWL_FAR VDD VSSA VSS islant_rcell
+XF5 RBL VDD RWL_FAR VDD VSSA VSS islant_rcell
+XF6 RBL VDD RWL_FAR VDD VSSA VSS islant_rcell
+XF7 RBL VDD RWL_FAR VDD VSSA VSS islant_rcell
+XL8 RBL VDD VSS VDD VSSA VSS islant_rcell
+XL9 RBL VDD VSS VDD VSSA VSS islant_rcell
+XL10 RBL VDD VSS VDD VSSA VSS islant_rcell
+XL11 RBL VDD VSS VDD VSSA VSS islant_rcell
+XL12 RBL VDD VSS VDD VSSA VSS islant_rcell
+XL13 RBL VDD VSS VDD VSSA VSS islant_rcell
+XL14 RBL VDD VSS VDD VSSA VSS islant_rcell
+XL15 RBL VDD VSS VDD VSSA VSS islant_rcell
 * estimated wire: the same 16 fF as a data bitline (16 rows of Metal2 and 8 um to the periphery)
 XCRBL RBL VSS cparasitic c=16f
 * precharge: the same device as a column's, on PRE_N
 XPC RBL PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
-* --- trip inverter: balanced (PMOS twice the NMOS width), so V_trip is near VDD/2 and follows VDD;
-* it drives the SAE gate and the DONE path, about 8 fF
-XTN TRIP RBL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-6 ps=1.88e-6 m=1
-XTP TRIP RBL VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-6 ps=3.08e-6 m=1
-* --- write gating of SAE: WEB = !WE; SAEN = NAND(TRIP, WEB)
-XWN WEB WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XWP WEB WE VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
-* NAND2 driving the SAE driver's 7.4 um of gate: series NMOS 2x wide, effort about 4
-XSN1 SAEN TRIP SN1 VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=2.55e-13 pd=3.68e-6 ps=1.84e-6 m=1
-XSN2 SN1  WEB  VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=2.55e-13 as=5.1e-13 pd=1.84e-6 ps=3.68e-6 m=1
-XSP1 SAEN TRIP VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-6 ps=3.08e-6 m=1
-XSP2 SAEN WEB  VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-6 ps=3.08e-6 m=1
-* SAE driver: 16 sense amplifiers (tail 1.5 um, two isolation 0.5 um and two stack 0.6 um gates
-* each, about 100 fF) and 60 um of Metal2 at 0.15 fF/um (9 fF, in islant_macro): four fingers
-XDN SAE SAEN VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=5.624e-13 as=7.844e-13 pd=4.48e-6 ps=6.56e-6 m=1
-XDP SAE SAEN VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=8.512e-13 as=1.187e-12 pd=6e-6 ps=8.84e-6 m=1
+* --- the SAE path (islant_sae, above): trip inverter, write gating, SAE driver
+XSAE RBL WE TRIP SAE VDD VSS islant_sae
 * --- DONE with the write extension: TDN = !TRIP delayed by nine slow inverters (long channels, so
 * the delay follows the corner as the cell's flip does); X = NAND(TDN, WE) = TRIP_delayed | !WE;
 * DONE = TRIP & X. Five such inverters left the far cell's window (wordline and WEN both high) at

@@ -24,16 +24,25 @@ XEQ  BL  PRE_N BLB VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 
 * 20 fF
 XIS1 BL  SAE SL  VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 XIS2 BLB SAE SLB VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
-* latch pair: W*L = 0.2 um2 each, sized by area for an offset sigma near 10 mV (the budget: at most
-* 12 mV untrimmed); L 0.2 um rather than minimum for matching, at a small cost in speed. The offset
-* is not measured yet (signoff/pending, sense_offset)
-XLN1 SL  SLB TAIL VSS sg13_lv_nmos w=1.0u l=0.2u ng=1 ad=3.4e-13 as=1.7e-13 pd=2.68e-6 ps=1.34e-6 m=1
-XLN2 SLB SL  TAIL VSS sg13_lv_nmos w=1.0u l=0.2u ng=1 ad=3.4e-13 as=1.7e-13 pd=2.68e-6 ps=1.34e-6 m=1
+* latch pair: set by the sizer (make size, runs/size.md: the point chosen and why, DESIGN_NOTES.md
+* "Sizer: the chosen point"). The first cut's 1.0/0.2 um gave an offset sigma of 16.2 mV at typ and
+* 16.6 mV at ss 1.08 V -40 C (bench sense, 20 fixed-seed samples), against the budget's 12 mV
+* untrimmed; the sizer's strong constraint scales that by 1/sqrt(W L) (Pelgrom) and asks W of at
+* least 1.91 um at L 0.2 um, which it holds at 2.18 um (11.3 mV estimated; bench sense measures it).
+* L 0.2 um rather than minimum for matching, at a small cost in speed.
+* make size (runs/size.md, lhs point 52): W 2.179 um, was 1 um
+XLN1 SL SLB TAIL VSS sg13_lv_nmos w=2.17881u l=0.2u ng=1 ad=0.740795p as=0.370398p pd=5.03762u ps=2.51881u m=1
+* make size (runs/size.md, lhs point 52): W 2.179 um, was 1 um
+XLN2 SLB SL TAIL VSS sg13_lv_nmos w=2.17881u l=0.2u ng=1 ad=0.740795p as=0.370398p pd=5.03762u ps=2.51881u m=1
 * latch loads: half the NMOS width, so the NMOS pair decides and the PMOS only restore the high side
-XLP1 SL  SLB VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1 ad=1.7e-13 as=0.85e-13 pd=1.68e-6 ps=0.84e-6 m=1
-XLP2 SLB SL  VDD VDD sg13_lv_pmos w=0.5u l=0.2u ng=1 ad=1.7e-13 as=0.85e-13 pd=1.68e-6 ps=0.84e-6 m=1
-* tail: 1.5x a latch device, so the common source stays near VSS while both sides pull
-XTL  TAIL SAE VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=2.55e-13 as=5.1e-13 pd=1.84e-6 ps=3.68e-6 m=1
+* make size (runs/size.md, lhs point 52): W 1.089 um, was 0.5 um
+XLP1 SL SLB VDD VDD sg13_lv_pmos w=1.0894u l=0.2u ng=1 ad=0.370398p as=0.185199p pd=2.85881u ps=1.4294u m=1
+* make size (runs/size.md, lhs point 52): W 1.089 um, was 0.5 um
+XLP2 SLB SL VDD VDD sg13_lv_pmos w=1.0894u l=0.2u ng=1 ad=0.370398p as=0.185199p pd=2.85881u ps=1.4294u m=1
+* tail: set by the sizer (runs/size.md); about 0.7x a latch device now. A wider tail speeds the latch
+* but leaks in standby with SAE low (the Kriging search's best point, 3.2 um, took row 6 to 4.17 uA)
+* make size (runs/size.md, lhs point 52): W 1.562 um, was 1.5 um
+XTL TAIL SAE VSS VSS sg13_lv_nmos w=1.56165u l=0.13u ng=1 ad=0.265481p as=0.530961p pd=1.90165u ps=3.8033u m=1
 * output inverters: equal loads on SL and SLB; equal widths put the trip point below VDD/2 (the PMOS
 * is about half as strong), so the winning side's dip during resolution never reads as a low
 XON1 NB SLB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1

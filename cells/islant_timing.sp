@@ -140,7 +140,10 @@ XNPRR PRE RWL_FAR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 XPPRG PRE_M GO VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3.34u ps=6.68u m=1
 XPPRR PRE RWL_FAR PRE_M VDD sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
 * PRE_N driver nmos 2.5 / pmos 5.0 (ng=2): 17 columns' precharge and equalise pmos gates (2 x 0.5 +
-*   0.3 um a column, 22 um, 37 fF) and 9 fF of wire, 46 fF, from 13 fF: effort 3.5.
+*   0.3 um a column, 22 um, 37 fF) and 9 fF of wire, 46 fF, from 13 fF: effort 3.5. PRE_N also turns
+*   on the array's footer (islant_footer's buffer, 2.3 fF) and the wordline drivers' header
+*   (islant_decoder's HDR_N inverter, 5.7 fF): 54 fF, effort 4.2; the footer's gate is at 90%
+*   82 ps or more before the wordline is at 10% at every corner (DESIGN_NOTES.md, "Standby").
 XNPRD PRE_N PRE VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.425p as=0.85p pd=3.18u ps=6.36u m=1
 XPPRD PRE_N PRE VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u m=1
 * PRE_N wire: 60 um of Metal2 at 0.15 fF/um (estimate, cells/README.md)

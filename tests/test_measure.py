@@ -243,13 +243,14 @@ def test_bench_cycles_the_tests_rely_on():
     assert X == 0xC5A3 and ~X & MASK == 0x3A5C
     first = b["read"].edges()[0]
     assert b["read"].edges()[:2] == pytest.approx([first, first + 10 * NS])
-    assert b["read"].stop() == pytest.approx(first + 31 * NS)
-    assert b["read"].reads() == [(0, 0x3A5C, MASK), (2, 0xC5A3, MASK)] and b["read"].latch == X
-    assert b["write"].reads() == [(0, 0x3A5C, MASK), (2, 0xC5A3, MASK), (4, 0x3A5C, MASK)]
-    assert b["write"].writes() == [(1, 0xC5A3), (3, 0x3A5C)]
+    # the read bench is one preloaded cycle now; its cases are in tests/test_sense.py
+    assert b["read"].reads() == [(0, 0xC5A3, MASK)] and b["read"].latch == ~X & MASK
+    # the write bench's opening read of ~X is a preload of the Q latches now (R18)
+    assert b["write"].reads() == [(1, 0xC5A3, MASK), (3, 0x3A5C, MASK)] and b["write"].latch == 0x3A5C
+    assert b["write"].writes() == [(0, 0xC5A3), (2, 0x3A5C)]
     assert b["lowv"].reads() == [(0, 0x5555, MASK), (1, 0x8000, 0x8000)] and b["lowv"].latch == 0xAAAA
     assert len(b["rw"].ops) == 16 and len(b["rw"].reads()) == 8
-    assert [op.kind for op in b["standby"].ops] == ["W", "N", "N", "N"]
+    assert [op.kind for op in b["standby"].ops] == ["N", "N", "N", "N"]
     assert b["standby"].stop() == pytest.approx(first + 41 * NS)
     assert [op.kind for op in b["power"].ops] == ["W", "R", "W", "R", "W", "R"]
 
@@ -658,166 +659,8 @@ def test_snm_missing_second_table_fails(tmp_path, monkeypatch, capsys):
 
 # --- read ----------------------------------------------------------------------------------------
 
-READ = stimulus.BENCHES["read"]
-READ_GO, READ_SAE = 0.3, 1.5                     # ns after the measured CLK edge
-READ_SPLITS = {15: 0.120, 6: 0.085}              # V; every other column 0.150
-
-
-def _write_read(folder, rise=2.4, fall=2.1, q_level=None, q_stuck=(), q_delay=None, q_after=None,
-                go_missing=False, sae_missing=False, split_sign=1, drop=(), end=None, clk_skip=()):
-    """The read bench: ops R15 (Q from X to ~X), W15, R15 (the measured read, Q from ~X to X).
-    In the measured read the slowest rising bit is bit 15 (rise ns after the measured CLK edge),
-    the slowest falling bit is bit 12 (fall ns); the other bits move 0.2 ns sooner. q_level:
-    {bit: final voltage} in the measured read; q_stuck: bits that do not move in it; q_delay:
-    {bit: ns} instead of the above; q_after: {bit: (ns, voltage)}, a later move in that cycle."""
-    measured = 2
-    q_level, q_delay, q_after = q_level or {}, q_delay or {}, q_after or {}
-
-    def delay(index, c):
-        if index != measured:
-            return 2.0 * NS
-        if c in q_stuck:
-            return None
-        if c in q_delay:
-            return q_delay[c] * NS
-        if X >> c & 1:
-            return (rise if c == 15 else rise - 0.2) * NS
-        return (fall if c == 12 else fall - 0.2) * NS
-
-    def level(index, c, rail):
-        return q_level.get(c, rail) if index == measured else rail
-
-    waves = {
-        "v(clk)": clock_wave(READ, clk_skip),
-        "v(go)": pulses(READ, READ_GO, 3.0, overrides={measured: None} if go_missing else None),
-        "v(done)": pulses(READ, 2.6, 3.4),
-        "v(xcrit.sae)": pulses(READ, READ_SAE, 3.2, cycles={0} if sae_missing else {0, 2}),
-        "v(xcrit.wl15)": pulses(READ, 0.8, 2.8),
-    }
-    waves |= q_waves(READ, READ.latch, delay, level_of=level)
-    for c, (when, volts) in q_after.items():
-        waves[f"v(q{c})"].to(measured_edges(READ)[measured] + when * NS, volts)
-    waves |= bitline_waves(READ, lambda index: READ_SAE * NS,
-                           lambda index, c: split_sign * READ_SPLITS.get(c, 0.150))
-    build_table(folder / "read.txt", "read", waves, READ.stop(), drop, end)
-
-
-@pytest.mark.parametrize("rise, fall", [(2.4, 2.1), (2.1, 2.4)], ids=["rise_slower", "fall_slower"])
-def test_read_known_answer_both_orders(rise, fall, tmp_path, monkeypatch, capsys):
-    _write_read(tmp_path, rise, fall)
-    rc, found, _ = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 0
-    want = {"errors": 0, "found_go": 1, "found_sae": 1, "found_q": 1,
-            "t_clk_go_ns": READ_GO, "t_q_rise_ns": rise, "t_q_fall_ns": fall,
-            "t_access_ns": max(rise, fall), "split_mv": 120.0, "split_min_mv": 85.0,
-            "t_go_sae_ns": READ_SAE - READ_GO, "t_sae_q_ns": max(rise, fall) - READ_SAE}
-    assert set(found) == set(want)
-    for name, value in want.items():
-        assert found[name] == pytest.approx(value, abs=T_TOL if name.endswith("_ns") else 1e-3), name
-
-
-def test_read_split_sign_against_the_data(tmp_path, monkeypatch, capsys):
-    """Every column discharging the wrong side: the split is negative."""
-    _write_read(tmp_path, split_sign=-1)
-    rc, found, _ = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 0
-    assert found["split_mv"] == pytest.approx(-120.0, abs=1e-3)
-    assert found["split_min_mv"] == pytest.approx(-150.0, abs=1e-3)
-
-
-def test_read_one_wrong_bit(tmp_path, monkeypatch, capsys):
-    """Bit 4 (0 in X) stays at 1 in the measured read: one error; its edge was never made, so
-    found_q = 0 and the access times are not printed."""
-    _write_read(tmp_path, q_stuck={4})
-    rc, found, _ = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 0
-    assert found["errors"] == 1 and found["found_q"] == 0
-    for name in ("t_access_ns", "t_q_rise_ns", "t_q_fall_ns", "t_sae_q_ns"):
-        assert name not in found
-    assert found["found_sae"] == 1 and found["split_mv"] == pytest.approx(120.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("bit_, level, errors", [
-    (4, 0.11 * VDD, 1), (4, 0.09 * VDD, 0),      # a 0 of X: just outside, just inside the rail
-    (7, 0.89 * VDD, 1), (7, 0.91 * VDD, 0),      # a 1 of X
-])
-def test_read_bit_left_mid_rail_is_an_error(bit_, level, errors, tmp_path, monkeypatch, capsys):
-    """The bit crosses VDD/2 (found_q = 1) but settles outside 10% of its rail at the sampling
-    edge: an error (R10)."""
-    _write_read(tmp_path, q_level={bit_: level})
-    rc, found, _ = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 0 and found["found_q"] == 1
-    assert found["errors"] == errors
-
-
-@pytest.mark.parametrize("q_delay, q_after, errors, access", [
-    ({14: 8.0}, None, 0, 8.0),              # bit 14 (a 1) slow, but right at the next edge (10 ns)
-    (None, {9: (9.0, VDD / 2)}, 1, 2.4),    # bit 9 (a 0) right at 2.2 ns, back at VDD/2 by 9 ns
-], ids=["slow_but_in_time", "lost_before_the_edge"])
-def test_read_sampled_at_the_next_clk_edge(q_delay, q_after, errors, access, tmp_path, monkeypatch, capsys):
-    """Q counts as it stands at the next CLK edge, not at some fixed time after its own edge."""
-    _write_read(tmp_path, q_delay=q_delay, q_after=q_after)
-    rc, found, _ = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 0
-    assert found["errors"] == errors
-    assert found["t_access_ns"] == pytest.approx(access, abs=T_TOL)
-
-
-def test_read_sae_never_rises(tmp_path, monkeypatch, capsys):
-    _write_read(tmp_path, sae_missing=True)
-    rc, found, _ = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 0
-    assert found["found_sae"] == 0
-    for name in ("split_mv", "split_min_mv", "t_go_sae_ns", "t_sae_q_ns"):
-        assert name not in found
-    assert found["t_access_ns"] == pytest.approx(2.4, abs=T_TOL) and found["found_go"] == 1
-
-
-def test_read_go_never_rises(tmp_path, monkeypatch, capsys):
-    _write_read(tmp_path, go_missing=True)
-    rc, found, _ = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 0
-    assert found["found_go"] == 0
-    assert "t_clk_go_ns" not in found and "t_go_sae_ns" not in found
-    assert found["split_mv"] == pytest.approx(120.0, abs=1e-3)
-
-
-@pytest.mark.parametrize("name", ["v(xcrit.sae)", "v(q3)", "v(xcrit.blb15)", "v(go)", "v(clk)"])
-def test_read_missing_column_fails(name, tmp_path, monkeypatch, capsys):
-    _write_read(tmp_path, drop={name})
-    rc, found, err = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 1 and f"no column {name}" in err
-
-
-@pytest.mark.parametrize("short_ns", [9.0, 0.5, 0.15], ids=["before_last_edge", "after_last_edge", "just_short"])
-def test_read_truncated_table_fails(short_ns, tmp_path, monkeypatch, capsys):
-    """The run must reach its stop (1 ns after the last CLK edge) within one source edge: a table
-    ending 9 ns short (before the last edge), 0.5 or 0.15 ns short fails."""
-    _write_read(tmp_path, end=stimulus.BENCHES["read"].stop() - short_ns * NS)
-    rc, found, err = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 1 and "the run ends" in err and found == {}
-
-
-def test_read_table_ending_one_edge_before_stop_is_accepted(tmp_path, monkeypatch, capsys):
-    _write_read(tmp_path, end=READ.stop() - EDGE + 1e-15)
-    rc, found, _ = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 0 and found["errors"] == 0
-
-
-def test_read_garbled_line_fails(tmp_path, monkeypatch, capsys):
-    _write_read(tmp_path)
-    path = tmp_path / "read.txt"
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500][:40] + "x" + lines[500][41:]
-    path.write_text("\n".join(lines) + "\n")
-    rc, found, err = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 1 and "read.txt:501: not a number" in err and found == {}
-
-
-def test_read_clock_edge_missing_fails(tmp_path, monkeypatch, capsys):
-    _write_read(tmp_path, clk_skip={3})
-    rc, found, err = run("read", tmp_path, monkeypatch, capsys)
-    assert rc == 1 and "no rising CLK edge" in err
+# The read bench (one cycle, row 15 and the Q latches preloaded) and its figures, the access
+# segments, the untracked share and SAE's rise among them, are tested in tests/test_sense.py.
 
 
 # --- write ---------------------------------------------------------------------------------------
@@ -834,7 +677,7 @@ def rail_fix():
 
 def _write_write(folder, flips=(0.3, 0.5), wen_falls=(2.0, 2.2), glitches=(), go=None, done=None,
                  no_flip=(), no_wl=(), q_level=None, drop=(), end=None):
-    """The write bench: R15 (~X), W15 X, R15 (X), W15 ~X, R15 (~X). The far cell's Q - QB crosses
+    """The write bench: W15 X, R15 (X), W15 ~X, R15 (~X), the Q latches preloaded at ~X. The far cell's Q - QB crosses
     zero flips[i] ns after its wordline's 50% rise in write i; WEN is high from 0.6 ns to
     wen_falls[i] ns, so the window (WL and WEN both above VDD/2) is wen_falls[i] - 0.8 ns.
     glitches: [(cycle, bit, fraction of VDD)], a pulse on Q during that cycle. go, done:
@@ -902,9 +745,9 @@ def test_write_known_answer(flips, wen_falls, flip, window, ratio, rail_fix, tmp
 
 
 @pytest.mark.parametrize("glitches, moved", [
-    ([(1, 3, 0.5)], 1), ([(3, 3, 0.15)], 1), ([(1, 3, 0.08)], 0),
-    ([(1, 3, 0.5), (3, 8, 0.5)], 2),
-    ([(2, 3, 0.5)], 0),               # a pulse in a read cycle, gone by its sampling edge
+    ([(0, 3, 0.5)], 1), ([(2, 3, 0.15)], 1), ([(0, 3, 0.08)], 0),
+    ([(0, 3, 0.5), (2, 8, 0.5)], 2),
+    ([(1, 3, 0.5)], 0),               # a pulse in a read cycle, gone by its sampling edge
 ], ids=["half_vdd", "15pct", "8pct", "two_bits", "in_a_read"])
 def test_write_q_changes(glitches, moved, rail_fix, tmp_path, monkeypatch, capsys):
     """A Q bit that moves by more than 10% of VDD during a write cycle counts (R3)."""
@@ -915,7 +758,7 @@ def test_write_q_changes(glitches, moved, rail_fix, tmp_path, monkeypatch, capsy
     assert found["errors"] == moved and found["overruns"] == 0
 
 
-@pytest.mark.parametrize("go, done", [({2: (0.3, 10.1)}, None), (None, {4: (2.6, 10.1)})], ids=["go", "done"])
+@pytest.mark.parametrize("go, done", [({1: (0.3, 10.1)}, None), (None, {3: (2.6, 10.1)})], ids=["go", "done"])
 def test_write_overrun(go, done, rail_fix, tmp_path, monkeypatch, capsys):
     """GO (or DONE) still high at the next CLK edge: the cycle overran."""
     _write_write(tmp_path, go=go, done=done)
@@ -925,8 +768,8 @@ def test_write_overrun(go, done, rail_fix, tmp_path, monkeypatch, capsys):
 
 
 def test_write_readback_error(rail_fix, tmp_path, monkeypatch, capsys):
-    """The read back of X (op 2) leaves bit 5 (a 1) at VDD/2: one error, not a Q change."""
-    _write_write(tmp_path, q_level={(2, 5): VDD / 2})
+    """The read back of X (op 1) leaves bit 5 (a 1) at VDD/2: one error, not a Q change."""
+    _write_write(tmp_path, q_level={(1, 5): VDD / 2})
     rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
     assert rc == 0
     assert found["errors"] == 1 and found["q_changes"] == 0 and found["overruns"] == 0
@@ -1202,49 +1045,8 @@ STANDBY = stimulus.BENCHES["standby"]
 POWER = stimulus.BENCHES["power"]
 
 
-def test_standby_constant(tmp_path, monkeypatch, capsys):
-    _write_supply(tmp_path, "standby", -2.0e-6)
-    rc, found, _ = run("standby", tmp_path, monkeypatch, capsys, vdd=1.32)
-    assert rc == 0
-    assert found == pytest.approx({"i_standby_ua": 2.0, "i_standby_before_ua": 2.0}, rel=1e-5)
-
-
-def test_standby_last_cycle_and_the_one_before(tmp_path, monkeypatch, capsys):
-    """Cycles 0 to 3: a write (-80 uA), then -5, -3 and -1.5 uA: the last idle cycle (38 to 48 ns)
-    is 1.5 uA, the one before 3 uA."""
-    _write_supply(tmp_path, "standby", _per_cycle(STANDBY, [-80e-6, -5e-6, -3e-6, -1.5e-6]))
-    rc, found, _ = run("standby", tmp_path, monkeypatch, capsys)
-    assert rc == 0
-    assert found["i_standby_ua"] == pytest.approx(1.5, rel=1e-4)
-    assert found["i_standby_before_ua"] == pytest.approx(3.0, rel=1e-4)
-
-
-def test_standby_square_wave(tmp_path, monkeypatch, capsys):
-    """-4 uA for 5 ns of every 10 ns (50% points 1 and 6 ns after each edge): 2 uA."""
-    _write_supply(tmp_path, "standby", _square_current(STANDBY, -4e-6, 1.0, 6.0))
-    rc, found, _ = run("standby", tmp_path, monkeypatch, capsys)
-    assert rc == 0
-    assert found["i_standby_ua"] == pytest.approx(2.0, rel=1e-5)
-    assert found["i_standby_before_ua"] == pytest.approx(2.0, rel=1e-5)
-
-
-def test_standby_sign(tmp_path, monkeypatch, capsys):
-    """A current into VDDM's positive node (the macro feeding the supply) prints negative."""
-    _write_supply(tmp_path, "standby", +2.0e-6)
-    rc, found, _ = run("standby", tmp_path, monkeypatch, capsys)
-    assert rc == 0 and found["i_standby_ua"] == pytest.approx(-2.0, rel=1e-5)
-
-
-def test_standby_truncated_fails(tmp_path, monkeypatch, capsys):
-    _write_supply(tmp_path, "standby", -2.0e-6, end=stimulus.BENCHES["standby"].edges()[-1] - 3 * NS)
-    rc, found, err = run("standby", tmp_path, monkeypatch, capsys)
-    assert rc == 1 and "the run ends" in err and found == {}
-
-
-def test_standby_missing_current_fails(tmp_path, monkeypatch, capsys):
-    _write_supply(tmp_path, "standby", -2.0e-6, drop={"i(vddm)"})
-    rc, found, err = run("standby", tmp_path, monkeypatch, capsys)
-    assert rc == 1 and "no column i(vddm)" in err
+# The standby bench's tests (a supply source a block, VSSA's drift, the standby levels) are in
+# tests/test_standby.py, with the bench's own table.
 
 
 @pytest.mark.parametrize("vdd", [1.2, 1.08])
@@ -1299,7 +1101,7 @@ def test_rw_truncated_table_fails(tmp_path, monkeypatch, capsys):
 
 TABLES = {"snm": ["snm_a.txt", "snm_b.txt"], "read": ["read.txt"], "write": ["write.txt"],
           "lowv": ["lowv_0.txt", "lowv_1.txt"], "rw": ["rw.txt"], "standby": ["standby.txt"],
-          "power": ["power.txt"]}
+          "power": ["power.txt"], "retention": ["retention.txt"], "hold": ["hold.txt"]}
 
 
 @pytest.mark.parametrize("bench_name", sorted(TABLES))

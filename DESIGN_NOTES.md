@@ -122,9 +122,10 @@ that made them; all are schematic (nothing is drawn yet).
   decoder 2.5, sense 1.0, timing 0.6, replica 0.4, write drivers 0.3.
 - Cause: the array's share is the 10 nA off current of each cell's long access device (R11's
   length, low threshold); the decoder's is the off PMOS of the 17 wordline drivers (136 um).
-- Fix: not yet. Floating the bitlines in standby does not help (the cells' 1 sides then feed what
-  their 0 sides leak); a header on the wordline drivers halves the decoder's share (scratch runs,
-  "Decoder and timing" above). Open in signoff/pending.
+- Fix: not yet in the first cut. Floating the bitlines in standby does not help (the cells' 1 sides
+  then feed what their 0 sides leak); a header on the wordline drivers halves the decoder's share
+  (scratch runs, "Decoder and timing" above). Issue 6 met the row with a source bias of the array
+  and that header ("Standby: source bias of the array, the footer, and the wordline header" below).
 
 ## Budget misses the rows do not hold (CI run of 93d1afe, schematic)
 - Read path at ss 1.08 V 125 C: GO to SAE 2.19 ns against the 1.5 ns of the budget's GO-to-WL plus
@@ -132,4 +133,349 @@ that made them; all are schematic (nothing is drawn yet).
 - Split 207 mV at fs 1.08 V -40 C, above the 95 to 190 mV target (limit 250).
 - Decoder and wordline energy about 1 pJ a cycle against 0.5 pJ (scratch decoder runs); the macro's
   whole supply current still meets row 7 (0.195 mA against 0.5 mA).
-These are the sizer's inputs; none is a row of the specification.
+These are the sizer's inputs; none is a row of the specification. Since issue 6 (signoff sim of
+read on the chosen sizes, nominal, ss 1.08 V 125 C): GO to WL 0.75 ns (budget 0.6: the decoder's
+copy and skew margin, untouched by the sizer), WL to SAE 1.49 ns (0.9), SAE to Q 0.58 ns (0.5),
+access 3.21 ns (target 3.0, limit 4.0); the split is 115 mV there and at most 150 mV at typ -40 C.
+
+## Sizer: the column deck's first cycle was too short at ss 1.08 V 125 C
+- Seen: with three 5 ns cycles the column deck (sizer/deck.py) read right in its first cycle, but
+  GO never rose on the second CLK edge and the write did not happen; with 8 ns the write cycle's
+  DONE fell only about 9 ns after its edge (first cut, ss 1.08 V 125 C, schematic scratch runs).
+- Cause: the read cycle ends (DONE low) 4.7 ns after its edge there, and the GO flop's clear was
+  still recovering at the next edge; the write cycle lasts as long as islant_replica's nine-stage
+  extension, which is slow at ss 125 C.
+- Fix: cycles of 6.5 ns (reads) and 10 ns (the write, the product's cycle); measure.py checks that
+  GO and DONE are low at every next edge ("cycles_ended"), so a cycle that overran fails the point.
+
+## Sizer: the operating point met singular matrices
+- Seen: column-deck runs failed the project's log check on "Warning: singular matrix: check node
+  bl" (sf 1.08 V 125 C), at a PSP noise node, and once at the sense amplifier's SETN, each while the
+  operating point was being found (its direct Newton attempt, or one step of dynamic gmin stepping
+  that then completed); the transients that followed were sound. Source stepping alone
+  (gminsteps=0) failed outright at sf 1.08 V -40 C.
+- Cause: stack nodes between two off devices are held only by the 1 Tohm rshunt while gmin is
+  lowered, so a step's matrix can be near-singular; the direct attempt starts from zero everywhere.
+- Fix: the bitlines held at VDD for the operating point (.ic), noopiter (straight to gmin stepping,
+  where every run ended anyway), and sizer/run.py lets a singular-matrix line through only inside a
+  gmin or source stepping that completed (counted in make size's log); anywhere else it still fails.
+
+## Sizer: a full run would have taken 75 minutes
+- Seen: the column deck as first written, every cell its own instance and the project's simulator
+  options, took 80 to 90 s of ngspice a point (six runs) with the other helpers' benches running:
+  about 75 minutes for make size's 162 points at 3 workers, against the brief's 50.
+- Cause: about 470 PSP devices a run, about 4 Newton iterations at each of 900 time points, and two
+  to three seconds a run of netlist expansion (each kit device expands its own parameter library).
+- Fix: identical copies on identical nodes as one instance with the kit's multiplier m (the
+  column's 15 unselected cells, the replica's forced, load and dummy cells, the gate loads): every
+  figure equal to five digits at fs -40 and 125 C, 0.64 of the time; reltol 1e-3 and trtol 25
+  (access 0.6 to 1.9% long, split 0.3 to 1.5 mV high against the project's options, alike at every
+  corner); same-process runs sharing one ngspice. About 50 s a point (sizer/README.md).
+
+## Sizer: the cells changed under the deck generator
+- Seen: while the sizer was written the SAE path moved into a subcircuit of its own (islant_sae,
+  then a buffer chain skewed towards SAE's rise), and the decoder gained a header on the word-line
+  drivers' supply VWL; the first deck after that had every point "not working": WL15 and RWL never
+  rose, their extracted drivers' sources left on a floating VWL.
+- Cause: the deck took row 15's driver by device name only, and looked for the SAE driver in
+  islant_replica's own devices.
+- Fix: the SAE driver is found as the one NMOS/PMOS pair on the SAE net, through the hierarchy
+  (its PMOS, the edge that fires SAE, is the variable, the NMOS kept in its ratio); the driver
+  extraction brings whatever of the decoder the row shares through nets that are not ports (the
+  header and its gate inverter) and the other rows' devices on those nets; every instance connects
+  by port name, so a changed interface stops the deck at once. runs/size.md records the .subckt lines
+  and the SAE path as found.
+
+## Standby: source bias of the array, the footer, and the wordline header (issue 6, part 2)
+All figures schematic, at ff 1.32 V 125 C (fast_hot) unless named; the runs are signoff sim runs of
+the committed benches (standby, hold, retention, read) or scratch decks under /tmp (not committed),
+as said beside each.
+
+### The choice: a source bias of the array (VSSA), not a minimum-length cell
+- One-cell leakage deck (scratch: islant_bitcell holding 0, BL and BLB at VDD, WL low, the pull-down
+  sources on VSSA and every NMOS body on VSS, so with body effect; 200 ns transient, fast_hot), per
+  cell, VDD side + bitlines = total:
+  VSSA 0 V: 2.46 + 10.10 = 12.55 nA; 0.1 V: 1.50 + 0.71 = 2.20 nA; 0.2 V: 0.98 + 0.05 = 1.02 nA;
+  0.3 V: 0.67 + 0.01 = 0.67 nA. The same cell with a minimum-length access device (L 0.13 um) at
+  0 V: 2.46 + 2.21 = 4.67 nA.
+- For the 272 cells of array and replica: biased at the clamp's 0.216 V, about 0.26 uA (the
+  architecture's 0.6 uA had no body effect); a minimum-length cell, 1.27 uA, and R19's 90 to 200 fF
+  bitlines besides. Chosen: the source bias. The bias cuts the bitline leakage 200-fold; what is left
+  is each cell's off pull-down and pull-up on its VDD side, which the bias cuts only 2.5-fold.
+- Interface (R17): islant_bitcell BL BLB WL VDD VSSA VSS, islant_rcell RBL RBLB RWLC VDD VSSA VSS
+  (its forced node on VSSA, so a forced cell discharges RBL through the same footer as a read cell
+  its bitline); row, array, replica and core carry VSSA before VSS; islant_periph carries VSSA (its
+  footer); islant_macro's ports are unchanged. VSSA's wire: 106 fF estimated (islant_array).
+
+### Footer and clamp (cells/islant_footer.sp, a periphery leaf in islant_periph)
+- Footer NMOS 16 um, L 0.13 (minimum: sg13_lv's NMOS threshold falls with length), gated by PRE_N
+  through a buffer of its own (PRE_N's driver already carries 17 precharge gates). Read current of a
+  cell (scratch DC deck): 3.5 uA (ss 1.08 V 125 C) to 12.4 uA (ff 1.32 V -40 C); 26 cells at once (a
+  row and K_REP = 10 forced cells) give an IR drop of at most 10.6 mV (ff -40 C), 8.5 mV fast_hot,
+  5.3 mV ss 125 C (10 um: 17 mV at ff -40 C). In the read bench at typ VSSA sits at about 10 mV while
+  the wordline is open.
+- Turn-on before the wordline (scratch runs of the critical deck's first read with VSSA started at
+  0.3 V, the wake case; FON at 90% against WL15 at 10%, both after GO's rise):
+  typ 306 / 431 ps, slow_cold 474 / 687, fast_hot 227 / 317, sf_cold 379 / 550, fs_hot 390 / 551,
+  ss 125 C 480 / 679, ff -40 C 205 / 290 ps: on first at every corner, by 85 ps (ff -40 C) to
+  213 ps (slow_cold). VSSA is then down to 16 to 37 mV as the wordline reaches 10% (fast_hot the
+  most) and at the IR drop above within about 0.3 ns.
+- Clamp: a diode-connected NMOS, 1 um, L 0.13: it and the footer's off current carry the cells'
+  leakage at a level that tracks the corner, since all are subthreshold currents of the same kind of
+  device. Levels (bench hold, signoff sim at each corner): typ 211 mV, slow_cold 274, fast_hot
+  216, sf_cold 291, fs_hot 192 mV. Hold SNM at those levels (scratch butterfly decks, WL low,
+  bodies on VSS): 408, 368, 327, 333, 299 mV (487 mV at slow_cold with VSSA at 0). The weakest
+  hold is fs_hot (299 mV); sf_cold has the lowest VDD - VSSA (789 mV) but 333 mV of hold margin.
+- Timing benches start with VSSA near 0 (their cells are preloaded on both nodes, which pulls VSSA
+  down through the on pull-downs): an active macro. Effect of the footer on the read at typ (read
+  bench of the first cut against the same bench with the footer, one run each): access +6.3 ps
+  (1.9022 to 1.9085 ns), GO to SAE +8.9 ps, split -0.8 mV.
+
+### The block table (bench standby, fast_hot: a supply source a block; the bitlines' leakage is
+### drawn through the sense amplifiers' precharge, so it counts under the sense amplifiers)
+| block | first cut | attempt 1: source bias | attempt 2: header 24 um on 17 drivers | chosen: 24 um on the 16 data drivers | the same, with the replica's new SAE path |
+|---|---|---|---|---|---|
+| array (its VDD) | 0.631 | 0.236 | 0.236 | 0.236 | 0.236 |
+| replica column and logic | 0.429 | 0.243 | 0.243 | 0.243 | 0.395 |
+| footer's buffer | - | 0.059 | 0.059 | 0.059 | 0.059 |
+| decoder | 2.394 | 2.394 | 0.812 | 0.912 | 0.912 |
+| timing | 0.579 | 0.579 | 0.579 | 0.579 | 0.579 |
+| 16 sense amplifiers (with the bitlines' leakage) | 3.849 | 1.269 | 1.269 | 1.269 | 1.269 |
+| 16 write drivers | 0.124 | 0.124 | 0.124 | 0.124 | 0.124 |
+| total, uA | 8.006 | 4.904 | 3.322 | 3.422 | 3.574 |
+The first cut's column: the same bench run on the committed first cut's netlists (no VSSA), whose
+whole-macro bench had given 7.93 uA in CI; its sense column holds the array's 2.59 uA of bitline
+leakage. VSSA over the measured cycle: 215.9 mV, drift -0.005 mV.
+
+### Attempts at row 6 (each a run of bench standby at fast_hot, schematic)
+1. Source bias of the array, footer 16 um and clamp 1 um: 4.904 uA, missed (limit 4).
+2. And a 24 um header on all 17 wordline drivers, gated by !PRE_N: 3.322 uA, met. But the read
+   bench at typ gave 59 ps more access (1.9084 to 1.9676 ns) and 18 ps more GO to WL: the data
+   wordline's and RWL's drivers rise together from the one header, VWL dipped 150 mV, RWL (and so
+   SAE) came later.
+3. The header resized and RWL's driver taken off it (read at ss 1.08 V 125 C and standby at
+   fast_hot, scratch copies of the tree differing in the decoder only; no header: access 3.1605 ns,
+   GO to WL 0.7361 ns, split 133.2 mV):
+   48 um on 17 drivers: 3.417 uA, access +42.6 ps, GO to WL +13.9 ps, split +0.5 mV;
+   72 um at L 0.18 on 17: 3.396 uA, at typ the same delays as 48 um;
+   48 um on the 16 data drivers: 3.516 uA, access +1.4 ps, GO to WL +6.6 ps, split -1.6 mV;
+   24 um on the 16 data drivers: 3.422 uA, access +2.6 ps, GO to WL +12.8 ps, split -3.2 mV; at
+   typ access +2.7 ps (1.9084 to 1.9111 ns), GO to WL +8.7 ps (0.4678 to 0.4766 ns), split -4.8 mV.
+   Chosen: the last. In the tree as it stands, with the replica helper's four-stage SAE path (its
+   14 um SAE driver PMOS is off in standby), the standby bench gives 3.574 uA: row 6 met, the
+   2.5 uA target missed by 1.07 uA.
+What is left, and what cutting it would cost (the devices off in standby, from the tables'
+off currents at fast_hot: NMOS 7.1 nA/um at L 0.13 rising with length, PMOS 15.1 nA/um at L 0.13,
+5.2 at 0.18, 3.0 at 0.25):
+- sense amplifiers, about 58 nA each with Q low (a one-amplifier DC deck): the Q driver's PMOS
+  (1.5 um, 23 nA), the Q latch's off PMOS pair (14 nA) and NMOS (8 nA), the output inverters' PMOS
+  (9 nA); with the write drivers' off stacks on the bitlines, 1.27 uA. R20 keeps the Q latch and
+  driver on the unswitched supply; longer PMOS there (L 0.18 at 1.5x the width halves their
+  leakage) would cut about 0.3 uA, in the SAE-to-Q path, which is not this part's to resize.
+- decoder 0.91 uA: the six low predecode lines' driver PMOS (22 um, 0.33 uA) and RWL's driver
+  (0.12 uA); longer predecode PMOS would cut about 0.16 uA at some ps of GO to WL, which is over
+  budget already, and the copy in islant_timing must follow.
+- timing 0.58 uA: the WLEN driver's PMOS (14 um, 0.21 uA), the WEN and PRE_N drivers' (0.06 and
+  0.08 uA), the predecode copy; a header on the WLEN and WEN drivers would cut about 0.2 uA, on
+  the access path.
+- replica 0.40 uA: the SAE driver's PMOS and the DONE extension chain's long NMOS (nine inverters
+  at L 0.8 um, five of them off at about 18 nA each), the replica helper's blocks.
+
+### Failures met
+- `signoff sim signoff/islant.toml read --corner typ` ran every point of every row at typ (20
+  mismatch samples and both temperatures, eight at once), past this part's three ngspice
+  processes. Fix: `--at temp=25 --samples 0 -j 1 --out DIR` for single runs.
+- The first rw run after the interface change printed 36 errors. Cause: benches/stim/rw.sp was
+  stale (stimulus.py's rw data had changed, the stimulus not rewritten), so the run simulated the
+  old data and measure.py checked the new. Measured with the data it ran, the run read 0 errors
+  (wl_unselected_max 1.80 mV); `make stimulus` rewrote the file (tests/test_benches.py checks it).
+- A 24 um header shared by the data wordline's and RWL's drivers cost 59 ps of access at typ
+  (attempt 2). Cause: both drivers draw from VWL at once and RWL is the heavier load; its later rise
+  delays the trip and SAE. Fix: RWL's driver on VDD (attempt 3).
+- VSSA's preload cannot tell slow_cold from sf_cold: the decks see the temperature and supply
+  only, and both corners are 1.08 V, -40 C. Fix: their mean, 0.282 V, within 9 mV of each corner's
+  level (274 and 291 mV); the benches print VSSA's drift, which shows the error.
+- An edit of benches/measure.py (the leakage deck's function renamed) dropped its BENCHES table;
+  the first hold run's post stopped with a NameError. Fix: the table restored;
+  tests/test_measure.py's test_tables_named_here_are_the_decks holds every bench to it.
+
+### Standby as a mode: benches retention and hold
+- benches/retention.sp: the whole macro (every cell real) with the controller's own GO flop
+  (islant_go, DONE connected) and the kit's buffers driving ME, A, WE and D, as lowv; 16 distinct
+  words .ic-preloaded in place of 16 write cycles; ME low for two cycles with VSSA preloaded at its
+  level (the table from bench hold), then every word read. Wake-up is defined in its header: from
+  the first CLK edge that samples ME high to the first edge at which a read is right in every bit.
+  signoff sim, one run at each corner (three ngspice at once, the machine shared), schematic:
+  | corner | errors | wake | first read's access / slowest later read | least split | VSSA in the hold, drift | Q from its rail | s a run |
+  |---|---|---|---|---|---|---|---|
+  | typ | 0 | 1 cycle, 10.000 ns | 1.824 / 1.818 ns | 144.3 mV | 211.0 mV, -0.0006 mV | 0.073% | 929 |
+  | slow_cold | 0 | 1 cycle, 10.002 ns | 2.689 / 2.673 ns | 149.0 mV | 282.0 mV, -0.0012 mV | 0.068% | 954 |
+  | fast_hot | 0 | 1 cycle, 9.999 ns | 1.472 / 1.468 ns | 119.1 mV | 215.9 mV, -0.075 mV | 0.084% | 800 |
+  | sf_cold | 0 | 1 cycle, 10.003 ns | 2.117 / 2.107 ns | 134.9 mV | 282.0 mV, +0.004 mV | 0.068% | 931 |
+  | fs_hot | 0 | 1 cycle, 10.000 ns | 2.481 / 2.476 ns | 131.4 mV | 192.0 mV, -0.029 mV | 0.073% | 867 |
+  The macro needs no wake-up cycle: the first read after standby is right at its own sampling edge,
+  and its access is at most 16 ps (slow_cold) slower than the reads after it (the footer pulling
+  VSSA down from its level as the first wordline rises). Q stays within 0.09% of VDD of its rail
+  through the hold (R20: the Q latch and driver are on the unswitched VDD; no change to islant_sense).
+- Its cost: 4,843 to 5,011 time points a run, 800 to 954 s (with two other of this part's runs and
+  other helpers' runs on the 8 cores), about 75 core-minutes for the five corners; 20 mismatch samples
+  of it would add about 280. That is far past the 20 core-minutes aimed at: sixteen reads of the
+  whole macro are about 4,400 points (275 a read), and no cut to the deck (the controller is already
+  out) takes that down by more than a few per cent.
+- So the mismatch row runs on benches/hold.sp (the core and footer alone, 33 s a run): the hold at
+  the level its own operating point sets, a wake by PRE_N through a kit buffer, every cell sampled.
+  20 samples at fs_hot: no cell lost; VSSA 185 to 208 mV (sigma 6.5 mV), the least difference
+  between a cell's nodes at the hold's end 871 to 894 mV (signoff sim hold --corner fs_hot, 21 runs
+  in 242 s on three processes). At the five corners (one run each): no cell lost. The read path's
+  own mismatch is the read and lowv benches' part.
+- rw at typ with the footer and the header (48 um on 17 drivers, the version then in the tree):
+  0 errors, highest unselected wordline 1.79 mV (signoff sim rw --corner typ).
+
+## Sizer: the optimum sat on the latch's least width
+- Seen: the first full make size (2026-12-25, 40.9 min) chose K_REP 16, latch 0.40 um, tail 2.97 um,
+  SAE driver P 23.2 um, write driver 0.40 um: access 2.068 ns at ss 1.08 V 125 C against 2.212 ns
+  for the cells as found, every constraint met, but on two range edges, and with an offset sigma of
+  15.8 mV by Pelgrom from the 10 mV placeholder, above the project's own 12 mV row for the sense
+  amplifier. The plain Latin hypercube's best also had 12.1 mV.
+- Cause: a narrower latch loads SL less and resolves sooner; the read margin (least split minus
+  4 sigma above 0) allows up to 24 mV of sigma on a 95 mV split, so nothing held the latch up.
+- Fix: a strong constraint of its own, sigma at most 12 mV (sizer/figures.py, SIGMA_MAX_MV; 0.69 um
+  with the placeholder), and make size run again. The first run's best point with sigma within
+  12 mV was point 77 (K_REP 12, latch 0.98 um, 2.158 ns).
+
+## SAE path, sense offset and the read bench's cost (issue 6, parts 3, 4 and 8; schematic)
+Figures from `signoff sim` runs (folders under /tmp, not committed), schematic. "Before" and "after"
+are the first cut's SAE path and the mended one on the same tree (the footer in, the wordline
+drivers' header not yet), both on the new read bench; the all-corner figures are from the tree with
+the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
+
+- SAE path. Seen: at ss 1.08 V 125 C SAE rose over 0.36 ns (10-90%; 0.24 ns at typ) with a shelf
+  near mid-rail, its slope falling from 3.8 to 1.9 V/ns as the sixteen tails turned on, while the
+  isolation devices were still on; the untracked delay, TRIP to SAE, was 0.31 ns there. Cause: the
+  NAND drove the SAE driver directly (stage efforts about 4 and 12), so the driver's input edge and
+  SAE were slow, and the long overlap of isolation and tail put the latch's and tails' charge on a
+  slowly rising SAE; TRIP itself rises slowly (10-90% 0.40 ns at ss 125 C), following RBL's slope.
+  Fix (cells/islant_replica.sp, islant_sae): NAND (skewed to fire early on TRIP's rise, 1.6 um of
+  input instead of 2.7) -> two skewed inverters -> the driver (PMOS 14 um, NMOS 4 um), efforts
+  near 4. Tried on the sense bench first (scratch, nominal devices): the four-stage chain unskewed
+  made SAE's edge 2.3x faster but TRIP to SAE 13% longer (229 against 202 ps at typ); skewing the
+  stages towards the firing edge made it 15% shorter than the first cut's; a local two-inverter
+  delay on each tail (isolation off before the tail on) cut TRIP to SAE by 1% more and cost 70 to
+  110 ps of SAE to Q, so it was left out; a skewed trip inverter (a higher trip point) cut RBL at
+  VDD/2 to SAE by 9 to 10%, mostly inside the trip inverter, but moves the split's calibration
+  (K_REP), so the trip inverter stays balanced and the trip point is left with K_REP to the sizer.
+  Read bench (`signoff sim signoff/islant.toml read --corner typ --at temp=25 --samples 0`, and
+  `--corner slow_cold --at temp=125`), before -> after:
+  typ 25 C: SAE rise 0.242 -> 0.090 ns; TRIP to SAE 0.195 -> 0.158 ns; untracked share 38.9 ->
+  29.2 mV; CLK-GO 0.247, GO-WL 0.468 (both unchanged); WL-SAE 0.844 -> 0.793; SAE-Q 0.350 -> 0.332;
+  access 1.908 -> 1.839 ns; split 164.5 -> 150.5 mV.
+  ss 1.08 V 125 C: SAE rise 0.360 -> 0.134 ns, no shelf; TRIP to SAE 0.313 -> 0.262 ns; untracked
+  share 27.4 -> 21.7 mV; CLK-GO 0.387, GO-WL 0.736 (both unchanged); WL-SAE 1.461 -> 1.387; SAE-Q
+  0.576 -> 0.547; access 3.161 -> 3.057 ns; split 133.2 -> 123.5 mV.
+  Every corner and both temperatures after the fix: untracked share 14.1 to 51.7 mV (the most at
+  fs_hot -40 C; row untracked_share, at most 80, met); TRIP to SAE 0.105 (fast_hot -40 C) to 0.263 ns
+  (slow_cold 125 C); SAE rise 0.062 to 0.136 ns; split 103.7 (sf_cold 125 C) to 177.3 mV (fs_hot -40
+  C), inside the 95 to 190 mV target (the first cut's CI run: 117 to 207); access 1.198 to 3.060 ns.
+  SAE fires sooner, so the split fell by 8 to 10%; K_REP is the sizer's. At typ the 20 mismatch runs
+  (`signoff sim signoff/islant.toml read --corner typ -j 2`) gave a split of 136.4 to 153.7 mV and an
+  untracked share of 25.0 to 32.5 mV. lowv at typ 1.0 V 125 C (errors 0, q_before_sae_fall 1.95 ns)
+  and write at typ (q_changes 0, errors 0) still pass, one nominal run each.
+- The untracked share of "Replica ratio" above (about 90 mV at typ, on a scratch column bench) is
+  not what the read bench measures with R11's definition (column 15's falling bitline from TRIP at
+  VDD/2 to SAE at VDD/2): 38.9 mV at typ on the first cut, 49.7 mV at its worst corner run (ff 1.32 V
+  -40 C).
+- Budgets still missed (not rows), at ss 1.08 V 125 C after the fix: GO-WL 0.736 ns against 0.6
+  (0.749 with the wordline drivers' header; 0.59 to 0.62 at sf and fs; the decoder's and timing
+  block's: islant_timing's skew margin alone is 0.29 ns there); SAE-Q 0.547 ns against 0.5 (0.550 at
+  -40 C): on the sense bench at ss 125 C the latch has decided 72 ps after SAE (SLB at VDD/2), and
+  the Q latch path (the output inverter, the SAE NAND, two latch NANDs and Q's driver for a rising
+  Q) takes the other 0.49 ns.
+- Sense offset. Seen: sigma 16.2 mV at typ and 16.6 mV at ss 1.08 V -40 C (20 fixed-seed samples
+  each; `signoff sim signoff/islant.toml sense`), against the 12 mV budget; rows sense_offset_sigma
+  and sense_offset_sigma_slow missed. Cause: the latch pair is 1.0 x 0.2 um (0.2 um2) a device; the
+  kit's mismatch (delvto 3.9 mV um / sqrt(W L), sg13g2_moslv_mismatch.lib) gives 8.7 mV a device
+  and 12.3 mV for the pair's difference alone; the first cut's comment took one device's sigma
+  for the pair's. Fix: not made here; the latch widths are the sizer's. By the area law from the
+  measured 16.2 mV, 10 mV needs about 2.6x the area (W L near 0.5 um2 a device, the loads in
+  proportion): an estimate, not a run.
+  Every sample's offset lies within -31.4 to 25.9 mV at typ (row sense_offset_each, within the
+  read margin's 48 mV reserve, met); the systematic offset with nominal devices is within the
+  search's 0.25 mV bracket at every corner (row sense_offset_nominal). The latch resolves slowest at
+  ss 1.08 V -40 C: 0.58 ns from SAE to Q at a 70 mV split (0.56 at 125 C, at most 0.46 elsewhere;
+  0.63 ns before the SAE fix), so the second sigma row runs there.
+- Read margin (R13): least split minus 4 sigma, with the larger sigma (16.6 mV) at every corner:
+  typ 56.6, slow_cold 53.9, fast_hot 52.4, sf_cold 37.4, fs_hot 64.9 mV; positive everywhere, least
+  at sf_cold (125 C). `make margin VALUES="<read sim>/spec/values.csv <read typ sim>/spec/values.csv
+  <sense sim>/spec/values.csv"` on the all-corner read run, the typ run with its 20 mismatch
+  samples (none below typ's 125 C run) and the sense run (`signoff sim signoff/islant.toml sense`).
+- Sense bench stand-ins. The first sense bench held 15 real sense amplifiers, 16 real cells and
+  the whole replica (about 820 devices): 13 s a transient, 10 transients a sample. The other
+  amplifiers' SAE load is now their SAE-driven devices at 15x width, the cells their access devices
+  (8 a state and side, as one device each), the replica bitline its forced and load cells' access
+  devices as one device each, the SAE path islant_sae itself: about 1 s a transient, 12.6 s a
+  sample of 12 transients (two at once, nothing else running; 19 s with the machine loaded).
+  tests/test_sense.py holds each copy to its cell (K_REP, the SAE-gated devices, TRIP's loads). SAE's rise there is about 8% faster than in the read bench
+  (83 against 90 ps at typ, 122 against 134 ps at ss 125 C).
+- Bench traps met (ngspice control language): `let const.x = ...` does not create a vector; a
+  vector made with `let` after a tran lands in that tran's plot and goes with `destroy all`, so the
+  first search loop ran 28 transients without deciding (fix: every vector made in the constants
+  plot before the first tran, set by element, `setplot const` after each `destroy all`); wrdata of
+  constants-plot vectors wrote one line (fix: a new plot with its own scale). tests/test_benches.py's
+  save check counts computed vectors as nodes, so the sense bench saves with a netlist .save.
+- Read bench's cost. Preloads in place of the first cut's first two cycles (row 15 holds X, the Q
+  latches ~X, so every Q moves, R7), and 23 saved vectors in place of 54: one run of the same
+  netlist at typ, first cut's bench and this one side by side (plain ngspice on signoff's deck, two
+  at once, nothing else running): 131.6 s (1144 points) -> 70.6 s (498 points); with the machine
+  loaded (about 6), 161 -> 94 s. Access moved by under 0.01% (1.9085 -> 1.9084 ns at typ,
+  3.1608 -> 3.1605 ns at ss 125 C, first-cut SAE path), the split by -0.9% and -1.3% (165.9 ->
+  164.5, 135.1 -> 133.2 mV): the first cut's measured read followed a write of X on the same
+  bitlines. The read bench no longer prints split_min_mv (all 16 columns): column 15's is the row's
+  figure and was within 0.3 mV of the least in the CI run.
+- Fault sense_miswire (tests/faults/sense_miswire.patch: XLP1's gate on SL, its own drain): row
+  sense_offset_nominal fails at every corner in the planted copy, -47.4 to -84.9 mV against +-5
+  (`signoff run signoff/islant.toml --only faults -j 2 --out /tmp/...`; its clean run reruns the
+  whole spec check, so it was stopped before its end; the clean row is met: 0.125 mV at every
+  corner).
+
+## Sizer: the Kriging search stalled
+- Seen: in the make size run of 18:23 (7 workers, the sense bench's measured sigma of 16.6 mV), all 40
+  constrained-EI points went to K_REP 7 at 2.39 to 2.40 ns, none better than the 16th Latin
+  hypercube point (2.323 ns), with acquisitions falling slowly from 0.10 to 0.05. On the analytic
+  test problem, too, every EI point after the first was as good as random (acquisitions of 1e-200).
+- Cause: two faults of sizer/. (1) A point that did not work (its read access never measured) was
+  imputed into the objective's process as the worst access seen, a spike beside good points; the
+  likelihood fitted it with lengths of 0.01 to 0.07 of the cube, a process that reverts to its mean
+  a little way from every point, so the EI was large wherever nothing had been run, and the
+  warm start of each step's fit from the last kept that fit. (2) Where the processes are confident,
+  the EI is above zero only near the best points, which 2048 random candidates in five dimensions
+  seldom reach, and L-BFGS-B gets no gradient from 1e-200.
+- Fix: each process is fitted afresh at every step on the points where its own figure was measured
+  (the works constraint models where the circuit stops working), its lengths bounded below at 0.05;
+  the acquisition's candidates include points drawn around the five best feasible points at spreads
+  of 0.01, 0.03 and 0.1. The analytic problem's best then lies within 0.0003 of its minimum (test
+  tolerance 0.005, was 0.01). make size run again.
+
+## Sizer: the chosen point, and a search that had no standby constraint (issue 6, part 5)
+- Seen: the first two full runs of `make size` (column deck, schematic) used a 10 mV placeholder for
+  the latch's offset sigma at W 1.0 um, L 0.2 um; the Kriging search's best point then had a latch
+  of 0.40 um (Pelgrom estimate 15.8 mV), and with a strong constraint on sigma at 12 mV, 0.70 um.
+  The sense bench then measured 16.2 mV at typ and 16.6 mV at ss 1.08 V -40 C on the first cut's
+  latch (20 fixed-seed samples each).
+- Cause: the placeholder was a budget, not a measurement; the first cut's latch comment had taken
+  one device's sigma for the pair's.
+- Fix: sizer/figures.py takes 16.6 mV (the larger of the two), so the strong constraint asks W of at
+  least 1.91 um at L 0.2 um; the third full run (runs/size.md, 15.6 minutes on 7 workers) searched
+  under it. Best feasible points: Kriging search point 16 (K_REP 8, latch 1.98 um, tail 3.22 um,
+  SAE driver PMOS 23.9 um, write driver 2.13 um; access 2.323 ns at ss 1.08 V 125 C on the column
+  deck, energy 2.66 pJ) and the plain Latin hypercube's point 52 (K_REP 8, latch 2.18 um, tail
+  1.56 um, SAE driver PMOS 7.28 um, write driver 0.86 um; 2.360 ns, 2.46 pJ). The 40 EI steps found
+  nothing better than the Kriging search's own Latin hypercube point: the sigma constraint cuts
+  the latch range to 1.91 to 3.0 um and the split constraints at sf 125 C leave a thin feasible set.
+- Seen next: the Kriging point, applied to a copy of the tree, took the standby bench at fast_hot
+  to 4.17 uA (row 6: at most 4 uA): the 16 tails at 3.22 um and the SAE driver's 23.9 um PMOS leak
+  with SAE low (sense share 1.75 uA against 1.26, replica 0.51 against 0.31). Point 52 gave
+  3.48 uA (`signoff sim signoff/islant.toml standby --corner fast_hot` on each copy).
+- Cause: the sizer's constraints (R13's split, the read margin, sigma, energy) hold no standby row.
+- Fix: point 52 went into the netlists (`.venv/bin/python -m sizer.apply --point lhs:52`), each size
+  it set commented with the run and the point. A standby constraint in the sizer (a leakage run at
+  fast_hot per point) is left open (signoff/pending, sizer_standby).

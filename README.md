@@ -7,11 +7,15 @@ load, fires sense enable, so the bitline split at sense enable follows the cells
 process, supply and temperature rather than an inverter chain; the same edge ends the cycle. All
 devices are sg13_lv, on one supply of 1.08 to 1.32 V, from -40 to 125 C.
 
-This is the first cut: the whole macro at transistor level (hand-written SPICE, one block a file
-under cells/), its controller as the kit's standard cells mapped by Yosys from SystemVerilog, one
-ngspice bench for each transistor row, and the sign-off in CI. Nothing is drawn yet, so every
-figure below is from the schematic, with estimated wire loads; the rows that the specification
-asks for after extraction stand open in signoff/pending until the core is drawn.
+The schematic is settled over corners and mismatch: the whole macro at transistor level
+(hand-written SPICE, one block a file under cells/), its controller as the kit's standard cells
+mapped by Yosys from SystemVerilog, one ngspice bench for each transistor row, the sign-off in CI,
+and a Kriging sizer (sizer/, `make size`) that set the replica ratio and the sense, SAE-driver and
+write-driver widths. In standby the array's ground is raised to a retention level by a footer and
+clamp (islant_footer) and the wordline drivers sit behind a header, with no extra pin: both follow
+PRE_N, so the macro is in standby whenever it is idle. Nothing is drawn yet, so every figure below
+is from the schematic, with estimated wire loads; the rows that the specification asks for after
+extraction stand open in signoff/pending until the core is drawn.
 
 ## Block diagram
 
@@ -28,11 +32,12 @@ asks for after extraction stand open in signoff/pending until the core is drawn.
  |              |        |   predecode path + skew margin); WEN = WE & (WLEN |    |
  | islant_decoder        |   RWL_FAR); PRE_N = GO | RWL_FAR                      |
  |  AND2 predecode       |                                                        |
- |  NAND3 + driver       |   +-------------------------------------+  replica     |
- |  WL[15:0] ----------->|   | islant_core: islant_array 16 x 16   |  column:     |
- |  RWL ---------------->|   | islant_bitcell (6T, access L 3 um)  |  10 forced   |
- |                       |   +-----------------+-------------------+  cells, RBL  |
- |                       |                     | BL/BLB x16            -> SAE,    |
+ |  NAND3 + driver,      |   +-------------------------------------+  replica     |
+ |  header on PRE_N      |   | islant_core: islant_array 16 x 16   |  column:     |
+ |  WL[15:0] ----------->|   | islant_bitcell (6T, access L 3 um)  |  8 forced    |
+ |  RWL ---------------->|   +--------+--------+-------------------+  cells, RBL  |
+ |                       |      VSSA  |        | BL/BLB x16            -> SAE,    |
+ |  islant_footer: footer on PRE_N, diode clamp (VSSA at a retention level)       |
  |               islant_sense x16: precharge, equalise, latch, SR Q latch   DONE  |
  |               islant_wdrv  x16: D, WEN -> pull BL or BLB low                   |
  +--------------------------------------------------------------------+-----------+
@@ -72,9 +77,17 @@ Budget misses that no row holds yet are listed in DESIGN_NOTES.md ("Budget misse
 
 ## Commands
 
-    bash .ci/run     # what CI runs: installs the Python venv (requirements.txt) and what else is missing, then make all and make test
-    make demo        # the whole circuit, controller included, writes and reads words 0, 5, 10, 15 at typ and prints its figures
-    make test        # pytest, then signoff run on each configuration in signoff/, then the pending list
+    make demo        # the whole circuit, controller included, writes and reads words 0, 5, 10, 15 at typ (about 10 minutes),
+                     # prints its figures and draws its waveforms into build/demo_rw_typ.png
+    make test        # pytest, then signoff run on each configuration in signoff/, the read margin, then the pending list
+    bash .ci/run     # what CI runs: installs what is missing, then make all and make test
+
+On a fresh clone these two `make` commands do all their own set-up: the Makefile makes the
+project's Python venv (.venv) from requirements.txt and builds the controller netlist first.
+Outside CI, with their records in runs/: `make size` (the sizer, runs/size.md), `make crossings`
+(each block's shortest bench beyond the five corners, runs/crossings.md), `make retention`
+(standby as a mode at the four corners CI does not run, runs/retention.md) and `make margin`
+(the read margin from a run's values).
 
 `make` alone builds the controller netlist (build/ctrl/) and the sizing tables (build/tables/, plots
 in docs/tables_*.png); `make stimulus` rewrites the benches' generated stimulus (benches/stim/,
@@ -87,7 +100,8 @@ committed; a test fails when it is stale).
   built, `make test` ends SIGNOFF OPEN, with the open items listed in signoff/pending.
 - ngspice 45 with the kit's OSDI models; the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
 - Yosys with read_slang built in (the controller).
-- Python 3.11; the packages in requirements.txt (numpy, matplotlib, pytest).
+- Python 3.11 with its venv module; the packages in requirements.txt (numpy, scipy, scikit-learn,
+  matplotlib, pytest), which the Makefile installs into .venv.
 
 ## Where things are
 
@@ -97,6 +111,8 @@ committed; a test fails when it is stale).
 | benches/ | the ngspice benches (one a row), the critical deck islant_crit.sp, stimulus.py and its generated stim/, measure.py (each bench's figures) |
 | rtl/, ctrl/ | the controller's SystemVerilog and its mapping to the kit's cells and SPICE |
 | tables/ | make tables: gm/ID, current density, Vth, off current, FO4 |
+| sizer/ | make size: Kriging with constrained expected improvement on a column deck (sizer/README.md) |
+| crossings/ | make crossings: the crossings' runs, recorded in runs/crossings.md |
 | signoff/ | islant.toml (benches, cells, own rows), the locked limits' copies, pending |
 | tests/ | pytest: the measurements, the stimulus, the tables, the SPICE writer |
 | docs/review.md, doc/design_review.rst | the review table (R1 to R15) and the second round of the review |

@@ -30,3 +30,13 @@ kept), so they follow the corner's cap (and res) setting: 0.9x at bcs, 1.1x at w
 
 Wire resistance of these metals (about 0.1 ohm a square) is a few ohms along 60 um, below 1% of any
 driver's output resistance, and is left out except where a block names it.
+
+## Grounds: VSS and the array's VSSA (since issue 6; R17)
+
+Every cell of the array and of the replica column has two grounds: VSSA, the sources of its two
+pull-down devices, and VSS, every NMOS body (the substrate, tied to VSS in the layout) and nothing
+else. islant_footer joins VSSA to VSS through a 16 um NMOS while PRE_N is high (every access), and
+its diode clamp holds VSSA at a retention level in standby (about 0.19 to 0.29 V over the corners:
+benches/hold.sp), where the cells' off access devices see a negative VGS and leak little. Benches
+preload VSSA at that level (R16). The wordline drivers of the 16 data rows share a 24 um header
+PMOS gated from PRE_N (islant_decoder); RWL's driver stays on VDD.

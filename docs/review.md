@@ -1,7 +1,9 @@
 # Review table
 
-The findings R1 to R15 of the design review of the plan (shared design-review.md), each with the
-test or run that covers it and its status. Figures are schematic (nothing is drawn yet); "CI" is
+The findings R1 to R20 of the design review of the plan (shared design-review.md), and the
+findings of issue 6 (its parts 1, 2, 3, 4 and 7), each with the test or run that covers it and
+its status. Rows R1 to R15 were written for the first cut (issue 2); R11, R12 and R13 are brought
+up to date below them. Figures are schematic (nothing is drawn yet); "CI" is
 `signoff run signoff/islant.toml` as `make test` runs it, and the figures quoted are from its run
 of commit 93d1afe (runs/signoff-ci.md). The second round of the review is in
 doc/design_review.rst.
@@ -20,6 +22,26 @@ doc/design_review.rst.
 | R10 | a late or metastable sense counted right | Q sampled at the next CLK edge, right only within 10% of its rail; slowest SAE-to-Q printed | benches lowv (t_sae_q_max_ns, q_before_sae_fall_ns), read (t_sae_q_ns), rw, write | in CI: lowv 0 errors in 40 mismatch runs at 1.0 V, slowest SAE to Q 0.62 ns, every Q at least 1.52 ns before its SAE falls |
 | R11 | the split's untracked floor breaks 250 mV | access device W 0.15 um, L 3 um: read current 7.3 uA at fast_hot, bitline slew 0.37 mV/ps on an estimated 20 fF | bench read at every corner and temperature; the core bench | read in CI: split 117 to 207 mV over corners and temperatures; the untracked share is not measured on its own (signoff/pending, untracked_share); the core bench waits for the drawn core |
 | R12 | CI time | critical deck, .ic preloads, rw of 4 words, lowv reads only, KLU and a 50 to 100 ps step | runs/runtime.md | measured: 192 core-minutes, 27.7 minutes for the whole of .ci/run on 8 cores (runs/runtime.md) |
-| R13 | the sizer parks the split on the edge | constraints at sf_cold and fs_hot, objective at ss 125 C | the sizer's log | not built (signoff/pending, sizer) |
+| R13 | the sizer parks the split on the edge | constraints at sf_cold and fs_hot, objective at ss 125 C | the sizer's log | since issue 6: see the rows of issue 6 below |
 | R14 | core row and macro row see different loads | core bench loads its bitlines with schematic sense and write drivers | core and macro splits within 15% at typ | not built (signoff/pending, core_drawn, core_macro_split) |
 | R15 | CLK to GO | budget 0.6 ns from the CLK pin; CLK by sg13g2_buf_8; GO loads one gate | bench read prints t_clk_go_ns | in CI: 0.16 ns (ff 1.32 V -40 C) to 0.40 ns (ss 1.08 V), budget 0.6 ns |
+
+## Issue 6: R11 to R13 brought up to date, R16 to R20, and the issue's own findings
+
+Figures are schematic. "CI" is the CI run recorded in runs/signoff-ci.md; other runs are named.
+
+| # | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| R11 | the split's untracked share | SAE path rebuilt as NAND, two skewed inverters and a skewed driver (islant_sae in cells/islant_replica.sp): SAE's 10-90% rise 0.22 ns at ss 1.08 V 125 C, was 0.36 ns with a shelf | bench read prints untracked_mv (the critical bitline's fall from the trip to SAE at the sense amplifiers), t_sae_rise_ns and the access segments; row untracked_share (at most 80 mV, every corner and both temperatures) | in CI; 16.6 to 42.4 mV at typ and slow_cold, both temperatures (signoff sim of read on the chosen sizes, --corner slow_cold,typ --samples 0) |
+| R12 | CI time | the read bench is one preloaded cycle (was three), the write bench four (was five); the retention mode bench at fs_hot only | runs/runtime.md | measured in CI (runs/runtime.md) |
+| R13 | the sizer parks the split on the edge | strong constraints: split 95 to 190 mV at sf and fs, 1.08 V, at -40 and 125 C; read margin above 0; offset sigma at most 12 mV (Pelgrom from the sense bench's 16.6 mV at the first cut's latch); objective at ss 1.08 V 125 C | make size, runs/size.md (both searches, every point's splits at the four runs); the critical deck at every corner in CI | built; the chosen point (plain Latin hypercube's point 52: the Kriging search's best leaked 4.17 uA in standby, DESIGN_NOTES.md) gives 97.3 to 169.1 mV on the column deck |
+| R16 | standby benches end before a biased array settles | VSSA preloaded (.ic) at its clamp level from the hold bench's table, at each corner | benches standby and retention print vssa_mv and its drift over the measured cycle; bench hold finds the level (its drift over the hold) | in CI: drift under 0.1 mV at every corner run (bench retention, five corners, standby helper's runs; CI at fast_hot for standby and fs_hot for retention) |
+| R17 | a switched ground takes the NMOS bodies with it | islant_bitcell BL BLB WL VDD VSSA VSS and islant_rcell: pull-down sources on VSSA, every body on VSS | the netlists; tests/test_standby.py compares the standby bench's assembly with islant_macro; LVS of the core when drawn (issue 7) | schematic done; LVS waits for the drawn core (signoff/pending, core_drawn) |
+| R18 | CI over 200 core-minutes | read and write benches cut by preloads; the mode bench's full corners outside CI (make retention) | runs/runtime.md | measured in CI (runs/runtime.md) |
+| R19 | a minimum-length cell moves the cost into the bitlines | not chosen: the source bias keeps the 3 um access device (272 cells leak 0.24 uA at fast_hot biased, 1.27 uA for a minimum-length cell before its bitline cost) | one-cell leakage decks (DESIGN_NOTES.md, "Standby") | not applicable to the chosen cell; recorded |
+| R20 | a sleeping periphery leaves Q between the rails | the sense amplifiers, their Q latch and driver stay on the unswitched VDD; only the wordline drivers have a header and only the array's ground a footer | bench retention prints q_standby_from_rail_pct; row retention_q_rail (at most 10%) | in CI at fs_hot; 0.07 to 0.08% at the five corners (standby helper's runs, runs/retention.md) |
+| 6.1 | set-up: a fresh clone's make demo and make test stopped at a missing .venv | the Makefile makes .venv from requirements.txt for every target that runs Python; make demo says what it runs and how long first, and draws build/demo_rw_typ.png | a fresh clone's make demo and make test (closing note of issue 6) | done |
+| 6.2 | standby: row 6 missed at 7.93 uA | array source bias (footer on PRE_N, diode clamp), a 24 um header on the 16 data wordline drivers, block table before and after (DESIGN_NOTES.md) | bench standby (a source a block), rows standby_current; bench retention and bench hold, rows retention_errors, retention_q_rail, retention_cells, retention_cells_mismatch | row 6 met: 3.48 uA at fast_hot (standby on the chosen sizes); 2.5 uA target missed (signoff/pending, standby_target) |
+| 6.3 | sense offset unmeasured | the latch pair widened by the sizer to 2.18/0.2 um (was 1.0/0.2) under a 12 mV sigma constraint | bench sense (split searched both ways until Q flips, 20 samples at typ and at ss 1.08 V -40 C), rows sense_offset_sigma, sense_offset_sigma_slow, sense_offset_each, sense_offset_nominal; fault sense_miswire; make margin | sigma 10.6 mV at typ and 10.7 mV at ss -40 C on the chosen sizes (the first cut's latch: 16.2 and 16.6 mV); read margin printed by make test |
+| 6.4 | the read path: SAE's shelf at ss 125 C, segments not printed | islant_sae (see R11) | bench read prints CLK-GO, GO-WL, WL-SAE, SAE-Q, SAE's rise, the untracked share | printed in CI; GO-WL 0.75 ns and SAE-Q 0.58 ns at ss 1.08 V 125 C stay over their 0.6 and 0.5 ns budgets (DESIGN_NOTES.md, budget misses) |
+| 6.7 | rw data: D and ~D of the four words were four values | 0x3C5A, 0x96E1, 0x5AC3, 0xE187: the eight values differ | tests/test_rw_and_demo.py; bench rw | in CI at every corner |
