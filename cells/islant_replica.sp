@@ -81,8 +81,8 @@ XB2P SAED SAEP VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 
 * SAE driver, skewed high: raises SAE: 16 sense amplifiers (tail, two isolation 0.5 um and two NAND
 * 0.6 and 0.45 um gates each) and 60 um of Metal2 at 0.15 fF/um (9 fF, in islant_periph); the NMOS
 * ends the pulse. Width is the sizer's (make size, runs/size.md, lhs point 52: PMOS 7.28 um, NMOS in
-* the ratio 4/14 of the SAE-path mend's 14/4 um): the mend's 14 um PMOS leaked in standby, and the
-* Kriging search's best point (23.9 um, with a 3.2 um tail) took row 6 to 4.17 uA (DESIGN_NOTES.md,
+* the ratio 4/14 of the SAE-path mend's 14/4 um): a wider driver is faster but leaks with SAE low,
+* and the point chosen keeps margin on row 6 and on the sizer's constraints (DESIGN_NOTES.md,
 * "Sizer: the chosen point").
 * make size (runs/size.md, lhs point 52): W 2.081 um, was 4 um
 XDN SAE SAED VSS VSS sg13_lv_nmos w=2.08068u l=0.13u ng=2 ad=0.353715p as=0.70743p pd=2.76068u ps=5.52135u m=1

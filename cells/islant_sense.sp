@@ -39,8 +39,10 @@ XLN2 SLB SL TAIL VSS sg13_lv_nmos w=2.17881u l=0.2u ng=1 ad=0.740795p as=0.37039
 XLP1 SL SLB VDD VDD sg13_lv_pmos w=1.0894u l=0.2u ng=1 ad=0.370398p as=0.185199p pd=2.85881u ps=1.4294u m=1
 * make size (runs/size.md, lhs point 52): W 1.089 um, was 0.5 um
 XLP2 SLB SL VDD VDD sg13_lv_pmos w=1.0894u l=0.2u ng=1 ad=0.370398p as=0.185199p pd=2.85881u ps=1.4294u m=1
-* tail: set by the sizer (runs/size.md); about 0.7x a latch device now. A wider tail speeds the latch
-* but leaks in standby with SAE low (the Kriging search's best point, 3.2 um, took row 6 to 4.17 uA)
+* tail: set by the sizer (runs/size.md, lhs point 52); about 0.7x a latch device now. A wider tail
+* speeds the latch but leaks in standby with SAE low (the Kriging search's best point, 2.77 um with
+* an 18.5 um SAE driver, gave 3.72 uA at fast_hot against 3.48; DESIGN_NOTES.md, "Sizer: the chosen
+* point")
 * make size (runs/size.md, lhs point 52): W 1.562 um, was 1.5 um
 XTL TAIL SAE VSS VSS sg13_lv_nmos w=1.56165u l=0.13u ng=1 ad=0.265481p as=0.530961p pd=1.90165u ps=3.8033u m=1
 * output inverters: equal loads on SL and SLB; equal widths put the trip point below VDD/2 (the PMOS

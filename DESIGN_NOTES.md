@@ -464,18 +464,28 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
 - Cause: the placeholder was a budget, not a measurement; the first cut's latch comment had taken
   one device's sigma for the pair's.
 - Fix: sizer/figures.py takes 16.6 mV (the larger of the two), so the strong constraint asks W of at
-  least 1.91 um at L 0.2 um; the third full run (runs/size.md, 15.6 minutes on 7 workers) searched
-  under it. Best feasible points: Kriging search point 16 (K_REP 8, latch 1.98 um, tail 3.22 um,
-  SAE driver PMOS 23.9 um, write driver 2.13 um; access 2.323 ns at ss 1.08 V 125 C on the column
-  deck, energy 2.66 pJ) and the plain Latin hypercube's point 52 (K_REP 8, latch 2.18 um, tail
-  1.56 um, SAE driver PMOS 7.28 um, write driver 0.86 um; 2.360 ns, 2.46 pJ). The 40 EI steps found
-  nothing better than the Kriging search's own Latin hypercube point: the sigma constraint cuts
-  the latch range to 1.91 to 3.0 um and the split constraints at sf 125 C leave a thin feasible set.
-- Seen next: the Kriging point, applied to a copy of the tree, took the standby bench at fast_hot
-  to 4.17 uA (row 6: at most 4 uA): the 16 tails at 3.22 um and the SAE driver's 23.9 um PMOS leak
-  with SAE low (sense share 1.75 uA against 1.26, replica 0.51 against 0.31). Point 52 gave
-  3.48 uA (`signoff sim signoff/islant.toml standby --corner fast_hot` on each copy).
-- Cause: the sizer's constraints (R13's split, the read margin, sigma, energy) hold no standby row.
-- Fix: point 52 went into the netlists (`.venv/bin/python -m sizer.apply --point lhs:52`), each size
-  it set commented with the run and the point. A standby constraint in the sizer (a leakage run at
-  fast_hot per point) is left open (signoff/pending, sizer_standby).
+  least 1.91 um at L 0.2 um.
+- Seen next: in the third run (15.6 minutes on 7 workers) none of the 40 EI steps improved on the
+  Kriging search's own Latin hypercube point 16 (K_REP 8, latch 1.98 um, tail 3.22 um, SAE driver
+  PMOS 23.9 um, write driver 2.13 um; 2.323 ns at ss 1.08 V 125 C), and that point, applied to a
+  copy of the tree, took the standby bench at fast_hot to 4.17 uA (row 6: at most 4): the tails and
+  the SAE driver's PMOS leak with SAE low.
+- Cause: two. A point that did not work was imputed into the objective's process, whose fit then
+  collapsed to very short length scales (mended in sizer/kriging.py and sizer/search.py: each
+  process fitted afresh on measured values only, lengths bounded below at 0.05 of the cube,
+  candidates also drawn round the best feasible points). And the sizer holds no standby row.
+- Fix: the fourth run (runs/size.md, 31.8 minutes on 3 workers) with the mended search. Its best
+  feasible points: Kriging point 70 (K_REP 9, latch 1.914 um, tail 2.77 um, SAE driver PMOS 18.5 um,
+  write driver 0.332 um; 2.259 ns, energy 2.48 pJ, margin 47.3 mV) and the plain Latin hypercube's
+  point 52 (K_REP 8, latch 2.179 um, tail 1.562 um, SAE driver PMOS 7.28 um, write driver 0.864 um;
+  2.360 ns, 2.46 pJ, 52.3 mV). On copies of the tree: point 70 gives 3.72 uA in standby at fast_hot
+  and writes at ss 1.08 V 125 C with a flip of 2.53 ns in a 6.79 ns window; point 52 gives 3.48 uA
+  and 2.00 ns in 6.82 ns (signoff sim of standby and write on each copy). Point 52 went into the
+  netlists (`.venv/bin/python -m sizer.apply --point lhs:52`), each size commented with the run and
+  the point: point 70 sits on the edges of two strong constraints (sigma 12.00 mV by Pelgrom
+  against the 12 mV row, which a 20-sample measure can exceed; split 95.3 mV at sf 1.08 V 125 C
+  against the 95 mV floor, on a deck that reads the split up to 1.5 mV high) and its write driver at
+  the low end of its range, with no write-margin constraint in the sizer; point 52 keeps margin on
+  each, and on row 6, for 0.10 ns of access at ss 1.08 V 125 C. On the chosen sizes the sense bench
+  measures sigma 10.6 mV at typ and 10.7 mV at ss -40 C (signoff sim of sense, 20 samples each).
+  A standby and a write-margin constraint in the sizer are left open (signoff/pending, sizer_standby).

@@ -34,7 +34,7 @@ Figures are schematic. "CI" is the CI run recorded in runs/signoff-ci.md; other 
 |---|---|---|---|---|
 | R11 | the split's untracked share | SAE path rebuilt as NAND, two skewed inverters and a skewed driver (islant_sae in cells/islant_replica.sp): SAE's 10-90% rise 0.22 ns at ss 1.08 V 125 C, was 0.36 ns with a shelf | bench read prints untracked_mv (the critical bitline's fall from the trip to SAE at the sense amplifiers), t_sae_rise_ns and the access segments; row untracked_share (at most 80 mV, every corner and both temperatures) | in CI; 16.6 to 42.4 mV at typ and slow_cold, both temperatures (signoff sim of read on the chosen sizes, --corner slow_cold,typ --samples 0) |
 | R12 | CI time | the read bench is one preloaded cycle (was three), the write bench four (was five); the retention mode bench at fs_hot only | runs/runtime.md | measured in CI (runs/runtime.md) |
-| R13 | the sizer parks the split on the edge | strong constraints: split 95 to 190 mV at sf and fs, 1.08 V, at -40 and 125 C; read margin above 0; offset sigma at most 12 mV (Pelgrom from the sense bench's 16.6 mV at the first cut's latch); objective at ss 1.08 V 125 C | make size, runs/size.md (both searches, every point's splits at the four runs); the critical deck at every corner in CI | built; the chosen point (plain Latin hypercube's point 52: the Kriging search's best leaked 4.17 uA in standby, DESIGN_NOTES.md) gives 97.3 to 169.1 mV on the column deck |
+| R13 | the sizer parks the split on the edge | strong constraints: split 95 to 190 mV at sf and fs, 1.08 V, at -40 and 125 C; read margin above 0; offset sigma at most 12 mV (Pelgrom from the sense bench's 16.6 mV at the first cut's latch); objective at ss 1.08 V 125 C | make size, runs/size.md (both searches, every point's splits at the four runs); the critical deck at every corner in CI | built; the chosen point (plain Latin hypercube's point 52; the Kriging search's point 70 sits on the sigma and split constraints' edges and leaks 3.72 uA against 3.48, DESIGN_NOTES.md) gives 97.3 to 169.1 mV on the column deck |
 | R16 | standby benches end before a biased array settles | VSSA preloaded (.ic) at its clamp level from the hold bench's table, at each corner | benches standby and retention print vssa_mv and its drift over the measured cycle; bench hold finds the level (its drift over the hold) | in CI: drift under 0.1 mV at every corner run (bench retention, five corners, standby helper's runs; CI at fast_hot for standby and fs_hot for retention) |
 | R17 | a switched ground takes the NMOS bodies with it | islant_bitcell BL BLB WL VDD VSSA VSS and islant_rcell: pull-down sources on VSSA, every body on VSS | the netlists; tests/test_standby.py compares the standby bench's assembly with islant_macro; LVS of the core when drawn (issue 7) | schematic done; LVS waits for the drawn core (signoff/pending, core_drawn) |
 | R18 | CI over 200 core-minutes | read and write benches cut by preloads; the mode bench's full corners outside CI (make retention) | runs/runtime.md | measured in CI (runs/runtime.md) |
