@@ -1,6 +1,8 @@
 # Islant: 16x16-bit self-timed SRAM macro on IHP SG13G2.
 #   make            builds what the benches need: the controller netlist and the tables
 #   make stimulus   rewrites the benches' committed stimulus (benches/stim) from benches/stimulus.py
+#   make nodeset    rewrites the benches' committed operating-point guesses (benches/nodeset), after
+#                   any change to a netlist, a bench deck or its stimulus (about 4 minutes, one thread)
 #   make demo       the whole circuit writes and reads at typ, prints its figures (bench rw) and draws
 #                   its waveforms into build/demo_rw_typ.png
 #   make test       pytest, then signoff run on each configuration in signoff/, the read margin, then the pending list
@@ -16,7 +18,7 @@ export PDK ?= ihp-sg13g2
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv ctrl tables stimulus margin demo test pytest signoff crossings retention clean
+.PHONY: all venv ctrl tables stimulus nodeset margin demo test pytest signoff crossings retention clean
 all: venv ctrl tables
 
 # The project's Python: a venv of python3 (3.11 here) with the pinned packages of requirements.txt.
@@ -46,6 +48,11 @@ build/tables/.done: $(wildcard tables/*.py) $(VENV)
 # tests/test_benches.py can show a stale copy.
 stimulus: $(VENV)
 	$(PY) benches/gen_stimulus.py benches/stim
+
+# The operating-point guesses of the benches that start from preloads (benches/nodeset.py):
+# committed, and not rewritten by `make`; tests/test_nodeset.py shows a stale copy by its digest.
+nodeset: venv ctrl
+	$(PY) benches/nodeset.py
 
 # The read margin (R13) at each corner: least split minus 4 sigma of the sense offset, from the values
 # signoff wrote for a run (VALUES: one or more values.csv; the default is `signoff run`'s).

@@ -14,6 +14,9 @@
 .include islant_crit.sp
 .include ../build/ctrl/islant_go.sp
 .include stim/lowv.sp
+* operating-point guesses (benches/nodeset.py, make nodeset): at 1.0 V -40 C the idle macro's
+* stack nodes hang on femtoamperes and Newton from ngspice's default start fails (DESIGN_NOTES.md)
+.include nodeset/lowv.sp
 .param vdd=1.0
 .csparam tstopc={tstop}
 VDDM vddm 0 {vdd}

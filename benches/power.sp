@@ -7,6 +7,9 @@
 .include ../build/ctrl/islant_ctrl.sp
 .include ../build/ctrl/islant_go.sp
 .include stim/power.sp
+* operating-point guesses (benches/nodeset.py, make nodeset): at 1.0 V -40 C the idle macro's
+* stack nodes hang on femtoamperes and Newton from ngspice's default start fails (DESIGN_NOTES.md)
+.include nodeset/power.sp
 .param vdd=1.2
 .csparam tstopc={tstop}
 VDDM vddm 0 {vdd}

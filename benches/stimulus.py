@@ -276,10 +276,20 @@ def preloads(bench):
     top = "xmac" if bench.deck == "macro" else "xcrit"
     if bench.vssa:
         lines.append(f".ic v({top}.vssa)={{vssa0}}")
+    else:
+        # A bench that starts as an access would: VSSA at VSS and the wordline drivers' headed supply
+        # VWL at VDD, as the footer and the header leave them at the end of a cycle. Left to the
+        # operating point, both nodes hang on subthreshold currents alone. The wake from VSSA's
+        # retention level is the retention bench's. (These two alone did not mend the operating
+        # point at 1.0 V -40 C; the guesses of benches/nodeset.py did: DESIGN_NOTES.md, "lowv at
+        # -40 C".)
+        lines.append(f".ic v({top}.vssa)=0 v({top}.xper.xdec.vwl)={{vdd}}")
+    # The Q latches: QI only, as the retention benches preload a cell's high node only; the latch
+    # sets QIB itself. With both nodes held, 6 of 20 lowv samples at 1.0 V -40 C still failed their
+    # operating point (DESIGN_NOTES.md, "lowv at -40 C").
     for column in range(BITS):
         value = (bench.latch >> column) & 1
-        lines.append(f".ic v({top}.xper.xsa{column}.qi)={_level(value, bench.invert)} "
-                     f"v({top}.xper.xsa{column}.qib)={_level(1 - value, bench.invert)}")
+        lines.append(f".ic v({top}.xper.xsa{column}.qi)={_level(value, bench.invert)}")
     return lines
 
 

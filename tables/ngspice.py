@@ -74,9 +74,10 @@ def check_log(text, where="ngspice log"):
             raise NgspiceError(f"{where}:{n}: {line.strip()}")
 
 
-def run_deck(run_dir, deck_text, outputs, root=None, exe="ngspice", timeout=600):
+def run_deck(run_dir, deck_text, outputs, root=None, exe="ngspice", timeout=600, log_check=None):
     """Write deck.sp and .spiceinit into an emptied run_dir, run `ngspice -b deck.sp` there, check
-    status and log, and return {name: parsed raw} for each output name (a file in run_dir)."""
+    status and log (by check_log, or by log_check(text, where) when given), and return
+    {name: parsed raw} for each output name (a file in run_dir)."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -97,7 +98,7 @@ def run_deck(run_dir, deck_text, outputs, root=None, exe="ngspice", timeout=600)
     if proc.returncode != 0:
         tail = "\n".join(log_text.splitlines()[-15:])
         raise NgspiceError(f"{run_dir}: ngspice exited with status {proc.returncode}; log ends:\n{tail}")
-    check_log(log_text, str(log_path))
+    (log_check or check_log)(log_text, str(log_path))
     result = {}
     for name in outputs:
         p = run_dir / name

@@ -217,10 +217,13 @@ def test_vssa_preloads_high_nodes_only():
         assert f".ic v(xmac.xcore.xarr.xr5.xc{c}.{want})={{vdd}}" in lines
     assert all(line.count("v(") == 1 and "={vdd}" in line for line in cells)
     assert ".ic v(xmac.vssa)={vssa0}" in lines
-    # the other benches keep both nodes and no VSSA preload
+    # the other benches keep both nodes of each cell, VSSA at 0 and VWL at vdd as a cycle leaves
+    # them, and the Q latches on QI alone
     rw = stimulus.preloads(stimulus.BENCHES["rw"])
-    assert not any("vssa" in line for line in rw)
-    assert all(line.count("v(") == 2 for line in rw)
+    assert [line for line in rw if "vssa" in line] == [".ic v(xmac.vssa)=0 v(xmac.xper.xdec.vwl)={vdd}"]
+    assert all(line.count("v(") == 2 for line in rw if "xcore.xarr" in line)
+    latches = [line for line in rw if ".xsa" in line]
+    assert len(latches) == 16 and all(line.count("v(") == 1 and ".qi)=" in line for line in latches)
 
 
 # =================================================================================================

@@ -489,3 +489,37 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
   each, and on row 6, for 0.10 ns of access at ss 1.08 V 125 C. On the chosen sizes the sense bench
   measures sigma 10.6 mV at typ and 10.7 mV at ss -40 C (signoff sim of sense, 20 samples each).
   A standby and a write-margin constraint in the sizer are left open (signoff/pending, sizer_standby).
+
+## lowv at -40 C: the operating point failed or lost the preloads (issue 6, CI run of b96d81b)
+- Seen: in the first CI run of issue 6, 7 of the 20 lowv samples at 1.0 V -40 C stopped with
+  "Transient op failed, timestep too small" (a singular matrix at the first Newton attempt, then
+  failed gmin and source stepping in the transient's operating point), and one more read 8 bits
+  wrong: its Q latches and cells had left their .ic states in ngspice's transient fallback (Q at
+  4 ns 0x0FB0 against the preloaded 0xAAAA). The same run noted read's operating point converging
+  only by that fallback. All rows at 125 C and every other bench were met; the first cut's lowv had
+  passed at -40 C.
+- Cause: numerical, not the circuit. At 1.0 V and -40 C most of the idle macro's internal nodes (the
+  middle nodes of the SAE-gated and latch NAND stacks, the flip-flops' internal nodes, VSSA with the
+  footer off, VWL with the header off) hang on subthreshold currents of femtoamperes. From ngspice's
+  default start (every node at 0 V) the first Newton attempt meets a singular matrix in every
+  sample, and whether gmin or source stepping then converges depends on the mismatch draw.
+- Tried, on copies of one failing sample's deck and then on all 20 samples' operating points
+  (a 0.2 ns transient each, /tmp work folders, not kept): VSSA and VWL preloaded (.ic) as a cycle
+  leaves them: 8 of 20 still failed (signoff sim of lowv at typ -40 C 1.0 V, 20 samples); the Q
+  latches preloaded on QI alone: 6 of 20 failed, one more lost a preload; gmin stepping disabled
+  (source stepping only), a slower gmin factor, more iterations, pivot tolerances, rshunt 1e11 or
+  1e10, the default sparse solver in place of KLU, the stack nodes preloaded: each still failed 2 to
+  20 of the 20.
+- Fix: operating-point guesses. benches/nodeset.py (make nodeset) runs each preloaded bench's own
+  deck once with nominal devices at typ -40 C and writes every circuit node's operating point, in
+  units of vdd, as .nodeset lines (benches/nodeset/BENCH.sp, committed with their inputs' digest;
+  tests/test_nodeset.py fails on a stale copy). ngspice holds the nodes there for its first
+  iterations only, so the operating point is still each sample's own. With guesses taken by hand
+  the same way from the nominal run, the 20 samples' operating points at 1.0 V -40 C, both patterns,
+  converged by Newton directly (about 6 iterations against about 790 by gmin stepping) with every
+  preload kept. With the generated files: signoff sim of lowv at typ (all 41 runs: -40 and 125 C,
+  20 samples each, and 0.9 V) met its three rows, with no singular matrix, stepping or transient
+  operating point in any run's log, and a run took 125 s on 8 busy cores against about 230 s in
+  the CI run of b96d81b; read at typ (22 runs) gave the same figures as before (1.80 and 2.15 ns,
+  150 and 118 mV) in 66 s a run against 132 s. The Q latches are preloaded on QI alone and VSSA and
+  VWL as a cycle leaves them (benches/stimulus.py). The op took about a third of a lowv run before.
