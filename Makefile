@@ -18,7 +18,7 @@ export PDK ?= ihp-sg13g2
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv ctrl tables stimulus nodeset margin demo test pytest signoff crossings retention clean
+.PHONY: all venv ctrl tables stimulus nodeset dpin margin demo test pytest signoff crossings retention clean
 all: venv ctrl tables
 
 # The project's Python: a venv of python3 (3.11 here) with the pinned packages of requirements.txt.
@@ -53,6 +53,10 @@ stimulus: $(VENV)
 # committed, and not rewritten by `make`; tests/test_nodeset.py shows a stale copy by its digest.
 nodeset: venv ctrl
 	$(PY) benches/nodeset.py
+
+# The D-pin capacitance of sg13g2_dfrbpq_1 that the critical-deck benches load each Q with.
+dpin: venv
+	$(PY) benches/dpin_cap.py
 
 # The read margin (R13) at each corner: least split minus 4 sigma of the sense offset, from the values
 # signoff wrote for a run (VALUES: one or more values.csv; the default is `signoff run`'s).

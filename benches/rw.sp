@@ -18,38 +18,41 @@ VDDM vddm 0 {vdd}
 VDDC vddc 0 {vdd}
 XCTRL clk rst_n me we_i a_i0 a_i1 a_i2 a_i3 d_i0 d_i1 d_i2 d_i3 d_i4 d_i5 d_i6 d_i7 d_i8 d_i9 d_i10 d_i11 d_i12 d_i13 d_i14 d_i15 done a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we go vddc 0 islant_ctrl
 XMAC vddm 0 a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we go done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 islant_macro
-* the next stage of each Q: a flip-flop's D pin, clocked, and 20 fF of wire
-XQF0 qf0 clk q0 vddc vddc 0 sg13g2_dfrbpq_1
+* the next stage of each Q: a flip-flop's D pin and 20 fF of wire. The D pin is its capacitance,
+* 1.81 fF (sg13g2_dfrbpq_1 at ff 1.32 V, the largest of tt, ss and ff with CLK low or high:
+* make dpin, benches/dpin_cap.py), in place of the clocked cell: the next stage is the bench's
+* load, not the macro, and its 16 copies were an eighth of this deck's transistors (runs/runtime.md)
+CQD0 q0 0 1.81f
 XQW0 q0 0 cparasitic c=20f
-XQF1 qf1 clk q1 vddc vddc 0 sg13g2_dfrbpq_1
+CQD1 q1 0 1.81f
 XQW1 q1 0 cparasitic c=20f
-XQF2 qf2 clk q2 vddc vddc 0 sg13g2_dfrbpq_1
+CQD2 q2 0 1.81f
 XQW2 q2 0 cparasitic c=20f
-XQF3 qf3 clk q3 vddc vddc 0 sg13g2_dfrbpq_1
+CQD3 q3 0 1.81f
 XQW3 q3 0 cparasitic c=20f
-XQF4 qf4 clk q4 vddc vddc 0 sg13g2_dfrbpq_1
+CQD4 q4 0 1.81f
 XQW4 q4 0 cparasitic c=20f
-XQF5 qf5 clk q5 vddc vddc 0 sg13g2_dfrbpq_1
+CQD5 q5 0 1.81f
 XQW5 q5 0 cparasitic c=20f
-XQF6 qf6 clk q6 vddc vddc 0 sg13g2_dfrbpq_1
+CQD6 q6 0 1.81f
 XQW6 q6 0 cparasitic c=20f
-XQF7 qf7 clk q7 vddc vddc 0 sg13g2_dfrbpq_1
+CQD7 q7 0 1.81f
 XQW7 q7 0 cparasitic c=20f
-XQF8 qf8 clk q8 vddc vddc 0 sg13g2_dfrbpq_1
+CQD8 q8 0 1.81f
 XQW8 q8 0 cparasitic c=20f
-XQF9 qf9 clk q9 vddc vddc 0 sg13g2_dfrbpq_1
+CQD9 q9 0 1.81f
 XQW9 q9 0 cparasitic c=20f
-XQF10 qf10 clk q10 vddc vddc 0 sg13g2_dfrbpq_1
+CQD10 q10 0 1.81f
 XQW10 q10 0 cparasitic c=20f
-XQF11 qf11 clk q11 vddc vddc 0 sg13g2_dfrbpq_1
+CQD11 q11 0 1.81f
 XQW11 q11 0 cparasitic c=20f
-XQF12 qf12 clk q12 vddc vddc 0 sg13g2_dfrbpq_1
+CQD12 q12 0 1.81f
 XQW12 q12 0 cparasitic c=20f
-XQF13 qf13 clk q13 vddc vddc 0 sg13g2_dfrbpq_1
+CQD13 q13 0 1.81f
 XQW13 q13 0 cparasitic c=20f
-XQF14 qf14 clk q14 vddc vddc 0 sg13g2_dfrbpq_1
+CQD14 q14 0 1.81f
 XQW14 q14 0 cparasitic c=20f
-XQF15 qf15 clk q15 vddc vddc 0 sg13g2_dfrbpq_1
+CQD15 q15 0 1.81f
 XQW15 q15 0 cparasitic c=20f
 .control
 set wr_singlescale

@@ -101,3 +101,16 @@ def test_deck_has_no_control_of_its_bench_and_no_nodeset_of_its_own():
     assert ".temp -40" in text and "mos_tt\n" in text and "_mismatch\n" not in text
     text, vdd, inverted = nodeset.deck_text("read", kit=Path("/kit"))
     assert (vdd, inverted) == (1.2, False) and "op1.raw" not in text
+
+
+def test_dpin_charges_known_answer():
+    """A 2 fF capacitor's current on the bench's ramps gives 2 fF both ways, not 4 or 1, and a rise
+    is not read as a fall."""
+    import dpin_cap
+    t = np.linspace(0, 7e-9, 7001)
+    v = np.interp(t, [0, 1e-9, 2e-9, 4e-9, 5e-9, 7e-9], [0, 0, 1.2, 1.2, 0, 0])
+    i = 2e-15 * np.gradient(v, t)
+    rise, fall = dpin_cap.charges({"time": t, "i(vd)": -i}, 1.2)
+    assert rise == pytest.approx(2e-15, rel=1e-3) and fall == pytest.approx(2e-15, rel=1e-3)
+    with pytest.raises(NgspiceError):
+        dpin_cap.charges({"time": t[:5], "i(vd)": -i[:5]}, 1.2)
