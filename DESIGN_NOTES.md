@@ -523,3 +523,18 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
   the CI run of b96d81b; read at typ (22 runs) gave the same figures as before (1.80 and 2.15 ns,
   150 and 118 mV) in 66 s a run against 132 s. The Q latches are preloaded on QI alone and VSSA and
   VWL as a cycle leaves them (benches/stimulus.py). The op took about a third of a lowv run before.
+
+## CI at 363 core-minutes (issue 6, CI run of b96d81b)
+- Seen: the first CI run of issue 6 spent 363 core-minutes in ngspice runs against the budget of
+  200 (runs/runtime.md): lowv 144, rw 77, read 66, write 32. The estimate entered before it (202)
+  came from single runs on an idle machine; 8 runs at once took about 1.8 times as long each (a lowv
+  run: 126 s alone, 230 s among 8), and the operating points at 1.0 V -40 C ran gmin stepping.
+- Cause: in lowv about a third of each run was its operating point (about 790 Newton iterations of
+  gmin stepping, 22 s of 65 in one transient alone), and the 16 clocked flip-flops that stood for
+  the next stage's D pins were 512 of lowv's 1,994 transistors, switching at every clock edge.
+- Fix: the operating-point guesses (above, "lowv at -40 C"): 234 core-minutes (CI of 2ad2afa).
+  Then each Q loads the D pin as its capacitance, 1.81 fF (the largest of tt, ss and ff, CLK low
+  or high; make dpin), and 20 fF of wire: read access moved by 10 to 23 ps (under 1%), every other
+  row's figure by under 0.5% (the CI of b36eecb against that of 2ad2afa);
+  208 core-minutes of runs, about 212 with the set-up (CI of b36eecb). Still over by about 12: left
+  open (signoff/pending, ci_core_minutes) for issue 7, which replaces the timing benches' deck.

@@ -46,34 +46,40 @@ extraction stand open in signoff/pending until the core is drawn.
 
 ## Results
 
-Schematic figures with estimated wire loads, all from the CI run of commit 93d1afe (`bash .ci/run`
+Schematic figures with estimated wire loads, all from the CI run of commit b36eecb (`bash .ci/run`
 on a clean clone; signoff's table in runs/signoff-ci.md, its cost in runs/runtime.md); "worst" is
-over the corners, temperatures and samples each row runs. Limits are the specification's.
+over the corners, temperatures and samples each row runs. Limits are the specification's; rows
+below the line are the project's own. Only SIGNOFF PASS is signed off: today's verdict is SIGNOFF
+OPEN, with everything not met or not built listed in signoff/pending.
 
 | # | row | limit | figure (worst) | where | status |
 |---|---|---|---|---|---|
-| 1 | read_access: CLK at the controller pin to Q at the macro pin | at most 4.0 ns | 3.15 ns (1.23 ns at ff 1.32 V -40 C) | slow_cold at 125 C | met, schematic |
-| 2 | bitline_split at sense enable, critical column | 70 to 250 mV | 117 to 207 mV | sf_cold 125 C / fs_hot -40 C | met, schematic |
-| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 153 to 176 mV (mean 165, sigma 6.3) | typ | met, schematic |
+| 1 | read_access: CLK at the controller pin to Q at the macro pin | at most 4.0 ns | 3.18 ns (1.24 ns at ff 1.32 V -40 C) | slow_cold at 125 C | met, schematic |
+| 2 | bitline_split at sense enable, critical column | 70 to 250 mV | 98.7 to 168 mV | sf 1.08 V 125 C / fs 1.32 V -40 C | met, schematic |
+| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 129 to 147 mV (mean 137, sigma 4.8) | typ | met, schematic |
 | 3 | read_snm | at least 130 mV | 257 mV (356 mV at typ) | fs_hot | met, schematic |
-| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 114 mV | typ at -40 and 125 C | met, schematic |
-| 4 | lowv_q_before_sae_fall (the project's own row, second review case 2) | at least 0 ns | 1.52 ns | typ 125 C, 1.0 V | met, schematic |
+| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 96 mV | typ at -40 and 125 C | met, schematic |
 | 5 | write_readback, 10 ns cycle | 0 errors | 0 errors; window 2.4x the far cell's flip time | ff 1.32 V 125 C | met, schematic |
-| 6 | standby_current | at most 4 uA | 7.93 uA | fast_hot | missed (signoff/pending) |
-| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.195 mA (2.3 pJ a cycle) | typ | met, schematic |
+| 6 | standby_current | at most 4 uA | 3.48 uA (was 7.93; target 2.5 missed) | fast_hot | met, schematic |
+| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.213 mA (2.56 pJ a cycle) | typ | met, schematic |
 | M | model_access_agreement | within 15% | not built | | signoff/pending |
-| F | function_typ, function: whole circuit with controller | 0 errors | 0 errors; unselected wordlines at most 5.5 mV | every corner | met, schematic |
+| F | function_typ, function: whole circuit with controller | 0 errors | 0 errors; unselected wordlines at most 6.2 mV | every corner | met, schematic |
 | L | ctrl_bench, ctrl_reset, ctrl_setup/hold_slow/fast, ctrl_route | | not built | | signoff/pending |
 | C | core_split (drawn core) | 70 to 250 mV | not drawn | | signoff/pending |
-| S | read_access_stretch | at most 2.5 ns | 3.15 ns | slow_cold 125 C | unmet (stretch, gates nothing) |
-| S | low_supply_0v9_stretch | 0 errors | 0 errors; least split 152 mV | typ, 0.9 V | met (stretch), schematic |
+| S | read_access_stretch | at most 2.5 ns | 3.18 ns | slow_cold 125 C | unmet (stretch, gates nothing) |
+| S | low_supply_0v9_stretch | 0 errors | 0 errors; least split 126 mV | typ, 0.9 V | met (stretch), schematic |
+| | lowv_q_before_sae_fall (second review, case 2) | at least 0 ns | 1.78 ns | typ 125 C, 1.0 V | met, schematic |
+| | sense_offset_sigma, _slow (20 samples) | at most 12 mV | 10.6 mV typ, 10.7 mV ss 1.08 V -40 C | | met, schematic |
+| | untracked_share (R11) | at most 80 mV | 52.2 mV | fs 1.32 V -40 C | met, schematic |
+| | read margin (R13): least split minus 4 sigma | above 0 | 55.8 mV | sf 1.08 V 125 C | met (make margin, printed by make test) |
+| | retention_errors, retention_q_rail (standby as a mode) | 0 bits, 10% | 0 bits, Q within 0.071% of its rail | fs_hot (the other corners: runs/retention.md) | met, schematic |
+| | retention_cells, _mismatch (hold bench, 20 samples) | 0 cells | 0 cells | every corner; fs_hot samples | met, schematic |
 
-At typ (25 C, the 20 mismatch runs' means): access 1.91 ns, CLK to GO 0.25 ns, GO to SAE 1.31 ns,
-SAE to Q 0.35 ns, split 165 mV; write flip time 0.93 ns at -40 C and 1.73 ns at 125 C.
-
-Budget misses that no row holds yet are listed in DESIGN_NOTES.md ("Budget misses"): at ss 1.08 V
-125 C, GO to SAE 2.19 ns and SAE to Q 0.57 ns (CI run above), GO to WL 0.69 ns against 0.6 ns
-(scratch decoder runs); the split's 207 mV at fs -40 C above the 190 mV target.
+At typ (25 C, the 20 mismatch runs' means): access 1.92 ns, CLK to GO 0.23 ns, GO to WL 0.48 ns,
+WL to SAE 0.85 ns, SAE to Q 0.36 ns, split 137 mV; write flip time 0.95 ns at -40 C and 1.76 ns at
+125 C. At ss 1.08 V 125 C: GO to WL 0.75 ns and SAE to Q 0.58 ns, over their budgets of 0.6 and
+0.5 ns (DESIGN_NOTES.md, "Budget misses"). CI took about 212 core-minutes against its budget of
+200 (runs/runtime.md; signoff/pending, ci_core_minutes).
 
 ## Commands
 
@@ -86,8 +92,10 @@ On a fresh clone these two `make` commands do all their own set-up: the Makefile
 project's Python venv (.venv) from requirements.txt and builds the controller netlist first.
 Outside CI, with their records in runs/: `make size` (the sizer, runs/size.md), `make crossings`
 (each block's shortest bench beyond the five corners, runs/crossings.md), `make retention`
-(standby as a mode at the four corners CI does not run, runs/retention.md) and `make margin`
-(the read margin from a run's values).
+(standby as a mode at the four corners CI does not run, runs/retention.md), `make margin`
+(the read margin from a run's values), `make nodeset` (the benches' committed operating-point
+guesses, to be rewritten after any change to a netlist, bench deck or stimulus; tests/test_nodeset.py
+fails on a stale copy) and `make dpin` (the D-pin capacitance the benches load each Q with).
 
 `make` alone builds the controller netlist (build/ctrl/) and the sizing tables (build/tables/, plots
 in docs/tables_*.png); `make stimulus` rewrites the benches' generated stimulus (benches/stim/,

@@ -32,12 +32,12 @@ Figures are schematic. "CI" is the CI run recorded in runs/signoff-ci.md; other 
 
 | # | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| R11 | the split's untracked share | SAE path rebuilt as NAND, two skewed inverters and a skewed driver (islant_sae in cells/islant_replica.sp): SAE's 10-90% rise 0.22 ns at ss 1.08 V 125 C, was 0.36 ns with a shelf | bench read prints untracked_mv (the critical bitline's fall from the trip to SAE at the sense amplifiers), t_sae_rise_ns and the access segments; row untracked_share (at most 80 mV, every corner and both temperatures) | in CI; 16.6 to 42.4 mV at typ and slow_cold, both temperatures (signoff sim of read on the chosen sizes, --corner slow_cold,typ --samples 0) |
-| R12 | CI time | the read bench is one preloaded cycle (was three), the write bench four (was five); the retention mode bench at fs_hot only | runs/runtime.md | measured in CI (runs/runtime.md) |
+| R11 | the split's untracked share | SAE path rebuilt as NAND, two skewed inverters and a skewed driver (islant_sae in cells/islant_replica.sp): SAE's 10-90% rise 0.22 ns at ss 1.08 V 125 C, was 0.36 ns with a shelf | bench read prints untracked_mv (the critical bitline's fall from the trip to SAE at the sense amplifiers), t_sae_rise_ns and the access segments; row untracked_share (at most 80 mV, every corner and both temperatures) | in CI: 14.2 to 52.2 mV over every corner and both temperatures (fs 1.32 V -40 C the most), against at most 80 mV |
+| R12 | CI time | the read bench is one preloaded cycle (was three), the write bench four (was five); the retention mode bench at fs_hot only; operating-point guesses (benches/nodeset.py) in every preloaded bench; each Q loads a measured 1.81 fF D pin in place of a clocked flip-flop | runs/runtime.md | measured in CI: about 212 core-minutes and 1940 s on 8 cores (b36eecb), down from 363 (b96d81b); over the 200 budget (signoff/pending, ci_core_minutes) |
 | R13 | the sizer parks the split on the edge | strong constraints: split 95 to 190 mV at sf and fs, 1.08 V, at -40 and 125 C; read margin above 0; offset sigma at most 12 mV (Pelgrom from the sense bench's 16.6 mV at the first cut's latch); objective at ss 1.08 V 125 C | make size, runs/size.md (both searches, every point's splits at the four runs); the critical deck at every corner in CI | built; the chosen point (plain Latin hypercube's point 52; the Kriging search's point 70 sits on the sigma and split constraints' edges and leaks 3.72 uA against 3.48, DESIGN_NOTES.md) gives 97.3 to 169.1 mV on the column deck |
 | R16 | standby benches end before a biased array settles | VSSA preloaded (.ic) at its clamp level from the hold bench's table, at each corner | benches standby and retention print vssa_mv and its drift over the measured cycle; bench hold finds the level (its drift over the hold) | in CI: drift under 0.1 mV at every corner run (bench retention, five corners, standby helper's runs; CI at fast_hot for standby and fs_hot for retention) |
 | R17 | a switched ground takes the NMOS bodies with it | islant_bitcell BL BLB WL VDD VSSA VSS and islant_rcell: pull-down sources on VSSA, every body on VSS | the netlists; tests/test_standby.py compares the standby bench's assembly with islant_macro; LVS of the core when drawn (issue 7) | schematic done; LVS waits for the drawn core (signoff/pending, core_drawn) |
-| R18 | CI over 200 core-minutes | read and write benches cut by preloads; the mode bench's full corners outside CI (make retention) | runs/runtime.md | measured in CI (runs/runtime.md) |
+| R18 | CI over 200 core-minutes | read and write benches cut by preloads; the mode bench's full corners outside CI (make retention); the operating-point guesses and D-pin loads of R12 | runs/runtime.md, each addition's cost entered there | still over: about 212 core-minutes in CI (runs/runtime.md; signoff/pending, ci_core_minutes) |
 | R19 | a minimum-length cell moves the cost into the bitlines | not chosen: the source bias keeps the 3 um access device (272 cells leak 0.24 uA at fast_hot biased, 1.27 uA for a minimum-length cell before its bitline cost) | one-cell leakage decks (DESIGN_NOTES.md, "Standby") | not applicable to the chosen cell; recorded |
 | R20 | a sleeping periphery leaves Q between the rails | the sense amplifiers, their Q latch and driver stay on the unswitched VDD; only the wordline drivers have a header and only the array's ground a footer | bench retention prints q_standby_from_rail_pct; row retention_q_rail (at most 10%) | in CI at fs_hot; 0.07 to 0.08% at the five corners (standby helper's runs, runs/retention.md) |
 | 6.1 | set-up: a fresh clone's make demo and make test stopped at a missing .venv | the Makefile makes .venv from requirements.txt for every target that runs Python; make demo says what it runs and how long first, and draws build/demo_rw_typ.png | a fresh clone's make demo and make test (closing note of issue 6) | done |
@@ -45,3 +45,4 @@ Figures are schematic. "CI" is the CI run recorded in runs/signoff-ci.md; other 
 | 6.3 | sense offset unmeasured | the latch pair widened by the sizer to 2.18/0.2 um (was 1.0/0.2) under a 12 mV sigma constraint | bench sense (split searched both ways until Q flips, 20 samples at typ and at ss 1.08 V -40 C), rows sense_offset_sigma, sense_offset_sigma_slow, sense_offset_each, sense_offset_nominal; fault sense_miswire; make margin | sigma 10.6 mV at typ and 10.7 mV at ss -40 C on the chosen sizes (the first cut's latch: 16.2 and 16.6 mV); read margin printed by make test |
 | 6.4 | the read path: SAE's shelf at ss 125 C, segments not printed | islant_sae (see R11) | bench read prints CLK-GO, GO-WL, WL-SAE, SAE-Q, SAE's rise, the untracked share | printed in CI; GO-WL 0.75 ns and SAE-Q 0.58 ns at ss 1.08 V 125 C stay over their 0.6 and 0.5 ns budgets (DESIGN_NOTES.md, budget misses) |
 | 6.7 | rw data: D and ~D of the four words were four values | 0x3C5A, 0x96E1, 0x5AC3, 0xE187: the eight values differ | tests/test_rw_and_demo.py; bench rw | in CI at every corner |
+| 6.9 | lowv at 1.0 V -40 C: in the first CI run of issue 6 (b96d81b) the operating point failed in 7 of the 20 samples and lost the preloads in one more; read's operating point converged only by ngspice's transient fallback | not the circuit: operating-point guesses (benches/nodeset.py, make nodeset: each preloaded bench's own deck, nominal devices, typ -40 C; committed with their inputs' digest) and the Q latches preloaded on QI alone (DESIGN_NOTES.md, "lowv at -40 C") | tests/test_nodeset.py (known answers, log judgement, a stale copy fails); lowv, read, write, rw and power in CI | in CI: lowv 0 errors in all 40 samples at 1.0 V; no singular matrix, stepping or transient operating point in any lowv log (signoff sim of lowv at typ, 41 runs) and no fallback note from signoff in CI |
