@@ -1,8 +1,8 @@
 """The D-pin capacitance of the kit's sg13g2_dfrbpq_1 (make dpin).
 
 The benches (read, write, lowv, rw, power) load each Q with this capacitance and 20 fF of wire in
-place of a clocked flip-flop, whose 26 transistors a bit were a quarter of the critical decks'
-devices and an eighth of the whole circuit's (runs/runtime.md). Here: D ramps
+place of a clocked flip-flop, whose 26 transistors a bit were 512 of lowv's 1,994 and of the whole
+circuit's 4,152 (runs/runtime.md). Here: D ramps
 0 to vdd in 1 ns, holds, and ramps back, with CLK held low and then high; the capacitance is the
 charge into D over each ramp over vdd, at typ and at the two process corners that bound a gate's
 capacitance, 25 C.

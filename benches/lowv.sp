@@ -25,8 +25,8 @@ XGO clk rst_n me done go vddc 0 islant_go
 XCRIT vddm 0 a_i0 a_i1 a_i2 a_i3 d_i0 d_i1 d_i2 d_i3 d_i4 d_i5 d_i6 d_i7 d_i8 d_i9 d_i10 d_i11 d_i12 d_i13 d_i14 d_i15 we_i go done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 islant_crit
 * the next stage of each Q: a flip-flop's D pin and 20 fF of wire. The D pin is its capacitance,
 * 1.81 fF (sg13g2_dfrbpq_1 at ff 1.32 V, the largest of tt, ss and ff with CLK low or high:
-* make dpin, benches/dpin_cap.py), in place of the clocked cell, whose 16 copies were a quarter of
-* this deck's transistors (runs/runtime.md)
+* make dpin, benches/dpin_cap.py), in place of the clocked cell, whose 16 copies were 512 of
+* this deck's transistors, switching at every clock edge (runs/runtime.md)
 CQD0 q0 0 1.81f
 XQW0 q0 0 cparasitic c=20f
 CQD1 q1 0 1.81f

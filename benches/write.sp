@@ -24,8 +24,8 @@ XCTRL clk rst_n me we_i a_i0 a_i1 a_i2 a_i3 d_i0 d_i1 d_i2 d_i3 d_i4 d_i5 d_i6 d
 XCRIT vddm 0 a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 we go done q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 islant_crit
 * the next stage of each Q: a flip-flop's D pin and 20 fF of wire. The D pin is its capacitance,
 * 1.81 fF (sg13g2_dfrbpq_1 at ff 1.32 V, the largest of tt, ss and ff with CLK low or high:
-* make dpin, benches/dpin_cap.py), in place of the clocked cell, whose 16 copies were a quarter of
-* this deck's transistors (runs/runtime.md)
+* make dpin, benches/dpin_cap.py), in place of the clocked cell, whose 16 copies were 512 of
+* this deck's transistors, switching at every clock edge (runs/runtime.md)
 CQD0 q0 0 1.81f
 XQW0 q0 0 cparasitic c=20f
 CQD1 q1 0 1.81f
