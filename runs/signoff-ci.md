@@ -15,6 +15,11 @@ ended SIGNOFF OPEN in 2104 s, with this table's figures but for the Q loads' fli
 3.2072 ns at ss 1.08 V 125 C, split 98.863 to 168.31 mV, untracked share at most 52.227 mV); its
 cost is in runs/runtime.md.
 
+The CI run of commit cd5de30 (comments of three bench decks, their regenerated operating-point
+guesses, docs and signoff/pending changed) gave the same table to the last digit, SIGNOFF OPEN,
+exit 0, in 2283 s; a fresh clone's `make pytest` (342 passed) shared the machine for 10 minutes of
+it, so its time is not a measure of CI's cost: runs/runtime.md keeps that of b36eecb.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | read access, clock edge at the controller to data at the macro's output, at every corner and both ends of the temperature range, with the core extracted | at most 4 | 3.1839 | ns | slow_cold temp=125 | 1.2385 | 3.1839 | met on the schematic |
