@@ -17,7 +17,7 @@ cost is in runs/runtime.md.
 
 The CI run of commit cd5de30 (comments of three bench decks, their regenerated operating-point
 guesses, docs and signoff/pending changed) gave the same table to the last digit, SIGNOFF OPEN,
-exit 0, in 2283 s; a fresh clone's `make pytest` (342 passed) shared the machine for 10 minutes of
+exit 0, in 2281 s; a fresh clone's `make pytest` (342 passed) shared the machine for 10 minutes of
 it, so its time is not a measure of CI's cost: runs/runtime.md keeps that of b36eecb.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
