@@ -1,7 +1,9 @@
-* islant_crit: the critical deck, a bench view of islant_macro for the timing benches (read, lowv,
-* write), which the whole array would make too slow (R12: about 74 ms a time point for 2,000 PSP
-* devices here). It has islant_macro's ports and the very periphery netlist of the macro
-* (islant_periph), the full replica, and of the array:
+* islant_crit: the schematic critical deck, a bench view of islant_macro for lowv (row 4, which the
+* specification keeps on the schematic), which the whole array would make too slow (R12: about 74 ms
+* a time point for 2,000 PSP devices here). The timing benches read and write run its extracted twin,
+* generated from the drawn core's extraction (R18; benches/crit_from_ext.py, build/crit/). It has
+* islant_macro's ports and the very periphery netlist of the macro (islant_periph, with the replica's
+* logic), the drawn replica column (islant_replica), and of the array:
 *   - the critical row, row 15 (farthest from the sense amplifiers), as a real islant_row;
 *   - the critical column, column 15 (farthest from the decoder, beside the replica), as real cells
 *     on every row;
@@ -10,13 +12,10 @@
 *     most against the read it measures;
 *   - on each other row's wordline, the gate load of its 15 missing cells as one islant_wlload15,
 *     plus that row's estimated wire.
-* Bitline, wordline and VSSA wires are the same estimates as islant_array and islant_row. Every cell
+* The drawn cells' schematics carry no wire loads since issue 7, so the wires here are the estimates
+* of cells/README.md, written out below: each wordline 9.6 fF, each bitline and RBL 14.4 fF inside
+* the array (islant_periph adds 1.6 fF from the array's edge), RWL 10.8 fF, VSSA 106 fF. Every cell
 * and load has its pull-down sources on VSSA, the array's switched ground, and its bodies on VSS (R17).
-* Until the core is drawn this deck is schematic throughout. Once islant_core is drawn and
-* extracted, the rows read_access, bitline_split(_mismatch) and write_readback must run on the
-* extracted cells: this deck is then to be generated from the extracted core (critical row, critical
-* column and replica with their parasitics; the other cells replaced by loads taken from the same
-* extraction). That is not built yet and stands in signoff/pending (crit_deck_extracted).
 .include ../cells/islant_row.sp
 .include ../cells/islant_replica.sp
 .include ../cells/islant_periph.sp
@@ -42,7 +41,7 @@ XG1 VDD WL VDD VSS sg13_lv_nmos w=2.25u l=3.0u ng=1 ad=3.825e-13 as=7.65e-13 pd=
 .subckt islant_critcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N WE SAE DONE RWL_FAR VDD VSSA VSS
++ RWL RBL VDD VSSA VSS
 XR15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL15 VDD VSSA VSS islant_row
 XC0 BL15 BLB15 WL0 VDD VSSA VSS islant_bitcell
@@ -75,7 +74,7 @@ XWL11 WL11 VDD VSS islant_wlload15
 XWL12 WL12 VDD VSS islant_wlload15
 XWL13 WL13 VDD VSS islant_wlload15
 XWL14 WL14 VDD VSS islant_wlload15
-* estimated wordline wire of rows 0 to 14 (row 15's is in islant_row): 9.6 fF each
+* estimated wordline wires, 9.6 fF each
 XCWL0 WL0 VSS cparasitic c=9.6f
 XCWL1 WL1 VSS cparasitic c=9.6f
 XCWL2 WL2 VSS cparasitic c=9.6f
@@ -91,6 +90,7 @@ XCWL11 WL11 VSS cparasitic c=9.6f
 XCWL12 WL12 VSS cparasitic c=9.6f
 XCWL13 WL13 VSS cparasitic c=9.6f
 XCWL14 WL14 VSS cparasitic c=9.6f
+XCWL15 WL15 VSS cparasitic c=9.6f
 XLD0 BL0 BLB0 VDD VSSA VSS islant_blload
 XLD1 BL1 BLB1 VDD VSSA VSS islant_blload
 XLD2 BL2 BLB2 VDD VSSA VSS islant_blload
@@ -106,42 +106,47 @@ XLD11 BL11 BLB11 VDD VSSA VSS islant_blload
 XLD12 BL12 BLB12 VDD VSSA VSS islant_blload
 XLD13 BL13 BLB13 VDD VSSA VSS islant_blload
 XLD14 BL14 BLB14 VDD VSSA VSS islant_blload
-* estimated bitline wires, 16 fF each, as in islant_array
-XCBL0 BL0 VSS cparasitic c=16f
-XCBLB0 BLB0 VSS cparasitic c=16f
-XCBL1 BL1 VSS cparasitic c=16f
-XCBLB1 BLB1 VSS cparasitic c=16f
-XCBL2 BL2 VSS cparasitic c=16f
-XCBLB2 BLB2 VSS cparasitic c=16f
-XCBL3 BL3 VSS cparasitic c=16f
-XCBLB3 BLB3 VSS cparasitic c=16f
-XCBL4 BL4 VSS cparasitic c=16f
-XCBLB4 BLB4 VSS cparasitic c=16f
-XCBL5 BL5 VSS cparasitic c=16f
-XCBLB5 BLB5 VSS cparasitic c=16f
-XCBL6 BL6 VSS cparasitic c=16f
-XCBLB6 BLB6 VSS cparasitic c=16f
-XCBL7 BL7 VSS cparasitic c=16f
-XCBLB7 BLB7 VSS cparasitic c=16f
-XCBL8 BL8 VSS cparasitic c=16f
-XCBLB8 BLB8 VSS cparasitic c=16f
-XCBL9 BL9 VSS cparasitic c=16f
-XCBLB9 BLB9 VSS cparasitic c=16f
-XCBL10 BL10 VSS cparasitic c=16f
-XCBLB10 BLB10 VSS cparasitic c=16f
-XCBL11 BL11 VSS cparasitic c=16f
-XCBLB11 BLB11 VSS cparasitic c=16f
-XCBL12 BL12 VSS cparasitic c=16f
-XCBLB12 BLB12 VSS cparasitic c=16f
-XCBL13 BL13 VSS cparasitic c=16f
-XCBLB13 BLB13 VSS cparasitic c=16f
-XCBL14 BL14 VSS cparasitic c=16f
-XCBLB14 BLB14 VSS cparasitic c=16f
-XCBL15 BL15 VSS cparasitic c=16f
-XCBLB15 BLB15 VSS cparasitic c=16f
-* estimated VSSA wire, as in islant_array
+* estimated bitline wires inside the array, 14.4 fF each (16 rows of 4.5 um of Metal2 at 0.2 fF/um)
+XCBL0 BL0 VSS cparasitic c=14.4f
+XCBLB0 BLB0 VSS cparasitic c=14.4f
+XCBL1 BL1 VSS cparasitic c=14.4f
+XCBLB1 BLB1 VSS cparasitic c=14.4f
+XCBL2 BL2 VSS cparasitic c=14.4f
+XCBLB2 BLB2 VSS cparasitic c=14.4f
+XCBL3 BL3 VSS cparasitic c=14.4f
+XCBLB3 BLB3 VSS cparasitic c=14.4f
+XCBL4 BL4 VSS cparasitic c=14.4f
+XCBLB4 BLB4 VSS cparasitic c=14.4f
+XCBL5 BL5 VSS cparasitic c=14.4f
+XCBLB5 BLB5 VSS cparasitic c=14.4f
+XCBL6 BL6 VSS cparasitic c=14.4f
+XCBLB6 BLB6 VSS cparasitic c=14.4f
+XCBL7 BL7 VSS cparasitic c=14.4f
+XCBLB7 BLB7 VSS cparasitic c=14.4f
+XCBL8 BL8 VSS cparasitic c=14.4f
+XCBLB8 BLB8 VSS cparasitic c=14.4f
+XCBL9 BL9 VSS cparasitic c=14.4f
+XCBLB9 BLB9 VSS cparasitic c=14.4f
+XCBL10 BL10 VSS cparasitic c=14.4f
+XCBLB10 BLB10 VSS cparasitic c=14.4f
+XCBL11 BL11 VSS cparasitic c=14.4f
+XCBLB11 BLB11 VSS cparasitic c=14.4f
+XCBL12 BL12 VSS cparasitic c=14.4f
+XCBLB12 BLB12 VSS cparasitic c=14.4f
+XCBL13 BL13 VSS cparasitic c=14.4f
+XCBLB13 BLB13 VSS cparasitic c=14.4f
+XCBL14 BL14 VSS cparasitic c=14.4f
+XCBLB14 BLB14 VSS cparasitic c=14.4f
+XCBL15 BL15 VSS cparasitic c=14.4f
+XCBLB15 BLB15 VSS cparasitic c=14.4f
+* estimated VSSA wire: a Metal1 line of 48 um along each pair of mirrored rows and a Metal2 strap
+* of 72 um at each side, at 0.2 fF/um
 XCVSSA VSSA VSS cparasitic c=106f
-XREP RWL PRE_N WE SAE DONE RWL_FAR VDD VSSA VSS islant_replica
+* the drawn replica column, with its estimated wires: RBL as a bitline (14.4 fF), RWL across the
+* dummy row and to the replica column, 54 um of Metal3 at 0.2 fF/um (10.8 fF)
+XREP RWL RBL VDD VSSA VSS islant_replica
+XCRBL RBL VSS cparasitic c=14.4f
+XCRWL RWL VSS cparasitic c=10.8f
 .ends islant_critcore
 
 * islant_crit: islant_macro's ports, with islant_critcore in place of islant_core.
@@ -151,12 +156,12 @@ XREP RWL PRE_N WE SAE DONE RWL_FAR VDD VSSA VSS islant_replica
 XCORE BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N WE SAE DONE RWL_FAR VDD VSSA VSS islant_critcore
++ RWL RBL VDD VSSA VSS islant_critcore
 XPER BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N SAE RWL_FAR A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO
++ RWL PRE_N SAE RWL RBL A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO DONE
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSSA VSS islant_periph
 XCDONE DONE VSS cparasitic c=6f
 .ends islant_crit

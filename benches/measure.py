@@ -58,11 +58,34 @@ def read_table(path):
     return {name: data[:, i] for i, name in enumerate(names)}
 
 
+CORE_INSTANCE = "xcore"   # islant_core's instance in islant_macro and in the core's own benches
+
+
+def extracted_name(name):
+    """The column that signoff writes for a node inside the drawn core: it simulates the core's flat
+    extraction, where the schematic's v(xmac.xcore.xarr.xr0.xc0.q) is v(xmac.xcore.xarr_xr0_xc0_q)
+    (signoff help drawn: x1/n becomes x1_n). None for a node that is not inside islant_core."""
+    if not (name.startswith("v(") and name.endswith(")")):
+        return None
+    parts = name[2:-1].split(".")
+    if CORE_INSTANCE not in parts[:-1]:
+        return None
+    i = parts.index(CORE_INSTANCE)
+    if len(parts) - i < 3:
+        return None
+    return "v(" + ".".join(parts[:i + 1]) + "." + "_".join(parts[i + 1:]) + ")"
+
+
 def column(table, name):
-    try:
-        return table[name.lower()]
-    except KeyError:
-        raise MeasureError(f"the table has no column {name}; it has {', '.join(table)}") from None
+    """A column by the name a deck saves it under; a node inside the drawn core is also found by its
+    name in the extraction (extracted_name), since the same deck runs on either view."""
+    key = name.lower()
+    if key in table:
+        return table[key]
+    flat = extracted_name(key)
+    if flat is not None and flat in table:
+        return table[flat]
+    raise MeasureError(f"the table has no column {name}; it has {', '.join(table)}")
 
 
 # --- waveform primitives -----------------------------------------------------------------------
@@ -178,15 +201,16 @@ def _clock_edges(bench, t, clk, vdd):
     return found
 
 
-def _sampled_errors(t, table, edges, reads, vdd, invert=False):
-    """Bits wrong at the CLK edge after each read (right only within 10% of the rail, R10)."""
+def _sampled_errors(t, table, edges, reads, vdd, invert=False, q="q"):
+    """Bits wrong at the CLK edge after each read (right only within 10% of the rail, R10); q names
+    the outputs (v(q0) ...)."""
     wrong = 0
     for index, word, mask in reads:
         if invert:
             word = ~word & stimulus.MASK
         for c in range(stimulus.BITS):
             if mask >> c & 1:
-                got = bit(value_at(t, column(table, f"v(q{c})"), edges[index + 1]), vdd)
+                got = bit(value_at(t, column(table, f"v({q}{c})"), edges[index + 1]), vdd)
                 wrong += got != (word >> c & 1)
     return wrong
 
@@ -204,11 +228,12 @@ def _read_edges(t, table, start, stop, word, before, vdd, mask=stimulus.MASK):
 
 def _split(t, table, when, word, columns, prefix="xcrit"):
     """{column: bitline split at time when, in volts, positive in the direction of the data}:
-    a 1 leaves BL high."""
-    found = {}
+    a 1 leaves BL high. prefix is the instance whose bitlines these are ("" for nets at the deck's
+    top)."""
+    found, dot = {}, f"{prefix}." if prefix else ""
     for c in columns:
-        bl = value_at(t, column(table, f"v({prefix}.bl{c})"), when)
-        blb = value_at(t, column(table, f"v({prefix}.blb{c})"), when)
+        bl = value_at(t, column(table, f"v({dot}bl{c})"), when)
+        blb = value_at(t, column(table, f"v({dot}blb{c})"), when)
         found[c] = (bl - blb) if word >> c & 1 else (blb - bl)
     return found
 
@@ -228,7 +253,7 @@ def read(folder, vdd):
     start, stop = edges[index], edges[index + 1]
     go = crossing(t, column(table, "v(go)"), vdd / 2, "rise", start, stop)
     wl = crossing(t, column(table, "v(xcrit.wl15)"), vdd / 2, "rise", start, stop)
-    trip = crossing(t, column(table, "v(xcrit.xcore.xrep.trip)"), vdd / 2, "rise", start, stop)
+    trip = crossing(t, column(table, "v(xcrit.xper.xrl.trip)"), vdd / 2, "rise", start, stop)
     sae_v = column(table, "v(xcrit.sae)")
     sae = crossing(t, sae_v, vdd / 2, "rise", start, stop)
     sae_10 = crossing(t, sae_v, 0.1 * vdd, "rise", start, stop)
@@ -265,6 +290,39 @@ def read(folder, vdd):
             say("untracked_mv", (value_at(t, falling, trip) - value_at(t, falling, sae)) * 1e3)
 
 
+# The core bench's two circuits: (figure prefix, instance prefix of SAE and the bitlines, Q's name):
+# the drawn core with its periphery at the deck's top, and the critical deck xcrit beside it.
+CORE_COPIES = (("", "", "q"), ("crit_", "xcrit", "qc"))
+
+
+def core(folder, vdd):
+    """The core bench (R14): one read of X from row 15, on the drawn core with its periphery (nets
+    at the deck's top) and on the critical deck (xcrit) beside it, from the same sources. For each:
+    errors (Q at the next CLK edge), the split of the critical column (15) at its own SAE crossing
+    VDD/2, positive in the data's direction, and the least split over the 16 columns; a found flag
+    for each SAE. Then split_vs_crit_pct = 100 |split - crit_split| / crit_split, only when both SAE
+    edges were found and the critical deck's split is positive (in the data's direction)."""
+    bench, (table,) = _bench("core", folder, ["core.txt"])
+    t = column(table, "time")
+    edges = _clock_edges(bench, t, column(table, "v(clk)"), vdd)
+    reads = bench.reads()
+    index, word, _ = reads[-1]
+    start, stop = edges[index], edges[index + 1]
+    critical, splits = stimulus.BITS - 1, {}
+    for name, prefix, q in CORE_COPIES:
+        say(f"{name}errors", _sampled_errors(t, table, edges, reads, vdd, q=q))
+        sae = crossing(t, column(table, f"v({prefix + '.' if prefix else ''}sae)"), vdd / 2, "rise", start, stop)
+        say(f"found_{name}sae", int(sae is not None))
+        if sae is None:
+            continue
+        every = _split(t, table, sae, word, range(stimulus.BITS), prefix=prefix)
+        splits[name] = every[critical]
+        say(f"{name}split_mv", every[critical] * 1e3)
+        say(f"{name}split_min_mv", min(every.values()) * 1e3)
+    if len(splits) == len(CORE_COPIES) and splits["crit_"] > 0:
+        say("split_vs_crit_pct", 100 * abs(splits[""] - splits["crit_"]) / splits["crit_"])
+
+
 def _overruns(t, table, edges, vdd):
     """Cycles whose GO is still high, or whose DONE has not fallen, at the next CLK edge: the
     self-timed cycle did not end within its period."""
@@ -273,6 +331,11 @@ def _overruns(t, table, edges, vdd):
         go, done = value_at(t, column(table, "v(go)"), edges[k + 1]), value_at(t, column(table, "v(done)"), edges[k + 1])
         late += go > vdd / 2 or done > vdd / 2
     return late
+
+
+# The far cell's (row 15, column 15) storage nodes in the write bench's critical deck, the one
+# generated from the extraction (benches/islant_crit_ext.sp), whose core's nets are flat.
+FAR_Q, FAR_QB = "v(xcrit.xcore.xarr_xr15_xc15_q)", "v(xcrit.xcore.xarr_xr15_xc15_qb)"
 
 
 def write(folder, vdd):
@@ -295,7 +358,7 @@ def write(folder, vdd):
     say("overruns", late)
     say("errors", readback + moved + late)
     wl, wen = column(table, "v(xcrit.wl15)"), column(table, "v(xcrit.xper.wen)")
-    node_q, node_qb = column(table, "v(xcrit.xcore.xr15.xc15.q)"), column(table, "v(xcrit.xcore.xr15.xc15.qb)")
+    node_q, node_qb = column(table, FAR_Q), column(table, FAR_QB)
     flips, windows = [], []
     for index, word in bench.writes():
         start, stop = edges[index], edges[index + 1]
@@ -385,7 +448,7 @@ def _supply_current(folder, name, start_cycle, stop_cycle):
     return bench, -average(t, column(table, "i(vddm)"), edges[start_cycle], edges[stop_cycle])
 
 
-STANDBY_BLOCKS = [("array", "vdda"), ("replica", "vddr"), ("footer", "vddf"), ("decoder", "vddd"),
+STANDBY_BLOCKS = [("core", "vdda"), ("rlogic", "vddr"), ("footer", "vddf"), ("decoder", "vddd"),
                   ("timing", "vddt"), ("sense", "vdds"), ("wdrv", "vddw")]
 
 
@@ -527,7 +590,7 @@ def hold(folder, vdd):
     say("cells_lost", lost)
 
 
-BENCHES = {"snm": snm, "read": read, "write": write, "lowv": lowv, "rw": rw, "standby": standby, "power": power,
+BENCHES = {"snm": snm, "read": read, "core": core, "write": write, "lowv": lowv, "rw": rw, "standby": standby, "power": power,
            "hold": hold, "retention": retention}
 
 

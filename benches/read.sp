@@ -6,7 +6,9 @@
 * half fall. Preloads stand in for the first cut's two cycles before it (a read of ~X, a write of X);
 * the write-then-read case of R2 stays in the write bench. D is driven with the opposite of the word
 * read, so a write driver that fired in a read (R2) would flip the cells being read.
-* The rest of each bitline holds the data that leaks most against X (islant_crit's loads).
+* The rest of each bitline holds the data that leaks most against X (islant_crit's loads). The
+* critical deck is the one generated from the drawn core's extraction (benches/islant_crit_ext.sp,
+* make crit).
 * Sources: the kit's buffers from 100 ps PWL edges, CLK through sg13g2_buf_2 and sg13g2_buf_8 (the last
 * stage of a clock tree); each Q drives a
 * sg13g2_dfrbpq_1 D pin (its 1.81 fF) and 20 fF. Macro (VDDM) and controller (VDDC) supplies are separate.
@@ -20,7 +22,7 @@
 * the sense amplifiers; SAE is one node along the sense row), t_trip_sae_ns (that delay) and
 * t_sae_rise_ns (SAE's 10-90% rise);
 * a found flag for each edge. Saved: only the nodes these need.
-.include islant_crit.sp
+.include islant_crit_ext.sp
 .include ../build/ctrl/islant_ctrl.sp
 .include ../build/ctrl/islant_go.sp
 .include stim/read.sp
@@ -72,8 +74,8 @@ XQW15 q15 0 cparasitic c=20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(go) v(xcrit.wl15) v(xcrit.xcore.xrep.trip) v(xcrit.sae) v(xcrit.bl15) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(clk) v(go) v(xcrit.wl15) v(xcrit.xper.xrl.trip) v(xcrit.sae) v(xcrit.bl15) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 50p $&tstopc
-wrdata read.txt v(clk) v(go) v(xcrit.wl15) v(xcrit.xcore.xrep.trip) v(xcrit.sae) v(xcrit.bl15) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata read.txt v(clk) v(go) v(xcrit.wl15) v(xcrit.xper.xrl.trip) v(xcrit.sae) v(xcrit.bl15) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

@@ -4,7 +4,7 @@
 *
 * One islant_sense (precharge, latch, Q latch) in the read phase of a cycle: precharge has ended
 * (PRE_N high from a kit buffer), the bitlines stand at their levels, and SAE rises from the
-* macro's own SAE path, islant_sae (islant_replica's trip inverter, write gating, buffers and SAE
+* macro's own SAE path, islant_sae (islant_rlogic's trip inverter, write gating, buffers and SAE
 * driver), fed by the replica bitline as it falls in a read (RWL_FAR from the kit's buffers, 100 ps
 * PWL edge) and loaded as in the macro: this amplifier, the other 15 amplifiers' SAE-driven devices,
 * the SAE wire (9 fF, as islant_periph). Q drives a sg13g2_dfrbpq_1 D pin and 20 fF of wire.
@@ -35,7 +35,7 @@
 * t_resolve_ns (SAE at VDD/2 to Q at VDD/2, the worse of the two runs) and their found flags.
 .include ../cells/islant_sense.sp
 .include ../cells/islant_wdrv.sp
-.include ../cells/islant_replica.sp
+.include ../cells/islant_rlogic.sp
 .param vdd=1.2
 .param dbl=0 dblb=0 qpre=0
 .csparam vddc={vdd}
@@ -59,13 +59,13 @@ XCL1 bl 0 vddm 0 sg13_lv_nmos w=1.2u l=3.0u ng=1 ad=2.04e-13 as=4.08e-13 pd=3.92
 XCLB0 blb 0 0 0 sg13_lv_nmos w=1.2u l=3.0u ng=1 ad=2.04e-13 as=4.08e-13 pd=3.92e-6 ps=7.84e-6 m=1
 XCLB1 blb 0 vddm 0 sg13_lv_nmos w=1.2u l=3.0u ng=1 ad=2.04e-13 as=4.08e-13 pd=3.92e-6 ps=7.84e-6 m=1
 XWD 0 0 bl blb vddm 0 islant_wdrv
-* --- the SAE path: islant_sae itself (islant_replica's trip inverter, write gating, buffers, driver),
-* WE low (a read), fed by the replica bitline as islant_replica builds it: its 8 forced cells'
-* access devices (K_REP = 8, as one device of their width, gate on RWL_FAR), its 8 load cells'
+* --- the SAE path: islant_sae itself (islant_rlogic's trip inverter, write gating, buffers, driver),
+* WE low (a read), fed by the replica bitline as the replica column (islant_replica) builds it: its 8 forced cells'
+* access devices (K_REP = 8, as one device of their width, gate on the far end of RWL), its 8 load cells'
 * (gates low), its 16 fF wire and precharge device; their sources on VSS, where islant_footer holds
 * VSSA within 11 mV in a read. RWL_FAR from the kit's buffers (100 ps PWL
-* edge). TRIP carries the DONE logic's two gates as islant_replica has them (XE1N/XE1P, XDDN1/XDDP1).
-* tests/test_sense.py holds these copies to islant_replica's K_REP and sizes.
+* edge). TRIP carries the DONE logic's two gates as islant_rlogic has them (XE1N/XE1P, XDDN1/XDDP1).
+* tests/test_sense.py holds these copies to islant_replica's K_REP and islant_rlogic's sizes.
 VS_rwl s_rwl 0 pwl(0 0 0.1n 0 0.2n {vdd})
 XB_rwl0 rwl0 s_rwl vddc 0 sg13g2_buf_2
 XB_rwl rwl_far rwl0 vddc 0 sg13g2_buf_2

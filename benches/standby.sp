@@ -1,10 +1,12 @@
 * standby: standby current of array and periphery (row standby_current, fast_hot), block by block.
-* The macro's blocks are assembled here as islant_macro wires them (islant_core's and islant_periph's
-* instances and estimated wires, repeated; tests/test_standby.py compares the two netlists), each
-* block on a supply source of its own, so that the bench prints each block's share beside the total:
-*   VDDA  the array (its 256 cells' VDD; the cells' bitline leakage is drawn through the sense
-*         amplifiers' precharge devices, and so counts under the sense amplifiers)
-*   VDDR  the replica column and its logic (RBL precharge, trip, SAE driver, DONE)
+* The macro's blocks are assembled here as islant_macro wires them (islant_periph's instances and
+* estimated wires repeated, and the drawn core, islant_core, as it is: signoff simulates its
+* extraction; tests/test_standby.py compares the netlists), each block on a supply source of its own,
+* so that the bench prints each block's share beside the total:
+*   VDDA  the drawn core: the 256 cells and the replica column's cells (one VDD net in the layout;
+*         the cells' bitline leakage is drawn through the sense amplifiers' precharge devices, and
+*         so counts under the sense amplifiers, RBL's under the replica's logic)
+*   VDDR  the replica's logic (islant_rlogic: RBL precharge, trip, SAE driver, DONE)
 *   VDDF  the footer's buffer (the footer and clamp carry VSSA's current to VSS and draw none)
 *   VDDD  the decoder; VDDT the timing block; VDDS the 16 sense amplifiers; VDDW the 16 write drivers.
 * The macro is in standby from the start (benches/stimulus.py, bench standby): ME low for four cycles
@@ -20,8 +22,8 @@
 * all on VDDC, not counted (the controller stays on its own supply). Each Q drives a clocked
 * sg13g2_dfrbpq_1 D pin (on VDDC) and 20 fF of wire.
 * benches/measure.py standby prints i_standby_ua (the sum of the block supplies, averaged over the last
-* cycle), i_standby_before_ua over the cycle before it (settling), each block's share (i_array_ua,
-* i_replica_ua, i_footer_ua, i_decoder_ua, i_timing_ua, i_sense_ua, i_wdrv_ua), VSSA at the measured
+* cycle), i_standby_before_ua over the cycle before it (settling), each block's share (i_core_ua,
+* i_rlogic_ua, i_footer_ua, i_decoder_ua, i_timing_ua, i_sense_ua, i_wdrv_ua), VSSA at the measured
 * cycle's end and its drift over it (vssa_mv, vssa_drift_mv), and the standby levels' check
 * (standby_levels_ok: every wordline and RWL, PRE_N, SAE and WEN within 10% of VDD of VSS, every Q
 * within 10% of VDD of its rail, through the whole run).
@@ -34,26 +36,17 @@
 .csparam tstopc={tstop}
 .csparam vddc={vdd}
 
-* --- the macro's blocks, as islant_core, islant_periph and islant_macro wire them, with a supply each
-.subckt standby_core BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N WE SAE DONE RWL_FAR VDDA VDDR VSSA VSS
-XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VSSA VSS islant_array
-XREP RWL PRE_N WE SAE DONE RWL_FAR VDDR VSSA VSS islant_replica
-.ends standby_core
-
+* --- the macro's blocks, as islant_periph and islant_macro wire them, with a supply each
 .subckt standby_periph BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N SAE RWL_FAR A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDD VDDT VDDF VDDS VDDW VSSA VSS
++ RWL PRE_N SAE RWL_FAR RBL A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO DONE
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDD VDDT VDDF VDDR VDDS VDDW VSSA VSS
 XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL PRE_N VDDD VSS islant_decoder
 XTIM GO WE RWL_FAR WLEN WEN PRE_N VDDT VSS islant_timing
 XFOOT PRE_N VSSA VDDF VSS islant_footer
+XRL RBL PRE_N WE SAE DONE VDDR VSS islant_rlogic
 XSA0 BL0 BLB0 PRE_N SAE Q0 VDDS VSS islant_sense
 XSA1 BL1 BLB1 PRE_N SAE Q1 VDDS VSS islant_sense
 XSA2 BL2 BLB2 PRE_N SAE Q2 VDDS VSS islant_sense
@@ -87,6 +80,41 @@ XWD13 D13 WEN BL13 BLB13 VDDW VSS islant_wdrv
 XWD14 D14 WEN BL14 BLB14 VDDW VSS islant_wdrv
 XWD15 D15 WEN BL15 BLB15 VDDW VSS islant_wdrv
 XCSAE SAE VSS cparasitic c=9f
+* bitlines and RBL from the core's edge to the sense amplifiers, write drivers and the replica's
+* logic: 8 um of Metal2 at 0.2 fF/um (the core's own bitline wire is in its extraction)
+XCE_BL0 BL0 VSS cparasitic c=1.6f
+XCE_BLB0 BLB0 VSS cparasitic c=1.6f
+XCE_BL1 BL1 VSS cparasitic c=1.6f
+XCE_BLB1 BLB1 VSS cparasitic c=1.6f
+XCE_BL2 BL2 VSS cparasitic c=1.6f
+XCE_BLB2 BLB2 VSS cparasitic c=1.6f
+XCE_BL3 BL3 VSS cparasitic c=1.6f
+XCE_BLB3 BLB3 VSS cparasitic c=1.6f
+XCE_BL4 BL4 VSS cparasitic c=1.6f
+XCE_BLB4 BLB4 VSS cparasitic c=1.6f
+XCE_BL5 BL5 VSS cparasitic c=1.6f
+XCE_BLB5 BLB5 VSS cparasitic c=1.6f
+XCE_BL6 BL6 VSS cparasitic c=1.6f
+XCE_BLB6 BLB6 VSS cparasitic c=1.6f
+XCE_BL7 BL7 VSS cparasitic c=1.6f
+XCE_BLB7 BLB7 VSS cparasitic c=1.6f
+XCE_BL8 BL8 VSS cparasitic c=1.6f
+XCE_BLB8 BLB8 VSS cparasitic c=1.6f
+XCE_BL9 BL9 VSS cparasitic c=1.6f
+XCE_BLB9 BLB9 VSS cparasitic c=1.6f
+XCE_BL10 BL10 VSS cparasitic c=1.6f
+XCE_BLB10 BLB10 VSS cparasitic c=1.6f
+XCE_BL11 BL11 VSS cparasitic c=1.6f
+XCE_BLB11 BLB11 VSS cparasitic c=1.6f
+XCE_BL12 BL12 VSS cparasitic c=1.6f
+XCE_BLB12 BLB12 VSS cparasitic c=1.6f
+XCE_BL13 BL13 VSS cparasitic c=1.6f
+XCE_BLB13 BLB13 VSS cparasitic c=1.6f
+XCE_BL14 BL14 VSS cparasitic c=1.6f
+XCE_BLB14 BLB14 VSS cparasitic c=1.6f
+XCE_BL15 BL15 VSS cparasitic c=1.6f
+XCE_BLB15 BLB15 VSS cparasitic c=1.6f
+XCE_RBL RBL VSS cparasitic c=1.6f
 XCRWF RWL_FAR VSS cparasitic c=3f
 XCA0 A0 VSS cparasitic c=3f
 XCA1 A1 VSS cparasitic c=3f
@@ -118,13 +146,13 @@ XCGO GO VSS cparasitic c=3f
 XCORE BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N WE SAE DONE RWL_FAR VDDA VDDR VSSA VSS standby_core
++ RWL RBL VDDA VSSA VSS islant_core
 XPER BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N SAE RWL_FAR A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDD VDDT VDDF VDDS VDDW VSSA VSS standby_periph
++ RWL PRE_N SAE RWL RBL A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO DONE
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDD VDDT VDDF VDDR VDDS VDDW VSSA VSS standby_periph
 XCDONE DONE VSS cparasitic c=6f
 .ends standby_macro
 

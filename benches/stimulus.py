@@ -36,7 +36,10 @@ class Bench:
     loads: dict = dataclasses.field(default_factory=dict)   # critical deck: column -> load cell's Q
     column_preload: dict = dataclasses.field(default_factory=dict)  # critical deck: row -> column 15's Q
     valid: dict = dataclasses.field(default_factory=dict)   # op index -> mask of bits that are real reads
-    deck: str = "macro"  # "macro" (xmac, the whole array) or "crit" (xcrit, the critical deck)
+    deck: str = "macro"  # "macro" (xmac, the whole array), "crit" (xcrit, the schematic critical
+                         # deck), "critext" (xcrit, the critical deck generated from the extraction,
+                         # flat nets) or "core" (the core bench: the drawn core and its periphery at
+                         # the deck's top, xcore and xper, beside the critical deck xcrit)
     invert: bool = False  # lowv: the preloads are written as expressions of the parameter pat
     vssa: bool = False    # standby, retention: the macro starts in standby, with the array's ground
                           # VSSA preloaded at its retention level (the deck's parameter vssa0, R16)
@@ -117,6 +120,7 @@ def _read():
     first cut's read of ~X and write of X before it (two cycles, R18). The write-then-read case of
     R2 is the write bench's, whose cycles keep it."""
     bench = _crit("read", [Op("R", 15)])
+    bench.deck = "critext"
     bench.preload = {15: X}
     bench.latch = ~X & MASK
     return bench
@@ -129,6 +133,20 @@ def _write():
     ~X (R3) and the read after it must move every Q (R7); the preload stands in for the first cut's
     opening read of ~X (one cycle of five, R18)."""
     bench = _crit("write", [Op("W", 15, X), Op("R", 15), Op("W", 15, ~X & MASK), Op("R", 15)])
+    bench.deck = "critext"
+    bench.latch = ~X & MASK
+    return bench
+
+
+def _core():
+    """The core bench (R14): the read bench's read of X from row 15 on the drawn core with its
+    periphery at the deck's top, and on the critical deck beside it, from the same sources. The
+    whole array holds what the critical deck's loads stand for: row 15 X, every other row ~X (the
+    data that leaks most against the read), so both circuits read the same state; the Q latches
+    start at ~X."""
+    bench = _crit("core", [Op("R", 15)])
+    bench.deck = "core"
+    bench.preload = {r: (X if r == WORDS - 1 else ~X & MASK) for r in range(WORDS)}
     bench.latch = ~X & MASK
     return bench
 
@@ -173,6 +191,7 @@ def _power():
 
 BENCHES = {
     "read": _read(),
+    "core": _core(),
     "write": _write(),
     "lowv": _lowv(),
     "rw": _rw(),
@@ -236,14 +255,44 @@ def sources(bench):
     return lines
 
 
-def _cell_nodes(bench, row, column):
-    if bench.deck == "macro":
-        return f"xmac.xcore.xarr.xr{row}.xc{column}"
+# The copies of the macro that each kind of deck holds, each with the prefix of its nodes: "macro"
+# its islant_macro xmac; "top" the core bench's islant_core xcore and islant_periph xper, wired as
+# islant_macro wires them, at the deck's top (so that signoff's probe names reach the extracted
+# core's inner nets); "crit" the schematic critical deck xcrit; "critext" the critical deck xcrit
+# generated from the extraction (benches/islant_crit_ext.sp), whose core is flat.
+# The core bench's critical deck is the one that the read bench uses, schematic ("crit",
+# benches/islant_crit.sp) until build/crit/ holds the one generated from the extraction ("critext",
+# benches/islant_crit_ext.sp); benches/core.sp includes the same (tests/test_core_bench.py).
+CORE_CRIT = "critext"
+COPIES = {"macro": [("macro", "xmac.")], "crit": [("crit", "xcrit.")], "critext": [("critext", "xcrit.")],
+          "core": [("top", ""), (CORE_CRIT, "xcrit.")]}
+
+
+def _cell_nodes(copy, row, column):
+    if copy == "macro":
+        # the whole-macro decks (rw, power, standby, retention) hold the drawn core inside
+        # islant_macro (xmac.xcore), one level below the deck's top, where signoff's schematic-style
+        # probe names do not reach: the names are the extraction's own flat nets, which signoff
+        # simulates (and benches/nodeset.py too, from build/extracted/islant_core.spice)
+        return f"xmac.xcore.xarr_xr{row}_xc{column}"
+    if copy == "top":
+        return f"xcore.xarr.xr{row}.xc{column}"
+    if copy == "critext":
+        # the generated deck keeps the extraction's flat names of row 15's and column 15's cells
+        return f"xcrit.xcore.xarr_xr{row}_xc{column}" if BITS - 1 in (row, column) else None
     if row == 15:
         return f"xcrit.xcore.xr15.xc{column}"
     if column == BITS - 1:
         return f"xcrit.xcore.xc{row}"
     return None
+
+
+def _storage(copy, stem):
+    """A cell's or a load's storage nodes (Q, QB) from its stem: stem.q in a subcircuit, stem_q
+    among the flat nets of an extraction (critext: the deck generated from it; macro: the drawn core
+    as signoff simulates it inside islant_macro)."""
+    join = "_" if copy in ("critext", "macro") else "."
+    return f"{stem}{join}q", f"{stem}{join}qb"
 
 
 def _level(bit, invert):
@@ -253,43 +302,46 @@ def _level(bit, invert):
 
 
 def preloads(bench):
-    """.ic lines: each cell's Q and QB, the loads and the Q latches."""
+    """.ic lines: each cell's Q and QB, the loads and the Q latches, of each copy that the deck
+    holds."""
     lines = []
 
     def cell(node, value):
+        q, qb = _storage(copy, node)
         if bench.vssa:
             # the high node only: the low node sits at VSSA through its on pull-down
-            lines.append(f".ic v({node}.{'q' if value else 'qb'})={{vdd}}")
+            lines.append(f".ic v({q if value else qb})={{vdd}}")
         else:
-            lines.append(f".ic v({node}.q)={_level(value, bench.invert)} v({node}.qb)={_level(1 - value, bench.invert)}")
+            lines.append(f".ic v({q})={_level(value, bench.invert)} v({qb})={_level(1 - value, bench.invert)}")
 
-    for row, word in sorted(bench.preload.items()):
+    for copy, top in COPIES[bench.deck]:
+        for row, word in sorted(bench.preload.items()):
+            for column in range(BITS):
+                node = _cell_nodes(copy, row, column)
+                if node:
+                    cell(node, (word >> column) & 1)
+        if copy in ("crit", "critext"):
+            for row, value in sorted(bench.column_preload.items()):
+                if row not in bench.preload:
+                    cell(_cell_nodes(copy, row, BITS - 1), value)
+            for column, value in sorted(bench.loads.items()):
+                cell(f"xcrit.xcore.xld{column}", value)
+        if bench.vssa:
+            lines.append(f".ic v({top}vssa)={{vssa0}}")
+        else:
+            # A bench that starts as an access would: VSSA at VSS and the wordline drivers' headed
+            # supply VWL at VDD, as the footer and the header leave them at the end of a cycle. Left
+            # to the operating point, both nodes hang on subthreshold currents alone. The wake from
+            # VSSA's retention level is the retention bench's. (These two alone did not mend the
+            # operating point at 1.0 V -40 C; the guesses of benches/nodeset.py did: DESIGN_NOTES.md,
+            # "lowv at -40 C".)
+            lines.append(f".ic v({top}vssa)=0 v({top}xper.xdec.vwl)={{vdd}}")
+        # The Q latches: QI only, as the retention benches preload a cell's high node only; the
+        # latch sets QIB itself. With both nodes held, 6 of 20 lowv samples at 1.0 V -40 C still
+        # failed their operating point (DESIGN_NOTES.md, "lowv at -40 C").
         for column in range(BITS):
-            node = _cell_nodes(bench, row, column)
-            if node:
-                cell(node, (word >> column) & 1)
-    for row, value in sorted(bench.column_preload.items()):
-        if row not in bench.preload:
-            cell(_cell_nodes(bench, row, BITS - 1), value)
-    for column, value in sorted(bench.loads.items()):
-        cell(f"xcrit.xcore.xld{column}", value)
-    top = "xmac" if bench.deck == "macro" else "xcrit"
-    if bench.vssa:
-        lines.append(f".ic v({top}.vssa)={{vssa0}}")
-    else:
-        # A bench that starts as an access would: VSSA at VSS and the wordline drivers' headed supply
-        # VWL at VDD, as the footer and the header leave them at the end of a cycle. Left to the
-        # operating point, both nodes hang on subthreshold currents alone. The wake from VSSA's
-        # retention level is the retention bench's. (These two alone did not mend the operating
-        # point at 1.0 V -40 C; the guesses of benches/nodeset.py did: DESIGN_NOTES.md, "lowv at
-        # -40 C".)
-        lines.append(f".ic v({top}.vssa)=0 v({top}.xper.xdec.vwl)={{vdd}}")
-    # The Q latches: QI only, as the retention benches preload a cell's high node only; the latch
-    # sets QIB itself. With both nodes held, 6 of 20 lowv samples at 1.0 V -40 C still failed their
-    # operating point (DESIGN_NOTES.md, "lowv at -40 C").
-    for column in range(BITS):
-        value = (bench.latch >> column) & 1
-        lines.append(f".ic v({top}.xper.xsa{column}.qi)={_level(value, bench.invert)}")
+            value = (bench.latch >> column) & 1
+            lines.append(f".ic v({top}xper.xsa{column}.qi)={_level(value, bench.invert)}")
     return lines
 
 

@@ -8,8 +8,10 @@
 * edge), q_changes and overruns apart, flip_ns (the slower flip of the far cell, from its
 * wordline's 50% rise to Q and QB crossing), window_ns (the shorter time both its wordline and WEN
 * are above VDD/2, R5), window_over_flip, found_flip.
-* Sources and loads as in benches/read.sp.
-.include islant_crit.sp
+* Sources and loads as in benches/read.sp. The critical deck is the one generated from the drawn
+* core's extraction (benches/islant_crit_ext.sp, make crit), whose core's nets are flat: the far
+* cell's storage nodes are xcrit.xcore.xarr_xr15_xc15_q and _qb.
+.include islant_crit_ext.sp
 .include ../build/ctrl/islant_ctrl.sp
 .include ../build/ctrl/islant_go.sp
 .include stim/write.sp
@@ -61,8 +63,8 @@ XQW15 q15 0 cparasitic c=20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(go) v(done) v(xcrit.wl15) v(xcrit.xper.wen) v(xcrit.xcore.xr15.xc15.q) v(xcrit.xcore.xr15.xc15.qb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(clk) v(go) v(done) v(xcrit.wl15) v(xcrit.xper.wen) v(xcrit.xcore.xarr_xr15_xc15_q) v(xcrit.xcore.xarr_xr15_xc15_qb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 50p $&tstopc
-wrdata write.txt v(clk) v(go) v(done) v(xcrit.wl15) v(xcrit.xper.wen) v(xcrit.xcore.xr15.xc15.q) v(xcrit.xcore.xr15.xc15.qb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata write.txt v(clk) v(go) v(done) v(xcrit.wl15) v(xcrit.xper.wen) v(xcrit.xcore.xarr_xr15_xc15_q) v(xcrit.xcore.xarr_xr15_xc15_qb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

@@ -1,8 +1,7 @@
 * islant_row: one wordline of the array, 16 islant_bitcell instances, each its own instance so that
 * each cell draws its own mismatch (m= copies would share one draw).
-* Wordline wire load, estimated (cells/README.md): Metal3 strap 3.0 um a cell at 0.2 fF/um, 16 cells:
-* 9.6 fF, lumped; its resistance (about 24 ohm along the row) is left out. The bitlines' wire loads
-* are in islant_array. VSSA is the array's switched ground (the cells' pull-down sources, R17).
+* Drawn (layout/core.py), so no estimated wire load here: the extraction carries the wordline's wire.
+* VSSA is the array's switched ground (the cells' pull-down sources, R17).
 .include islant_bitcell.sp
 .subckt islant_row BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL VDD VSSA VSS
@@ -22,6 +21,4 @@ XC12 BL12 BLB12 WL VDD VSSA VSS islant_bitcell
 XC13 BL13 BLB13 WL VDD VSSA VSS islant_bitcell
 XC14 BL14 BLB14 WL VDD VSSA VSS islant_bitcell
 XC15 BL15 BLB15 WL VDD VSSA VSS islant_bitcell
-* estimated wordline wire: 48 um of Metal3 at 0.2 fF/um
-XCWL WL VSS cparasitic c=9.6f
 .ends islant_row

@@ -57,7 +57,7 @@ def cells_state(texts):
     subckt_lines = {}
     for stem, text in sorted(texts.items()):
         subckt_lines[stem] = [f".subckt {s.name} {' '.join(s.ports)}" for s in C.subckts(text).values()]
-    sub, n, p = C.sae_driver(texts["islant_replica"])
+    sub, n, p = C.sae_driver(texts["islant_rlogic"])
     return {"subckt_lines": subckt_lines,
             "footer": any("islant_footer" in C.subckts(t) for t in texts.values()),
             "sae_driver": {"subckt": sub, "nmos": n.name, "pmos": p.name, "w_n_um": n.um("w"),

@@ -23,7 +23,7 @@ from . import cells as C  # noqa: E402
 from . import deck as D  # noqa: E402
 
 MARK = "* make size ("
-_PHRASE = re.compile(r"K_REP = \d+ forced cells on RWL_FAR, \d+ load cells")
+_PHRASE = re.compile(r"K_REP = \d+ forced cells on RWL, \d+ load cells")
 
 
 def read_points(path):
@@ -82,7 +82,7 @@ def apply(cells_dir, sizes, where):
         k = int(sizes["k_rep"])
         n = len(C.replica_cells(out)) if stem == "islant_replica" else 0
         if stem == "islant_replica":
-            out = _PHRASE.sub(f"K_REP = {k} forced cells on RWL_FAR, {n - k} load cells", out)
+            out = _PHRASE.sub(f"K_REP = {k} forced cells on RWL, {n - k} load cells", out)
         (cells_dir / f"{stem}.sp").write_text(out)
     return done
 

@@ -252,10 +252,10 @@ def instances(text, subckt):
     return out
 
 
-def sae_driver(text, subckt="islant_replica", net="SAE"):
+def sae_driver(text, subckt="islant_rlogic", net="SAE"):
     """(subckt, nmos, pmos): the one pair of devices that drive `net` (drain or source on it, gate
     not), looked for in `subckt` and, through the instances that connect the net, in the
-    subcircuits of the same file below it (islant_replica's SAE path may sit in a subcircuit of its
+    subcircuits of the same file below it (islant_rlogic's SAE path may sit in a subcircuit of its
     own, or become a buffer chain: then this is its last stage). Anything else fails."""
     subs = subckts(text)
     drivers = [d for d in devices(text, subckt)

@@ -6,20 +6,22 @@ What the deck holds (names as in the netlist below):
   - the critical column: 16 islant_bitcell on BL/BLB, the read cell in row 15 (XC15, word line
     WL15), rows 0 to 14 with their word lines low, all holding the data that leaks most against the
     first read (XC0_14: the 15 cells, identical in nodes and state, as one copy of islant_bitcell
-    whose devices carry the kit's multiplier m = 15); the bitline wires of islant_array (XCBL15,
-    XCBLB15);
+    whose devices carry the kit's multiplier m = 15); the bitline wires of the schematic critical
+    deck (benches/islant_crit.sp XCBL15, XCBLB15) and the periphery's end (islant_periph XCE_BL15);
   - one islant_sense (XSA) and one islant_wdrv (XWD) on that column; Q loaded by the D pin's gates
     of sg13g2_dfrbpq_1 (the architecture's next stage) and 20 fF of wire;
-  - the replica column and its logic, islant_replica with its K_REP and SAE driver as the point sets
-    them (XREP: the copy in which each group of identical instances on identical nodes, the forced
-    cells, the load cells and the dummy word-line cells, is one instance with m = its count);
+  - the replica column, islant_replica with its K_REP as the point sets it (XREP: the copy in which
+    each group of identical instances on identical nodes, the forced cells, the load cells and the
+    dummy word-line cells, is one instance with m = its count), and its logic, islant_rlogic with its
+    SAE driver as the point sets it (XRL); RWL and RBL carry the array's estimated wires of the
+    schematic critical deck (benches/islant_crit.sp) and the periphery's;
     SAE also carries the other 15 sense amplifiers' SAE gates (sizer_sae_load15: islant_sense's
     devices on SAE at the point's sizes, m = 15), and its wire (islant_periph XCSAE);
   - the word-line driver of row 15 (islant_decoder's NAND3 and inverter of WL15, its predecode
     inputs tied high as a selected row's are) and RWL's identical driver, with whatever of the
     decoder they share (as found: the header on the drivers' supply VWL and its gate inverter on
     PRE_N) and the other 15 rows' devices on the shared nets as unselected rows hold them; WL15
-    carries 15 more cells' gate load (islant_wlload, m = 15) and the row's wire (islant_row XCWL);
+    carries 15 more cells' gate load (islant_wlload, m = 15) and the row's wire (islant_crit XCWL15);
   - islant_timing (XTIM) for WLEN, WEN and PRE_N, with the gate loads the other 15 columns put on
     PRE_N and WEN and the other 15 rows' NAND3s put on WLEN (m = 15 each);
   - the array's ground VSSA through islant_footer when cells/ has it (with islant_array's VSSA wire
@@ -59,7 +61,7 @@ PERIODS = (6.5e-9, 10.0e-9, 6.5e-9)
 N_CYCLES = len(PERIODS)
 TSTEP = 50e-12          # transient print step (and so the largest step)
 Q_WIRE_F = 20e-15       # each Q's wire (architecture: loads and sources)
-SAVED = ("v(clk)", "v(go)", "v(done)", "v(wlen)", "v(wl15)", "v(rwl_far)", "v(sae)", "v(bl)", "v(blb)",
+SAVED = ("v(clk)", "v(go)", "v(done)", "v(wlen)", "v(wl15)", "v(rwl)", "v(sae)", "v(bl)", "v(blb)",
          "v(q)", "v(pre_n)", "v(wen)", "v(xc15.q)", "v(xc15.qb)", "i(vcol)", "i(vrep)", "i(vtim)")
 QLOAD_CELL = "sg13g2_dfrbpq_1"   # Q's next stage; its D pin's gates are the load (architecture)
 LOAD_COPIES = 15        # the other 15 columns (sense, write driver) and rows (NAND3, cells on WL15)
@@ -174,17 +176,17 @@ def sized_cells(texts, sizes):
         t[stem] = C.set_width(t[stem], sub, dev, w)
         done.append((stem, sub, dev, old, w))
 
-    for stem in ("islant_replica", "islant_sense", "islant_wdrv"):
+    for stem in ("islant_replica", "islant_rlogic", "islant_sense", "islant_wdrv"):
         if stem not in t:
             raise C.SubstitutionError(f"cells/{stem}.sp is missing")
     rep = t["islant_replica"]
     k_old = C.k_rep(rep)
     t["islant_replica"] = C.set_k_rep(rep, int(sizes["k_rep"]))
     done.append(("islant_replica", "islant_replica", "K_REP", k_old, int(sizes["k_rep"])))
-    sub, n, p = C.sae_driver(texts["islant_replica"])
+    sub, n, p = C.sae_driver(texts["islant_rlogic"])
     ratio = n.um("w") / p.um("w")
-    setw("islant_replica", sub, p.name, sizes["w_sae_p_um"])
-    setw("islant_replica", sub, n.name, sizes["w_sae_p_um"] * ratio)
+    setw("islant_rlogic", sub, p.name, sizes["w_sae_p_um"])
+    setw("islant_rlogic", sub, n.name, sizes["w_sae_p_um"] * ratio)
     sense = texts["islant_sense"]
     load_ratio = C.width(sense, "islant_sense", "XLP1") / C.width(sense, "islant_sense", "XLN1")
     for dev in ("XLN1", "XLN2"):
@@ -319,21 +321,31 @@ def word_line_drivers(dec):
                              "shared_devices": [d.name for d in shared], "shared_ports": ports_shared}
 
 
-def wires(texts):
-    """The estimated wires the deck carries, read from the netlists (so they follow cells/)."""
+CRIT_DECK = ROOT / "benches" / "islant_crit.sp"
+
+
+def wires(texts, crit=None):
+    """The estimated wires the deck carries, read from the netlists (so they follow them): the
+    periphery's from cells/, and, since the core is drawn and its schematic carries none (issue 7),
+    the array's from the schematic critical deck (benches/islant_crit.sp, or crit: its text), the
+    same estimates that lowv runs on: a bitline and RBL inside the array plus the periphery's end
+    from the array's edge, a wordline, RWL across the dummy row plus its run back to the timing block."""
+    crit = CRIT_DECK.read_text() if crit is None else crit
+    per = texts["islant_periph"]
     w = {
-        "bl": C.instance_value(texts["islant_array"], "XCBL15"),
-        "blb": C.instance_value(texts["islant_array"], "XCBLB15"),
-        "wl15": C.instance_value(texts["islant_row"], "XCWL"),
-        "sae": C.instance_value(texts["islant_periph"], "XCSAE"),
-        "rwl_far": C.instance_value(texts["islant_periph"], "XCRWF"),
+        "bl": C.instance_value(crit, "XCBL15") + C.instance_value(per, "XCE_BL15"),
+        "blb": C.instance_value(crit, "XCBLB15") + C.instance_value(per, "XCE_BLB15"),
+        "rbl": C.instance_value(crit, "XCRBL") + C.instance_value(per, "XCE_RBL"),
+        "wl15": C.instance_value(crit, "XCWL15"),
+        "sae": C.instance_value(per, "XCSAE"),
+        "rwl": C.instance_value(crit, "XCRWL") + C.instance_value(per, "XCRWF"),
         "go": C.instance_value(texts["islant_periph"], "XCGO"),
         "we": C.instance_value(texts["islant_periph"], "XCWE"),
         "d": C.instance_value(texts["islant_periph"], "XCD15"),
         "done": C.instance_value(texts["islant_macro"], "XCDONE"),
     }
     if has_footer(texts):
-        w["vssa"] = C.instance_value(texts["islant_array"], "XCVSSA")
+        w["vssa"] = C.instance_value(crit, "XCVSSA")
     return w
 
 
@@ -393,7 +405,7 @@ def deck(group, cells_dir, go_netlist, options, texts):
          f".temp {first.temp:g}",
          f".param vdd={first.vdd:g}",
          f".include {go_netlist}"]
-    for stem in ("islant_bitcell", "islant_replica", "islant_sense", "islant_wdrv", "islant_timing",
+    for stem in ("islant_bitcell", "islant_replica", "islant_rlogic", "islant_sense", "islant_wdrv", "islant_timing",
                  "sizer_column") + (("islant_footer",) if footer else ()):
         L.append(f".include {cd / (stem + '.sp')}")
     v = first.vdd
@@ -413,10 +425,12 @@ def deck(group, cells_dir, go_netlist, options, texts):
     L.append(instance(texts, "XWD", "islant_wdrv", {"D": "d", "WEN": "wen", "BL": "bl", "BLB": "blb",
                                                     "VDD": "vcol", "VSS": "0"}))
     L += ["XQF q vddc 0 sizer_qload", f"XQW q 0 cparasitic c={Q_WIRE_F * 1e15:g}f"]
-    L.append(instance(texts, "XREP", "sizer_replica", {"RWL": "rwl", "PRE_N": "pre_n", "WE": "we", "SAE": "sae",
-                                                        "DONE": "done", "RWL_FAR": "rwl_far", "VDD": "vrep",
+    L.append(instance(texts, "XREP", "sizer_replica", {"RWL": "rwl", "RBL": "rbl", "VDD": "vrep",
                                                         "VSSA": vssa, "VSS": "0"}))
-    L.append(instance(texts, "XTIM", "islant_timing", {"GO": "go", "WE": "we", "RWL_FAR": "rwl_far", "WLEN": "wlen",
+    L.append(instance(texts, "XRL", "islant_rlogic", {"RBL": "rbl", "PRE_N": "pre_n", "WE": "we", "SAE": "sae",
+                                                      "DONE": "done", "VDD": "vrep", "VSS": "0"}))
+    # the timing block takes RWL at the replica column's end: one drawn net (RWL_FAR in islant_periph)
+    L.append(instance(texts, "XTIM", "islant_timing", {"GO": "go", "WE": "we", "RWL_FAR": "rwl", "WLEN": "wlen",
                                                        "WEN": "wen", "PRE_N": "pre_n", "VDD": "vtim", "VSS": "0"}))
     drv_notes = word_line_drivers(texts["islant_decoder"])[1]
     sn = " ".join(n.lower() for n in drv_notes["shared_nets"])
@@ -429,7 +443,7 @@ def deck(group, cells_dir, go_netlist, options, texts):
     L += ["XWLL wl15 vdec 0 sizer_wlload15", "XSAEL sae vdec 0 sizer_sae_load15",
           "XPREL pre_n vdec 0 sizer_pre_load15", "XWENL wen vdec 0 sizer_wen_load15",
           "XWLENL wlen vdec 0 sizer_wlen_load15"]
-    for net in ("sae", "rwl_far", "go", "we", "d", "done"):
+    for net in ("sae", "rwl", "rbl", "go", "we", "d", "done"):
         L.append(f"XCW_{net} {net} 0 cparasitic c={w[net] * 1e15:g}f")
     if footer:
         L.append(instance(texts, "XFOOT", "islant_footer", {"PRE_N": "pre_n", "VSSA": "vssa", "VDD": "vdec",
@@ -463,7 +477,7 @@ def write_point(folder, texts, sizes, stdcells):
     (cd / "sizer_column.sp").write_text(sup)
     sized["sizer_column"] = sup
     notes["footer"] = has_footer(sized)
-    sub, n, p = C.sae_driver(sized["islant_replica"])
+    sub, n, p = C.sae_driver(sized["islant_rlogic"])
     notes["sae_driver"] = f"{n.name} {n.um('w'):.4g} um / {p.name} {p.um('w'):.4g} um in .subckt {sub}"
     notes["sae_n_um"], notes["sae_p_um"] = n.um("w"), p.um("w")
     return cd, subs, notes, sized

@@ -42,7 +42,7 @@ class Variable:
 VARIABLES = (
     Variable(
         "k_rep", 6, 16, 10, "cells", True,
-        "islant_replica: XF0..XF(k-1) forced (gate on RWL_FAR), XL(k)..XL15 loads (gate on VSS)",
+        "islant_replica: XF0..XF(k-1) forced (gate on RWL), XL(k)..XL15 loads (gate on VSS)",
         "16 is every cell of the replica column. The split's tracked term goes as 1/K_REP: the first "
         "cut's K_REP 10 gave 117 to 207 mV over the corners, so below 6 (x10/6: 195 to 345 mV) every "
         "corner is above 190 mV, and 16 (x10/16: 73 to 129 mV) is below 95 mV at sf."),
@@ -63,10 +63,10 @@ VARIABLES = (
         "The tail carries both latch devices' current: at 0.5 um (about 200 uA at typ, 400 uA/um "
         "nmos L 0.13 in idw_typ.csv) it is half a first-cut latch device and starves the latch; "
         "at 4.0 um the 16 tails' gates (about 2 fF/um, 130 fF) alone exceed the first cut's whole "
-        "SAE load (about 100 fF, islant_replica), which the SAE driver must then charge."),
+        "SAE load (about 100 fF, islant_rlogic), which the SAE driver must then charge."),
     Variable(
         "w_sae_p_um", 4.0, 28.0, 4.48, "um", False,
-        "islant_replica: the last stage driving SAE (XDP, XDN of islant_sae as found), PMOS at W (ng "
+        "islant_rlogic: the last stage driving SAE (XDP, XDN of islant_sae as found), PMOS at W (ng "
         "kept), NMOS at W x its ratio as found (4/14, a stage skewed high since SAE's rise fires the "
         "sense amplifiers)",
         "SAE carries about 140 fF (16 sense amplifiers' 74 um of gate, islant_sae's note, and 9 fF of "
@@ -115,7 +115,7 @@ def first_cut():
 def sizes_of(texts):
     """The variables' values in a set of cells (as read from cells/): the point 'as found'."""
     from . import cells as C
-    _, _, p = C.sae_driver(texts["islant_replica"])
+    _, _, p = C.sae_driver(texts["islant_rlogic"])
     return {"k_rep": C.k_rep(texts["islant_replica"]),
             "w_latch_um": C.width(texts["islant_sense"], "islant_sense", "XLN1"),
             "w_tail_um": C.width(texts["islant_sense"], "islant_sense", "XTL"),

@@ -705,7 +705,7 @@ def _write_write(folder, flips=(0.3, 0.5), wen_falls=(2.0, 2.2), glitches=(), go
         new = word >> 15 & 1
         q.to(cross, VDD * new)
         qb.to(cross, VDD * (1 - new))
-    waves["v(xcrit.xcore.xr15.xc15.q)"], waves["v(xcrit.xcore.xr15.xc15.qb)"] = q, qb
+    waves[measure.FAR_Q], waves[measure.FAR_QB] = q, qb
     waves |= q_waves(WRITE, WRITE.latch, lambda index, c: 2.0 * NS,
                      level_of=lambda index, c, rail: q_level.get((index, c), rail))
     for cycle, c, fraction in glitches:
@@ -788,7 +788,7 @@ def test_write_flip_not_found(no_flip, no_wl, rail_fix, tmp_path, monkeypatch, c
         assert found["window_ns"] == pytest.approx(1.2, abs=T_TOL)
 
 
-@pytest.mark.parametrize("name", ["v(xcrit.xper.wen)", "v(xcrit.xcore.xr15.xc15.qb)", "v(q15)", "v(done)"])
+@pytest.mark.parametrize("name", ["v(xcrit.xper.wen)", measure.FAR_QB, "v(q15)", "v(done)"])
 def test_write_missing_column_fails(name, rail_fix, tmp_path, monkeypatch, capsys):
     _write_write(tmp_path, drop={name})
     rc, found, err = run("write", tmp_path, monkeypatch, capsys)
@@ -1099,7 +1099,7 @@ def test_rw_truncated_table_fails(tmp_path, monkeypatch, capsys):
     assert rc == 1 and "the run ends" in err and found == {}
 
 
-TABLES = {"snm": ["snm_a.txt", "snm_b.txt"], "read": ["read.txt"], "write": ["write.txt"],
+TABLES = {"snm": ["snm_a.txt", "snm_b.txt"], "read": ["read.txt"], "core": ["core.txt"], "write": ["write.txt"],
           "lowv": ["lowv_0.txt", "lowv_1.txt"], "rw": ["rw.txt"], "standby": ["standby.txt"],
           "power": ["power.txt"], "retention": ["retention.txt"], "hold": ["hold.txt"]}
 
@@ -1119,3 +1119,20 @@ def test_tables_named_here_are_the_decks():
     for bench_name, files in TABLES.items():
         for file in files:
             assert deck_columns(bench_name, file)[1:]
+
+
+# --- a node inside the drawn core, found under its extracted name ------------------------------
+
+def test_column_finds_a_core_node_by_its_extracted_name():
+    """signoff simulates islant_core's flat extraction: the deck saves v(xmac.xcore.xarr.xr0.xc0.q)
+    and the table has v(xmac.xcore.xarr_xr0_xc0_q). Both spellings find it; nodes outside the core
+    keep their names; a node in neither form fails."""
+    a, b = np.array([1.0]), np.array([2.0])
+    table = {"v(xmac.xcore.xarr_xr0_xc0_q)": a, "v(xcore.xarr_xr15_xc3_qb)": b, "v(xmac.sae)": b}
+    assert measure.column(table, "v(xmac.xcore.xarr.xr0.xc0.q)") is a
+    assert measure.column(table, "v(xmac.xcore.xarr_xr0_xc0_q)") is a
+    assert measure.column(table, "v(xcore.xarr.xr15.xc3.qb)") is b
+    assert measure.extracted_name("v(xmac.sae)") is None and measure.extracted_name("v(xmac.xcore.rbl)") is None
+    for missing in ("v(xmac.xcore.xarr.xr0.xc0.qb)", "v(xmac.xper.xrl.trip)", "v(xmac.xcore.xarr.xr0.xc1.q)"):
+        with pytest.raises(measure.MeasureError):
+            measure.column(table, missing)

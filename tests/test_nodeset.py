@@ -111,6 +111,6 @@ def test_dpin_charges_known_answer():
     v = np.interp(t, [0, 1e-9, 2e-9, 4e-9, 5e-9, 7e-9], [0, 0, 1.2, 1.2, 0, 0])
     i = 2e-15 * np.gradient(v, t)
     rise, fall = dpin_cap.charges({"time": t, "i(vd)": -i}, 1.2)
-    assert rise == pytest.approx(2e-15, rel=1e-3) and fall == pytest.approx(2e-15, rel=1e-3)
+    assert rise == pytest.approx(2e-15, rel=1e-3, abs=0) and fall == pytest.approx(2e-15, rel=1e-3, abs=0)
     with pytest.raises(NgspiceError):
         dpin_cap.charges({"time": t[:5], "i(vd)": -i[:5]}, 1.2)

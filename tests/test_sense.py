@@ -242,9 +242,10 @@ def test_bench_sae_load_is_fifteen_amplifiers():
 
 def test_bench_replica_bitline_follows_k_rep():
     """The bench's RBL: one forced device of K_REP cells' access width on RWL_FAR, one load device
-    of the other 16 - K_REP cells', both with the cell's access length; K_REP counted in islant_replica."""
+    of the other 16 - K_REP cells', both with the cell's access length; K_REP counted in islant_replica
+    (the drawn replica column)."""
     rep = (CELLS / "islant_replica.sp").read_text()
-    forced = re.findall(r"^XF\d+ RBL VDD RWL_FAR ", rep, re.M)
+    forced = re.findall(r"^XF\d+ RBL VDD RWL ", rep, re.M)
     loads = re.findall(r"^XL\d+ RBL VDD VSS ", rep, re.M)
     assert len(forced) + len(loads) == 16 and forced
     access = devices(CELLS / "islant_replica.sp", "islant_rcell")["XAL"]
@@ -255,9 +256,9 @@ def test_bench_replica_bitline_follows_k_rep():
 
 
 def test_bench_trip_load_is_the_done_logic():
-    """TRIP's two other gates in islant_replica (the extension chain's first inverter and the DONE
+    """TRIP's two other gates in islant_rlogic (the extension chain's first inverter and the DONE
     NAND's input) are copied into the bench with their sizes."""
-    rep, bench = devices(CELLS / "islant_replica.sp", "islant_replica"), bench_devices()
+    rep, bench = devices(CELLS / "islant_rlogic.sp", "islant_rlogic"), bench_devices()
     on_trip = {n for n, d in rep.items() if d[1] == "TRIP"}
     assert on_trip == {"XE1N", "XE1P", "XDDN1", "XDDP1"}
     for name in on_trip:
@@ -267,7 +268,7 @@ def test_bench_trip_load_is_the_done_logic():
 def test_bench_fires_the_real_sae_path():
     text = (BENCHES_DIR / "sense.sp").read_text()
     assert re.search(r"^XSAE rbl 0 trip sae vddm 0 islant_sae$", text, re.M)
-    assert re.search(r"^XSAE RBL WE TRIP SAE VDD VSS islant_sae$", (CELLS / "islant_replica.sp").read_text(), re.M)
+    assert re.search(r"^XSAE RBL WE TRIP SAE VDD VSS islant_sae$", (CELLS / "islant_rlogic.sp").read_text(), re.M)
     assert len(re.findall(r"^XSA \S+ .*islant_sense$", text, re.M)) == 1
 
 
@@ -413,7 +414,7 @@ def _read_table(folder, rise=1.95, fall=1.90, q_stuck=(), trip_missing=False, sa
         "v(clk)": clock_wave(READ, clk_skip),
         "v(go)": Wave(0.0) if go_missing else pulse(GO, 3.0),
         "v(xcrit.wl15)": Wave(0.0) if wl_missing else pulse(WL, 3.2),
-        "v(xcrit.xcore.xrep.trip)": Wave(0.0) if trip_missing else pulse(TRIP, 3.8, edge=0.2 * NS),
+        "v(xcrit.xper.xrl.trip)": Wave(0.0) if trip_missing else pulse(TRIP, 3.8, edge=0.2 * NS),
         "v(xcrit.sae)": Wave(0.0).to(m + SAE * NS, VDD * sae_top, SAE_EDGE * NS).to(m + 3.9 * NS, 0.0),
         "v(xcrit.bl15)": bl, "v(xcrit.blb15)": blb,
     }
@@ -477,7 +478,7 @@ def test_read_missing_edge_leaves_its_figures_out(kwargs, flag, gone, tmp_path, 
         assert found["t_access_ns"] == pytest.approx(1.95, abs=T_TOL)
 
 
-@pytest.mark.parametrize("name", ["v(xcrit.sae)", "v(xcrit.xcore.xrep.trip)", "v(xcrit.wl15)", "v(q3)",
+@pytest.mark.parametrize("name", ["v(xcrit.sae)", "v(xcrit.xper.xrl.trip)", "v(xcrit.wl15)", "v(q3)",
                                   "v(xcrit.blb15)", "v(go)", "v(clk)"])
 def test_read_missing_column_fails(name, tmp_path, monkeypatch, capsys):
     _read_table(tmp_path, drop={name})

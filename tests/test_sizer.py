@@ -307,16 +307,16 @@ def test_set_width_rescales_junctions():
     t = C.set_width(SENSE, "islant_sense", "XLN1", 2.0)
     d = C.find_device(t, "islant_sense", "XLN1")
     assert d.um("w") == pytest.approx(2.0)
-    assert C.spice_number(d.params["ad"]) == pytest.approx(6.8e-13)     # 2.0 x 0.34 um
+    assert C.spice_number(d.params["ad"]) == pytest.approx(6.8e-13, rel=1e-6, abs=0)     # 2.0 x 0.34 um
     assert d.um("pd") == pytest.approx(2 * (2.0 + 0.34))                # an end diffusion
-    assert C.spice_number(d.params["as"]) == pytest.approx(3.4e-13)     # shared, written as half
+    assert C.spice_number(d.params["as"]) == pytest.approx(3.4e-13, rel=1e-6, abs=0)     # shared, written as half
     assert d.um("ps") == pytest.approx(2.0 + 0.34)
     assert d.params["l"] == "0.2u" and d.nodes == ["SL", "SLB", "TAIL", "VSS"]
     # a folded device (islant_replica's first-cut XDN: ng=4, inner drains 0.38 um long)
     xdn = (".subckt islant_replica SAE SAEN VSS\nXDN SAE SAEN VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4 "
            "ad=5.624e-13 as=7.844e-13 pd=4.48e-6 ps=6.56e-6 m=1\n.ends islant_replica\n")
     d = C.find_device(C.set_width(xdn, "islant_replica", "XDN", 5.92), "islant_replica", "XDN")
-    assert C.spice_number(d.params["ad"]) == pytest.approx(1.1248e-12)
+    assert C.spice_number(d.params["ad"]) == pytest.approx(1.1248e-12, rel=1e-6, abs=0)
     assert d.um("pd") == pytest.approx(2 * 2 * (1.48 + 0.38))           # two inner drains
     assert d.um("ps") == pytest.approx(2 * 2 * (1.48 + 0.34) + 2 * (1.48 + 0.38))
     with pytest.raises(C.SubstitutionError, match="0.15"):
@@ -331,17 +331,17 @@ def test_k_rep_rewrite():
     assert [kind for _, kind, _ in cells] == ["F"] * 13 + ["L"] * 3
     ports = [p.lower() for p in C.subckts(t)["islant_rcell"].ports]
     gate = ports.index("rwlc")
-    assert all(w[1 + gate] == "RWL_FAR" for _, kind, w in cells if kind == "F")
+    assert all(w[1 + gate] == "RWL" for _, kind, w in cells if kind == "F")
     assert all(w[1 + gate] == "VSS" for _, kind, w in cells if kind == "L")
     with pytest.raises(C.SubstitutionError):
         C.set_k_rep(texts["islant_replica"], 17)
 
 
-def test_sae_driver_found_in_a_subcircuit_or_in_the_replica():
+def test_sae_driver_found_in_a_subcircuit_or_in_the_replica_logic():
     inner = (".subckt islant_sae RBL SAE VDD VSS\nXDN SAE X VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1p as=1p "
              "pd=1u ps=1u m=1\nXDP SAE X VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4 ad=1p as=1p pd=1u ps=1u m=1\n"
-             ".ends islant_sae\n.subckt islant_replica RBL SAE VDD VSS\nXS RBL SAE VDD VSS islant_sae\n"
-             ".ends islant_replica\n")
+             ".ends islant_sae\n.subckt islant_rlogic RBL SAE VDD VSS\nXS RBL SAE VDD VSS islant_sae\n"
+             ".ends islant_rlogic\n")
     sub, n, p = C.sae_driver(inner)
     assert (sub, n.name, p.name) == ("islant_sae", "XDN", "XDP")
     two = inner.replace("XDP SAE", "XDP2 SAE X VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=1p as=1p pd=1u "
@@ -354,7 +354,7 @@ def test_merged_copies_and_gate_loads():
     texts = C.read_cells(ROOT / "cells")
     k = C.k_rep(texts["islant_replica"])
     text, counts = C.merged(texts["islant_replica"], "islant_replica", "sizer_replica")
-    assert sorted(counts.values()) == sorted([8, 8, k, 16 - k])
+    assert sorted(counts.values()) == sorted([16, k, 16 - k])   # the dummy row, forced, load cells
     assert f"islant_rcell_x{k}" in text
     m = C.devices(text, f"islant_rcell_x{k}")
     assert all(d.params["m"] == str(k) for d in m) and len(m) == 6
@@ -386,7 +386,7 @@ def test_deck_from_the_cells(tmp_path):
     assert C.width(sized["islant_wdrv"], "islant_wdrv", "XC2") == pytest.approx(0.8)
     corners = D.corners()
     text = D.deck(D.groups(corners)[1], cd, go, D.spice_options(), sized)
-    for line in ("XC15 bl blb wl15", "XSA bl blb pre_n sae q", "XREP rwl pre_n we sae done rwl_far",
+    for line in ("XC15 bl blb wl15", "XSA bl blb pre_n sae q", "XREP rwl rbl vrep", "XRL rbl pre_n we sae done vrep 0 islant_rlogic",
                  ".ic v(xc15.q)=", "option temp=125", "tran "):
         assert line in text
     assert "mos_sf" in text and text.count("write ") == 2
@@ -410,8 +410,8 @@ def test_apply_on_a_copy(tmp_path):
     assert C.k_rep(after["islant_replica"]) == 12
     assert C.width(after["islant_sense"], "islant_sense", "XLN2") == pytest.approx(1.25)
     assert C.width(after["islant_sense"], "islant_sense", "XTL") == pytest.approx(2.2)
-    _, n, p = C.sae_driver(after["islant_replica"])
-    _, n0, p0 = C.sae_driver(before["islant_replica"])
+    _, n, p = C.sae_driver(after["islant_rlogic"])
+    _, n0, p0 = C.sae_driver(before["islant_rlogic"])
     assert p.um("w") == pytest.approx(16.0) and n.um("w") / p.um("w") == pytest.approx(n0.um("w") / p0.um("w"), rel=1e-5)
     assert C.width(after["islant_wdrv"], "islant_wdrv", "XB2") == pytest.approx(0.7)
     was = C.width(before["islant_sense"], "islant_sense", "XTL")

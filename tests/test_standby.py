@@ -1,9 +1,9 @@
 """Tests of the standby work (issue 6, part 2), without ngspice.
 
 (1) benches/standby.sp assembles the macro's blocks itself, a supply source a block: its
-    subcircuits standby_core, standby_periph and standby_macro must hold exactly the instances and
-    nets of cells/islant_core.sp, islant_periph.sp and islant_macro.sp, with only the supplies split
-    (VDDA, VDDR, ... in place of VDD), so that the two can't drift apart.
+    subcircuits standby_periph and standby_macro must hold exactly the instances and nets of
+    cells/islant_periph.sp and islant_macro.sp, with only the supplies split (VDDA, VDDR, ... in
+    place of VDD), so that the two can't drift apart; the drawn core is islant_core itself.
 (2) The VSSA preload tables of benches/standby.sp and benches/retention.sp are the same, and their
     headers state the values their .control sections set.
 (3) benches/stimulus.py: the standby and retention benches start in standby, preload each cell on
@@ -75,7 +75,7 @@ def cell_subckts():
 
 
 SUPPLIES = {"VDDA", "VDDR", "VDDF", "VDDD", "VDDT", "VDDS", "VDDW"}
-PAIRS = {"standby_core": "islant_core", "standby_periph": "islant_periph", "standby_macro": "islant_macro"}
+PAIRS = {"standby_periph": "islant_periph", "standby_macro": "islant_macro"}
 
 
 def _net(name):
@@ -144,8 +144,9 @@ def test_each_block_has_its_own_supply(libraries):
             supply.setdefault(sub, set()).update(used)
     assert all(len(v) == 1 for v in supply.values()), supply
     assert len({next(iter(v)) for v in supply.values()}) == len(supply), f"two blocks share a supply: {supply}"
-    core = {sub: set(nets) & SUPPLIES for _, nets, sub, _ in both["standby_core"][1]}
-    assert core == {"islant_array": {"VDDA"}, "islant_replica": {"VDDR"}}
+    # the drawn core is one block with one VDD net (its extraction is what signoff simulates)
+    core = {sub: set(nets) & SUPPLIES for _, nets, sub, _ in both["standby_macro"][1] if sub == "islant_core"}
+    assert core == {"islant_core": {"VDDA"}}
 
 
 def test_assembly_check_catches_a_miswire(libraries):
@@ -214,7 +215,8 @@ def test_vssa_preloads_high_nodes_only():
     word5 = stimulus.BENCHES["retention"].preload[5]
     for c in (0, 7, 15):
         want = "q" if word5 >> c & 1 else "qb"
-        assert f".ic v(xmac.xcore.xarr.xr5.xc{c}.{want})={{vdd}}" in lines
+        # the drawn core's flat nets, as signoff simulates its extraction inside islant_macro
+        assert f".ic v(xmac.xcore.xarr_xr5_xc{c}_{want})={{vdd}}" in lines
     assert all(line.count("v(") == 1 and "={vdd}" in line for line in cells)
     assert ".ic v(xmac.vssa)={vssa0}" in lines
     # the other benches keep both nodes of each cell, VSSA at 0 and VWL at vdd as a cycle leaves
@@ -254,7 +256,7 @@ def _write_standby(folder, currents, vssa=0.216, wl_pulse=None, q_mid=False, dro
     build_table(folder / "standby.txt", "standby", waves, STANDBY.stop(), drop, end)
 
 
-CURRENTS = {"array": 0.2e-6, "replica": 0.3e-6, "footer": 0.05e-6, "decoder": 0.8e-6,
+CURRENTS = {"core": 0.2e-6, "rlogic": 0.3e-6, "footer": 0.05e-6, "decoder": 0.8e-6,
             "timing": 0.5e-6, "sense": 1.1e-6, "wdrv": 0.1e-6}
 
 

@@ -51,6 +51,8 @@ that made them; all are schematic (nothing is drawn yet).
 - Seen: `signoff sim` stopped with "the schematic of islant_replica has no .subckt Rparasitic".
 - Cause: signoff's netlist reader knows the kit's cparasitic as a wire load, but not Rparasitic.
 - Fix: the 27 ohm replica wordline wire is a plain resistor; signoff/pending keeps a tool: row.
+- Since issue 7 the replica column is drawn and its wordline is one extracted net (capacitance only,
+  as toolnotes.md asks), so the resistor and the tool: row are gone; its effect was under 2 ps.
 
 ## Decoder and timing (scratch benches of the decoder and timing blocks, schematic)
 - The first copy of the predecode path in islant_timing did not bound the real path: it copied
@@ -538,3 +540,52 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
   row's figure by under 0.5% (the CI of b36eecb against that of 2ad2afa);
   208 core-minutes of runs, about 212 with the set-up (CI of b36eecb). Still over by about 12: left
   open (signoff/pending, ci_core_minutes) for issue 7, which replaces the timing benches' deck.
+
+## The partition of the drawn core (issue 7, finding 1)
+- Seen: islant_core held the array, the replica column and the replica's logic (RBL precharge, trip,
+  SAE path, DONE and the write extension) with estimated wire capacitors and a plain 27 ohm resistor
+  on RWL. What is drawn must be exactly the schematic's devices (toolnotes.md), so that core could
+  not match LVS unless the logic was drawn too, and its wire estimates would have been counted twice
+  beside the extraction's wires.
+- Fix: islant_core is the array and the replica column only (cells/islant_replica.sp: forced and
+  load cells on RBL, the dummy row on RWL, no wires); the logic is a periphery leaf,
+  cells/islant_rlogic.sp, in islant_periph. RWL is one drawn net: the timing block takes it at the
+  replica column's end (islant_periph's RWL_FAR port, joined to RWL in islant_macro). The estimated
+  wires left the drawn schematics: the schematic critical deck (benches/islant_crit.sp, which lowv
+  runs for row 4) and the sizer's column deck write them out themselves (14.4 fF a bitline inside
+  the array, 9.6 fF a wordline, 10.8 fF on RWL, 106 fF on VSSA), and islant_periph carries the
+  1.6 fF from the array's edge to each sense amplifier and to the replica's logic.
+
+## The core bench (issue 7, part 3; R14)
+- Seen: signoff simulates the drawn core's extraction as one flat subcircuit (x1/n as x1_n) and
+  renames a deck's probes to match only from an instance of the cell at the deck's top
+  (v(xcore.xarr.xr15.xc15.q) becomes v(xcore.xarr_xr15_xc15_q)); inside islant_macro
+  (xmac.xcore...) a name stays as written, and an .ic on a node that does not exist voids the run.
+  Fix: benches/core.sp wires islant_core and islant_periph at its top as islant_macro does
+  (tests/test_core_bench.py holds its lines to islant_macro's), so one deck and one stimulus serve
+  the schematic and the extraction.
+- Seen: on the schematic the drawn core's split read 164 mV against the schematic critical deck's
+  138 at typ (19% apart), 213 against 146 at slow_cold (46%): since issue 7 the drawn cells'
+  schematics carry no wires, and that deck carries the estimates. Only the extraction compares.
+- Seen: on the first drawn core (GDS 16089a3) column 15's split was 101 mV at typ, the least of the
+  16 by 26 mV (the others 127-168): BL15, the side that must stay high, fell about 70 mV before SAE,
+  coupled from RBL beside it (1.9 fF of BL15's wire), which swings rail to rail before SAE. The
+  schematic critical deck holds no coupling (138 mV, 26% apart); the critical deck generated from
+  the same extraction read 101.33 against 101.34. The redrawn core (GDS 074ffb7) runs VDD between
+  them (BL15 to RBL: none; to VDD 5.2 fF): column 15 reads 174 mV at typ and 190 at slow_cold (117
+  before); the least columns are now 6 and 9 (132 mV at typ, 142 at slow_cold), where the
+  neighbours' data pulls (core.split_min_mv).
+- Seen: the core bench's operating-point guesses voided its extracted runs: ngspice stops at a
+  .nodeset of an expression ({vdd*...}) on a node that does not exist ("syntax error"; a plain
+  number is ignored), and 16 of the schematic's nets are not in the extraction: the replica
+  column's alike QB nets keep Magic's names from their place (net_50_45_16_71), which move with each
+  redrawing, in the extraction and in the critical deck generated from it. Fix: benches/nodeset.py
+  writes no guess for such a net (ANONYMOUS), and the core bench's guesses inside xcore keep only
+  the extraction's nets (build/extracted/islant_core.spice).
+- Seen: nodeset.py's 1 ps transient stopped at its first step for the core bench ("timestep too
+  small; initial timepoint", node vddc#branch) once its critical deck came from the redrawn core,
+  with the operating point converged. Fix: one 10 ps step; the first point, the only one used, is
+  the same.
+- Cost: with the guesses, one run is 2.0 to 2.5 minutes alone (typ 122 s, slow_cold 130, fast_hot
+  121, sf_cold 133, fs_hot 152 s); without them dynamic gmin stepping took the typ run to 4.4
+  minutes.

@@ -77,7 +77,7 @@ run), and the first full `make size` to 40.9 minutes at 3 workers:
 
 - Identical copies as one instance with the kit's multiplier m (passed to the PSP model as mult):
   the column's 15 unselected cells (same nodes, same data), the replica's forced cells, its load
-  cells and its dummy word-line cells on RWL and on RWL_FAR, and the other columns' and rows' gate
+  cells and its dummy word-line cells on RWL, and the other columns' and rows' gate
   loads. With nominal models this is the same circuit: at fs 1.08 V, -40 and 125 C every figure
   (access, split of both reads, the three energies, time points) was equal to five digits, in 19.5
   s where the copies took 30.5 s.
