@@ -58,7 +58,11 @@ XQW15 q15 0 cparasitic c=20f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(go) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmac.wl0) v(xmac.wl1) v(xmac.wl2) v(xmac.wl3) v(xmac.wl4) v(xmac.wl5) v(xmac.wl6) v(xmac.wl7) v(xmac.wl8) v(xmac.wl9) v(xmac.wl10) v(xmac.wl11) v(xmac.wl12) v(xmac.wl13) v(xmac.wl14) v(xmac.wl15)
-tran 100p $&tstopc
+* steps of at most 50 ps: on the extracted core the run at fast_hot stopped with 'timestep too
+* small' at 45.4 ns, as DONE cleared the GO flop, the trap of DESIGN_NOTES.md (the largest step taken
+* across 100 ps edges); with the step held to half an edge it ran through (0 errors), as it did with
+* reltol 2e-4 or trtol 5 instead, each at about the same time (DESIGN_NOTES.md, issue 7)
+tran 100p $&tstopc 0 50p
 wrdata rw.txt v(clk) v(go) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmac.wl0) v(xmac.wl1) v(xmac.wl2) v(xmac.wl3) v(xmac.wl4) v(xmac.wl5) v(xmac.wl6) v(xmac.wl7) v(xmac.wl8) v(xmac.wl9) v(xmac.wl10) v(xmac.wl11) v(xmac.wl12) v(xmac.wl13) v(xmac.wl14) v(xmac.wl15)
 .endc
 .end

@@ -589,3 +589,56 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
 - Cost: with the guesses, one run is 2.0 to 2.5 minutes alone (typ 122 s, slow_cold 130, fast_hot
   121, sf_cold 133, fs_hot 152 s); without them dynamic gmin stepping took the typ run to 4.4
   minutes.
+
+## Drawing the core (issue 7, layout/core.py)
+- Seen: a well tie in every cell, between the two pull-ups, did not fit: pSD must reach 0.30 um
+  past the PMOS gate (pSD.i), which leaves 0.32 um there, and a tie's contact needs 0.34.
+  Fix: four tie rows (below row 0, between rows 5 and 6 and rows 11 and 12, above the dummy row),
+  each with a substrate tie on every column edge (VSS) and a well tie in each column's NWell (VDD):
+  no device is more than 12.4 um from its tie (LU.a, LU.b: 20 um), measured on the GDS.
+- Seen: the top tie row's bitline stubs were 34 nets with no device in the extraction.
+  Fix: a top tie row without bitlines.
+- Seen: RBL, unflipped beside column 15, coupled 1.92 fF into BL15 (extracted): RBL falls half the
+  supply by SAE and pulled BL15, the side of a read that stays high, about 60 mV down, so the
+  critical column read 101 mV at typ on the extracted critical deck and 63.8 mV at sf 1.08 V 125 C
+  (row 2 missed). Fix: the replica column is flipped like the odd columns, so its RBLB line, tied
+  to VDD, shields BL15, and RBL's other neighbour is the VSS line (the RWL line moved outside it):
+  BL15 to RBL, no capacitance left; the split at typ 174 mV (core bench), 122 mV at sf 1.08 V 125 C
+  (read bench, extracted critical deck). RBL now takes 1.97 fF from RWL (the forced cells' and the
+  dummy row's Metal3), which raises it as RWL rises and so delays the trip a little: the replica's
+  own wordline, tracked over corners.
+- Seen: the extracted wires are larger than the estimates of cells/README.md: a wordline 29 fF
+  (9.6 estimated: the poly, the Metal3 strap and its contacts at every column edge), RWL 51.5 fF
+  (10.8: 1.5 times a data wordline's gates, its 48 access gates against 32, and the Metal2 run down
+  the replica column), VSSA 149 fF (106); a bitline 11.5 to 13.3 fF (14.4). With the heavier
+  wordlines the extracted split is higher than the schematic's (174 against 137 mV at typ), and
+  still within 70 to 250 mV at every corner (core bench 138 to 190 mV). Left as it was: the
+  schematic critical deck that lowv runs for row 4 (schematic by the specification) and the
+  sizer's column deck still carry the first estimates; back-annotating them with these figures is
+  not done in this issue.
+- Seen: Magic puts a net's whole diffusion on one device (VDD's 52 um2 with the well ties, on one
+  dummy-row device; VSSA's 168 um2 on one pull-down): the total junction capacitance is right, one
+  device's as and ad are not its own. Kept as extracted (the critical deck generator keeps such a
+  device if it is kept, and sums the removed cells' junctions into the loads).
+- Seen: the replica column's 16 QB nets keep Magic's place names (net_50_45_*), since the alike
+  cells cannot be matched one to one. Fix: benches/crit_from_ext.py finds a replica cell by its
+  devices around QB, not by name; benches/nodeset.py writes no guess for such a net.
+
+## Tests: pytest.approx on femtofarads was vacuous
+- Seen: a test of a 2 fF charge passed when the code gave 4 fF.
+- Cause: pytest.approx keeps its absolute tolerance of 1e-12 when only rel is given, so any two
+  values of femtofarads or square metres compare equal.
+- Fix: abs=0 beside rel in every such test (tests/test_crit_from_ext.py, tests/test_nodeset.py's
+  D-pin charge, tests/test_sizer.py's junction areas).
+
+## rw at fast_hot: timestep too small on the extracted core (issue 7, CI run of 4ad9bfa)
+- Seen: the first CI run with the drawn core stopped rw at fast_hot at 45.37 ns ("Timestep too
+  small ... trouble with node xb_me.net1"), 1.4 ns after the fifth cycle's edge, as DONE cleared
+  the GO flop: the trap of "Tool trap: timestep too small as DONE clears the GO flop" above, back
+  with the extraction's timing. The same deck repeated it alone (284 s to the stop).
+- Fix: rw's steps held to at most 50 ps (tran ... 0 50p), half the sources' and DONE's 100 ps
+  edges, so that no step of the largest size is taken across them. Four variants of the failing
+  deck, run side by side: the 50 ps step, reltol 2e-4, trtol 5 each ran through with 0 errors
+  and the highest unselected wordline at 13.6 to 13.8 mV, in 842, 882 and 851 s; reltol 1e-4 was
+  still running at twice that. The step is the change taken, since it answers the cause recorded
+  there; the other benches, which ran through in that CI run, keep their steps.

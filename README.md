@@ -7,15 +7,16 @@ load, fires sense enable, so the bitline split at sense enable follows the cells
 process, supply and temperature rather than an inverter chain; the same edge ends the cycle. All
 devices are sg13_lv, on one supply of 1.08 to 1.32 V, from -40 to 125 C.
 
-The schematic is settled over corners and mismatch: the whole macro at transistor level
-(hand-written SPICE, one block a file under cells/), its controller as the kit's standard cells
-mapped by Yosys from SystemVerilog, one ngspice bench for each transistor row, the sign-off in CI,
-and a Kriging sizer (sizer/, `make size`) that set the replica ratio and the sense, SAE-driver and
-write-driver widths. In standby the array's ground is raised to a retention level by a footer and
-clamp (islant_footer) and the wordline drivers sit behind a header, with no extra pin: both follow
-PRE_N, so the macro is in standby whenever it is idle. Nothing is drawn yet, so every figure below
-is from the schematic, with estimated wire loads; the rows that the specification asks for after
-extraction stand open in signoff/pending until the core is drawn.
+The whole macro is at transistor level (hand-written SPICE, one block a file under cells/), its
+controller as the kit's standard cells mapped by Yosys from SystemVerilog, one ngspice bench for
+each transistor row, the sign-off in CI, and a Kriging sizer (sizer/, `make size`) that set the
+replica ratio and the sense, SAE-driver and write-driver widths. In standby the array's ground is
+raised to a retention level by a footer and clamp (islant_footer) and the wordline drivers sit
+behind a header, with no extra pin: both follow PRE_N, so the macro is in standby whenever it is
+idle. The core, the 16 x 16 array with the replica column beside its last column, is drawn by one
+gdstk script (layout/core.py), clean in the kit's DRC and matched by LVS; the rows that the
+specification asks for after extraction run on its extraction (the whole-circuit benches) or on a
+critical deck generated from it (the timing benches), with the periphery still schematic.
 
 ## Block diagram
 
@@ -31,13 +32,15 @@ extraction stand open in signoff/pending until the core is drawn.
  | islant_macro |        |   islant_timing: WLEN = GO & GO_late (copy of the      |
  |              |        |   predecode path + skew margin); WEN = WE & (WLEN |    |
  | islant_decoder        |   RWL_FAR); PRE_N = GO | RWL_FAR                      |
- |  AND2 predecode       |                                                        |
- |  NAND3 + driver,      |   +-------------------------------------+  replica     |
- |  header on PRE_N      |   | islant_core: islant_array 16 x 16   |  column:     |
- |  WL[15:0] ----------->|   | islant_bitcell (6T, access L 3 um)  |  8 forced    |
- |  RWL ---------------->|   +--------+--------+-------------------+  cells, RBL  |
- |                       |      VSSA  |        | BL/BLB x16            -> SAE,    |
+ |  AND2 predecode       |   +-- islant_core (drawn, layout/core.py) --------+    |
+ |  NAND3 + driver,      |   | islant_array 16 x 16    | islant_replica:     |    |
+ |  header on PRE_N      |   | islant_bitcell (6T,     | 8 forced + 8 load   |    |
+ |  WL[15:0] ----------->|   |  access L 3 um)         | cells on RBL        |    |
+ |  RWL ---------------->|   | dummy row on RWL ------>| (RWL_FAR)           |    |
+ |                       |   +-----+------+------------+----------+----------+    |
+ |                       |    VSSA |      | BL/BLB x16           | RBL            |
  |  islant_footer: footer on PRE_N, diode clamp (VSSA at a retention level)       |
+ |  islant_rlogic: RBL precharge, trip, SAE driver, DONE, write extension         |
  |               islant_sense x16: precharge, equalise, latch, SR Q latch   DONE  |
  |               islant_wdrv  x16: D, WEN -> pull BL or BLB low                   |
  +--------------------------------------------------------------------+-----------+
@@ -83,8 +86,9 @@ WL to SAE 0.85 ns, SAE to Q 0.36 ns, split 137 mV; write flip time 0.95 ns at -4
 
 ## Commands
 
-    make demo        # the whole circuit, controller included, writes and reads words 0, 5, 10, 15 at typ (about 10 minutes),
-                     # prints its figures and draws its waveforms into build/demo_rw_typ.png
+    make demo        # draws and extracts the core, then the whole circuit, controller included, writes and reads
+                     # words 0, 5, 10, 15 at typ (about 12 minutes), prints its figures and draws its waveforms
+                     # into build/demo_rw_typ.png
     make test        # pytest, then signoff run on each configuration in signoff/, the read margin, then the pending list
     bash .ci/run     # what CI runs: installs what is missing, then make all and make test
 
@@ -99,7 +103,10 @@ fails on a stale copy) and `make dpin` (the D-pin capacitance the benches load e
 
 `make` alone builds the controller netlist (build/ctrl/) and the sizing tables (build/tables/, plots
 in docs/tables_*.png); `make stimulus` rewrites the benches' generated stimulus (benches/stim/,
-committed; a test fails when it is stale).
+committed; a test fails when it is stale). `make layout` draws the core into
+build/gds/islant_core.gds (never committed), `make crit` extracts it (`signoff extract`) and
+generates the timing benches' critical deck from the extraction (build/crit/), and `make layout-png`
+redraws the two layout pictures in docs/ with KLayout's Python ($PYTHON_EXE).
 
 ## Tools the project needs
 
@@ -109,19 +116,22 @@ committed; a test fails when it is stale).
 - ngspice 45 with the kit's OSDI models; the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
 - Yosys with read_slang built in (the controller).
 - Python 3.11 with its venv module; the packages in requirements.txt (numpy, scipy, scikit-learn,
-  matplotlib, pytest), which the Makefile installs into .venv.
+  matplotlib, pytest, gdstk), which the Makefile installs into .venv.
+- KLayout's Python module ($PYTHON_EXE) for the layout pictures; Magic and netgen, which signoff
+  runs for LVS and extraction.
 
 ## Where things are
 
 | path | what |
 |---|---|
 | cells/ | the blocks, one hand-written subcircuit a file (cells/README.md: conventions, wire-load estimates) |
-| benches/ | the ngspice benches (one a row), the critical deck islant_crit.sp, stimulus.py and its generated stim/, measure.py (each bench's figures) |
+| benches/ | the ngspice benches (one a row), the critical decks (islant_crit.sp schematic, for lowv; islant_crit_ext.sp from the extraction, generated by crit_from_ext.py), the core bench core.sp, stimulus.py and its generated stim/, measure.py (each bench's figures) |
+| layout/ | core.py: the drawn core (gdstk); png.py: its pictures (docs/islant_bitcell_layout.png, docs/islant_core_layout.png) |
 | rtl/, ctrl/ | the controller's SystemVerilog and its mapping to the kit's cells and SPICE |
 | tables/ | make tables: gm/ID, current density, Vth, off current, FO4 |
 | sizer/ | make size: Kriging with constrained expected improvement on a column deck (sizer/README.md) |
 | crossings/ | make crossings: the crossings' runs, recorded in runs/crossings.md |
-| signoff/ | islant.toml (benches, cells, own rows), the locked limits' copies, pending |
+| signoff/ | islant.toml (the macro: benches, cells, own rows), islant_core.toml (the drawn core: DRC, LVS, the core bench, the layout fault), the locked limits' copies, pending |
 | tests/ | pytest: the measurements, the stimulus, the tables, the SPICE writer |
 | docs/review.md, doc/design_review.rst | the review table (R1 to R15) and the second round of the review |
 | DESIGN_NOTES.md | each design failure, its cause and fix |

@@ -10,11 +10,21 @@ Every device carries ad, as, pd, ps. A diffusion at a device's end is W x 0.34 u
 2 (W + 0.34 um), as the kit's own standard cells draw it; a diffusion shared with a neighbour
 (a mirrored cell's bitline contact, a stack's middle node) is half of that, and says so.
 
-## Estimated wire loads (until the block is drawn)
+## The drawn core, and estimated wire loads of what is not drawn
 
-The core is not drawn yet. Wire loads are estimates from an assumed floorplan and the metal
-capacitances of the kit's Magic extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech: Metal2
-18 aF/um2 area and 35 aF/um fringe to substrate, 41 aF/um sidewall term, 67 aF/um2 over Metal1):
+Since issue 7 islant_core (islant_array with islant_row and islant_bitcell, and the replica column
+islant_replica) is drawn (layout/core.py) and its schematics carry no wire loads: signoff simulates
+its extraction, and the timing benches a critical deck generated from that extraction
+(benches/crit_from_ext.py). The replica's logic is islant_rlogic, in islant_periph. Extracted
+wires (make crit, build/crit/islant_critcore_ext.sp's table): a wordline 29 fF, RWL 51.5 fF, a
+bitline 11.5 to 13.3 fF, RBL 11.5 fF, VSSA 149 fF; the drawn cell is 3.11 um by 4.01 um.
+
+The periphery is not drawn, and its wires stay estimated, as do the array's wires in the two views
+that still run the schematic array: the schematic critical deck (benches/islant_crit.sp, for lowv)
+and the sizer's column deck, which take them from that deck. The estimates come from an assumed
+floorplan and the metal capacitances of the kit's Magic extraction rules
+(libs.tech/magic/ihp-sg13g2-extract.tech: Metal2 18 aF/um2 area and 35 aF/um fringe to substrate,
+41 aF/um sidewall term, 67 aF/um2 over Metal1):
 
 | item | assumed | capacitance used |
 |---|---|---|

@@ -1,11 +1,11 @@
 # Review table
 
 The findings R1 to R20 of the design review of the plan (shared design-review.md), and the
-findings of issue 6 (its parts 1, 2, 3, 4 and 7), each with the test or run that covers it and
-its status. Rows R1 to R15 were written for the first cut (issue 2); R11, R12 and R13 are brought
-up to date below them. Figures are schematic with estimated wire loads (nothing is drawn yet); "CI" is
-`signoff run signoff/islant.toml` as `make test` runs it, and the figures quoted are from its run
-of commit b36eecb (runs/signoff-ci.md) unless another run is named. The second round of the review is in
+findings of issues 6 and 7, each with the test or run that covers it and its status. Rows R1 to R15
+were written for the first cut (issue 2); R11, R12 and R13 are brought up to date in issue 6's
+table, R14, R17 and R18 in issue 7's. The first two tables' figures are schematic with estimated
+wire loads, from the CI run of commit b36eecb, before the core was drawn; issue 7's table gives the
+drawn core's. "CI" is `make test`'s signoff runs. The second round of the review is in
 doc/design_review.rst.
 
 | # | finding | fix in the design | test or run | status today |
@@ -46,3 +46,17 @@ Figures are schematic. "CI" is the CI run recorded in runs/signoff-ci.md; other 
 | 6.4 | the read path: SAE's shelf at ss 125 C, segments not printed | islant_sae (see R11) | bench read prints CLK-GO, GO-WL, WL-SAE, SAE-Q, SAE's rise, the untracked share | printed in CI; GO-WL 0.75 ns and SAE-Q 0.58 ns at ss 1.08 V 125 C stay over their 0.6 and 0.5 ns budgets (DESIGN_NOTES.md, budget misses) |
 | 6.7 | rw data: D and ~D of the four words were four values | 0x3C5A, 0x96E1, 0x5AC3, 0xE187: the eight values differ | tests/test_rw_and_demo.py; bench rw | in CI at every corner |
 | 6.9 | lowv at 1.0 V -40 C: in the first CI run of issue 6 (b96d81b) the operating point failed in 7 of the 20 samples and lost the preloads in one more; read's operating point converged only by ngspice's transient fallback | not the circuit: operating-point guesses (benches/nodeset.py, make nodeset: each preloaded bench's own deck, nominal devices, typ -40 C; committed with their inputs' digest) and the Q latches preloaded on QI alone (DESIGN_NOTES.md, "lowv at -40 C") | tests/test_nodeset.py (known answers, log judgement, a stale copy fails); lowv, read, write, rw and power in CI | in CI: lowv 0 errors in all 40 samples at 1.0 V; no singular matrix, stepping or transient operating point in any lowv log (signoff sim of lowv at typ, 41 runs) and no fallback note from signoff in CI |
+
+## Issue 7: R14, R17 and R18 brought up to date, and the issue's findings
+
+Figures are from the drawn core's extraction with the periphery schematic, unless a row says
+otherwise. "CI" is the CI run recorded in runs/signoff-ci.md; other runs are named.
+
+| # | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| R14 | core row and macro row see different loads | the core bench (benches/core.sp) wires the drawn core and the macro's periphery at its top as islant_macro does: bitlines loaded by the 16 schematic sense amplifiers and write drivers, SAE by the 16 sense tails; beside it, from the same sources, the critical deck that the read bench runs, generated from the same extraction | rows core_split (signoff/islant_core.toml, five corners, 70 to 250 mV) and core_macro_split (the two splits within 15% at typ) | CI_R14 |
+| R17 | a switched ground takes the NMOS bodies with it | drawn as planned: the pull-down sources on Metal1 VSSA rails at the rows' shared edges, every NMOS in the substrate, which four tie rows tie to VSS (no tie on VSSA) | signoff's LVS of islant_core; the standby table | LVS match, 1664 devices and 53 ports (CI); standby CI_STANDBY |
+| R18 | CI over 200 core-minutes | read and write run a critical deck generated from the extraction (make crit, benches/crit_from_ext.py: 434 devices against the core's 1664, the critical row and column, replica column and dummy row as extracted, the other cells summed into loads with their extracted junctions, every kept net's capacitance kept); the layout fault aimed at LVS (12 s) | runs/runtime.md; the generated deck against the whole extracted core: access 1.9326 and 1.9326 ns, split 101.45 and 101.55 mV at typ (first layout, crit helper's runs); core_macro_split | CI_R18 |
+| 7.1 | the partition: islant_core held the replica's logic and estimated wires, which the LVS of a drawn core cannot match | islant_core is the array and the replica column (forced and load cells, dummy row, RBL) only; the logic is islant_rlogic in islant_periph; the estimates moved to the schematic critical deck and the sizer (DESIGN_NOTES.md, "The partition of the drawn core") | LVS of the core; tests/test_standby.py (the standby bench's assembly against islant_macro), tests/test_sense.py, tests/test_sizer.py | done |
+| 7.2 | RBL beside BL15 pulled the side that stays high: the split a third low | the replica column flipped: its VDD-tied RBLB shields BL15, the VSS line runs beside RBL (DESIGN_NOTES.md, "Drawing the core") | extraction (BL15 to RBL 1.92 fF, then none); read bench on the extracted critical deck; core bench | split at typ 101 mV before, 174 after (core bench); 63.8 mV before at sf 1.08 V 125 C (row 2 missed), 122 after (read bench, signoff sim) |
+| 7.3 | a node inside the core in islant_macro keeps its schematic name in a deck, while signoff simulates the flat extraction (x1/n becomes x1_n only for an instance at the deck's top) | the whole-macro decks preload the extraction's own flat names (benches/stimulus.py); benches/measure.py finds a core node under either name; the core bench wires the core at its top; benches/nodeset.py takes rw's and power's guesses from the same extraction | tests/test_measure.py (the name either way, a missing node fails), tests/test_standby.py | done |
