@@ -139,6 +139,11 @@ These are the sizer's inputs; none is a row of the specification. Since issue 6 
 read on the chosen sizes, nominal, ss 1.08 V 125 C): GO to WL 0.75 ns (budget 0.6: the decoder's
 copy and skew margin, untouched by the sizer), WL to SAE 1.49 ns (0.9), SAE to Q 0.58 ns (0.5),
 access 3.21 ns (target 3.0, limit 4.0); the split is 115 mV there and at most 150 mV at typ -40 C.
+Since issue 7 (extracted core, CI run of e408ba9, ss 1.08 V 125 C): GO to WL 0.76 ns, WL to SAE
+1.52 ns, SAE to Q 0.58 ns (0.60 at -40 C), access 3.22 ns; the split 122 to 214 mV over the corners
+(fs 1.08 V -40 C the most, above the 190 mV target, under the 250 mV limit); the write window 1.96
+times the far cell's flip time at ff 1.32 V 125 C, under the 2 of the architecture's write budget
+(signoff/pending, write_window_budget, read_path_budgets).
 
 ## Sizer: the column deck's first cycle was too short at ss 1.08 V 125 C
 - Seen: with three 5 ns cycles the column deck (sizer/deck.py) read right in its first cycle, but
@@ -639,6 +644,6 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
 - Fix: rw's steps held to at most 50 ps (tran ... 0 50p), half the sources' and DONE's 100 ps
   edges, so that no step of the largest size is taken across them. Four variants of the failing
   deck, run side by side: the 50 ps step, reltol 2e-4, trtol 5 each ran through with 0 errors
-  and the highest unselected wordline at 13.6 to 13.8 mV, in 842, 882 and 851 s; reltol 1e-4 was
-  still running at twice that. The step is the change taken, since it answers the cause recorded
+  and the highest unselected wordline at 13.6 to 13.8 mV, in 842, 882 and 851 s; reltol 1e-4 had
+  not finished after 1,196 s (1.4 times the 50 ps step's time) when it was stopped. The step is the change taken, since it answers the cause recorded
   there; the other benches, which ran through in that CI run, keep their steps.

@@ -49,40 +49,62 @@ critical deck generated from it (the timing benches), with the periphery still s
 
 ## Results
 
-Schematic figures with estimated wire loads, all from the CI run of commit b36eecb (`bash .ci/run`
-on a clean clone; signoff's table in runs/signoff-ci.md, its cost in runs/runtime.md); "worst" is
-over the corners, temperatures and samples each row runs. Limits are the specification's; rows
-below the line are the project's own. Only SIGNOFF PASS is signed off: today's verdict is SIGNOFF
-OPEN, with everything not met or not built listed in signoff/pending.
+All from the CI run of commit e408ba9 (`bash .ci/run` on a clean clone; signoff's tables in
+runs/signoff-ci.md, its cost in runs/runtime.md); "worst" is over the corners, temperatures and
+samples each row runs. Source: "extracted" is the drawn core's extraction (whole, or the critical
+deck generated from it for read and write) with the periphery schematic; "schematic" is the
+schematic throughout, as the specification asks for rows 3 and 4. Limits are the specification's;
+rows below the line are the project's own. Only SIGNOFF PASS is signed off: today's verdict is
+SIGNOFF OPEN for the macro (signoff/islant.toml), with everything not met or not built listed in
+signoff/pending, and SIGNOFF PASS for the drawn core's own configuration (signoff/islant_core.toml).
 
-| # | row | limit | figure (worst) | where | status |
+| # | row | limit | figure (worst) | where | status, source |
 |---|---|---|---|---|---|
-| 1 | read_access: CLK at the controller pin to Q at the macro pin | at most 4.0 ns | 3.18 ns (1.24 ns at ff 1.32 V -40 C) | slow_cold at 125 C | met, schematic |
-| 2 | bitline_split at sense enable, critical column | 70 to 250 mV | 98.7 to 168 mV | sf 1.08 V 125 C / fs 1.32 V -40 C | met, schematic |
-| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 129 to 147 mV (mean 137, sigma 4.8) | typ | met, schematic |
+| 1 | read_access: CLK at the controller pin to Q at the macro pin | at most 4.0 ns | 3.22 ns (1.27 ns at ff 1.32 V -40 C) | slow_cold at 125 C | met, extracted |
+| 2 | bitline_split at sense enable, critical column | 70 to 250 mV | 122 to 214 mV | sf 1.08 V 125 C / fs 1.08 V -40 C | met, extracted |
+| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 166 to 185 mV (mean 174, sigma 4.9) | typ | met, extracted |
 | 3 | read_snm | at least 130 mV | 257 mV (356 mV at typ) | fs_hot | met, schematic |
-| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 96 mV | typ at -40 and 125 C | met, schematic |
-| 5 | write_readback, 10 ns cycle | 0 errors | 0 errors; window 2.4x the far cell's flip time | ff 1.32 V 125 C | met, schematic |
-| 6 | standby_current | at most 4 uA | 3.48 uA (was 7.93; target 2.5 missed) | fast_hot | met, schematic |
-| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.213 mA (2.56 pJ a cycle) | typ | met, schematic |
+| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 97 mV | typ at -40 and 125 C | met, schematic |
+| 5 | write_readback, 10 ns cycle | 0 errors | 0 errors; window 1.96x the far cell's flip time (budget 2x: signoff/pending) | ff 1.32 V 125 C | met, extracted |
+| 6 | standby_current | at most 4 uA | 3.48 uA (target 2.5 missed) | fast_hot | met, extracted |
+| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.221 mA (2.65 pJ a cycle) | typ | met, extracted |
 | M | model_access_agreement | within 15% | not built | | signoff/pending |
-| F | function_typ, function: whole circuit with controller | 0 errors | 0 errors; unselected wordlines at most 6.2 mV | every corner | met, schematic |
+| F | function_typ, function: whole circuit with controller | 0 errors | 0 errors; unselected wordlines at most 13.6 mV | every corner | met, extracted |
 | L | ctrl_bench, ctrl_reset, ctrl_setup/hold_slow/fast, ctrl_route | | not built | | signoff/pending |
-| C | core_split (drawn core) | 70 to 250 mV | not drawn | | signoff/pending |
-| S | read_access_stretch | at most 2.5 ns | 3.18 ns | slow_cold 125 C | unmet (stretch, gates nothing) |
-| S | low_supply_0v9_stretch | 0 errors | 0 errors; least split 126 mV | typ, 0.9 V | met (stretch), schematic |
-| | lowv_q_before_sae_fall (second review, case 2) | at least 0 ns | 1.78 ns | typ 125 C, 1.0 V | met, schematic |
+| C | core_split (islant_core: drawn core, periphery loads, R14) | 70 to 250 mV | 138 to 190 mV | fast_hot / slow_cold | met, extracted |
+| S | read_access_stretch | at most 2.5 ns | 3.22 ns | slow_cold 125 C | unmet (stretch, gates nothing) |
+| S | low_supply_0v9_stretch | 0 errors | 0 errors | typ, 0.9 V | met (stretch), schematic |
+| | core_macro_split (R14): core bench against the critical deck | within 15% | 0.009% | typ | met, extracted |
+| | lowv_q_before_sae_fall (second review, case 2) | at least 0 ns | 1.76 ns | typ 125 C, 1.0 V | met, schematic |
 | | sense_offset_sigma, _slow (20 samples) | at most 12 mV | 10.6 mV typ, 10.7 mV ss 1.08 V -40 C | | met, schematic |
-| | untracked_share (R11) | at most 80 mV | 52.2 mV | fs 1.32 V -40 C | met, schematic |
-| | read margin (R13): least split minus 4 sigma | above 0 | 55.8 mV | sf 1.08 V 125 C | met (make margin, printed by make test) |
-| | retention_errors, retention_q_rail (standby as a mode) | 0 bits, 10% | 0 bits, Q within 0.071% of its rail | fs_hot (the other corners: runs/retention.md) | met, schematic |
-| | retention_cells, _mismatch (hold bench, 20 samples) | 0 cells | 0 cells | every corner; fs_hot samples | met, schematic |
+| | untracked_share (R11) | at most 80 mV | 66.5 mV | fs 1.08 V -40 C | met, extracted |
+| | read margin (R13): least split minus 4 sigma | above 0 | 79.4 mV | sf 1.08 V 125 C | met (make margin, printed by make test), extracted split |
+| | retention_errors, retention_q_rail (standby as a mode) | 0 bits, 10% | 0 bits, Q within 0.071% of its rail | fs_hot (the other corners: runs/retention.md, schematic) | met, extracted |
+| | retention_cells, _mismatch (hold bench, 20 samples) | 0 cells | 0 cells | every corner; fs_hot samples | met, extracted |
 
-At typ (25 C, the 20 mismatch runs' means): access 1.92 ns, CLK to GO 0.23 ns, GO to WL 0.48 ns,
-WL to SAE 0.85 ns, SAE to Q 0.36 ns, split 137 mV; write flip time 0.95 ns at -40 C and 1.76 ns at
-125 C. At ss 1.08 V 125 C: GO to WL 0.75 ns and SAE to Q 0.58 ns, over their budgets of 0.6 and
-0.5 ns (DESIGN_NOTES.md, "Budget misses"). CI took about 212 core-minutes against its budget of
-200 (runs/runtime.md; signoff/pending, ci_core_minutes).
+With the core extracted the split rose (137 to 174 mV at typ, the mismatch runs' means; access
+1.92 to 1.95 ns): a drawn
+wordline carries 29 fF and RWL 52 fF against the estimates' 9.6 and 10.8, and RBL takes 2 fF from
+RWL (DESIGN_NOTES.md, "Drawing the core"). At ss 1.08 V: GO to WL 0.76 ns and SAE to Q 0.60 ns,
+over their budgets of 0.6 and 0.5 ns (DESIGN_NOTES.md, "Budget misses"). CI took about 275
+core-minutes against its budget of 200 (runs/runtime.md; signoff/pending, ci_core_minutes).
+
+## Area
+
+The drawn core (layout/core.py; signoff's figure islant_core.area_um2 from its LVS run) beside the
+flip-flop bank that the macro replaces:
+
+| what | size | area |
+|---|---|---|
+| the cell (islant_bitcell, drawn once, mirrored) | 3.11 x 4.01 um | 12.47 um2 |
+| islant_core: 256 cells, the replica column, the dummy row and four tie rows | 55.29 x 72.75 um | 4,022 um2 (15.7 um2 a bit) |
+| 256 sg13g2_dfrbpq_1 (12.96 x 3.78 um each, the kit's LEF), cells alone | | 12,541 um2 |
+
+The core is 0.32 of the flip-flops' own area, before the flip-flop bank's read multiplexers and
+placement; the macro's periphery (sense amplifiers, write drivers, decoder, timing, footer and the
+replica's logic) is not drawn yet, so the macro's whole area is not known.
+
+![the cell](docs/islant_bitcell_layout.png) ![the core](docs/islant_core_layout.png)
 
 ## Commands
 

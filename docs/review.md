@@ -54,9 +54,10 @@ otherwise. "CI" is the CI run recorded in runs/signoff-ci.md; other runs are nam
 
 | # | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| R14 | core row and macro row see different loads | the core bench (benches/core.sp) wires the drawn core and the macro's periphery at its top as islant_macro does: bitlines loaded by the 16 schematic sense amplifiers and write drivers, SAE by the 16 sense tails; beside it, from the same sources, the critical deck that the read bench runs, generated from the same extraction | rows core_split (signoff/islant_core.toml, five corners, 70 to 250 mV) and core_macro_split (the two splits within 15% at typ) | CI_R14 |
-| R17 | a switched ground takes the NMOS bodies with it | drawn as planned: the pull-down sources on Metal1 VSSA rails at the rows' shared edges, every NMOS in the substrate, which four tie rows tie to VSS (no tie on VSSA) | signoff's LVS of islant_core; the standby table | LVS match, 1664 devices and 53 ports (CI); standby CI_STANDBY |
-| R18 | CI over 200 core-minutes | read and write run a critical deck generated from the extraction (make crit, benches/crit_from_ext.py: 434 devices against the core's 1664, the critical row and column, replica column and dummy row as extracted, the other cells summed into loads with their extracted junctions, every kept net's capacitance kept); the layout fault aimed at LVS (12 s) | runs/runtime.md; the generated deck against the whole extracted core: access 1.9326 and 1.9326 ns, split 101.45 and 101.55 mV at typ (first layout, crit helper's runs); core_macro_split | CI_R18 |
+| R14 | core row and macro row see different loads | the core bench (benches/core.sp) wires the drawn core and the macro's periphery at its top as islant_macro does: bitlines loaded by the 16 schematic sense amplifiers and write drivers, SAE by the 16 sense tails; beside it, from the same sources, the critical deck that the read bench runs, generated from the same extraction | rows core_split (signoff/islant_core.toml, five corners, 70 to 250 mV) and core_macro_split (the two splits within 15% at typ) | in CI (e408ba9; signoff/islant_core.toml SIGNOFF PASS): core_split 138 to 190 mV (fast_hot to slow_cold); the two splits within 0.009% at typ (0.38% at fast_hot in the core helper's runs); on the schematic, with no wires in the drawn cells, they were 19% apart at typ, so only the extraction compares |
+| R17 | a switched ground takes the NMOS bodies with it | drawn as planned: the pull-down sources on Metal1 VSSA rails at the rows' shared edges, every NMOS in the substrate, which four tie rows tie to VSS (no tie on VSSA) | signoff's LVS of islant_core; the standby table | in CI: LVS match, 1664 devices and 53 ports; standby 3.48 uA at fast_hot, the drawn core's share 0.25 uA |
+| R18 | CI over 200 core-minutes | read and write run a critical deck generated from the extraction (make crit, benches/crit_from_ext.py: 434 devices against the core's 1664, the critical row and column, replica column and dummy row as extracted, the other cells summed into loads with their extracted junctions, every kept net's capacitance kept); the layout fault aimed at LVS (12 s) | runs/runtime.md; the generated deck against the whole extracted core: access 1.9326 and 1.9326 ns, split 101.45 and 101.55 mV at typ (first layout, crit helper's runs); core_macro_split | still over: about 275 core-minutes in CI (e408ba9; 212 before the core was drawn): rw 80 and lowv 70 are more than half (runs/runtime.md; signoff/pending, ci_core_minutes) |
 | 7.1 | the partition: islant_core held the replica's logic and estimated wires, which the LVS of a drawn core cannot match | islant_core is the array and the replica column (forced and load cells, dummy row, RBL) only; the logic is islant_rlogic in islant_periph; the estimates moved to the schematic critical deck and the sizer (DESIGN_NOTES.md, "The partition of the drawn core") | LVS of the core; tests/test_standby.py (the standby bench's assembly against islant_macro), tests/test_sense.py, tests/test_sizer.py | done |
 | 7.2 | RBL beside BL15 pulled the side that stays high: the split a third low | the replica column flipped: its VDD-tied RBLB shields BL15, the VSS line runs beside RBL (DESIGN_NOTES.md, "Drawing the core") | extraction (BL15 to RBL 1.92 fF, then none); read bench on the extracted critical deck; core bench | split at typ 101 mV before, 174 after (core bench); 63.8 mV before at sf 1.08 V 125 C (row 2 missed), 122 after (read bench, signoff sim) |
 | 7.3 | a node inside the core in islant_macro keeps its schematic name in a deck, while signoff simulates the flat extraction (x1/n becomes x1_n only for an instance at the deck's top) | the whole-macro decks preload the extraction's own flat names (benches/stimulus.py); benches/measure.py finds a core node under either name; the core bench wires the core at its top; benches/nodeset.py takes rw's and power's guesses from the same extraction | tests/test_measure.py (the name either way, a missing node fails), tests/test_standby.py | done |
+| 7.4 | the write window fell under twice the flip time on the extracted core | not fixed in issue 7: the drawn cell flips about 23% slower (its storage nodes' wires), the replica's write extension is unchanged; a longer extension is the fix | bench write prints window_over_flip at the far cell | in CI: 1.96 at ff 1.32 V 125 C (was 2.4 on the schematic), row 5 met (0 errors everywhere); signoff/pending, write_window_budget |
