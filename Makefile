@@ -88,9 +88,10 @@ margin: $(VENV)
 
 demo: venv ctrl crit
 	@echo "== make demo: bench rw at typ (tt, 1.2 V, 25 C): the whole circuit, controller included, as"
-	@echo "   transistors in ngspice (one thread), writes words 0, 5, 10 and 15, reads them, writes their"
-	@echo "   inverse and reads that back (16 cycles of 10 ns). It takes about 10 minutes here (568 s for"
-	@echo "   signoff sim of rw at typ at commit b36eecb); the waveforms go to build/demo_rw_typ.png."
+	@echo "   transistors in ngspice (one thread), the drawn core as extracted, writes words 0, 5, 10 and"
+	@echo "   15, reads them, writes their inverse and reads that back (16 cycles of 10 ns). It takes about"
+	@echo "   13 minutes here (757 s for signoff sim of rw at typ, fresh clone of commit 535a4cd); the"
+	@echo "   waveforms go to build/demo_rw_typ.png."
 	signoff sim signoff/islant.toml rw --corner typ
 	$(PY) benches/plot_waves.py build/signoff/islant.sim.rw/spec/rw/typ/rw.txt build/demo_rw_typ.png
 

@@ -109,7 +109,7 @@ replica's logic) is not drawn yet, so the macro's whole area is not known.
 ## Commands
 
     make demo        # draws and extracts the core, then the whole circuit, controller included, writes and reads
-                     # words 0, 5, 10, 15 at typ (about 12 minutes), prints its figures and draws its waveforms
+                     # words 0, 5, 10, 15 at typ (about 13 minutes), prints its figures and draws its waveforms
                      # into build/demo_rw_typ.png
     make test        # pytest, then signoff run on each configuration in signoff/, the read margin, then the pending list
     bash .ci/run     # what CI runs: installs what is missing, then make all and make test
