@@ -10,6 +10,15 @@
 #   make crossings  each block's shortest bench beyond the five corners, not in CI (runs/crossings.md)
 #   make layout     draws the core (layout/core.py) into build/gds/islant_core.gds
 #   make layout-png the core's two layout pictures in docs/ (KLayout's Python, $$PYTHON_EXE)
+#   make flow       the controller through the kit's stock OpenROAD flow (flow/run.sh, work in build/flow):
+#                   slack at the slow and fast corners, route violations, output skew (about 65 s, 2 threads)
+#   make delay-chain the critical read with the replica's trip replaced by an inverter chain, beside
+#                   the replica's, at the corners and crossings, not CI (runs/delay_chain.md)
+#   make datasheet-plots the datasheet's curves in docs/ from a recorded run's values (VALUES)
+#   make ctrl-march, make ctrl-random  the controller around the real-number model, long sequences at
+#                   the model's corner parameters (make model-params), not CI (runs/ctrl_long.md)
+#   make model-params the real-number model's parameters from its block runs alone (model/bench.py, no
+#                   transistor read) at typ, slow_cold and fast_hot: build/model/<corner>/islant_model_params.svh
 # Every target that runs Python first makes the project's own venv (.venv) from requirements.txt, so
 # that on a fresh clone `make demo` and `make test` need nothing run before them.
 SHELL := /bin/bash
@@ -32,13 +41,20 @@ $(VENV): requirements.txt
 	.venv/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-# The controller: SystemVerilog -> Yosys on the kit's cells -> SPICE on the kit's cell subcircuits.
+# The controller: SystemVerilog -> Yosys on the kit's cells -> SPICE on the kit's cell subcircuits
+# (Yosys's write_spice).
 ctrl: build/ctrl/islant_ctrl.sp build/ctrl/islant_go.sp
 
-build/ctrl/islant_ctrl.sp: rtl/islant_ctrl.sv ctrl/synth.ys ctrl/v2spice.py ctrl/build.sh $(VENV)
+build/ctrl/islant_ctrl.sp: rtl/islant_ctrl.sv ctrl/synth.ys ctrl/write_spice.py ctrl/spice.tcl ctrl/build.sh $(VENV)
 	bash ctrl/build.sh build/ctrl
 
 build/ctrl/islant_go.sp: build/ctrl/islant_ctrl.sp
+
+# The controller through the kit's stock OpenROAD flow (ORFS at $(FLOW_HOME), default /opt/orfs/flow):
+# flow/run.sh prints the figures of signoff's bench flow; its work goes to build/flow.
+.PHONY: flow
+flow: $(VENV)
+	bash flow/run.sh
 
 # gm/ID, current density, Vth, off current and FO4 tables of sg13_lv devices at the five corners.
 tables: build/tables/.done
@@ -95,8 +111,10 @@ demo: venv ctrl crit
 	signoff sim signoff/islant.toml rw --corner typ
 	$(PY) benches/plot_waves.py build/signoff/islant.sim.rw/spec/rw/typ/rw.txt build/demo_rw_typ.png
 
+# One BLAS thread: the sizer's Kriging test took 389 s with the default threads beside busy ngspice
+# runs, 54 s on one thread (issue 8).
 pytest: venv ctrl layout
-	$(PY) -m pytest -q tests
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PY) -m pytest -q tests
 
 # signoff run, whole, on each configuration; SIGNOFF FAIL or ERROR fails the target.
 signoff: venv ctrl crit
@@ -135,6 +153,59 @@ retention: venv ctrl
 	  echo "== signoff sim build/retention/$$corner.toml retention --corner $$corner"; \
 	  signoff sim build/retention/$$corner.toml retention --corner $$corner > build/retention/$$corner.log 2>&1 & \
 	done; wait; for corner in typ slow_cold fast_hot sf_cold; do cat build/retention/$$corner.log; done
+
+# --- Issue 8, parts 3 and 4: the controller's long sequences (outside CI, runs/ctrl_long.md) -------
+# ctrl/tb/run.py --only bench around the real-number model with make model-params' parameter files
+# (build/model/CORNER/islant_model_params.svh; run make model-params first). ctrl-march: March C-
+# over all 16 words, five data backgrounds and their inverses, at typ, slow_cold and fast_hot.
+# ctrl-random: CTRL_CYCLES random cycles (default 100000, seed CTRL_SEED, default 1) at slow_cold and
+# fast_hot. Logs in build/ctrl_long/. A failure fails the target after every corner has run.
+CTRL_SEED ?= 1
+CTRL_CYCLES ?= 100000
+.PHONY: ctrl-march ctrl-random
+ctrl-march: venv
+	@fail=0; for corner in typ slow_cold fast_hot; do \
+	  f=build/model/$$corner/islant_model_params.svh; \
+	  [ -f $$f ] || { echo "make ctrl-march: $$f missing: run make model-params first" >&2; exit 1; }; \
+	  echo "== $(PY) ctrl/tb/run.py --only bench --mode march --params-dir build/model/$$corner --out build/ctrl_long/march_$$corner"; \
+	  $(PY) ctrl/tb/run.py --only bench --mode march --params-dir build/model/$$corner --out build/ctrl_long/march_$$corner || fail=1; \
+	  grep -q '^result failures = 0$$' build/ctrl_long/march_$$corner/ctrl_tb.log || fail=1; \
+	done; exit $$fail
+
+ctrl-random: venv
+	@fail=0; for corner in slow_cold fast_hot; do \
+	  f=build/model/$$corner/islant_model_params.svh; \
+	  [ -f $$f ] || { echo "make ctrl-random: $$f missing: run make model-params first" >&2; exit 1; }; \
+	  echo "== $(PY) ctrl/tb/run.py --only bench --mode random --cycles $(CTRL_CYCLES) --seed $(CTRL_SEED) --params-dir build/model/$$corner --out build/ctrl_long/random_$$corner"; \
+	  $(PY) ctrl/tb/run.py --only bench --mode random --cycles $(CTRL_CYCLES) --seed $(CTRL_SEED) --params-dir build/model/$$corner --out build/ctrl_long/random_$$corner || fail=1; \
+	  grep -q '^result failures = 0$$' build/ctrl_long/random_$$corner/ctrl_tb.log || fail=1; \
+	done; exit $$fail
+
+# --- Issue 8, part 8: the datasheet's delay-chain comparison and curves -----------------------------
+# Outside CI: delay_chain/run.py writes the chain design's netlists into build/delay_chain/ from the
+# product's own files and runs benches/read.sp on both designs (about 20 minutes on JOBS x 2 cores),
+# writing runs/delay_chain.md and runs/delay_chain.csv (generated, committed).
+.PHONY: delay-chain datasheet-plots
+delay-chain: venv ctrl crit
+	$(PY) delay_chain/run.py --jobs $${JOBS:-2}
+
+# The datasheet's PNGs (docs/datasheet_*.png, committed) from signoff's values of a run (VALUES) and
+# runs/delay_chain.csv.
+datasheet-plots: $(VENV)
+	$(PY) benches/datasheet_plots.py $(VALUES) runs/delay_chain.csv --out docs
+
+# The real-number model's parameter files (issue 8, model/): model/bench.py's block runs alone at
+# typ, slow_cold and fast_hot, through signoff sim of bench model with MODEL_PARAMS_ONLY=1 (so through
+# signoff's header and netlist), one corner after another; each writes
+# build/model/<corner>/islant_model_params.svh. About 1.5 minutes a corner, one ngspice thread.
+.PHONY: model-params
+model-params: venv ctrl crit
+	@for corner in typ slow_cold fast_hot; do \
+	  rm -f build/model/$$corner/islant_model_params.svh; \
+	  echo "== MODEL_PARAMS_ONLY=1 signoff sim signoff/islant.toml model --corner $$corner"; \
+	  MODEL_PARAMS_ONLY=1 signoff sim signoff/islant.toml model --corner $$corner; \
+	  [ -f build/model/$$corner/islant_model_params.svh ] || { echo "make model-params: the block runs at $$corner wrote no build/model/$$corner/islant_model_params.svh" >&2; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

@@ -347,7 +347,9 @@ def write(folder, vdd):
     edges = _clock_edges(bench, t, column(table, "v(clk)"), vdd)
     readback = _sampled_errors(t, table, edges, bench.reads(), vdd)
     moved = 0
-    for index, _ in bench.writes():
+    # Q must hold through every write, the one cut by reset too (R3)
+    cut = [] if bench.cut is None else [bench.cut]
+    for index in [index for index, _ in bench.writes()] + cut:
         start, stop = edges[index], edges[index + 1]
         for c in range(stimulus.BITS):
             q = column(table, f"v(q{c})")
@@ -378,6 +380,56 @@ def write(folder, vdd):
     if found:
         say("flip_ns", max(flips) * 1e9)
         say("window_over_flip", min(w / f for w, f in zip(windows, flips)))
+    if bench.cut is not None:
+        write_reset(bench, t, table, edges, vdd)
+
+
+ADDRESS = [f"v(a{b})" for b in range(4)]
+
+
+def column_cell(row):
+    """A cell of column 15 (the critical column) in the write bench's critical deck: (Q, QB)."""
+    return f"v(xcrit.xcore.xarr_xr{row}_xc15_q)", f"v(xcrit.xcore.xarr_xr{row}_xc15_qb)"
+
+
+def write_reset(bench, t, table, edges, vdd):
+    """The write cut by reset (R6; benches/stimulus.py, bench write): RST_N's 50% fall at the
+    controller's pin in the cut cycle; GO's fall after it; row 15's wordline's 50% fall after it;
+    the first 50% crossing of any address bit after it, to the end of the run. found_reset is 1 when
+    all were found and the wordline and WEN were above VDD/2 as RST_N fell (reset_mid_write);
+    reset_wl_to_a_ns (the address's move after the wordline's fall, positive when no address bit
+    moves under an open wordline) rests on it. reset_column_changes counts column 15's cells other
+    than row 15's (rows 0 to 14, preloaded by the bench) whose Q - QB changed sign at any time in
+    the run, or whose Q ends off the rail of its preload."""
+    start, stop = edges[bench.cut], edges[bench.cut + 1]
+    fall = crossing(t, column(table, "v(rst_n)"), vdd / 2, "fall", start, stop)
+    wl, wen = column(table, "v(xcrit.wl15)"), column(table, "v(xcrit.xper.wen)")
+    mid = fall is not None and value_at(t, wl, fall) > vdd / 2 and value_at(t, wen, fall) > vdd / 2
+    go_fall = wl_fall = first = None
+    if fall is not None:
+        go_fall = crossing(t, column(table, "v(go)"), vdd / 2, "fall", fall, stop)
+        wl_fall = crossing(t, wl, vdd / 2, "fall", fall, stop)
+        moves = []
+        for name in ADDRESS:
+            a = column(table, name)
+            edge = "fall" if value_at(t, a, fall) > vdd / 2 else "rise"
+            moves.append(crossing(t, a, vdd / 2, edge, fall, t[-1]))
+        moves = [m for m in moves if m is not None]
+        first = min(moves) if moves else None
+    changed = 0
+    for row in range(stimulus.WORDS - 1):
+        q_name, qb_name = column_cell(row)
+        diff = column(table, q_name) - column(table, qb_name)
+        want = bench.column_preload[row]
+        flipped = np.any(diff > 0) if want == 0 else np.any(diff < 0)
+        changed += bool(flipped) or bit(value_at(t, column(table, q_name), t[-1]), vdd) != want
+    found = mid and go_fall is not None and wl_fall is not None and first is not None
+    say("found_reset", int(found))
+    say("reset_mid_write", int(mid))
+    say("reset_column_changes", changed)
+    if found:
+        say("reset_rst_to_go_ns", (go_fall - fall) * 1e9)
+        say("reset_wl_to_a_ns", (first - wl_fall) * 1e9)
 
 
 def lowv(folder, vdd):
@@ -554,9 +606,20 @@ def retention(folder, vdd):
 def power(folder, vdd):
     """The macro's supply current at 100 MHz, reads and writes alternating, averaged over cycles 2
     to 5 (write, read, write, read) after two cycles of warm-up; the controller is on VDDC."""
-    _, current = _supply_current(folder, "power", 2, 6)
+    bench, current = _supply_current(folder, "power", 2, 6)
     say("i_avg_ma", current * 1e3)
     say("energy_pj", current * vdd * stimulus.PERIOD * 1e12)
+    # the same window cycle by cycle, for the datasheet's energy a write and a read: the mean of the
+    # window's write cycles and of its read cycles (the stimulus's operations, W R W R)
+    table = read_table(folder / "power.txt")
+    t, i = column(table, "time"), column(table, "i(vddm)")
+    edges, ops = bench.edges(), bench.ops
+    for kind, name in (("W", "energy_write_pj"), ("R", "energy_read_pj")):
+        cycles = [k for k in range(2, 6) if ops[k].kind == kind]
+        if not cycles:
+            raise MeasureError(f"power: no {kind} cycle among cycles 2 to 5 of the stimulus")
+        amps = [-average(t, i, edges[k], edges[k + 1]) for k in cycles]
+        say(name, float(np.mean(amps)) * vdd * stimulus.PERIOD * 1e12)
 
 
 HOLD_END, WAKE_SAMPLE = 20e-9, 30e-9   # benches/hold.sp: the hold's end (PRE_N rises) and the sampling

@@ -14,6 +14,11 @@ EDGE = 100e-12          # every source's edge
 FIRST = 4e-9            # the first rising CLK edge
 SETUP = 3e-9            # inputs change this long before the edge that captures them
 RESET_END = 0.5e-9      # RST_N rises here, before the first inputs change
+# The write bench's reset in mid-write (R6): RST_N's source falls this long after the cut write's
+# source CLK edge, when its wordline and WEN are high at every corner (wordline up 0.5 to 1.1 ns after
+# the edge, DONE 2.8 to 7 ns: CI run of ed37e4d), and stays low over the next edge, where A, D and WE
+# clear. The run ends 1 ns after that edge, past the address's move (CLK to A about 0.4 ns at ss).
+RESET_CUT = 1.5e-9
 WORDS, BITS = 16, 16
 MASK = (1 << BITS) - 1
 
@@ -44,6 +49,8 @@ class Bench:
     vssa: bool = False    # standby, retention: the macro starts in standby, with the array's ground
                           # VSSA preloaded at its retention level (the deck's parameter vssa0, R16)
                           # and each cell preloaded on its high node only, its low node following VSSA
+    cut: int = None       # write: the index of the last op, a write that RST_N cuts short: RST_N
+                          # falls RESET_CUT after its edge and stays low over the next edge (R6)
 
     def edges(self):
         return [FIRST + k * PERIOD for k in range(len(self.ops) + 1)]
@@ -70,7 +77,13 @@ class Bench:
         return found
 
     def writes(self):
-        return [(index, op.data & MASK) for index, op in enumerate(self.ops) if op.kind == "W"]
+        """[(op index, word)] of the writes that run to their end (not the one cut by reset)."""
+        return [(index, op.data & MASK) for index, op in enumerate(self.ops)
+                if op.kind == "W" and index != self.cut]
+
+    def reset_fall(self):
+        """When RST_N's source starts to fall in the cut write, or None."""
+        return None if self.cut is None else self.edges()[self.cut] + RESET_CUT
 
 
 def bits(word):
@@ -132,9 +145,16 @@ def _write():
     would flip the cells read). The Q latches are preloaded at ~X, so the write of X must leave Q at
     ~X (R3) and the read after it must move every Q (R7); the preload stands in for the first cut's
     opening read of ~X (one cycle of five, R18)."""
-    bench = _crit("write", [Op("W", 15, X), Op("R", 15), Op("W", 15, ~X & MASK), Op("R", 15)])
+    bench = _crit("write", [Op("W", 15, X), Op("R", 15), Op("W", 15, ~X & MASK), Op("R", 15),
+                            Op("W", 15, X)])
     bench.deck = "critext"
     bench.latch = ~X & MASK
+    # The fifth cycle (R6): a write of X into row 15 (holding ~X) cut by RST_N in mid-write; the
+    # address then clears from 1111 to 0000 at the next edge. Column 15's other cells hold ~X's bit
+    # 15, 0, against the 1 that the write drives: a wordline opened on the way to word 0 would flip
+    # row 0's cell. The bench prints the time from the wordline's fall to the first address bit's
+    # move, and counts the cells of column 15 (rows 0 to 14) that changed over the run.
+    bench.cut = len(bench.ops) - 1
     return bench
 
 
@@ -228,7 +248,8 @@ def sources(bench):
     clock = []
     for edge in bench.edges():
         clock += [(edge, 1), (edge + PERIOD / 2, 0)]
-    inputs = [("clk", clock, 0, "sg13g2_buf_8"), ("rst_n", [(RESET_END, 1)], 0, "sg13g2_buf_2"),
+    reset = [(RESET_END, 1)] + ([] if bench.cut is None else [(bench.reset_fall(), 0)])
+    inputs = [("clk", clock, 0, "sg13g2_buf_8"), ("rst_n", reset, 0, "sg13g2_buf_2"),
               ("me", _launched(bench, lambda op: int(op.kind != "N")), 0, "sg13g2_buf_2"),
               ("we_i", _launched(bench, lambda op: int(op.kind == "W")), 0, "sg13g2_buf_2")]
     for b in range(4):
@@ -351,6 +372,9 @@ def deck_text(bench):
             f"* {len(bench.ops)} cycles of {PERIOD * 1e9:g} ns from {FIRST * 1e9:g} ns: "
             + " ".join(f"{op.kind}{op.addr}" + (f"={op.data:04X}" if op.kind == "W" else "") for op in bench.ops),
             f".param tstop={bench.stop() * 1e9:.4f}n"]
+    if bench.cut is not None:
+        head.insert(3, f"* RST_N falls {RESET_CUT * 1e9:g} ns after edge {bench.cut + 1} (the write cut by reset, R6)"
+                    " and stays low over the next edge")
     if bench.invert:
         head.append(".param pat=0")
     return "\n".join(head + sources(bench) + preloads(bench)) + "\n"

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Build the controller: rtl/islant_ctrl.sv -> Yosys (ctrl/synth.ys) on the kit's sg13g2 cells ->
-# build/<dir>/islant_ctrl.v -> ctrl/v2spice.py -> <dir>/islant_ctrl.sp and <dir>/islant_go.sp.
+# <dir>/islant_ctrl.v -> Yosys's write_spice (ctrl/write_spice.py, ctrl/spice.tcl) ->
+# <dir>/islant_ctrl.sp and <dir>/islant_go.sp.
 # Usage: bash ctrl/build.sh OUTDIR      (the Makefile uses build/ctrl)
 set -euo pipefail
 
@@ -18,7 +19,7 @@ LIB="$STD/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 SPICE="$STD/spice/sg13g2_stdcell.spice"
 RTL="$ROOT/rtl/islant_ctrl.sv"
 PY="${PY:-$ROOT/.venv/bin/python}"
-for f in "$LIB" "$SPICE" "$RTL" "$HERE/synth.ys" "$HERE/v2spice.py"; do
+for f in "$LIB" "$SPICE" "$RTL" "$HERE/synth.ys" "$HERE/write_spice.py" "$HERE/spice.tcl"; do
     [ -f "$f" ] || { echo "build.sh: missing $f" >&2; exit 1; }
 done
 case "$LIB$RTL$OUT" in
@@ -33,6 +34,6 @@ sed -e "s|@LIB@|$LIB|g" -e "s|@RTL@|$RTL|g" -e "s|@OUT@|$OUT|g" "$HERE/synth.ys"
 rm -f "$OUT/islant_ctrl.v" "$OUT/islant_ctrl.sp" "$OUT/islant_go.sp"
 yosys -q -l "$OUT/yosys.log" -s "$OUT/synth.ys"
 
-"$PY" "$HERE/v2spice.py" "$OUT/islant_ctrl.v" --kit-spice "$SPICE" --rtl "$RTL" \
+"$PY" "$HERE/write_spice.py" "$OUT/islant_ctrl.v" --kit-spice "$SPICE" --rtl "$RTL" \
     --outdir "$OUT" --module islant_ctrl --module islant_go
 echo "build.sh: wrote $OUT/islant_ctrl.sp and $OUT/islant_go.sp"

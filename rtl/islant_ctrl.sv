@@ -2,12 +2,22 @@
 //
 // On the rising CLK edge with ME high it launches a cycle: A, D and WE load from A_I, D_I and WE_I,
 // and GO rises. DONE (from the replica column) clears GO asynchronously and so ends the cycle.
-// RST_N clears GO only: A, D and WE have no reset, so a reset in mid-cycle never moves the address
-// under an open wordline (design review R6). GO drives the macro pin and no gate inside the
-// controller (R15: CLK to GO within 0.6 ns, GO loads one gate at most).
+// GO drives the macro pin and no gate inside the controller (R15: CLK to GO within 0.6 ns, GO loads
+// one gate at most).
 //
-// Synthesised by ctrl/synth.ys onto the IHP sg13g2 standard cells; ctrl/v2spice.py writes the
-// netlist as SPICE for the transistor-level benches.
+// Reset (design review R6). RST_N low clears GO at once (asynchronously, through GO's one clear
+// gate) and holds it low. A, D and WE have no asynchronous reset: they clear to 0 synchronously, at
+// a rising CLK edge while RST_N is low. The rule: hold RST_N low over at least one rising CLK edge,
+// with CLK running; after that edge A, D, WE and GO are all 0, from power-up too. The clear acts
+// only while GO is low, and never moves an address bit under an open wordline: GO is low from
+// RST_N's fall, so the wordline of a cycle cut short by reset closes no later than that cycle's
+// own DONE would have closed it, which in every cycle is before the next CLK edge (the clock
+// period holds the macro's whole cycle); A moves only at that edge or a later one. A reset that
+// falls after DONE finds GO already low and the cycle ending as a normal one does.
+//
+// ctrl/build.sh (make ctrl) synthesises it with ctrl/synth.ys onto the IHP sg13g2 standard cells
+// and writes the netlist as SPICE for the transistor-level benches. Its benches: ctrl/tb/ (Icarus,
+// around the real-number model) and the write bench's reset in mid-write (benches/stimulus.py).
 
 // The GO flop and its clear, a module of its own so that the lowv bench can run this logic alone
 // (as kit-cell transistors, with DONE connected).
@@ -44,9 +54,15 @@ module islant_ctrl (
     output logic        WE,
     output logic        GO
 );
-    // Address, data and write enable: no reset (R6); load on CLK rise while ME is high, hold otherwise.
+    // Address, data and write enable: cleared to 0 at a CLK rise while RST_N is low (synchronous, so
+    // never under an open wordline: R6, above); else loaded on a CLK rise while ME is high, held
+    // otherwise. No asynchronous reset on these flops.
     always_ff @(posedge CLK) begin
-        if (ME) begin
+        if (!RST_N) begin
+            A  <= '0;
+            D  <= '0;
+            WE <= 1'b0;
+        end else if (ME) begin
             A  <= A_I;
             D  <= D_I;
             WE <= WE_I;

@@ -248,6 +248,12 @@ def test_bench_cycles_the_tests_rely_on():
     # the write bench's opening read of ~X is a preload of the Q latches now (R18)
     assert b["write"].reads() == [(1, 0xC5A3, MASK), (3, 0x3A5C, MASK)] and b["write"].latch == 0x3A5C
     assert b["write"].writes() == [(0, 0xC5A3), (2, 0x3A5C)]
+    # and its fifth cycle, a write of X cut by RST_N 1.5 ns after its edge (R6)
+    assert [op.kind for op in b["write"].ops] == ["W", "R", "W", "R", "W"] and b["write"].cut == 4
+    assert b["write"].ops[4] == stimulus.Op("W", 15, 0xC5A3)
+    assert b["write"].reset_fall() == pytest.approx(first + 41.5 * NS)
+    assert b["write"].column_preload == {r: 0 for r in range(15)}
+    assert all(bench.cut is None for name, bench in b.items() if name != "write")
     assert b["lowv"].reads() == [(0, 0x5555, MASK), (1, 0x8000, 0x8000)] and b["lowv"].latch == 0xAAAA
     assert len(b["rw"].ops) == 16 and len(b["rw"].reads()) == 8
     assert [op.kind for op in b["standby"].ops] == ["N", "N", "N", "N"]
@@ -675,27 +681,61 @@ def rail_fix():
     does not define); the bug is mended and this fixture now does nothing."""
 
 
+RESET_AT, RESET_WL, A_MOVE = 1.5, 0.4, 0.35     # ns: RST_N's fall after the cut cycle's edge, the
+                                                # wordline's fall after it, the address's move after
+                                                # the last edge
+
+
 def _write_write(folder, flips=(0.3, 0.5), wen_falls=(2.0, 2.2), glitches=(), go=None, done=None,
-                 no_flip=(), no_wl=(), q_level=None, drop=(), end=None):
-    """The write bench: W15 X, R15 (X), W15 ~X, R15 (~X), the Q latches preloaded at ~X. The far cell's Q - QB crosses
+                 no_flip=(), no_wl=(), q_level=None, drop=(), end=None, reset_at=RESET_AT,
+                 wl_after_reset=RESET_WL, a_moves=None, column=None):
+    """The write bench: W15 X, R15 (X), W15 ~X, R15 (~X), the Q latches preloaded at ~X, then W15 X
+    cut by reset. The far cell's Q - QB crosses
     zero flips[i] ns after its wordline's 50% rise in write i; WEN is high from 0.6 ns to
     wen_falls[i] ns, so the window (WL and WEN both above VDD/2) is wen_falls[i] - 0.8 ns.
     glitches: [(cycle, bit, fraction of VDD)], a pulse on Q during that cycle. go, done:
     overrides of their pulses {cycle: (rise, fall)}. no_flip, no_wl: write numbers (0, 1) whose
-    cell does not flip / whose wordline does not rise. q_level: {(read index, bit): final voltage}."""
+    cell does not flip / whose wordline does not rise. q_level: {(read index, bit): final voltage}.
+    The cut write (cycle 4): RST_N's 50% fall reset_at ns after its edge; GO falls 0.1 ns and the
+    wordline wl_after_reset ns after that, WEN 0.2 ns after the wordline, no DONE; the far cell does
+    not flip. The address is 1111 from 0.3 ns after the first edge and moves to 0000 a_moves[b] ns
+    after the last edge (default A_MOVE for every bit; None: that bit does not move). column:
+    {row: [(time in ns from the run's start, Q's level as a fraction of VDD)]}, the moves of a cell
+    of column 15 (rows 0 to 14 hold 0)."""
     q_level = q_level or {}
+    column = column or {}
     edges = measured_edges(WRITE)
     write_cycles = [index for index, _ in WRITE.writes()]
+    cut = WRITE.cut
+    a_moves = a_moves or [A_MOVE] * 4
+    wl_fall = reset_at + wl_after_reset
 
+    go = dict(go or {})
+    go.setdefault(cut, (0.3, reset_at + 0.1))
+    done = dict(done or {})
+    done.setdefault(cut, None)
     waves = {
         "v(clk)": clock_wave(WRITE),
         "v(go)": pulses(WRITE, 0.3, 3.0, overrides=go),
         "v(done)": pulses(WRITE, 2.6, 3.4, overrides=done),
         "v(xcrit.wl15)": pulses(WRITE, WL_RISE, WL_FALL,
-                                overrides={write_cycles[i]: None for i in no_wl}),
-        "v(xcrit.xper.wen)": pulses(WRITE, WEN_RISE, 0, cycles=set(write_cycles),
-                                    overrides={k: (WEN_RISE, wen_falls[i]) for i, k in enumerate(write_cycles)}),
+                                overrides={write_cycles[i]: None for i in no_wl} | {cut: (WL_RISE, wl_fall)}),
+        "v(xcrit.xper.wen)": pulses(WRITE, WEN_RISE, 0, cycles=set(write_cycles) | {cut},
+                                    overrides={k: (WEN_RISE, wen_falls[i]) for i, k in enumerate(write_cycles)}
+                                    | {cut: (WEN_RISE, wl_fall + 0.2)}),
+        "v(rst_n)": Wave(0.0).to(0.6 * NS, VDD).to(edges[cut] + reset_at * NS, 0.0),
     }
+    for b in range(4):
+        a = Wave(0.0).to(edges[0] + 0.3 * NS, VDD)
+        if a_moves[b] is not None:
+            a.to(edges[-1] + a_moves[b] * NS, 0.0)
+        waves[f"v(a{b})"] = a
+    for row in range(15):
+        q = Wave(0.0)
+        for time, level in column.get(row, []):
+            q.to(time * NS, level * VDD)
+        waves[f"v(xcrit.xcore.xarr_xr{row}_xc15_q)"] = q
+        waves[f"v(xcrit.xcore.xarr_xr{row}_xc15_qb)"] = _mirror(q)
     # the far cell: row 15, column 15; ~X's bit 15 is 0, X's is 1
     q, qb = Wave(0.0), Wave(VDD)
     for i, (index, word) in enumerate(WRITE.writes()):
@@ -714,6 +754,13 @@ def _write_write(folder, flips=(0.3, 0.5), wen_falls=(2.0, 2.2), glitches=(), go
         bump = Wave(0.0).to(m + 1.0 * NS, sign * fraction * VDD).to(m + 1.5 * NS, 0.0)
         waves[f"v(q{c})"] = Sum(base, bump)
     build_table(folder / "write.txt", "write", waves, WRITE.stop(), drop, end)
+
+
+def _mirror(wave):
+    """VDD - wave, with the same breakpoints (a cell's QB against its Q)."""
+    m = Wave(VDD - wave.points[0][1])
+    m.points = [(t, VDD - v) for t, v in wave.points]
+    return m
 
 
 def test_write_runs_on_a_good_table(tmp_path, monkeypatch, capsys):
@@ -736,12 +783,84 @@ def test_write_known_answer(flips, wen_falls, flip, window, ratio, rail_fix, tmp
     rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
     assert rc == 0
     assert set(found) == {"q_changes", "overruns", "errors", "found_flip", "window_ns", "flip_ns",
-                          "window_over_flip"}
+                          "window_over_flip", "found_reset", "reset_mid_write", "reset_column_changes",
+                          "reset_rst_to_go_ns", "reset_wl_to_a_ns"}
     assert found["q_changes"] == 0 and found["overruns"] == 0 and found["errors"] == 0
     assert found["found_flip"] == 1
     assert found["flip_ns"] == pytest.approx(flip, abs=T_TOL)
     assert found["window_ns"] == pytest.approx(window, abs=T_TOL)
     assert found["window_over_flip"] == pytest.approx(ratio, rel=2e-3)
+
+
+# The write cut by reset (R6): the last edge is 10 ns after the cut cycle's, so with the defaults
+# the address moves 10 + 0.35 - (1.5 + 0.4) = 8.45 ns after the wordline's fall.
+
+def test_write_reset_known_answer(tmp_path, monkeypatch, capsys):
+    _write_write(tmp_path)
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0
+    assert found["found_reset"] == 1 and found["reset_mid_write"] == 1
+    assert found["reset_column_changes"] == 0
+    assert found["reset_rst_to_go_ns"] == pytest.approx(0.1, abs=T_TOL)
+    assert found["reset_wl_to_a_ns"] == pytest.approx(8.45, abs=T_TOL)
+    assert found["errors"] == 0 and found["overruns"] == 0 and found["q_changes"] == 0
+
+
+@pytest.mark.parametrize("a_moves, first", [
+    ([0.35, 0.5, 0.30, 0.6], 0.30), ([0.30, 0.6, 0.35, 0.5], 0.30), ([None, 0.7, None, 0.45], 0.45),
+], ids=["third_first", "first_first", "two_stay"])
+def test_write_reset_first_address_move(a_moves, first, tmp_path, monkeypatch, capsys):
+    """The first bit to move counts, whichever it is; a bit that stays is not a move."""
+    _write_write(tmp_path, a_moves=a_moves)
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0 and found["found_reset"] == 1
+    assert found["reset_wl_to_a_ns"] == pytest.approx(10 + first - 1.9, abs=T_TOL)
+
+
+def test_write_reset_address_under_open_wordline_is_negative(tmp_path, monkeypatch, capsys):
+    """An address bit that moves 0.2 ns before the wordline closes (a reset acting on A at once, the
+    fault R6 names): the figure is negative, so the row's min of 0 catches it."""
+    _write_write(tmp_path, a_moves=[0.35, 0.35, -8.3, 0.35])    # 1.5 + 0.4 - 0.2 ns after the cut edge
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0 and found["found_reset"] == 1
+    assert found["reset_wl_to_a_ns"] == pytest.approx(-0.2, abs=T_TOL)
+
+
+def test_write_reset_after_the_wordline_closed_is_not_mid_write(tmp_path, monkeypatch, capsys):
+    """RST_N falls after the wordline has closed: the case tests nothing, so found_reset is 0 and the
+    timing is not printed."""
+    _write_write(tmp_path, reset_at=3.5, wl_after_reset=-1.0)    # wordline down at 2.5 ns
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0
+    assert found["reset_mid_write"] == 0 and found["found_reset"] == 0
+    assert "reset_wl_to_a_ns" not in found and "reset_rst_to_go_ns" not in found
+
+
+def test_write_reset_no_address_move(tmp_path, monkeypatch, capsys):
+    _write_write(tmp_path, a_moves=[None] * 4)
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0 and found["found_reset"] == 0 and "reset_wl_to_a_ns" not in found
+
+
+@pytest.mark.parametrize("column, changed", [
+    ({0: [(54.5, 1.0)]}, 1),                                  # row 0 flips at the end of the run
+    ({3: [(50.0, 0.8), (51.0, 0.0)]}, 1),                     # flips and comes back: still counted
+    ({0: [(54.5, 1.0)], 14: [(20.0, 1.0)]}, 2),
+    ({7: [(50.0, 0.3)]}, 1),                                  # ends off its rail, no flip
+    ({7: [(50.0, 0.05), (51.0, 0.0)]}, 0),                    # a 5% bump: no change
+], ids=["row0", "back_again", "two", "off_rail", "bump"])
+def test_write_reset_column_changes(column, changed, tmp_path, monkeypatch, capsys):
+    _write_write(tmp_path, column=column)
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0 and found["reset_column_changes"] == changed
+    assert found["errors"] == 0      # the row of its own, not write_readback's errors
+
+
+def test_write_reset_q_change_in_the_cut_cycle(tmp_path, monkeypatch, capsys):
+    """Q must hold through the cut write too (R3)."""
+    _write_write(tmp_path, glitches=[(4, 6, 0.5)])
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0 and found["q_changes"] == 1
 
 
 @pytest.mark.parametrize("glitches, moved", [
@@ -788,7 +907,8 @@ def test_write_flip_not_found(no_flip, no_wl, rail_fix, tmp_path, monkeypatch, c
         assert found["window_ns"] == pytest.approx(1.2, abs=T_TOL)
 
 
-@pytest.mark.parametrize("name", ["v(xcrit.xper.wen)", measure.FAR_QB, "v(q15)", "v(done)"])
+@pytest.mark.parametrize("name", ["v(xcrit.xper.wen)", measure.FAR_QB, "v(q15)", "v(done)", "v(rst_n)",
+                                  "v(a2)", "v(xcrit.xcore.xarr_xr0_xc15_qb)"])
 def test_write_missing_column_fails(name, rail_fix, tmp_path, monkeypatch, capsys):
     _write_write(tmp_path, drop={name})
     rc, found, err = run("write", tmp_path, monkeypatch, capsys)
@@ -1068,6 +1188,20 @@ def test_power_window_is_cycles_2_to_5(tmp_path, monkeypatch, capsys):
     assert rc == 0
     assert found["i_avg_ma"] == pytest.approx(0.5, rel=1e-3)
     assert found["energy_pj"] == pytest.approx(6.0, rel=1e-3)
+    # cycles 2 and 4 are writes (0.2 and 0.6 mA), 3 and 5 reads (0.4 and 0.8 mA), at 1.2 V and 10 ns
+    assert found["energy_write_pj"] == pytest.approx(4.8, rel=1e-3)
+    assert found["energy_read_pj"] == pytest.approx(7.2, rel=1e-3)
+
+
+def test_power_write_and_read_not_swapped(tmp_path, monkeypatch, capsys):
+    """The other order: writes draw more (0.9 and 0.7 mA) than reads (0.1 and 0.3 mA)."""
+    amps = [-9e-3, -2e-3, -0.9e-3, -0.1e-3, -0.7e-3, -0.3e-3]
+    _write_supply(tmp_path, "power", _per_cycle(POWER, amps, -3e-3))
+    rc, found, _ = run("power", tmp_path, monkeypatch, capsys)
+    assert rc == 0
+    assert found["energy_write_pj"] == pytest.approx(9.6, rel=1e-3)
+    assert found["energy_read_pj"] == pytest.approx(2.4, rel=1e-3)
+    assert found["energy_pj"] == pytest.approx(6.0, rel=1e-3)
 
 
 def test_power_square_wave(tmp_path, monkeypatch, capsys):
@@ -1075,7 +1209,8 @@ def test_power_square_wave(tmp_path, monkeypatch, capsys):
     _write_supply(tmp_path, "power", _square_current(POWER, -0.8e-3, 0.5, 5.5))
     rc, found, _ = run("power", tmp_path, monkeypatch, capsys)
     assert rc == 0
-    assert found == pytest.approx({"i_avg_ma": 0.4, "energy_pj": 4.8}, rel=1e-5)
+    assert found == pytest.approx({"i_avg_ma": 0.4, "energy_pj": 4.8, "energy_write_pj": 4.8,
+                                   "energy_read_pj": 4.8}, rel=1e-5)
 
 
 def test_power_truncated_fails(tmp_path, monkeypatch, capsys):

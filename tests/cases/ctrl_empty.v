@@ -1,4 +1,4 @@
-/* Input of tests/test_v2spice.py: a module with its ports and no cell instances. */
+/* Input of tests/test_write_spice.py: a module with its ports and no cell instances. */
 module ctrl_small(Y, CK, X, EN, Q);
   output [1:0] Y;
   input CK;

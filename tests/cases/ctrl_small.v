@@ -1,4 +1,4 @@
-/* Input of tests/test_v2spice.py: a small structural netlist in the form of Yosys'
+/* Input of tests/test_write_spice.py: a small structural netlist in the form of Yosys'
    write_verilog -noattr: kit cells, one constant (1'h1), one bus (X, Y), an escaped name, an alias,
    and a port list in an order other than the RTL's (ctrl_small.sv). */
 module ctrl_small(Y, CK, X, EN, Q);

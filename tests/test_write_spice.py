@@ -1,6 +1,7 @@
-"""Tests of ctrl/v2spice.py (structural Verilog -> SPICE on the kit's sg13g2 cells) and of the real
-controller build (ctrl/build.sh: Yosys + the writer). Inputs are in tests/cases/ctrl_*; the broken
-netlists are ctrl_small.v with one line changed, written by the tests themselves (BROKEN).
+"""Tests of ctrl/write_spice.py (structural Verilog -> SPICE on the kit's sg13g2 cells by Yosys's
+write_spice, ctrl/spice.tcl) and of the real controller build (ctrl/build.sh: Yosys + the writer).
+Inputs are in tests/cases/ctrl_*; the broken netlists are ctrl_small.v with one line changed,
+written by the tests themselves (BROKEN).
 
 Nothing here skips: without PDK_ROOT, the kit's files, or Yosys the tests fail.
 """
@@ -14,7 +15,7 @@ import pytest
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases"
-V2SPICE = REPO / "ctrl" / "v2spice.py"
+WRITER = REPO / "ctrl" / "write_spice.py"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_SPICE = Path(PDK_ROOT) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -32,9 +33,9 @@ def kit_subckts() -> dict:
     return cells
 
 
-def run_v2spice(case: str, outdir: Path, rtl: str = "ctrl_small.sv"):
+def run_writer(case: str, outdir: Path, rtl: str = "ctrl_small.sv"):
     return subprocess.run(
-        [sys.executable, str(V2SPICE), str(CASES / case), "--kit-spice", str(KIT_SPICE),
+        [sys.executable, str(WRITER), str(CASES / case), "--kit-spice", str(KIT_SPICE),
          "--rtl", str(CASES / rtl), "--outdir", str(outdir)],
         capture_output=True, text=True, env={**os.environ, "PDK_ROOT": PDK_ROOT})
 
@@ -63,7 +64,7 @@ def read_subckts(path: Path) -> dict:
 # --- the writer on known small inputs ------------------------------------------------------------
 
 def test_small_netlist_gives_known_spice(tmp_path):
-    r = run_v2spice("ctrl_small.v", tmp_path)
+    r = run_writer("ctrl_small.v", tmp_path)
     assert r.returncode == 0, r.stderr
     got = (tmp_path / "ctrl_small.sp").read_text()
     want = (CASES / "ctrl_small.sp").read_text()
@@ -93,26 +94,26 @@ def broken(folder: Path, name: str) -> Path:
 
 
 def garbled_line() -> int:
-    """The line where the parser meets the garbled statement's end: the one after the changed one."""
+    """The line where Yosys's parser meets the garbled statement's end: the one after the changed one."""
     return (CASES / "ctrl_small.v").read_text().split("\n").index(BROKEN["ctrl_garbled.v"][0]) + 2
 
 
 @pytest.mark.parametrize("case, message", [
-    ("ctrl_unknown.v", r"unknown cell sg13g2_inv_7"),
+    ("ctrl_unknown.v", r"Module `\\?sg13g2_inv_7' referenced .* is not part of the design"),
     ("ctrl_garbled.v", None),
-    ("ctrl_badport.v", r"sg13g2_inv_1: the kit cell has no port Z"),
-    ("ctrl_missing.v", r"port B of the kit cell is not connected"),
-    ("ctrl_empty.v", r"module ctrl_small: the module is empty"),
+    ("ctrl_badport.v", r"Module `sg13g2_inv_1' .* does not have a port named 'Z'"),
+    ("ctrl_missing.v", r"of sg13g2_nand2_1: port B of the kit cell is not connected"),
+    ("ctrl_empty.v", r"module ctrl_small: Yosys wrote no subcircuit for it \(the module is empty"),
 ])
 def test_bad_netlist_fails(tmp_path, case, message):
     inputs = tmp_path / "in"
     inputs.mkdir()
     source = broken(inputs, case) if case in BROKEN else CASES / case
     if message is None:
-        message = rf"ctrl_garbled\.v:{garbled_line()}: cannot parse"
+        message = rf"ctrl_garbled\.v:{garbled_line()}: ERROR: syntax error"
     out = tmp_path / "out"
     r = subprocess.run(
-        [sys.executable, str(V2SPICE), str(source), "--kit-spice", str(KIT_SPICE),
+        [sys.executable, str(WRITER), str(source), "--kit-spice", str(KIT_SPICE),
          "--rtl", str(CASES / "ctrl_small.sv"), "--outdir", str(out)],
         capture_output=True, text=True, env={**os.environ, "PDK_ROOT": PDK_ROOT})
     assert r.returncode != 0, f"{case} was accepted"
@@ -197,5 +198,5 @@ def test_build_controller(build):
         text = (build / f).read_text()
         assert text.startswith("* "), f"{f}: no header comment"
         head = text.split("\n\n")[0]
-        assert "GENERATED" in head and "ctrl/v2spice.py" in head and "rtl/islant_ctrl.sv" in head
+        assert "GENERATED" in head and "ctrl/write_spice.py" in head and "rtl/islant_ctrl.sv" in head
         assert not re.search(r"^\s*\.(include|lib)\b", text, re.M | re.I), f"{f} includes a file"

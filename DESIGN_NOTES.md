@@ -647,3 +647,58 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
   and the highest unselected wordline at 13.6 to 13.8 mV, in 842, 882 and 851 s; reltol 1e-4 had
   not finished after 1,196 s (1.4 times the 50 ps step's time) when it was stopped. The step is the change taken, since it answers the cause recorded
   there; the other benches, which ran through in that CI run, keep their steps.
+
+## The controller's reset, its bench around the model (issue 8, parts 3, 4 and 6)
+- Seen: the Icarus reset test (ctrl/tb/ctrl_reset_tb.sv, real-number model at its defaults) on the
+  controller as it was (RST_N clearing GO only) counted 42 unknown output bits: A, D and WE stayed X
+  after a power-up reset (21 bits, at each of the two samples). After a reset in mid-cycle they held
+  the cut cycle's address and data, 17 and 2 bits not 0.
+- Cause: R6's fix (no reset on A, D and WE) left them without any reset at all.
+- Fix: a synchronous clear. At a rising CLK edge while RST_N is low, A, D and WE load 0 (one
+  sg13g2_and2_1 on each of the 21 flops' D; their asynchronous RESET_B stays tied high). GO keeps its
+  one asynchronous clear gate (RST_N & ~DONE, R15), so GO falls at RST_N's fall and the cut cycle's
+  wordline closes no later than its DONE would have closed it, which is before the next edge; the
+  address moves only at that edge. The rule: RST_N low over at least one rising CLK edge with CLK
+  running. Checked in Icarus (0 unknown bits on the RTL and on make ctrl's netlist; GO falls about
+  19 ns, one edge, before the address moves, zero-delay logic) and in the write bench's fifth cycle
+  at typ (critical deck from the extracted core, schematic periphery and controller): RST_N to GO
+  0.37 and 0.39 ns, row 15's wordline falls 8.0 ns before the first address bit moves at -40 and
+  125 C, no other cell of column 15 changes. Cost: 21 AND2 cells (126 transistors) in every deck
+  that holds the controller.
+- Seen (bench): on the netlist, a model that samples A, D and WE at GO's rise read the old address:
+  the kit's cell models have zero delays, so the flops' outputs change in one time step in an order
+  of the simulator's choosing. Fix: 10 ps on GO into the model in the netlist's reset test only,
+  standing for islant_timing's delay before the macro decodes the address (R4); the checks watch the
+  controller's own pins.
+- Seen (bench): the self-checking bench's first run against a scratch model reported 71 wrong reads.
+  Cause: the reference memory took a write when its inputs were set, half a period before its edge,
+  so a read of the same word in the cycle before was checked against the new data. Fix: the
+  reference memory takes each write at its launching edge, after the last read's check.
+
+## The controller's SPICE by Yosys's write_spice, and the stock flow (issue 8, parts 5 and 7)
+- Seen (write_spice): Yosys's read_slang does not keep the RTL's port order (islant_ctrl came out
+  A, CLK, D, RST_N, ... GO), and write_spice writes each subcircuit's ports in Yosys's order, while
+  every deck connects the controller by position. Fix: ctrl/write_spice.py (260 lines, in place
+  of the 714 of ctrl/v2spice.py) runs write_spice (ctrl/spice.tcl) and puts each .subckt's ports in the
+  RTL's order, reordering the nodes of islant_go's instance with it. Yosys itself writes every
+  instance's nodes in the kit's .subckt order (blackboxes written from those lines), ties constants
+  through the kit's tie cells (hilomap) and names bus bits X0 ... (splitnets -format {}).
+- Seen (write_spice): `add -global_input VDD 1` added the supplies to the design's modules but not to
+  the kit's blackboxes, so the instances had no VDD VSS. Cause: add skips blackbox modules. Fix: the
+  blackbox attribute taken off the kit's cells for the add and put back after it.
+- Same circuit: bench read at typ, -40 and 125 C, on the same RTL with the old writer and with
+  write_spice (each with its own operating-point guesses) gave the same figures to every digit printed
+  (t_clk_go_ns 0.22698 and 0.2358, t_access_ns 1.8215 and 2.1764; critical deck from the extracted
+  core, schematic periphery and controller). Instance names changed (X_22_ ... to X0 ...), and so did
+  every node inside a controller cell that benches/nodeset names; a .nodeset on a node that no longer
+  exists stops ngspice (".nodeset syntax error"), so make nodeset follows every controller change.
+- Seen (flow): with the stock settings the routed controller missed the 0.6 ns window of CLK to its
+  outputs (R15) at the slow corner by 0.21 ns: a two-level clock tree of sg13g2_buf_4 (0.33 ns; the
+  Liberty's fanout limit of 8 needs the second level for 22 flops), the flop (0.31 ns) and an output
+  buffer on every port (0.12 to 0.16 ns). Fix: no port buffers (DONT_BUFFER_PORTS; the simulated
+  netlist has none, and GO's only load is the pin, R15), the tree built of sg13g2_buf_8 and _16
+  (0.26 ns), and the window of A, D and WE closed 125 ps after GO's (islant_timing's margin for them,
+  R4) instead of with it. GO then reaches its pin at 0.595 ns at ss 1.08 V 125 C with the 5% derate
+  (slack 5.5 ps), A at 0.617 ns (slack 0.108). The transistor benches' netlist has no clock tree: its
+  CLK to GO is 0.36 ns at ss 1.08 V 125 C (CI run of ed37e4d), so a laid-out controller would add about
+  0.2 ns to read access (3.22 ns there, limit 4.0).

@@ -6,7 +6,7 @@ were written for the first cut (issue 2); R11, R12 and R13 are brought up to dat
 table, R14, R17 and R18 in issue 7's. The first two tables' figures are schematic with estimated
 wire loads, from the CI run of commit b36eecb, before the core was drawn; issue 7's table gives the
 drawn core's. "CI" is `make test`'s signoff runs. The second round of the review is in
-doc/design_review.rst.
+docs/design_review_second_round.md.
 
 | # | finding | fix in the design | test or run | status today |
 |---|---|---|---|---|
@@ -61,3 +61,20 @@ otherwise. "CI" is the CI run recorded in runs/signoff-ci.md; other runs are nam
 | 7.2 | RBL beside BL15 pulled the side that stays high: the split a third low | the replica column flipped: its VDD-tied RBLB shields BL15, the VSS line runs beside RBL (DESIGN_NOTES.md, "Drawing the core") | extraction (BL15 to RBL 1.92 fF, then none); read bench on the extracted critical deck; core bench | split at typ 101 mV before, 174 after (core bench); 63.8 mV before at sf 1.08 V 125 C (row 2 missed), 122 after (read bench, signoff sim) |
 | 7.3 | a node inside the core in islant_macro keeps its schematic name in a deck, while signoff simulates the flat extraction (x1/n becomes x1_n only for an instance at the deck's top) | the whole-macro decks preload the extraction's own flat names (benches/stimulus.py); benches/measure.py finds a core node under either name; the core bench wires the core at its top; benches/nodeset.py takes rw's and power's guesses from the same extraction | tests/test_measure.py (the name either way, a missing node fails), tests/test_standby.py | done |
 | 7.4 | the write window fell under twice the flip time on the extracted core | not fixed in issue 7: the drawn cell flips about 23% slower (its storage nodes' wires), the replica's write extension is unchanged; a longer extension is the fix | bench write prints window_over_flip at the far cell | in CI: 1.96 at ff 1.32 V 125 C (was 2.4 on the schematic), row 5 met (0 errors everywhere); signoff/pending, write_window_budget |
+
+## Issue 8: R4, R6 and R15 brought up to date, and the issue's findings
+
+Figures: the flow's are from the controller's routed layout with its extracted parasitics (OpenSTA,
+one Liberty corner at a time, 5% derate); the reset test's and the controller bench's from Icarus
+(the RTL and the Yosys netlist with the kit's zero-delay cell models, around the real-number model);
+the read and write benches' from the critical deck generated from the core's extraction, periphery
+and controller schematic. "CI" is the CI run recorded in runs/signoff-ci.md.
+
+| # | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| R4 | address against WLEN across the controller boundary | WLEN's rise delayed by a copy of the worst predecode path plus 125 ps for the controller's output skew (islant_timing); the flow's SDC lets A, D and WE trail GO by at most that margin and never lead the edge | bench flow prints flow.output_skew_ps, the largest skew of A, D and WE (each bit, both edges) against GO's rise at the fast corner (row ctrl_output_skew, at most 125 ps); bench rw's highest unselected wordline | @R4@ |
+| R6 | reset in mid-cycle moves the address; and (this issue) A, D and WE unknown after a power-up reset, since they had no reset | RST_N clears GO at once; A, D and WE clear to 0 synchronously, at a CLK edge while RST_N is low, so only once GO is low and the wordline closed as at a normal cycle's end (rtl/islant_ctrl.sv) | the reset test in Icarus (bench ctrl: power-up, mid-read and mid-write resets on the RTL and on the Yosys netlist; rows ctrl_reset and ctrl_reset_r6); the write bench's fifth cycle, a write cut by RST_N (rows write_reset_order: the wordline falls before any address bit moves; write_reset_column: no other cell of the critical column changes) | @R6@ |
+| R15 | CLK to GO | budget 0.6 ns from the CLK pin; CLK by sg13g2_buf_8; GO loads one gate; in the flow, no port buffers (DONT_BUFFER_PORTS) and the clock tree of buf_8 and buf_16, since the stock settings gave 0.81 ns at the slow corner (DESIGN_NOTES.md) | bench read prints t_clk_go_ns (the controller as Yosys's netlist in transistors, ideal clock wiring); the flow's SDC holds GO at the pin within 0.6 ns of CLK at both corners (row ctrl_setup_slow) | @R15@ |
+| 8.1 | the controller's SPICE came from a 714-line Verilog parser of the project's own | Yosys's write_spice on the kit's cells read as black boxes in the kit's port order (ctrl/spice.tcl, ctrl/write_spice.py: port order and checks) | tests/test_write_spice.py (the known answer and the failure cases of the old writer's tests); bench read before and after the change at typ: the same t_clk_go_ns and t_access_ns | done |
+| 8.2 | a change of the controller's netlist renames its nodes, and the benches' operating-point guesses then stop ngspice (".nodeset syntax error") | make nodeset after every controller change; tests/test_nodeset.py fails on a stale copy by its digest | the guesses regenerated in this issue | done |
+| 8.3 | the model: DONE comes from the ungated trip and leads SAE by 41 ps at typ, so a model that fired SAE only while GO was high never fired it behind a delay-free controller | the trip is the model's event; SAE and DONE follow it with their own delays (T_SAE_DONE may be negative) | tests/test_model.py; bench model; bench ctrl | done |

@@ -23,6 +23,11 @@ the layout fault.
 | retention | whole macro, core extracted, + islant_go | 16 reads after a standby hold | 805 | 1 (fs_hot) | retention_errors, retention_q_rail | 13.4 |
 | hold | core extracted + footer | hold and wake | 33 | 25 | retention_cells(_mismatch) | 13.6 |
 | fault sense_miswire | the sense bench, planted copy | | | 5 | sense_offset_nominal | about 1 (40 s of wall time) |
+| model (issue 8; estimate) | command: block decks (GO path, wordline and replica in a read and a write, capacitances, column, sense) and the read bench's deck, at typ | block runs, then 15 ns | 187 (one signoff sim at typ, machine busy) | 1 | model_access_agreement, model_split, model_split_target | about 3.1 |
+| fault replica_ratio (issue 8; estimate) | make layout crit on the planted copy, then the model bench | | about 190 | 1 | model_split_target | about 3.3 |
+| ctrl, fault ctrl_ignores_done (issue 8; estimate) | Icarus: the controller around the model (2,000 cycles), the reset test on the RTL and the Yosys netlist; the fault with make ctrl | | under 30 | 2 | ctrl_bench, ctrl_reset, ctrl_reset_r6 | under 1 |
+| flow (issue 8; estimate) | the kit's stock OpenROAD flow on islant_ctrl, two threads, and OpenSTA at two corners | | 67 (wall, two threads) | 1 | ctrl_setup/hold_slow/fast, ctrl_route, ctrl_output_skew | about 2.2 |
+| write, issue 8's reset case (estimate) | the write bench grows from 45 to 55 ns (a fifth cycle, cut by RST_N) | | | 10 | write_reset_order, write_reset_column | 2 to 6.5 more |
 | core (signoff/islant_core.toml) | drawn core extracted + periphery, beside the critical deck from the same extraction | 15 ns, 1 preloaded read | 122 | 5 | core_split, core_macro_split | 10.2 |
 | drc, lvs, pex, fault core_contact (islant_core) | KLayout deck on one thread; Magic and netgen; the patched layout's LVS | | | | | about 0.6 (14, 7, 7 and 5 s) |
 | set-up and pytest | venv, controller netlist, make tables (165 short runs, 2 at once), make crit (extraction and the critical deck, about 5 s), pytest (412 tests, 90 s) | | | | | about 4 |

@@ -1,12 +1,10 @@
-Design review of the plan: second round
-=======================================
+# Design review of the plan: second round
 
 Cases found by reading the plan and the specification a second time (nothing was simulated for
 them). Each case that held for the plan is entered here, with what the project does about it. The
 first round (R1 to R15) is in docs/review.md.
 
-Case 1: the read and write rows never simulate the extracted core
------------------------------------------------------------------
+## Case 1: the read and write rows never simulate the extracted core
 
 The rows read_access, bitline_split, bitline_split_mismatch and write_readback run on the critical
 deck (benches/islant_crit.sp): separate cells for the critical row and column, the replica, and one
@@ -16,14 +14,14 @@ estimate (and RBL not) would lower the split and move the access and write times
 kept printing schematic figures. core_split sees the extraction, but only the split, at five
 corners, without the other temperature or mismatch.
 
-Held for the plan. Not built yet: nothing is drawn. The rule is in the critical deck's description:
-once islant_core is drawn and extracted, the critical deck is generated from the extracted core
-(critical row, critical column and replica with their parasitics; the other cells replaced by
-loads taken from the same extraction), and the four rows run on it. It stands in signoff/pending
-as crit_deck_extracted.
+Held for the plan. Built in issue 7: once islant_core was drawn and extracted, the critical deck of
+read and write is generated from the extracted core at build time (make crit, benches/crit_from_ext.py:
+the critical row, the critical column and the replica with their parasitics; the other cells
+replaced by loads taken from the same extraction), and the four rows run on it in CI. The schematic
+critical deck (benches/islant_crit.sp) stays for lowv, whose row 4 is the schematic's (docs/review.md,
+issue 7, R18).
 
-Case 2: the low-supply bench opened the self-timing loop that ends the sense pulse
-----------------------------------------------------------------------------------
+## Case 2: the low-supply bench opened the self-timing loop that ends the sense pulse
 
 In the product DONE clears GO, the wordline closes, precharge restores RBL and SAE falls, closing
 the Q latch. A lowv bench with no controller sets GO's fall from a source: a mismatch sample whose
