@@ -12,9 +12,12 @@
 *     most against the read it measures;
 *   - on each other row's wordline, the gate load of its 15 missing cells as one islant_wlload15,
 *     plus that row's estimated wire.
-* The drawn cells' schematics carry no wire loads since issue 7, so the wires here are the estimates
-* of cells/README.md, written out below: each wordline 9.6 fF, each bitline and RBL 14.4 fF inside
-* the array (islant_periph adds 1.6 fF from the array's edge), RWL 10.8 fF, VSSA 106 fF. Every cell
+* The drawn cells' schematics carry no wire loads since issue 7, so the wires are written out below.
+* Since issue 8 they are the drawn core's own: the capacitance of each net in its extraction (make
+* crit prints it, benches/crit_from_ext.py: wordlines 29.1 to 29.2 fF, bitlines 11.5 to 13.3, RBL
+* 13.0, RWL 52.4, VSSA 149.3 fF), where cells/README.md's first estimates (wordline 9.6 fF, bitline
+* and RBL 14.4, RWL 10.8, VSSA 106) were light on the wordlines, RWL and VSSA (DESIGN_NOTES.md,
+* "Drawing the core"); islant_periph adds 1.6 fF on each bitline from the array's edge. Every cell
 * and load has its pull-down sources on VSSA, the array's switched ground, and its bodies on VSS (R17).
 .include ../cells/islant_row.sp
 .include ../cells/islant_replica.sp
@@ -74,23 +77,23 @@ XWL11 WL11 VDD VSS islant_wlload15
 XWL12 WL12 VDD VSS islant_wlload15
 XWL13 WL13 VDD VSS islant_wlload15
 XWL14 WL14 VDD VSS islant_wlload15
-* estimated wordline wires, 9.6 fF each
-XCWL0 WL0 VSS cparasitic c=9.6f
-XCWL1 WL1 VSS cparasitic c=9.6f
-XCWL2 WL2 VSS cparasitic c=9.6f
-XCWL3 WL3 VSS cparasitic c=9.6f
-XCWL4 WL4 VSS cparasitic c=9.6f
-XCWL5 WL5 VSS cparasitic c=9.6f
-XCWL6 WL6 VSS cparasitic c=9.6f
-XCWL7 WL7 VSS cparasitic c=9.6f
-XCWL8 WL8 VSS cparasitic c=9.6f
-XCWL9 WL9 VSS cparasitic c=9.6f
-XCWL10 WL10 VSS cparasitic c=9.6f
-XCWL11 WL11 VSS cparasitic c=9.6f
-XCWL12 WL12 VSS cparasitic c=9.6f
-XCWL13 WL13 VSS cparasitic c=9.6f
-XCWL14 WL14 VSS cparasitic c=9.6f
-XCWL15 WL15 VSS cparasitic c=9.6f
+* wordline wires, 29.1 fF each (the extraction's 29.05 to 29.20 fF)
+XCWL0 WL0 VSS cparasitic c=29.1f
+XCWL1 WL1 VSS cparasitic c=29.1f
+XCWL2 WL2 VSS cparasitic c=29.1f
+XCWL3 WL3 VSS cparasitic c=29.1f
+XCWL4 WL4 VSS cparasitic c=29.1f
+XCWL5 WL5 VSS cparasitic c=29.1f
+XCWL6 WL6 VSS cparasitic c=29.1f
+XCWL7 WL7 VSS cparasitic c=29.1f
+XCWL8 WL8 VSS cparasitic c=29.1f
+XCWL9 WL9 VSS cparasitic c=29.1f
+XCWL10 WL10 VSS cparasitic c=29.1f
+XCWL11 WL11 VSS cparasitic c=29.1f
+XCWL12 WL12 VSS cparasitic c=29.1f
+XCWL13 WL13 VSS cparasitic c=29.1f
+XCWL14 WL14 VSS cparasitic c=29.1f
+XCWL15 WL15 VSS cparasitic c=29.1f
 XLD0 BL0 BLB0 VDD VSSA VSS islant_blload
 XLD1 BL1 BLB1 VDD VSSA VSS islant_blload
 XLD2 BL2 BLB2 VDD VSSA VSS islant_blload
@@ -106,47 +109,48 @@ XLD11 BL11 BLB11 VDD VSSA VSS islant_blload
 XLD12 BL12 BLB12 VDD VSSA VSS islant_blload
 XLD13 BL13 BLB13 VDD VSSA VSS islant_blload
 XLD14 BL14 BLB14 VDD VSSA VSS islant_blload
-* estimated bitline wires inside the array, 14.4 fF each (16 rows of 4.5 um of Metal2 at 0.2 fF/um)
-XCBL0 BL0 VSS cparasitic c=14.4f
-XCBLB0 BLB0 VSS cparasitic c=14.4f
-XCBL1 BL1 VSS cparasitic c=14.4f
-XCBLB1 BLB1 VSS cparasitic c=14.4f
-XCBL2 BL2 VSS cparasitic c=14.4f
-XCBLB2 BLB2 VSS cparasitic c=14.4f
-XCBL3 BL3 VSS cparasitic c=14.4f
-XCBLB3 BLB3 VSS cparasitic c=14.4f
-XCBL4 BL4 VSS cparasitic c=14.4f
-XCBLB4 BLB4 VSS cparasitic c=14.4f
-XCBL5 BL5 VSS cparasitic c=14.4f
-XCBLB5 BLB5 VSS cparasitic c=14.4f
-XCBL6 BL6 VSS cparasitic c=14.4f
-XCBLB6 BLB6 VSS cparasitic c=14.4f
-XCBL7 BL7 VSS cparasitic c=14.4f
-XCBLB7 BLB7 VSS cparasitic c=14.4f
-XCBL8 BL8 VSS cparasitic c=14.4f
-XCBLB8 BLB8 VSS cparasitic c=14.4f
-XCBL9 BL9 VSS cparasitic c=14.4f
-XCBLB9 BLB9 VSS cparasitic c=14.4f
-XCBL10 BL10 VSS cparasitic c=14.4f
-XCBLB10 BLB10 VSS cparasitic c=14.4f
-XCBL11 BL11 VSS cparasitic c=14.4f
-XCBLB11 BLB11 VSS cparasitic c=14.4f
-XCBL12 BL12 VSS cparasitic c=14.4f
-XCBLB12 BLB12 VSS cparasitic c=14.4f
-XCBL13 BL13 VSS cparasitic c=14.4f
-XCBLB13 BLB13 VSS cparasitic c=14.4f
-XCBL14 BL14 VSS cparasitic c=14.4f
-XCBLB14 BLB14 VSS cparasitic c=14.4f
-XCBL15 BL15 VSS cparasitic c=14.4f
-XCBLB15 BLB15 VSS cparasitic c=14.4f
-* estimated VSSA wire: a Metal1 line of 48 um along each pair of mirrored rows and a Metal2 strap
-* of 72 um at each side, at 0.2 fF/um
-XCVSSA VSSA VSS cparasitic c=106f
-* the drawn replica column, with its estimated wires: RBL as a bitline (14.4 fF), RWL across the
-* dummy row and to the replica column, 54 um of Metal3 at 0.2 fF/um (10.8 fF)
+* bitline wires inside the array, 13.1 fF each (the extraction's 11.5 to 13.3 fF; the first estimate, 16
+* rows of 4.5 um of Metal2 at 0.2 fF/um, was 14.4 fF)
+XCBL0 BL0 VSS cparasitic c=13.1f
+XCBLB0 BLB0 VSS cparasitic c=13.1f
+XCBL1 BL1 VSS cparasitic c=13.1f
+XCBLB1 BLB1 VSS cparasitic c=13.1f
+XCBL2 BL2 VSS cparasitic c=13.1f
+XCBLB2 BLB2 VSS cparasitic c=13.1f
+XCBL3 BL3 VSS cparasitic c=13.1f
+XCBLB3 BLB3 VSS cparasitic c=13.1f
+XCBL4 BL4 VSS cparasitic c=13.1f
+XCBLB4 BLB4 VSS cparasitic c=13.1f
+XCBL5 BL5 VSS cparasitic c=13.1f
+XCBLB5 BLB5 VSS cparasitic c=13.1f
+XCBL6 BL6 VSS cparasitic c=13.1f
+XCBLB6 BLB6 VSS cparasitic c=13.1f
+XCBL7 BL7 VSS cparasitic c=13.1f
+XCBLB7 BLB7 VSS cparasitic c=13.1f
+XCBL8 BL8 VSS cparasitic c=13.1f
+XCBLB8 BLB8 VSS cparasitic c=13.1f
+XCBL9 BL9 VSS cparasitic c=13.1f
+XCBLB9 BLB9 VSS cparasitic c=13.1f
+XCBL10 BL10 VSS cparasitic c=13.1f
+XCBLB10 BLB10 VSS cparasitic c=13.1f
+XCBL11 BL11 VSS cparasitic c=13.1f
+XCBLB11 BLB11 VSS cparasitic c=13.1f
+XCBL12 BL12 VSS cparasitic c=13.1f
+XCBLB12 BLB12 VSS cparasitic c=13.1f
+XCBL13 BL13 VSS cparasitic c=13.1f
+XCBLB13 BLB13 VSS cparasitic c=13.1f
+XCBL14 BL14 VSS cparasitic c=13.1f
+XCBLB14 BLB14 VSS cparasitic c=13.1f
+XCBL15 BL15 VSS cparasitic c=13.1f
+XCBLB15 BLB15 VSS cparasitic c=13.1f
+* VSSA's wires: the extraction's 149.3 fF (the first estimate, a Metal1 line of 48 um along each pair
+* of mirrored rows and a Metal2 strap of 72 um at each side at 0.2 fF/um, was 106 fF)
+XCVSSA VSSA VSS cparasitic c=149.3f
+* the drawn replica column, with its wires from the extraction: RBL 13.0 fF (first estimate 14.4), RWL
+* across the dummy row and to the replica column 52.4 fF (first estimate 10.8: 54 um of Metal3 alone)
 XREP RWL RBL VDD VSSA VSS islant_replica
-XCRBL RBL VSS cparasitic c=14.4f
-XCRWL RWL VSS cparasitic c=10.8f
+XCRBL RBL VSS cparasitic c=13.0f
+XCRWL RWL VSS cparasitic c=52.4f
 .ends islant_critcore
 
 * islant_crit: islant_macro's ports, with islant_critcore in place of islant_core.

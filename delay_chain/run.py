@@ -255,7 +255,8 @@ def write_record(results, wall, path, stages, load, sizing):
            f"Run of {now}, {wall / 60:.1f} minutes of wall time. Both designs run benches/read.sp on the",
            "critical deck generated from the drawn core's extraction (extracted core, schematic periphery),",
            "nominal devices (mismatch off). The chain design differs only in its trip: TRIP comes from",
-           f"{2 * stages} sg13g2_inv_1 in a chain (fan-out {load + 1}) started by the replica wordline's far end,",
+           f"{2 * stages} sg13g2_inv_1 in a chain (fan-out {load + 1}, the first {EXTRA} fan-out {load + 2}) started by the",
+           "replica wordline's far end,",
            "in place of RBL's trip inverter (delay_chain/run.py's docstring). Split: the critical column's",
            "split at SAE, mV; access: CLK at the controller to the slower Q edge, ns; WL-SAE: the wordline's",
            "rise to SAE's, ns; errors: bits wrong at the next CLK edge (within 10% of the rail, R10).", ""]

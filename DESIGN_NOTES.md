@@ -702,3 +702,55 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
   (slack 5.5 ps), A at 0.617 ns (slack 0.108). The transistor benches' netlist has no clock tree: its
   CLK to GO is 0.36 ns at ss 1.08 V 125 C (CI run of ed37e4d), so a laid-out controller would add about
   0.2 ns to read access (3.22 ns there, limit 4.0).
+
+## The real-number model (issue 8, parts 1 and 2)
+- Seen: the first model fired SAE only while GO was high; behind the delay-free controller RTL,
+  which clears GO on DONE at once, SAE never fired and the Icarus read hung. Cause: DONE comes from
+  the ungated trip and leads SAE (by 41 ps at typ, model/decks/replica.sp). Fix: the trip is the
+  model's event; it needs the wordline still open (GO high, or fallen less than T_GOF_WLF before),
+  and SAE and DONE follow it with their own delays (T_SAE_DONE may be negative).
+- Seen: the column block run, column 15 alone, gave a split of 148 mV against the transistors' 174
+  at typ. Cause: in the read, BLB14 falls too (bit 14 of the word read is 1) and couples into column
+  15 through the drawn core's wires. Fix: the column deck reads with column 14 beside it; the model
+  gives 168 mV (3.1% under the transistors; the latch's kickback as SAE rises is not modelled).
+- Seen: block decks that held the other bitlines at VDD through 0 V sources stopped KLU at the first
+  time point ("timestep too small" at a source's branch); SPARSE ran. Fix: those ties through 1 ohm
+  (the drop is microvolts).
+- Found: halving K_REP (the planted fault) moves the model's split at typ from 168 to 229 mV, not
+  to twice: RWL's rise and each forced cell's charge step take a part of RBL's fall that does not
+  scale with K_REP (t_rbl 0.68 to 0.92 ns, V_trip 412 to 460 mV). The fault stays inside row 2's
+  70 to 250 mV, so it is aimed at the architecture's own target band for the split, 95 to 190 mV
+  (row model_split_target), which it leaves; caught in CI (f7e87cd).
+
+## Tests: the sizer's Kriging test took 389 s (issue 8)
+- Seen: pytest took 354 to 425 s beside busy ngspice runs, 389 s of it in the sizer's analytic
+  test (tests/test_sizer.py), against 90 s for all of pytest in the CI of e408ba9.
+- Cause: scikit-learn's Gaussian process runs numpy's BLAS on every core by default, and its
+  threads contended with the ngspice runs.
+- Fix: make pytest runs with OMP_NUM_THREADS=1 and OPENBLAS_NUM_THREADS=1 (as make size already
+  did): the test took 54 s alone on the busy machine, and all 501 tests 74 s in CI (f7e87cd).
+
+## The delay-chain comparison (issue 8, part 8)
+- Found, not a failure of Islant: an inverter chain sized to the replica's split at typ 25 C
+  (8 sg13g2_inv_1, fan-out 4 and 5) gives 94 to 277 mV over the corners, both temperatures and the
+  crossings, against the replica's 122 to 214 mV (runs/delay_chain.md), and would miss row 2 at fs
+  1.08 V -40 C. Its split falls from cold to hot, not from hot to cold as the specification's account
+  of an earlier delay-chain design has it: the cell's 3 um access device loses current with
+  temperature faster than the kit's logic loses speed (docs/datasheet.md, "Replica timing against a
+  delay chain").
+- Seen: runs of the comparison failed at random while other work rebuilt build/ctrl (a deck's
+  .include found no file for a moment). Not the circuit: the record's runs were made again on the
+  committed tree (f7e87cd), 18 of 18 with figures, the same to every digit printed as the earlier
+  run's for each case that both completed.
+
+## The schematic critical deck's wires (issue 8)
+- Seen: lowv's schematic critical deck (benches/islant_crit.sp, row 4) still carried the first
+  wire estimates of cells/README.md (wordline 9.6 fF, RWL 10.8 fF, VSSA 106 fF, bitline and RBL
+  14.4 fF), which the extraction of the drawn core showed light on the wordlines (29.1 fF), RWL
+  (52.4 fF) and VSSA (149.3 fF) and a little heavy on the bitlines (11.5 to 13.3 fF).
+- Fix: the deck takes the extraction's figures (make crit's table of each kept net). Row 4 stays
+  the schematic's, as the specification asks, with wires now the drawn core's. lowv over its 40
+  mismatch samples at 1.0 V (signoff sim of lowv, 41 runs, 9 minutes on 8 cores): 0 errors, least
+  split 99.4 mV at 125 C (97 mV with the first estimates, CI of f7e87cd), every Q at least 1.78 ns
+  before its SAE falls. The sizer's column deck keeps the first estimates (signoff/pending,
+  sizer_wires).

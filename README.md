@@ -16,7 +16,12 @@ behind a header, with no extra pin: both follow PRE_N, so the macro is in standb
 idle. The core, the 16 x 16 array with the replica column beside its last column, is drawn by one
 gdstk script (layout/core.py), clean in the kit's DRC and matched by LVS; the rows that the
 specification asks for after extraction run on its extraction (the whole-circuit benches) or on a
-critical deck generated from it (the timing benches), with the periphery still schematic.
+critical deck generated from it (the timing benches), with the periphery still schematic. A
+real-number SystemVerilog model (model/islant_macro.sv) carries the architecture's equations on
+parameters from block runs at each corner and agrees with the transistors' access within 0.4% at
+typ; the controller has a self-checking bench around it and a reset test in Icarus, and goes
+through the kit's stock OpenROAD flow with no violation and no negative slack. The datasheet,
+docs/datasheet.md, says what the macro does and how its timing differs from a delay-chain design.
 
 ## Block diagram
 
@@ -49,45 +54,60 @@ critical deck generated from it (the timing benches), with the periphery still s
 
 ## Results
 
-All from the CI run of commit e408ba9 (`bash .ci/run` on a clean clone; signoff's tables in
-runs/signoff-ci.md, its cost in runs/runtime.md); "worst" is over the corners, temperatures and
-samples each row runs. Source: "extracted" is the drawn core's extraction (whole, or the critical
-deck generated from it for read and write) with the periphery schematic; "schematic" is the
-schematic throughout, as the specification asks for rows 3 and 4. Limits are the specification's;
-rows below the line are the project's own. Only SIGNOFF PASS is signed off: today's verdict is
-SIGNOFF OPEN for the macro (signoff/islant.toml), with everything not met or not built listed in
-signoff/pending, and SIGNOFF PASS for the drawn core's own configuration (signoff/islant_core.toml).
+All from the CI run of commit f7e87cd (`bash .ci/run` on a clean clone with an empty HOME; signoff's
+tables in runs/signoff-ci.md, its cost in runs/runtime.md); "worst" is over the corners,
+temperatures and samples each row runs. Source: "extracted" is the drawn core's extraction (whole,
+or the critical deck generated from it for read and write) with the periphery schematic;
+"schematic" is the schematic throughout, as the specification asks for rows 3 and 4; "model" is the
+real-number SystemVerilog model (model/islant_macro.sv) on parameters from block runs at the same
+corner; "flow" is the controller's routed layout from the kit's stock OpenROAD flow. Limits are the
+specification's; rows below the line are the project's own. Only SIGNOFF PASS is signed off: that
+CI run ended SIGNOFF PASS for the macro (signoff/islant.toml: every row met, the three faults
+caught) and for the drawn core (signoff/islant_core.toml); what the project still holds open (its
+own budgets and records, none a row of the specification) is listed in signoff/pending. The
+datasheet (docs/datasheet.md) gives the same rows with pins, timing, energy and curves.
 
 | # | row | limit | figure (worst) | where | status, source |
 |---|---|---|---|---|---|
 | 1 | read_access: CLK at the controller pin to Q at the macro pin | at most 4.0 ns | 3.22 ns (1.27 ns at ff 1.32 V -40 C) | slow_cold at 125 C | met, extracted |
 | 2 | bitline_split at sense enable, critical column | 70 to 250 mV | 122 to 214 mV | sf 1.08 V 125 C / fs 1.08 V -40 C | met, extracted |
-| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 166 to 185 mV (mean 174, sigma 4.9) | typ | met, extracted |
+| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 163 to 182 mV | typ | met, extracted |
 | 3 | read_snm | at least 130 mV | 257 mV (356 mV at typ) | fs_hot | met, schematic |
-| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 97 mV | typ at -40 and 125 C | met, schematic |
+| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 99.4 mV (wires from the extraction) | typ at -40 and 125 C | met, schematic |
 | 5 | write_readback, 10 ns cycle | 0 errors | 0 errors; window 1.96x the far cell's flip time (budget 2x: signoff/pending) | ff 1.32 V 125 C | met, extracted |
 | 6 | standby_current | at most 4 uA | 3.48 uA (target 2.5 missed) | fast_hot | met, extracted |
-| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.221 mA (2.65 pJ a cycle) | typ | met, extracted |
-| M | model_access_agreement | within 15% | not built | | signoff/pending |
+| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.221 mA (2.65 pJ a cycle: 2.52 a read, 2.78 a write) | typ | met, extracted |
+| M | model_access_agreement | within 15% | 0.36% (model 1.944 ns, transistors 1.951 ns) | typ | met, model against extracted |
 | F | function_typ, function: whole circuit with controller | 0 errors | 0 errors; unselected wordlines at most 13.6 mV | every corner | met, extracted |
-| L | ctrl_bench, ctrl_reset, ctrl_setup/hold_slow/fast, ctrl_route | | not built | | signoff/pending |
+| L | ctrl_bench: the controller around the model, 2,000 random cycles | 0 failures | 0 failures | one run | met, model |
+| L | ctrl_reset: unknown outputs after reset (power-up, mid-read, mid-write; RTL and Yosys netlist) | 0 | 0 | one run | met, Icarus |
+| L | ctrl_setup_slow, ctrl_hold_slow | slack at least 0 | 0.0055 ns, 0.127 ns | ss 1.08 V 125 C, 5% derate | met, flow |
+| L | ctrl_setup_fast, ctrl_hold_fast | slack at least 0 | 0.346 ns, 0.048 ns | ff 1.32 V -40 C, 5% derate | met, flow |
+| L | ctrl_route | 0 violations | 0 | after detailed routing | met, flow |
 | C | core_split (islant_core: drawn core, periphery loads, R14) | 70 to 250 mV | 138 to 190 mV | fast_hot / slow_cold | met, extracted |
 | S | read_access_stretch | at most 2.5 ns | 3.22 ns | slow_cold 125 C | unmet (stretch, gates nothing) |
 | S | low_supply_0v9_stretch | 0 errors | 0 errors | typ, 0.9 V | met (stretch), schematic |
+| | model_split, model_split_target: the model's split at SAE | 70 to 250 mV; 95 to 190 mV | 168 mV (transistors 174) | typ | met, model |
+| | ctrl_reset_r6: GO falls before any address bit moves; outputs 0 after reset | 0 failures | 0 | one run | met, Icarus |
+| | write_reset_order, write_reset_column: a write cut by RST_N (R6) | wordline falls first; 0 other cells change | 7.73 ns before the first address bit; 0 cells | every corner and temperature | met, extracted |
+| | ctrl_output_skew (R4): A, D, WE against GO | at most 125 ps | 40.8 ps | ff 1.32 V -40 C | met, flow |
 | | core_macro_split (R14): core bench against the critical deck | within 15% | 0.009% | typ | met, extracted |
 | | lowv_q_before_sae_fall (second review, case 2) | at least 0 ns | 1.76 ns | typ 125 C, 1.0 V | met, schematic |
 | | sense_offset_sigma, _slow (20 samples) | at most 12 mV | 10.6 mV typ, 10.7 mV ss 1.08 V -40 C | | met, schematic |
 | | untracked_share (R11) | at most 80 mV | 66.5 mV | fs 1.08 V -40 C | met, extracted |
 | | read margin (R13): least split minus 4 sigma | above 0 | 79.4 mV | sf 1.08 V 125 C | met (make margin, printed by make test), extracted split |
-| | retention_errors, retention_q_rail (standby as a mode) | 0 bits, 10% | 0 bits, Q within 0.071% of its rail | fs_hot (the other corners: runs/retention.md, schematic) | met, extracted |
+| | retention_errors, retention_q_rail (standby as a mode) | 0 bits, 10% | 0 bits, Q within 0.071% of its rail | fs_hot (the other corners: runs/retention.md, extracted) | met, extracted |
 | | retention_cells, _mismatch (hold bench, 20 samples) | 0 cells | 0 cells | every corner; fs_hot samples | met, extracted |
 
-With the core extracted the split rose (137 to 174 mV at typ, the mismatch runs' means; access
-1.92 to 1.95 ns): a drawn
-wordline carries 29 fF and RWL 52 fF against the estimates' 9.6 and 10.8, and RBL takes 2 fF from
-RWL (DESIGN_NOTES.md, "Drawing the core"). At ss 1.08 V: GO to WL 0.76 ns and SAE to Q 0.60 ns,
-over their budgets of 0.6 and 0.5 ns (DESIGN_NOTES.md, "Budget misses"). CI took about 275
-core-minutes against its budget of 200 (runs/runtime.md; signoff/pending, ci_core_minutes).
+Outside CI (records in runs/): the controller around the model, March C- over all 16 words with five
+backgrounds and 100,000 random cycles at the model's slow and fast parameters, 0 failures
+(runs/ctrl_long.md, model); the delay-chain comparison (runs/delay_chain.md: the split over the
+corners and crossings is 122 to 214 mV with the replica, 94 to 277 mV with an inverter chain sized to
+the same split at typ 25 C; extracted core); each block's shortest bench at the crossings beyond the
+five corners on the drawn core, every binding row met (runs/crossings.md, 42 runs); standby as a mode
+at the four corners that CI does not run, 0 errors (runs/retention.md, extracted). At ss 1.08 V: GO to WL 0.76 ns and SAE to Q 0.60 ns, over
+their budgets of 0.6 and 0.5 ns (DESIGN_NOTES.md, "Budget misses"). CI took about 259 core-minutes
+against its budget of 200 (runs/runtime.md; signoff/pending, ci_core_minutes).
 
 ## Area
 

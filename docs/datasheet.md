@@ -1,0 +1,366 @@
+# Islant: 16 x 16-bit self-timed SRAM macro, IHP SG13G2
+
+Datasheet. Every figure names the run that made it and its source: **extracted** (the drawn core's
+extraction, whole or as the critical deck generated from it, with the periphery schematic and its
+estimated wire loads), **schematic** (schematic throughout, as the specification asks for rows 3 and
+4), or **model** (the real-number SystemVerilog model). "CI" is `bash .ci/run` on a clean clone of
+commit f7e87cd (runs/signoff-ci.md). The periphery is not drawn: no figure here is of a fully extracted
+macro.
+
+## What it is, and for whom
+
+Islant is a 256-bit single-port SRAM (16 words of 16 bits) for the scratch registers beside an
+inference accelerator's multiply-accumulate lanes, where such tiles use flip-flop banks today. One
+supply of 1.08 to 1.32 V, -40 to 125 C, sg13_lv devices only. It reads within 4 ns of the clock
+edge at the worst corner, after extraction, and its cycle is self-timed: a replica column of
+forced-discharge cells fires sense enable, so the bitline split at sense enable follows the cells'
+own current over process, supply and temperature, and the same edge ends the cycle. It is
+delivered as two views that an integrator places side by side:
+
+- islant_ctrl: the controller, SystemVerilog (rtl/islant_ctrl.sv), synthesised onto the kit's
+  sg13g2 standard cells; it latches address, data and write enable and launches GO on the clock.
+- islant_macro: the memory, transistor level (cells/*.sp), its core drawn (layout/core.py).
+
+## Pins
+
+| pin | view | direction | function |
+|---|---|---|---|
+| CLK | islant_ctrl | in | clock; every operation starts on its rising edge |
+| RST_N | islant_ctrl | in | reset, active low: clears GO at once; clears A, D and WE at a rising CLK edge while low |
+| ME | islant_ctrl | in | memory enable, sampled at the rising CLK edge: 1 starts a cycle, 0 leaves the macro idle (standby) |
+| WE_I | islant_ctrl | in | write enable, sampled with ME: 1 write, 0 read |
+| A_I[3:0] | islant_ctrl | in | word address, sampled with ME |
+| D_I[15:0] | islant_ctrl | in | write data, sampled with ME |
+| A[3:0], D[15:0], WE, GO | ctrl to macro | | the latched address, data, write enable and the cycle pulse |
+| DONE | macro to ctrl | | end of cycle from the replica column; clears GO |
+| Q[15:0] | islant_macro | out | read data; holds the last word read through writes, idle cycles and standby |
+| VDD, VSS | both | supply | macro and controller take VDD from separate sources at the same voltage in the benches |
+
+Operation (at a rising CLK edge, RST_N high):
+
+| ME | WE_I | operation |
+|---|---|---|
+| 0 | x | none: the macro stays idle (standby), Q holds |
+| 1 | 0 | read word A_I: Q = memory[A_I] within the access time |
+| 1 | 1 | write D_I into word A_I; Q holds |
+
+Reset: hold RST_N low over at least one rising CLK edge with CLK running. GO falls at once (a cycle
+in flight ends early, its wordline closes no later than its own DONE would have closed it), and A,
+D and WE clear to 0 at the edge (design review R6: an address bit never moves under an open
+wordline). After that edge every controller output is 0, from power-up too (row ctrl_reset).
+
+Timing diagram (a read of word a1, then a write of d2 into word a2):
+
+```
+CLK      __/‾‾‾‾‾‾‾\_______/‾‾‾‾‾‾‾\_______/‾‾‾‾‾‾
+ME_I/WE  ==X read a1 X=================X write a2 X==     sampled at the rising edge: setup, hold
+A_I,D_I  ==X   a1    X=================X  a2,d2   X==
+GO       ____/‾‾‾‾‾‾\_________________/‾‾‾‾‾‾‾‾‾‾‾‾\__  set by CLK, cleared by DONE
+WL[a]    ______/‾‾‾‾\___________________/‾‾‾‾‾‾‾‾‾\___  opens after decode; closes after GO falls
+SAE      __________/‾‾\____________________________  fires at the replica's trip (reads only)
+DONE     __________/‾‾‾‾\_____________________/‾‾‾‾\__  rises at the trip (writes: after the extension)
+Q        ==========X memory[a1] ==========================  holds through the write
+             |<- t_access ->|
+```
+
+## Timing
+
+Read access, CLK at the controller pin to the slower Q edge at the macro pin, each Q loading a
+flip-flop's D pin and 20 fF (bench read, critical deck from the extraction, nominal devices, CI;
+this table and the write table below are printed by benches/datasheet_tables.py from the CI run's
+folders, build/signoff/islant/spec):
+
+| corner | temperature | CLK-GO (ns) | GO-WL (ns) | WL-SAE (ns) | SAE-Q (ns) | access (ns) | split (mV) |
+|---|---|---|---|---|---|---|---|
+| tt 1.20 V | -40 C | 0.227 | 0.476 | 0.767 | 0.353 | 1.822 | 190.5 |
+| tt 1.20 V | 125 C | 0.236 | 0.505 | 1.076 | 0.360 | 2.176 | 145.7 |
+| ss 1.08 V | -40 C | 0.367 | 0.755 | 1.138 | 0.598 | 2.859 | 189.4 |
+| ss 1.08 V | 125 C | 0.361 | 0.761 | 1.517 | 0.584 | 3.223 | 147.6 |
+| ff 1.32 V | -40 C | 0.151 | 0.328 | 0.567 | 0.226 | 1.272 | 186.2 |
+| ff 1.32 V | 125 C | 0.164 | 0.363 | 0.814 | 0.243 | 1.585 | 137.8 |
+| sf 1.08 V | -40 C | 0.279 | 0.604 | 0.920 | 0.453 | 2.257 | 164.0 |
+| sf 1.08 V | 125 C | 0.275 | 0.603 | 1.225 | 0.441 | 2.544 | 122.3 |
+| fs 1.08 V | -40 C | 0.304 | 0.624 | 0.927 | 0.474 | 2.329 | 213.9 |
+| fs 1.08 V | 125 C | 0.299 | 0.630 | 1.269 | 0.455 | 2.652 | 156.9 |
+
+Write (bench write: the far cell; window = the time its wordline and WEN are both high, flip = its
+storage nodes crossing; CI, extracted): 0 errors at every corner and temperature in a 10 ns cycle.
+
+| corner | temperature | window (ns) | flip (ns) | window / flip |
+|---|---|---|---|---|
+| tt 1.20 V | -40 C | 3.62 | 1.17 | 3.10 |
+| tt 1.20 V | 125 C | 5.10 | 2.19 | 2.32 |
+| ss 1.08 V | -40 C | 5.13 | 1.51 | 3.40 |
+| ss 1.08 V | 125 C | 6.87 | 2.52 | 2.73 |
+| ff 1.32 V | -40 C | 2.79 | 1.02 | 2.75 |
+| ff 1.32 V | 125 C | 4.07 | 2.08 | 1.96 |
+| sf 1.08 V | -40 C | 4.35 | 1.46 | 2.98 |
+| sf 1.08 V | 125 C | 5.88 | 2.59 | 2.27 |
+| fs 1.08 V | -40 C | 4.29 | 1.17 | 3.66 |
+| fs 1.08 V | 125 C | 5.87 | 2.14 | 2.74 |
+
+The window is at least twice the flip time everywhere but at ff 1.32 V 125 C, where it is
+1.96 times (the architecture's budget is 2: signoff/pending, write_window_budget).
+
+Setup, hold and cycle at the controller's pins:
+
+At the controller's input pins, from the flow's static timing of the routed controller in CI (bench
+flow: OpenSTA on the routed design with its extracted parasitics, one Liberty corner at a time, 5%
+derate; build/flow/sta_slow.log and sta_fast.log, sections "input"), against the SDC's input delays
+(at most 0.2 of the period after the edge, none before it) and its clock of 9.51 ns. Setup is the
+time an input must be settled before the rising CLK edge, T - (0.2 T + slack of its worst late
+path); hold is how long after the edge it must stay, - (slack of its worst early path) with the
+input changing at the edge:
+
+| input | setup, slow (ss 1.08 V 125 C) | setup, fast (ff 1.32 V -40 C) | hold |
+|---|---|---|---|
+| ME | 1.76 ns | 0.74 ns | none: it may change at the edge (least margin 0.27 ns, fast) |
+| WE_I | 0.90 ns | 0.36 ns | none (0.27 ns) |
+| A_I[3:0] | 0.92 ns | 0.37 ns | none (0.26 ns) |
+| D_I[15:0] | 0.93 ns | 0.37 ns | none (0.26 ns) |
+| RST_N (recovery and removal at GO's clear) | 0.46 ns | 0.18 ns | none (0.14 ns) |
+
+ME's setup is the longest: it selects the load of all 22 flops through buffers, and the flow's hold
+repair put delay cells in the input paths (the SDC lets inputs change at the edge). These are the
+laid-out controller's figures; the transistor benches run Yosys's netlist without the flow's
+buffers, delay cells or clock tree.
+
+Clock to GO at the controller's pin: 0.15 to 0.37 ns in the transistor benches (bench read, CI;
+R15's budget 0.6 ns), 0.595 ns in the routed controller at the slow corner with the 5% derate
+(its clock tree; flow, CI).
+
+Minimum cycle: 9.51 ns at ss 1.08 V 125 C, set by the write: CLK to DONE's fall 9.20 ns in the
+write bench's write cycle, then GO low for at least 0.31 ns (islant_timing); a read cycle there needs
+5.14 ns (CLK to DONE's fall 4.83 ns); from the write bench's waveforms of the CI run of ed37e4d
+(extracted core), derived in flow/islant_ctrl.sdc, which clocks the flow at this period. At typ the
+model gives 5.09 ns for a write and 2.43 ns for a read (model at its typ parameters, runs/ctrl_long.md).
+The 10 ns cycle of rows 5 and 7 (100 MHz) is longer than that at every corner.
+
+## Standby and wake-up
+
+ME low (or no clock) leaves GO low: the wordlines stay low, the bitlines precharged, and the array's
+ground (VSSA) rises to a retention level set by a footer and clamp (islant_footer), both following
+PRE_N, so the macro is in standby whenever it is idle, with no pin. Standby current (array and
+periphery, from a transient after a known state):
+
+| corner | current | source, run |
+|---|---|---|
+| ff 1.32 V 125 C (row 6) | 3.48 uA (limit 4) | extracted; CI |
+| tt 1.20 V 25 C | 0.037 uA | extracted; `signoff sim signoff/islant.toml standby --corner typ`, runs/datasheet_runs.md |
+
+Wake-up: none. The first read after a standby hold reads right at its own sampling edge (bench
+retention: every word read back after a hold at the retention level; wake_cycles = 1, the first
+cycle; 0 errors at fs_hot in CI and at the other four corners in runs/retention.md, both
+extracted). Q stays within 0.1% of VDD of its rail through standby (row retention_q_rail).
+
+## Energy
+
+| operation | energy | source, run |
+|---|---|---|
+| a read (100 MHz, typ) | 2.52 pJ | extracted; bench power, CI (the read cycles of the window) |
+| a write (100 MHz, typ) | 2.78 pJ | extracted; bench power, CI (the write cycles) |
+| reads and writes alternating, 100 MHz, typ (row 7) | 2.65 pJ a cycle, 0.221 mA (limit 0.5 mA) | extracted; CI |
+| idle, per 10 ns at typ | 0.45 fJ (0.037 uA at 1.2 V) | extracted; runs/datasheet_runs.md |
+| idle at ff 1.32 V 125 C, per 10 ns | 46 fJ | extracted; CI (row 6) |
+
+The controller's own supply is not in these figures (the architecture's loads and sources).
+
+## The rows of the specification
+
+Every row of the specification (locked), then the project's own rows, from the CI run of f7e87cd
+(signoff's table, build/signoff/islant/spec/table.md; "where" is the corner, temperature, supply or
+sample of the worst figure; rows ctrl_* and flow rows run once, shown at typ by signoff).
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| read_access: read access, clock edge at the controller to data at the macro's output, at every corner and both ends of the temperature range, with the core extracted | at most 4 ns | 3.2234 ns (1.2721 to 3.2234) | slow_cold temp=125 | extracted core, schematic periphery |
+| bitline_split: bitline split at sense enable on the critical column, at every corner and both ends of the temperature range, with the core extracted | at least 70, at most 250 mV | 213.86 mV (122.28 to 213.86) | fs_hot temp=-40 | extracted core, schematic periphery |
+| bitline_split_mismatch: bitline split at sense enable over 20 fixed-seed mismatch runs of one read at typical, with the core extracted | at least 70, at most 250 mV | 181.73 mV (162.86 to 181.73) | typ sample 19 | extracted core, schematic periphery |
+| read_snm: read static noise margin of the cell, at every corner, schematic | at least 130 mV | 257.39 mV (257.39 to 355.65) | fs_hot | schematic |
+| low_supply_checkerboard: a checkerboard and its inverse read back on the critical row and column, in all 20 mismatch runs, schematic | at most 0 bits | 0 bits | typ temp=-40 vdd=1.0 sample 1 | schematic |
+| write_readback: writes within a 10 ns cycle complete and read back, at every corner and both ends of the temperature range, with the core extracted | at most 0 bits | 0 bits | typ temp=-40 | extracted core, schematic periphery |
+| standby_current: standby current of array and periphery, from a transient, schematic | at most 4 uA | 3.4816 uA | fast_hot | extracted core, schematic periphery |
+| supply_current: macro supply current without the controller, alternating reads and writes at 100 MHz, with the core extracted | at most 0.5 mA | 0.22124 mA | typ | extracted core, schematic periphery |
+| model_access_agreement: the real-number model's access time against the transistors', from block runs at the same corner | at most 15 % | 0.36062 % | typ | model against the extracted core (schematic periphery) |
+| function_typ: the whole circuit writes and reads a pattern at typical | at most 0 bits | 0 bits | typ | extracted core, schematic periphery |
+| function: the whole circuit writes and reads a pattern at every corner | at most 0 bits | 0 bits | typ | extracted core, schematic periphery |
+| ctrl_bench: failed checks of the self-checking bench around the model | at most 0 | 0 | typ | model and the controller's RTL (Icarus) |
+| ctrl_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0 | typ | the controller's RTL and Yosys netlist, model (Icarus) |
+| ctrl_setup_slow: worst setup slack at the slow corner, 5% derate | at least 0 ns | 0.0055 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| ctrl_hold_slow: worst hold slack at the slow corner, 5% derate | at least 0 ns | 0.1265 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| ctrl_setup_fast: worst setup slack at the fast corner, 5% derate | at least 0 ns | 0.346 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| ctrl_hold_fast: worst hold slack at the fast corner, 5% derate | at least 0 ns | 0.0484 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| ctrl_route: violations left after detailed routing | at most 0 | 0 | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| read_access_stretch: stretch: read access within 2.5 ns at every corner and both ends of the temperature range | at most 2.5 ns | 3.2234 ns (1.2721 to 3.2234) | slow_cold temp=125 | extracted core, schematic periphery |
+| low_supply_0v9_stretch: stretch: correct reads on the critical row and column at 0.9 V, typical | at most 0 bits | 0 bits | typ vdd=0.9 | schematic |
+| core_split (islant_core): the split on the drawn core alone, its bitlines loaded by the macro's periphery | at least 70, at most 250 mV | 189.55 mV (138.25 to 189.55) | slow_cold | extracted core, schematic periphery |
+
+The project's own rows:
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| lowv_q_before_sae_fall: each Q edge comes before the self-timed loop ends its SAE pulse, in all 20 mismatch runs at 1.0 V | at least 0 ns | 1.7585 ns (1.7585 to 1.9465) | typ temp=125 vdd=1.0 sample 5 | schematic |
+| sense_offset_sigma: the sense amplifier's input offset, sigma over 20 fixed-seed mismatch runs at typical, schematic | at most 12 mV | 10.58 mV | typ, sigma of 20 samples | schematic |
+| sense_offset_sigma_slow: the sense amplifier's input offset, sigma over the same 20 mismatch runs at ss 1.08 V -40 C, schematic | at most 12 mV | 10.719 mV | slow_cold, sigma of 20 samples | schematic |
+| sense_offset_each: each sample's sense offset within the read margin's 4-sigma reserve, 20 fixed-seed mismatch runs at typical, schematic | at least -48, at most 48 mV | -21.375 mV (-21.375 to 16.375) | typ sample 18 | schematic |
+| sense_offset_nominal: the sense amplifier's systematic offset (nominal devices) at every corner, schematic | at least -5, at most 5 mV | 0.125 mV | typ | schematic |
+| untracked_share: the split's untracked share (R11) on the critical column, at every corner and both ends of the temperature range, schematic | at most 80 mV | 66.471 mV (16.227 to 66.471) | fs_hot temp=-40 | extracted core, schematic periphery |
+| retention_errors: every bit of every word read back right after a standby hold at the array's retention level, schematic | at most 0 bits | 0 bits | fs_hot | extracted core, schematic periphery |
+| retention_q_rail: Q within 10% of VDD of its rail through the standby hold (R20), schematic | at most 10 % of VDD | 0.070527 % of VDD | fs_hot | extracted core, schematic periphery |
+| retention_cells: every cell holds its data at the array's retention level and through its wake, at every corner, schematic | at most 0 cells | 0 cells | typ | extracted core, schematic periphery |
+| retention_cells_mismatch: every cell holds its data at the retention level and through its wake, in all 20 mismatch samples at fs_hot, schematic | at most 0 cells | 0 cells | fs_hot sample 1 | extracted core, schematic periphery |
+| ctrl_reset_r6: R6 in the Icarus reset test (RTL and Yosys netlist, real-number model): GO falls before any address bit moves, outputs cleared to 0, the controller works after reset | at most 0 | 0 | typ | the controller's RTL and Yosys netlist, model (Icarus) |
+| write_reset_order: R6: in a write cut by reset, row 15's wordline falls before the first address bit moves, at every corner and both ends of the temperature range, critical deck from the extracted core | at least 0 ns | 7.7263 ns (7.7263 to 8.1707) | slow_cold temp=125 | extracted core, schematic periphery |
+| write_reset_column: R6: no cell of the critical column but the cut write's own changes over the write bench's run, at every corner and both ends of the temperature range, critical deck from the extracted core | at most 0 cells | 0 cells | typ temp=-40 | extracted core, schematic periphery |
+| ctrl_output_skew: R4: largest skew of A, D and WE (each bit, both edges) against GO's rise at the controller's outputs, fast corner (ff 1.32 V -40 C), 5% derate, routed design with extracted parasitics | at most 125 ps | 40.8 ps | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| model_split: the real-number model's split at SAE, from its equation on parameters from block runs at typical (model, Icarus) | at least 70, at most 250 mV | 168.14 mV | typ | model (block runs on the extracted core) |
+| model_split_target: the real-number model's split at SAE inside the architecture's target band, on parameters from block runs at typical (model, Icarus) | at least 95, at most 190 mV | 168.14 mV | typ | model (block runs on the extracted core) |
+| core_macro_split (islant_core, R14): the core bench's split against the critical deck's | at most 15 % | 0.0091 % | typ | extracted core |
+
+## Area
+
+| what | size | area |
+|---|---|---|
+| the cell (islant_bitcell, drawn once, mirrored) | 3.11 x 4.01 um | 12.47 um2 |
+| islant_core: 256 cells, the replica column, the dummy row and four tie rows | 55.29 x 72.75 um | 4,022 um2 (15.7 um2 a bit) |
+| the flip-flop bank it replaces: 256 sg13g2_dfrbpq_1 (12.96 x 3.78 um each, the kit's LEF), cells alone | | 12,541 um2 |
+
+The drawn core is 0.32 of the flip-flops' own area (signoff's islant_core.area_um2, CI), before the
+bank's read multiplexers; the periphery (sense amplifiers, write drivers, decoder, timing, footer,
+the replica's logic) and the controller are not drawn, so the macro's whole area is not known.
+
+## Curves
+
+Drawn by `make datasheet-plots` (benches/datasheet_plots.py) from the CI run's values
+(build/signoff/islant/spec/values.csv) and runs/delay_chain.csv.
+
+![read access and split against temperature](datasheet_access_split.png)
+
+Read access and the split at sense enable at -40 and 125 C at each corner (rows read_access and
+bitline_split, CI, extracted). The split stays inside 70 to 250 mV at every point because it is set
+by the replica's trip, which moves with the cell current.
+
+![the split over mismatch](datasheet_split_mismatch.png)
+
+The split in 20 fixed-seed mismatch samples of one read at typ (row bitline_split_mismatch, CI,
+extracted).
+
+## Replica timing against a delay chain
+
+The question the specification asks: how does the timing differ from a delay-chain design, and
+why? Measured (`make delay-chain`, delay_chain/run.py, runs/delay_chain.md, run of 2026-12-26 10:19 UTC, on the tree of commit f7e87cd):
+the same critical read (benches/read.sp on the critical deck from the extraction, nominal devices)
+on two designs that differ only in what fires sense enable. In Islant the trip inverter watches RBL,
+which K_REP = 8 forced cells pull down; in the chain design the trip node is driven by a chain of 8
+of the kit's sg13g2_inv_1 (fan-out 4, three of them fan-out 5), started by the same far end of the
+replica wordline, and sized at typ 25 C to give the replica's split there (174.4 mV against
+173.6). Everything after the trip (SAE driver, DONE, the write extension, precharge) is the
+product's own in both.
+
+| | replica (Islant) | delay chain |
+|---|---|---|
+| split at SAE, least to most over the corners, both temperatures and the crossings | 122 to 214 mV | 94 to 277 mV (over 250 at fs 1.08 V -40 C) |
+| its spread | 92 mV | 183 mV, twice the replica's |
+| read access, least to most | 1.27 to 3.22 ns | 1.30 to 3.09 ns |
+| bits wrong | 0 at every point (nominal devices) | 0 at every point (nominal devices) |
+
+Why: the split is the critical bitline's slew (cell current over bitline capacitance) times the time
+from the wordline to sense enable. The replica's time is RBL's fall under K_REP cells of the same
+kind as the read cell, so it stretches when the cell is weak and shrinks when it is strong, and the
+split holds near (VDD - V_trip) C_RBL / (K_REP C_BL) whatever the cell current (the architecture's
+equation; the model, below, carries it). The chain's time is set by the kit's logic transistors,
+short-channel devices whose speed moves otherwise than the cell's long access device. Across
+temperature the chain's WL-to-SAE barely moves (0.866 to 0.911 ns at typ, -40 to 125 C) while the
+replica's, which follows the cell current, grows with it (0.767 to 1.076 ns), so the chain's split
+falls from cold to hot (224.7 to 113.6 mV at typ, against the replica's 190.5 to 145.7 mV). Across
+process it follows the PMOS as much as the NMOS, so fs (fast NMOS in the cells, slow PMOS in the
+chain) gives it the largest split (277 mV at -40 C, over the 250 mV limit) and ff hot the least
+(94 mV at ff 1.32 V 125 C with the wires at wcs, 95 mV with them typical).
+
+So a chain cannot be sized to hold row 2 here: sized at typ it leaves 250 mV at fs -40 C; shortened
+until it does, its hot corners fall further towards 70 mV, and lengthened for the hot corners its
+cold split rises further. Where it keeps a split, it pays in time: at the cold corners it waits
+longer than the cell needs (access 3.09 against 2.86 ns at ss 1.08 V -40 C, 2.53 against 2.33 ns at
+fs -40 C), and at the hot ones it fires before the cell has moved the bitline as far (faster, 3.08
+against 3.22 ns at ss 125 C, on a split of 128 against 148 mV). In this process the margin is lost
+hot and the time wasted cold, the other way round in temperature from the specification's account
+of an earlier delay-chain design ("lost read margin when slow and cold"): with the 3 um access device
+(R11) the cell's current falls with temperature faster than the logic's speed does. The replica's
+access still spreads with the corners (every transistor of the path slows), but its split stays
+inside the limits at every point, with 28 mV more than the chain's at its least (122 against 94 mV,
+before mismatch and the sense margin of 42 mV).
+
+The kit's own delay-chain macro of the same word width, RM_IHPSG13_1P_256x16_c2_bm_bist (the kit's
+sg13g2_sram datasheet of that name, sections "Timing Characteristics", "Power Characteristics" and the
+header), for scale, not like for like: 256 words of 16 bits (16 times Islant's 256 bits) with a
+column multiplexer of 2, in 28,127 um2 (6.9 um2 a bit, the foundry's own cell and SRAM rules;
+Islant's drawn core is 15.7 um2 a bit on the kit's logic rules, periphery not drawn); clock to data
+out 5.06 ns (rising) at 1.08 V 125 C, 3.02 ns at 1.20 V 25 C and 1.86 ns at 1.32 V -55 C, from its
+Liberty characterisation; leakage 326.6 nW at 1.08 V 125 C and 49.5 nW at 1.20 V 25 C; 20.31 uW/MHz
+(about 20 pJ an access) at 1.20 V 25 C. Islant's figures at the nearest points: access 3.22 ns at
+ss 1.08 V 125 C and 1.82 to 2.18 ns at typ (-40 / 125 C); standby 0.037 uA at typ (45 nW); 2.5 to
+2.8 pJ an access at typ. Its bitlines hold 16 cells against the kit macro's much longer columns, and
+its decoder four address bits against eight, so most of the difference in access and energy is size,
+not timing style; the comparison of timing styles is the measured one above.
+
+![replica against delay chain](datasheet_delay_chain.png)
+
+## Model
+
+model/islant_macro.sv (module islant_macro_model) is a real-number SystemVerilog model of the macro at
+its pins (A, D, WE, GO in; DONE, Q out) that carries the architecture's equations:
+
+    t_rbl      = (VDD - V_trip) C_RBL / (K_REP I_rep)
+    t_WL-SAE   = T_WL_RWL + t_rbl + t_u
+    split      = (VDD - V_trip) C_RBL / (K_REP C_BL) I_cell / I_rep + (I_cell / C_BL) t_u
+                 + (I_cell / C_BL) T_WL_RWL        (the bitline's head start while RWL lags WL)
+    access     = CLK-GO + GO-WL + t_WL-SAE + SAE-Q
+    Q          = X if split < the sense margin (4 sigma of the latch's offset)
+    word       = X if the write window < the far cell's flip time
+
+Its parameters come from block runs at a corner (model/bench.py, model/decks/: the controller's GO
+path, the wordline and the replica column with its logic in a read and in a write, the bitline and
+RBL capacitances, the critical column's read current, the sense amplifiers), through signoff's
+header and netlist, with the core extracted. Bench model (CI, typ) prints the model's access and
+split from an Icarus read and the transistors' read on the critical deck at the same corner:
+
+| at typ (tt 1.20 V 25 C) | model (Icarus, block-run parameters) | transistors (read bench's deck, extracted core) |
+|---|---|---|
+| CLK to GO (ns) | 0.231 | 0.231 |
+| GO to WL (ns) | 0.487 | 0.485 |
+| WL to SAE (ns) | 0.879 | 0.878 |
+| SAE to Q (ns) | 0.347 | 0.357 |
+| read access (ns) | 1.944 | 1.951 |
+| split at SAE (mV) | 168.1 | 173.6 |
+
+Row model_access_agreement: 0.36% apart (limit 15%, target 5%); the split 3.1% apart (the model
+leaves out the latch's kickback onto the bitlines as SAE rises). The parameters at typ: T_GO_WL
+0.487 ns, T_WL_RWL 0.027 ns, V_trip 412 mV, C_RBL 19.7 fF, K_REP 8, I_rep 2.85 uA, C_BL 24.7 fF,
+I_cell 4.72 uA, t_u 0.171 ns, T_SAE_Q 0.347 ns, sense margin 42.4 mV (4 sigma of the sense bench's
+offset, a recorded figure, not a block run), write flip 1.39 ns, GO to DONE in a write 3.99 ns, DONE
+falling 1.10 ns after GO; standby current 3.48 uA is row 6's recorded figure, not a block run
+(bench model's command.log, CI). With K_REP halved (the replica-ratio fault, run by CI on its planted copy: the schematic and the
+drawn replica column, make layout crit) the model's split at typ is 229 mV and its access 2.17 ns,
+still 0.44% from that copy's transistors: out of the
+architecture's 95 to 190 mV band (row model_split_target), though still inside the locked 70 to
+250 mV, since part of RBL's fall (RWL's rise, each forced cell's charge step) does not scale with
+K_REP.
+
+The controller's bench (bench ctrl, CI) runs rtl/islant_ctrl.sv around this model: 2,000 random
+cycles of reads, writes, idle edges and ME low, every read checked at the next edge, DONE's
+handshake checked (row ctrl_bench, 0 failures), then the reset test on the RTL and on the
+Yosys netlist (row ctrl_reset, 0 unknown outputs). Longer records use the model at its
+slow and fast parameters: March C- over all 16 words with five backgrounds, and 100,000 random
+cycles, 0 failures (runs/ctrl_long.md, model).
+
+## What is not in this datasheet
+
+- A drawn and extracted periphery: every figure here has the periphery schematic with estimated
+  wire loads; the macro's whole area is not known.
+- Mismatch at the crossings: runs/crossings.md holds each block's shortest bench beyond the five
+  corners on the drawn core (make crossings, nominal devices): every binding row met at every
+  crossing, the access stretch missed as at the corners.
+- The controller as laid out in the transistor benches: they run Yosys's netlist without its clock
+  tree; the flow's CLK-to-GO at the slow corner is 0.595 ns against the benches' 0.36 ns, so a
+  placed controller adds about 0.23 ns to the read access (3.22 ns worst; limit 4).
+- The items open in signoff/pending, each with its reason.
