@@ -54,7 +54,7 @@ docs/datasheet.md, says what the macro does and how its timing differs from a de
 
 ## Results
 
-All from the CI run of commit f7e87cd (`bash .ci/run` on a clean clone with an empty HOME; signoff's
+All from the CI run of commit d02a587 (`bash .ci/run` on a clean clone with an empty HOME; signoff's
 tables in runs/signoff-ci.md, its cost in runs/runtime.md); "worst" is over the corners,
 temperatures and samples each row runs. Source: "extracted" is the drawn core's extraction (whole,
 or the critical deck generated from it for read and write) with the periphery schematic;
@@ -73,7 +73,7 @@ datasheet (docs/datasheet.md) gives the same rows with pins, timing, energy and 
 | 2 | bitline_split at sense enable, critical column | 70 to 250 mV | 122 to 214 mV | sf 1.08 V 125 C / fs 1.08 V -40 C | met, extracted |
 | 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 163 to 182 mV | typ | met, extracted |
 | 3 | read_snm | at least 130 mV | 257 mV (356 mV at typ) | fs_hot | met, schematic |
-| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 99.4 mV (wires from the extraction) | typ at -40 and 125 C | met, schematic |
+| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 99.4 mV | typ at -40 and 125 C | met, schematic |
 | 5 | write_readback, 10 ns cycle | 0 errors | 0 errors; window 1.96x the far cell's flip time (budget 2x: signoff/pending) | ff 1.32 V 125 C | met, extracted |
 | 6 | standby_current | at most 4 uA | 3.48 uA (target 2.5 missed) | fast_hot | met, extracted |
 | 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.221 mA (2.65 pJ a cycle: 2.52 a read, 2.78 a write) | typ | met, extracted |
@@ -92,7 +92,7 @@ datasheet (docs/datasheet.md) gives the same rows with pins, timing, energy and 
 | | write_reset_order, write_reset_column: a write cut by RST_N (R6) | wordline falls first; 0 other cells change | 7.73 ns before the first address bit; 0 cells | every corner and temperature | met, extracted |
 | | ctrl_output_skew (R4): A, D, WE against GO | at most 125 ps | 40.8 ps | ff 1.32 V -40 C | met, flow |
 | | core_macro_split (R14): core bench against the critical deck | within 15% | 0.009% | typ | met, extracted |
-| | lowv_q_before_sae_fall (second review, case 2) | at least 0 ns | 1.76 ns | typ 125 C, 1.0 V | met, schematic |
+| | lowv_q_before_sae_fall (second review, case 2) | at least 0 ns | 1.78 ns | typ 125 C, 1.0 V | met, schematic |
 | | sense_offset_sigma, _slow (20 samples) | at most 12 mV | 10.6 mV typ, 10.7 mV ss 1.08 V -40 C | | met, schematic |
 | | untracked_share (R11) | at most 80 mV | 66.5 mV | fs 1.08 V -40 C | met, extracted |
 | | read margin (R13): least split minus 4 sigma | above 0 | 79.4 mV | sf 1.08 V 125 C | met (make margin, printed by make test), extracted split |
@@ -106,7 +106,7 @@ corners and crossings is 122 to 214 mV with the replica, 94 to 277 mV with an in
 the same split at typ 25 C; extracted core); each block's shortest bench at the crossings beyond the
 five corners on the drawn core, every binding row met (runs/crossings.md, 42 runs); standby as a mode
 at the four corners that CI does not run, 0 errors (runs/retention.md, extracted). At ss 1.08 V: GO to WL 0.76 ns and SAE to Q 0.60 ns, over
-their budgets of 0.6 and 0.5 ns (DESIGN_NOTES.md, "Budget misses"). CI took about 259 core-minutes
+their budgets of 0.6 and 0.5 ns (DESIGN_NOTES.md, "Budget misses"). CI took about 275 core-minutes
 against its budget of 200 (runs/runtime.md; signoff/pending, ci_core_minutes).
 
 ## Area

@@ -4,7 +4,7 @@ Datasheet. Every figure names the run that made it and its source: **extracted**
 extraction, whole or as the critical deck generated from it, with the periphery schematic and its
 estimated wire loads), **schematic** (schematic throughout, as the specification asks for rows 3 and
 4), or **model** (the real-number SystemVerilog model). "CI" is `bash .ci/run` on a clean clone of
-commit f7e87cd (runs/signoff-ci.md). The periphery is not drawn: no figure here is of a fully extracted
+commit d02a587 (runs/signoff-ci.md). The periphery is not drawn: no figure here is of a fully extracted
 macro.
 
 ## What it is, and for whom
@@ -167,11 +167,11 @@ The controller's own supply is not in these figures (the architecture's loads an
 
 ## The rows of the specification
 
-Every row of the specification (locked), then the project's own rows, from the CI run of f7e87cd
+Every row of the specification (locked), then the project's own rows, from the CI run of d02a587
 (signoff's table, build/signoff/islant/spec/table.md; "where" is the corner, temperature, supply or
 sample of the worst figure; rows ctrl_* and flow rows run once, shown at typ by signoff).
 
-| row | limit | worst | where | source |
+| row | limit | worst (least to greatest) | where | source |
 |---|---|---|---|---|
 | read_access: read access, clock edge at the controller to data at the macro's output, at every corner and both ends of the temperature range, with the core extracted | at most 4 ns | 3.2234 ns (1.2721 to 3.2234) | slow_cold temp=125 | extracted core, schematic periphery |
 | bitline_split: bitline split at sense enable on the critical column, at every corner and both ends of the temperature range, with the core extracted | at least 70, at most 250 mV | 213.86 mV (122.28 to 213.86) | fs_hot temp=-40 | extracted core, schematic periphery |
@@ -197,9 +197,9 @@ sample of the worst figure; rows ctrl_* and flow rows run once, shown at typ by 
 
 The project's own rows:
 
-| row | limit | worst | where | source |
+| row | limit | worst (least to greatest) | where | source |
 |---|---|---|---|---|
-| lowv_q_before_sae_fall: each Q edge comes before the self-timed loop ends its SAE pulse, in all 20 mismatch runs at 1.0 V | at least 0 ns | 1.7585 ns (1.7585 to 1.9465) | typ temp=125 vdd=1.0 sample 5 | schematic |
+| lowv_q_before_sae_fall: each Q edge comes before the self-timed loop ends its SAE pulse, in all 20 mismatch runs at 1.0 V | at least 0 ns | 1.7839 ns (1.7839 to 1.9638) | typ temp=125 vdd=1.0 sample 5 | schematic |
 | sense_offset_sigma: the sense amplifier's input offset, sigma over 20 fixed-seed mismatch runs at typical, schematic | at most 12 mV | 10.58 mV | typ, sigma of 20 samples | schematic |
 | sense_offset_sigma_slow: the sense amplifier's input offset, sigma over the same 20 mismatch runs at ss 1.08 V -40 C, schematic | at most 12 mV | 10.719 mV | slow_cold, sigma of 20 samples | schematic |
 | sense_offset_each: each sample's sense offset within the read margin's 4-sigma reserve, 20 fixed-seed mismatch runs at typical, schematic | at least -48, at most 48 mV | -21.375 mV (-21.375 to 16.375) | typ sample 18 | schematic |
@@ -215,7 +215,7 @@ The project's own rows:
 | ctrl_output_skew: R4: largest skew of A, D and WE (each bit, both edges) against GO's rise at the controller's outputs, fast corner (ff 1.32 V -40 C), 5% derate, routed design with extracted parasitics | at most 125 ps | 40.8 ps | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
 | model_split: the real-number model's split at SAE, from its equation on parameters from block runs at typical (model, Icarus) | at least 70, at most 250 mV | 168.14 mV | typ | model (block runs on the extracted core) |
 | model_split_target: the real-number model's split at SAE inside the architecture's target band, on parameters from block runs at typical (model, Icarus) | at least 95, at most 190 mV | 168.14 mV | typ | model (block runs on the extracted core) |
-| core_macro_split (islant_core, R14): the core bench's split against the critical deck's | at most 15 % | 0.0091 % | typ | extracted core |
+| core_macro_split (islant_core, R14): the core bench's split against the critical deck's | core.split_mv - core.crit_split_mv\ at most 15 | / core.crit_split_mv: the drawn core's critical-column split against the critical deck's at most 15 | 0.0091172 | extracted core |
 
 ## Area
 

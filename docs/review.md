@@ -72,10 +72,10 @@ and controller schematic. "CI" is the CI run recorded in runs/signoff-ci.md.
 
 | # | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| R4 | address against WLEN across the controller boundary | WLEN's rise delayed by a copy of the worst predecode path plus 125 ps for the controller's output skew (islant_timing); the flow's SDC lets A, D and WE trail GO by at most that margin and never lead the edge | bench flow prints flow.output_skew_ps, the largest skew of A, D and WE (each bit, both edges) against GO's rise at the fast corner (row ctrl_output_skew, at most 125 ps); bench rw's highest unselected wordline | in CI (f7e87cd): output skew 40.8 ps at the fast corner (limit 125); rw: 0 errors and the highest unselected wordline at most 13.6 mV (fast_hot) at every corner |
-| R6 | reset in mid-cycle moves the address; and (this issue) A, D and WE unknown after a power-up reset, since they had no reset | RST_N clears GO at once; A, D and WE clear to 0 synchronously, at a CLK edge while RST_N is low, so only once GO is low and the wordline closed as at a normal cycle's end (rtl/islant_ctrl.sv) | the reset test in Icarus (bench ctrl: power-up, mid-read and mid-write resets on the RTL and on the Yosys netlist; rows ctrl_reset and ctrl_reset_r6); the write bench's fifth cycle, a write cut by RST_N (rows write_reset_order: the wordline falls before any address bit moves; write_reset_column: no other cell of the critical column changes) | in CI (f7e87cd): 0 unknown outputs and 0 R6 failures in the reset test (the controller before the clear: 42 unknown bits and 4 R6 failures); in the write bench the wordline falls 7.73 ns (slow_cold 125 C) to 8.17 ns before the first address bit moves, no other cell of the critical column changes, at every corner and both temperatures |
-| R15 | CLK to GO | budget 0.6 ns from the CLK pin; CLK by sg13g2_buf_8; GO loads one gate; in the flow, no port buffers (DONT_BUFFER_PORTS) and the clock tree of buf_8 and buf_16, since the stock settings gave 0.81 ns at the slow corner (DESIGN_NOTES.md) | bench read prints t_clk_go_ns (the controller as Yosys's netlist in transistors, ideal clock wiring); the flow's SDC holds GO at the pin within 0.6 ns of CLK at both corners (row ctrl_setup_slow) | in CI (f7e87cd): t_clk_go_ns 0.15 ns (ff 1.32 V -40 C) to 0.37 ns (ss 1.08 V -40 C) in bench read; the routed controller's GO at 0.595 ns of CLK at the slow corner (setup slack 5.5 ps, row ctrl_setup_slow): the benches' netlist has no clock tree, so a placed controller adds about 0.23 ns to the read access (3.22 ns at ss 1.08 V 125 C, limit 4) |
+| R4 | address against WLEN across the controller boundary | WLEN's rise delayed by a copy of the worst predecode path plus 125 ps for the controller's output skew (islant_timing); the flow's SDC lets A, D and WE trail GO by at most that margin and never lead the edge | bench flow prints flow.output_skew_ps, the largest skew of A, D and WE (each bit, both edges) against GO's rise at the fast corner (row ctrl_output_skew, at most 125 ps); bench rw's highest unselected wordline | in CI (d02a587): output skew 40.8 ps at the fast corner (limit 125); rw: 0 errors and the highest unselected wordline at most 13.6 mV (fast_hot) at every corner |
+| R6 | reset in mid-cycle moves the address; and (this issue) A, D and WE unknown after a power-up reset, since they had no reset | RST_N clears GO at once; A, D and WE clear to 0 synchronously, at a CLK edge while RST_N is low, so only once GO is low and the wordline closed as at a normal cycle's end (rtl/islant_ctrl.sv) | the reset test in Icarus (bench ctrl: power-up, mid-read and mid-write resets on the RTL and on the Yosys netlist; rows ctrl_reset and ctrl_reset_r6); the write bench's fifth cycle, a write cut by RST_N (rows write_reset_order: the wordline falls before any address bit moves; write_reset_column: no other cell of the critical column changes) | in CI (d02a587): 0 unknown outputs and 0 R6 failures in the reset test (the controller before the clear: 42 unknown bits and 4 R6 failures); in the write bench the wordline falls 7.73 ns (slow_cold 125 C) to 8.17 ns before the first address bit moves, no other cell of the critical column changes, at every corner and both temperatures |
+| R15 | CLK to GO | budget 0.6 ns from the CLK pin; CLK by sg13g2_buf_8; GO loads one gate; in the flow, no port buffers (DONT_BUFFER_PORTS) and the clock tree of buf_8 and buf_16, since the stock settings gave 0.81 ns at the slow corner (DESIGN_NOTES.md) | bench read prints t_clk_go_ns (the controller as Yosys's netlist in transistors, ideal clock wiring); the flow's SDC holds GO at the pin within 0.6 ns of CLK at both corners (row ctrl_setup_slow) | in CI (d02a587): t_clk_go_ns 0.15 ns (ff 1.32 V -40 C) to 0.37 ns (ss 1.08 V -40 C) in bench read; the routed controller's GO at 0.595 ns of CLK at the slow corner (setup slack 5.5 ps, row ctrl_setup_slow): the benches' netlist has no clock tree, so a placed controller adds about 0.23 ns to the read access (3.22 ns at ss 1.08 V 125 C, limit 4) |
 | 8.1 | the controller's SPICE came from a 714-line Verilog parser of the project's own | Yosys's write_spice on the kit's cells read as black boxes in the kit's port order (ctrl/spice.tcl, ctrl/write_spice.py: port order and checks) | tests/test_write_spice.py (the known answer and the failure cases of the old writer's tests); bench read before and after the change at typ: the same t_clk_go_ns and t_access_ns | done |
 | 8.2 | a change of the controller's netlist renames its nodes, and the benches' operating-point guesses then stop ngspice (".nodeset syntax error") | make nodeset after every controller change; tests/test_nodeset.py fails on a stale copy by its digest | the guesses regenerated in this issue | done |
 | 8.3 | the model: DONE comes from the ungated trip and leads SAE by 41 ps at typ, so a model that fired SAE only while GO was high never fired it behind a delay-free controller | the trip is the model's event; SAE and DONE follow it with their own delays (T_SAE_DONE may be negative) | tests/test_model.py; bench model; bench ctrl | done |
-| 8.4 | the crossings (specification, "The check") and standby as a mode at four corners had run on the schematic only, before the core was drawn | none needed: rerun on the drawn core | make crossings (runs/crossings.md: 42 runs, snm, sense, read, write, standby and hold at seven crossings) and make retention (runs/retention.md), both on the tree of f7e87cd | done: every binding row met at every crossing (the access stretch missed, as at the corners); retention 0 errors at typ, slow_cold, fast_hot and sf_cold |
+| 8.4 | the crossings (specification, "The check") and standby as a mode at four corners had run on the schematic only, before the core was drawn | none needed: rerun on the drawn core | make crossings (runs/crossings.md: 42 runs, snm, sense, read, write, standby and hold at seven crossings) and make retention (runs/retention.md), both on the tree of commit f7e87cd | done: every binding row met at every crossing (the access stretch missed, as at the corners); retention 0 errors at typ, slow_cold, fast_hot and sf_cold |

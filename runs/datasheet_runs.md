@@ -16,7 +16,7 @@ core extracted, periphery schematic, nominal devices, tt 1.20 V 25 C.
 
 ## Setup and hold at the controller's input pins (the datasheet's table)
 
-From the CI run of f7e87cd: bench flow's OpenSTA logs (flow/report.tcl, section "input"), build/flow/sta_slow.log and
+From the CI runs of f7e87cd and d02a587 (the same lines in both): bench flow's OpenSTA logs (flow/report.tcl, section "input"), build/flow/sta_slow.log and
 sta_fast.log, the worst path from each input group, late (max) and early (min): endpoint, required, actual, slack.
 Setup = 9.51 - (1.902 + slack of the max path); hold = -(slack of the min path).
 

@@ -1,12 +1,14 @@
-# Sign-off run of commit f7e87cd (CI, 2026-12-26)
+# Sign-off run of commit d02a587 (CI, 2026-12-26)
 
-`bash .ci/run` on a clean clone of commit f7e87cd, with an empty HOME, 8 cores: pytest 501 passed
-(74 s), then `signoff run signoff/islant.toml`, whose verdict was SIGNOFF PASS (lock; spec, 34 of 34
+`bash .ci/run` on a clean clone of commit d02a587, with an empty HOME, 8 cores: pytest 501 passed
+(73 s), then `signoff run signoff/islant.toml`, whose verdict was SIGNOFF PASS (lock; spec, 34 of 34
 items; faults, 3 of 3 caught: sense_miswire, replica_ratio, ctrl_ignores_done), and
 `signoff run signoff/islant_core.toml`, SIGNOFF PASS (lock, DRC, LVS, pex, the core bench's two
 rows, fault core_contact caught; islant_core.area_um2 = 4022.3); the read margin (make margin)
-79.4 mV at least; exit 0, 2443 s of wall time for the whole of .ci/run (`time`: 255 minutes of user
-CPU). The tables below are signoff's own summaries of that run (build/signoff/islant/spec/table.md
+79.4 mV at least; exit 0, 2590 s of wall time for the whole of .ci/run (`time`: 272 minutes of user
+CPU). The CI run of f7e87cd before it (the same tree but lowv's wire figures and the documents) also
+ended SIGNOFF PASS on both configurations, in 2443 s, with the same figures in every row but lowv's
+(least split 97 mV there, 99.4 mV here). The tables below are signoff's own summaries of that run (build/signoff/islant/spec/table.md
 and build/signoff/islant_core/spec/table.md), copied here unchanged.
 
 What each figure is made from (signoff's status words say "met on the schematic" wherever any block
@@ -56,7 +58,7 @@ are taken as printed):
 | violations left after detailed routing | at most 0 | 0 |  | typ | 0 | 0 | met |
 | stretch: read access within 2.5 ns at every corner and both ends of the temperature range | at most 2.5 | 3.2234 | ns | slow_cold temp=125 | 1.2721 | 3.2234 | missed on the schematic (stretch) |
 | stretch: correct reads on the critical row and column at 0.9 V, typical | at most 0 | 0 | bits | typ vdd=0.9 | 0 | 0 | met on the schematic (stretch) |
-| each Q edge comes before the self-timed loop ends its SAE pulse, in all 20 mismatch runs at 1.0 V | at least 0 | 1.7585 | ns | typ temp=125 vdd=1.0 sample 5 | 1.7585 | 1.9465 | met on the schematic |
+| each Q edge comes before the self-timed loop ends its SAE pulse, in all 20 mismatch runs at 1.0 V | at least 0 | 1.7839 | ns | typ temp=125 vdd=1.0 sample 5 | 1.7839 | 1.9638 | met on the schematic |
 | the sense amplifier's input offset, sigma over 20 fixed-seed mismatch runs at typical, schematic | at most 12 | 10.58 | mV | typ, sigma of 20 samples | 10.58 | 10.58 | met on the schematic |
 | the sense amplifier's input offset, sigma over the same 20 mismatch runs at ss 1.08 V -40 C, schematic | at most 12 | 10.719 | mV | slow_cold, sigma of 20 samples | 10.719 | 10.719 | met on the schematic |
 | each sample's sense offset within the read margin's 4-sigma reserve, 20 fixed-seed mismatch runs at typical, schematic | at least -48, at most 48 | -21.375 | mV | typ sample 18 | -21.375 | 16.375 | met on the schematic |
