@@ -79,3 +79,9 @@ and controller schematic. "CI" is the CI run recorded in runs/signoff-ci.md.
 | 8.2 | a change of the controller's netlist renames its nodes, and the benches' operating-point guesses then stop ngspice (".nodeset syntax error") | make nodeset after every controller change; tests/test_nodeset.py fails on a stale copy by its digest | the guesses regenerated in this issue | done |
 | 8.3 | the model: DONE comes from the ungated trip and leads SAE by 41 ps at typ, so a model that fired SAE only while GO was high never fired it behind a delay-free controller | the trip is the model's event; SAE and DONE follow it with their own delays (T_SAE_DONE may be negative) | tests/test_model.py; bench model; bench ctrl | done |
 | 8.4 | the crossings (specification, "The check") and standby as a mode at four corners had run on the schematic only, before the core was drawn | none needed: rerun on the drawn core | make crossings (runs/crossings.md: 42 runs, snm, sense, read, write, standby and hold at seven crossings) and make retention (runs/retention.md), both on the tree of commit f7e87cd | done: every binding row met at every crossing (the access stretch missed, as at the corners); retention 0 errors at typ, slow_cold, fast_hot and sf_cold |
+| 8.5 | the replica-ratio fault (K_REP halved) moves the model's split from 168 to 229 mV, not to twice: RWL's rise and each forced cell's charge step are a part of RBL's fall that does not scale with K_REP, so the fault stays inside row 2's 70 to 250 mV | the fault is aimed at the architecture's own target band for the split, 95 to 190 mV (row model_split_target, added with the model); no limit eased, the design unchanged | [[fault]] replica_ratio (make layout crit on the planted copy, bench model at typ) | caught in CI (d02a587): 229 mV |
+| 8.6 | the model's block decks hold static inputs (address bits, WE, D, wordlines of the capacitance deck) with ideal DC sources, unused bitlines through 1 ohm to VDD (an ideal 0 V tie stopped KLU), and measure C with a test current | fixtures of the block runs only, each stated in its deck's header; every edge that times a block (CLK, RST_N, ME, PRE_N, DONE) comes through the kit's buffers from a PWL edge, and the transistor read the model is compared with is the read bench itself | model/decks/*.sp headers; bench model's agreement with the read bench (row model_access_agreement) | in CI: 0.36% at typ |
+| 8.7 | lowv's schematic critical deck kept the first wire estimates (wordline 9.6 fF, RWL 10.8 fF), which the extraction showed light (29.1 and 52.4 fF) | the deck takes the extraction's figures; the sizer's column deck still has the first estimates | lowv over its 40 mismatch samples at 1.0 V (row 4) | in CI (d02a587): 0 errors, least split 99.4 mV (97 mV with the first estimates); the sizer open (signoff/pending, sizer_wires) |
+| 8.8 | pytest took 389 s in the sizer's Kriging test beside busy ngspice runs (BLAS threads on every core) | make pytest runs with one BLAS thread | CI's pytest | 73 s for all 501 tests (d02a587) |
+| 8.9 | how the timing differs from a delay chain was stated, not measured | make delay-chain: the same critical read with the trip from an inverter chain sized to the same split at typ 25 C, at the five corners, both temperatures and three crossings | runs/delay_chain.md; docs/datasheet.md | done: replica 122 to 214 mV, chain 94 to 277 mV (over 250 at fs -40 C); not in CI |
+
