@@ -5,7 +5,8 @@ Reads the flat netlist that `signoff extract signoff/islant_core.toml` writes
 net names, x1/n written x1_n) and writes `.subckt islant_critcore` with islant_core's ports:
 
   - every device of the critical row (the last), the critical column (the last), the replica
-    column and the dummy row, as extracted, with every capacitor between two kept nets;
+    column, the write replica and the dummy row, as extracted, with every capacitor between two
+    kept nets;
   - for each other column c, its other cells as one load of their summed width: islant_blload's six
     devices, each the sum of the removed cells' devices in that place (w, and ad/as/pd/ps taken side
     by side: the bitline's side, the storage node's, the rail's), gates low, on nodes of its own
@@ -22,9 +23,11 @@ names xarr_xr<r>_xc<c>_q and _qb. The replica cells are alike, so the match leav
 unnamed (net_<x>_<y>, Magic's place): a replica cell owns any other inner net, and must have
 islant_rcell's five devices on it (forced where its BLB-side access has its gate on RWL, a load
 where on VSS). The replica's RBL-side access devices (RBL to VSSA, gate RWL or VSS) and the dummy
-row's pairs (gate RWL, both ends on VSS or on VDD) are known by their terminals. A device that fits
-none, a cell without its six devices, a count other than N x N cells, N replica cells and N dummy
-loads, or a line that is not a device, a capacitor or a card, each stops the run (exit 1).
+row's pairs (gate RWL, both ends on VSS or on VDD) are known by their terminals. The write replica
+is every device on one of its ports (WBL1 to WQB2) or on an inner net that such a device reaches (its
+two cells' Q, its load cells' QB): two columns of N cells of six. A device that fits none, a cell
+without its six devices, a count other than N x N cells, N replica cells, 2 N write-replica cells
+and N dummy loads, or a line that is not a device, a capacitor or a card, each stops the run (exit 1).
 
     .venv/bin/python benches/crit_from_ext.py [EXTRACTED] [OUT] [--size N]
 """
@@ -39,6 +42,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_IN = ROOT / "build" / "extracted" / "islant_core.spice"
 DEFAULT_OUT = ROOT / "build" / "crit" / "islant_critcore_ext.sp"
 CELL = re.compile(r"xarr_xr(\d+)_xc(\d+)_(q|qb)")
+WRITE_REPLICA = ("WBL1", "WBLB1", "WQB1", "WBL2", "WBLB2", "WQB2")   # its ports, in islant_core's order
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
 JUNCTION = ("ad", "as", "pd", "ps")
@@ -59,7 +63,7 @@ def number(text):
 def ports(n):
     """islant_core's ports for an N x N array."""
     return ([f"BL{c}" for c in range(n)] + [f"BLB{c}" for c in range(n)] + [f"WL{r}" for r in range(n)]
-            + ["RWL", "RBL", "VDD", "VSSA", "VSS"])
+            + ["RWL", "RBL", *WRITE_REPLICA, "VDD", "VSSA", "VSS"])
 
 
 class Device:
@@ -232,7 +236,15 @@ def classify(devices, n):
     outer = set(ports(n))
     cells, replica, dummy = defaultdict(list), defaultdict(list), {"VSS": [], "VDD": []}
     access = {"RWL": [], "VSS": []}
+    inner = {net for one in devices if set(one.nets[:3]) & set(WRITE_REPLICA)
+             for net in one.nets[:3] if net not in outer and not CELL.fullmatch(net)}
+    write = [one for one in devices if set(one.nets[:3]) & (set(WRITE_REPLICA) | inner)]
+    if len(write) != 2 * 6 * n:
+        raise ExtractionError(f"the write replica has {len(write)} devices, not two columns of {n} cells of six")
+    taken = {id(one) for one in write}
     for one in devices:
+        if id(one) in taken:
+            continue
         found = owners(one, outer)
         if len(found) > 1:
             raise ExtractionError(f"device {one.name} joins two cells: {sorted(found)}")
@@ -259,7 +271,7 @@ def classify(devices, n):
         raise ExtractionError(f"the dummy row has {len(dummy['VSS'])} and {len(dummy['VDD'])} devices "
                               f"on VSS and VDD, not {n} dummy loads of two")
     rep = [one for _, found in sorted(replica.items()) for one in found] + access["RWL"] + access["VSS"]
-    return roles, rep, dummy["VSS"] + dummy["VDD"], (forced, loads)
+    return roles, rep, write, dummy["VSS"] + dummy["VDD"], (forced, loads)
 
 
 def _fmt(value):
@@ -300,7 +312,7 @@ def build(path, n=16):
         raise ExtractionError(f"{path}: the subcircuit is {head}, not islant_core")
     if found != ports(n):
         raise ExtractionError(f"{path}: ports {' '.join(found[:6])} ... are not islant_core's for {n} x {n}")
-    roles, rep, dummy, (forced, load_cells) = classify(devices, n)
+    roles, rep, write, dummy, (forced, load_cells) = classify(devices, n)
     last = n - 1
     kept = {key for key in roles if last in key}
     removed_nets = {f"xarr_xr{r}_xc{c}_{x}" for (r, c) in roles if (r, c) not in kept for x in ("q", "qb")}
@@ -310,6 +322,8 @@ def build(path, n=16):
     lines += [roles[key][role].line for key in sorted(kept) for role in ("AL", "AR", "DL", "DR", "UL", "UR")]
     lines += [f"* the replica column ({forced} forced and {load_cells} load cells on RBL), as extracted"]
     lines += [one.line for one in rep]
+    lines += [f"* the write replica ({2 * n} cells on its two bitline pairs), as extracted"]
+    lines += [one.line for one in write]
     lines += ["* the dummy row on RWL, as extracted"] + [one.line for one in dummy]
 
     loads = {}
@@ -379,7 +393,7 @@ def build(path, n=16):
             continue
         if abs(full[net] - deck[net]) > 1e-9 * max(full[net], 1e-18):
             raise ExtractionError(f"net {net}: {full[net]:.6g} F in the extraction but {deck[net]:.6g} F in the deck")
-    counts = {"kept": len(kept) * 6 + len(rep) + len(dummy), "loads": 6 * last + 2 * last}
+    counts = {"kept": len(kept) * 6 + len(rep) + len(write) + len(dummy), "loads": 6 * last + 2 * last}
     return {"lines": lines, "cards": [line for line in cards if line.lower().startswith(".global")],
             "full": full, "deck": deck, "moved": moved, "dropped": dropped, "loads": loads,
             "counts": counts, "devices": len(devices), "removed_nets": removed_nets, "n": n}
@@ -392,7 +406,8 @@ def table(result):
     classes = [(f"WL{last}", [f"WL{last}"]), (f"WL0..{last - 1}", [f"WL{r}" for r in range(last)]),
                (f"BL{last}, BLB{last}", [f"BL{last}", f"BLB{last}"]),
                (f"BL, BLB 0..{last - 1}", [f"BL{c}" for c in range(last)] + [f"BLB{c}" for c in range(last)]),
-               ("RBL", ["RBL"]), ("RWL", ["RWL"]), ("VSSA", ["VSSA"]), ("VDD", ["VDD"])]
+               ("RBL", ["RBL"]), ("RWL", ["RWL"]), ("WBL, WBLB", ["WBL1", "WBLB1", "WBL2", "WBLB2"]),
+               ("WQB1, WQB2", ["WQB1", "WQB2"]), ("VSSA", ["VSSA"]), ("VDD", ["VDD"])]
     rows = []
     for name, nets in classes:
         full = [result["full"].get(net, 0.0) * 1e15 for net in nets]
@@ -410,7 +425,7 @@ def text(result, path, digest):
     n, last = result["n"], result["n"] - 1
     head = [f"* islant_critcore, extracted: GENERATED by benches/crit_from_ext.py (make crit) from",
             f"* {path}, sha256 {digest}; do not edit, regenerate.",
-            f"* The drawn core's critical row {last}, critical column {last}, replica column and dummy row as",
+            f"* The drawn core's critical row {last}, critical column {last}, replica column, write replica and dummy row as",
             f"* extracted; every other column's {last} cells as one summed load, every other row's {last} missing",
             "* cells as their gate load on its wordline; capacitors to removed nodes moved to VSS.",
             f"* devices: {result['counts']['kept']} as extracted + {result['counts']['loads']} in loads = "

@@ -21,6 +21,7 @@
 * and load has its pull-down sources on VSSA, the array's switched ground, and its bodies on VSS (R17).
 .include ../cells/islant_row.sp
 .include ../cells/islant_replica.sp
+.include ../cells/islant_wreplica.sp
 .include ../cells/islant_periph.sp
 
 * The rest of one bitline pair: 15 cells as one cell of 15x width (gates low); pull-down sources on
@@ -44,7 +45,7 @@ XG1 VDD WL VDD VSS sg13_lv_nmos w=2.25u l=3.0u ng=1 ad=3.825e-13 as=7.65e-13 pd=
 .subckt islant_critcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL RBL VDD VSSA VSS
++ RWL RBL WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 VDD VSSA VSS
 XR15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL15 VDD VSSA VSS islant_row
 XC0 BL15 BLB15 WL0 VDD VSSA VSS islant_bitcell
@@ -151,6 +152,12 @@ XCVSSA VSSA VSS cparasitic c=149.3f
 XREP RWL RBL VDD VSSA VSS islant_replica
 XCRBL RBL VSS cparasitic c=13.0f
 XCRWL RWL VSS cparasitic c=52.4f
+* the write replica, its bitlines at the array's 13.1 fF
+XWREP RWL WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 VDD VSSA VSS islant_wreplica
+XCWBL1 WBL1 VSS cparasitic c=13.1f
+XCWBLB1 WBLB1 VSS cparasitic c=13.1f
+XCWBL2 WBL2 VSS cparasitic c=13.1f
+XCWBLB2 WBLB2 VSS cparasitic c=13.1f
 .ends islant_critcore
 
 * islant_crit: islant_macro's ports, with islant_critcore in place of islant_core.
@@ -160,11 +167,11 @@ XCRWL RWL VSS cparasitic c=52.4f
 XCORE BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL RBL VDD VSSA VSS islant_critcore
++ RWL RBL WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 VDD VSSA VSS islant_critcore
 XPER BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N SAE RWL RBL A0 A1 A2 A3
++ RWL PRE_N SAE RWL RBL WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO DONE
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSSA VSS islant_periph
 XCDONE DONE VSS cparasitic c=6f

@@ -1,9 +1,10 @@
 * islant_periph: everything of the macro outside the drawn core: 16 sense amplifiers, 16 write
 * drivers, the decoder, the timing block, the footer and the replica's logic (islant_rlogic: RBL's
-* precharge, trip, SAE driver, DONE and the write extension), with the estimated wire loads of the
+* precharge, trip, SAE driver, DONE and the write replica's drivers), with the estimated wire loads of the
 * nets that run between them (cells/README.md: Metal2 at 0.15 fF/um over the run stated beside each).
 * RWL leaves the decoder into the core; RWL_FAR is the same net taken at the replica column's end
-* (the core's drawn RWL), back to the timing block; RBL comes from the core's replica column.
+* (the core's drawn RWL), back to the timing block; RBL comes from the core's replica column, WBL1 to
+* WQB2 from its write replica.
 * islant_macro joins it to islant_core; the critical deck (benches/islant_crit.sp) joins it to the
 * critical row and column, so both views share this one netlist of the periphery.
 * VSSA is the array's switched ground: islant_footer ties it to VSS in every access (on PRE_N) and
@@ -17,13 +18,13 @@
 .subckt islant_periph BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N SAE RWL_FAR RBL A0 A1 A2 A3
++ RWL PRE_N SAE RWL_FAR RBL WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO DONE
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSSA VSS
 XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL PRE_N VDD VSS islant_decoder
 XTIM GO WE RWL_FAR WLEN WEN PRE_N VDD VSS islant_timing
 XFOOT PRE_N VSSA VDD VSS islant_footer
-XRL RBL PRE_N WE SAE DONE VDD VSS islant_rlogic
+XRL RBL PRE_N WE WEN SAE DONE WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 VDD VSS islant_rlogic
 XSA0 BL0 BLB0 PRE_N SAE Q0 VDD VSS islant_sense
 XSA1 BL1 BLB1 PRE_N SAE Q1 VDD VSS islant_sense
 XSA2 BL2 BLB2 PRE_N SAE Q2 VDD VSS islant_sense
@@ -96,6 +97,14 @@ XCE_BLB14 BLB14 VSS cparasitic c=1.6f
 XCE_BL15 BL15 VSS cparasitic c=1.6f
 XCE_BLB15 BLB15 VSS cparasitic c=1.6f
 XCE_RBL RBL VSS cparasitic c=1.6f
+XCE_WBL1 WBL1 VSS cparasitic c=1.6f
+XCE_WBLB1 WBLB1 VSS cparasitic c=1.6f
+XCE_WBL2 WBL2 VSS cparasitic c=1.6f
+XCE_WBLB2 WBLB2 VSS cparasitic c=1.6f
+* the write replica's taps: 8 um of Metal2 from the core's edge to the restore device and the gate
+* each feeds (0.15 fF/um)
+XCE_WQB1 WQB1 VSS cparasitic c=1.2f
+XCE_WQB2 WQB2 VSS cparasitic c=1.2f
 * RWL_FAR: replica column to the timing block, 20 um
 XCRWF RWL_FAR VSS cparasitic c=3f
 * A, D, WE and GO: about 20 um from the macro's pins to the decoder, write drivers and timing block

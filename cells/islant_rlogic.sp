@@ -1,11 +1,14 @@
 * islant_rlogic: the replica's logic, a periphery leaf beside the drawn core (issue 7's partition;
-* architecture: islant_replica, the cycle; R3). RBL comes from the drawn replica column
-* (islant_replica, in islant_core).
+* architecture: islant_replica, the cycle; R3, R22). RBL comes from the drawn replica column
+* (islant_replica, in islant_core), the write replica's two bitline pairs and taps (WQB1, WQB2) from
+* islant_wreplica, in the same core.
 * RBL -> trip inverter (TRIP) -> NAND with !WE -> two inverters -> SAE driver (islant_sae): sense
-* enable for 16 sense tails, kept from the sense amplifiers in writes (R3). DONE comes from the
-* ungated TRIP: at once in reads, and in writes only after the extension chain, so the write window
-* is at least twice the flip time (R3). DONE falls as soon as TRIP does (precharge restored RBL),
-* whatever WE is. RBL's precharge is the same device as a column's, on PRE_N.
+* enable for 16 sense tails, kept from the sense amplifiers in writes (R3). DONE = TRIP & (the second
+* write-replica cell flipped | !WE): at the trip in reads, and in writes once the write replica's two
+* cells have flipped one after the other, so the far cell's window is about twice its flip and
+* follows the cells over the corners. DONE falls as soon as TRIP or the write replica's flag does
+* (precharge restored RBL, or the restore devices the write replica), whatever WE is. RBL's and the
+* write replica's precharge are the same devices as a column's, on PRE_N.
 
 * The SAE path: RBL -> trip inverter (TRIP, also to the DONE logic) -> NAND with !WE -> two
 * inverters -> SAE driver, for the 16 sense amplifiers, kept from them in writes (R3). A subcircuit
@@ -52,39 +55,42 @@ XDN SAE SAED VSS VSS sg13_lv_nmos w=2.08068u l=0.13u ng=2 ad=0.353715p as=0.7074
 XDP SAE SAED VDD VDD sg13_lv_pmos w=7.28237u l=0.13u ng=4 ad=1.238p as=1.857p pd=8.64237u ps=12.9636u m=1
 .ends islant_sae
 
-.subckt islant_rlogic RBL PRE_N WE SAE DONE VDD VSS
+.subckt islant_rlogic RBL PRE_N WE WEN SAE DONE WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 VDD VSS
 * precharge: the same device as a column's, on PRE_N
 XPC RBL PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 * --- the SAE path (islant_sae, above): trip inverter, write gating, SAE driver
 XSAE RBL WE TRIP SAE VDD VSS islant_sae
-* --- DONE with the write extension: TDN = !TRIP delayed by nine slow inverters (long channels, so
-* the delay follows the corner as the cell's flip does); X = NAND(TDN, WE) = TRIP_delayed | !WE;
-* DONE = TRIP & X. Five such inverters left the far cell's window (wordline and WEN both high) at
-* 1.6x its flip time at ff 1.32 V 125 C, where the flip is slowest against the chain (write bench;
-* DESIGN_NOTES.md, "Write window"); nine aim at 2x there. A chain that follows the cell's write
-* current (a write replica) is the sizer's and the next issue's.
-XE1N E1 TRIP VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE1P E1 TRIP VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XE2N E2 E1 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE2P E2 E1 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XE3N E3 E2 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE3P E3 E2 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XE4N E4 E3 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE4P E4 E3 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XE5N E5 E4 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE5P E5 E4 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XE6N E6 E5 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE6P E6 E5 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XE7N E7 E6 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE7P E7 E6 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XE8N E8 E7 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE8P E8 E7 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XE9N TDN E8 VSS VSS sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE9P TDN E8 VDD VDD sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-* X = NAND(TDN, WE)
-XXN1 XW TDN XN1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=1.02e-13 pd=1.88e-6 ps=0.94e-6 m=1
-XXN2 XN1 WE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=1.02e-13 as=2.04e-13 pd=0.94e-6 ps=1.88e-6 m=1
-XXP1 XW TDN VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
+
+* --- WRITE REPLICA: PRECHARGE, DRIVERS, RESTORE
+* precharge and equalise of both pairs, islant_sense's devices
+XPW1A WBL1  PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
+XPW1B WBLB1 PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
+XEW1  WBL1  PRE_N WBLB1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+XPW2A WBL2  PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
+XPW2B WBLB2 PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
+XEW2  WBL2  PRE_N WBLB2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+* drivers: the columns' own, D high, so each write pulls WBLB low and QB falls
+XWD1 VDD WEN  WBL1 WBLB1 VDD VSS islant_wdrv
+XWD2 VDD WEN2 WBL2 WBLB2 VDD VSS islant_wdrv
+* the second driver waits for the first cell: WEN2 = WEN & !WQB1. The series PMOS put the NOR's trip
+* low on WQB1, so WEN2 rises only once that cell is past its own trip point
+XWIN WENN WEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+XWIP WENN WEN VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
+XW2P1 W2M  WENN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=1.02e-13 pd=1.88e-6 ps=0.94e-6 m=1
+XW2P2 WEN2 WQB1 W2M VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=1.02e-13 as=2.04e-13 pd=0.94e-6 ps=1.88e-6 m=1
+XW2N1 WEN2 WENN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+XW2N2 WEN2 WQB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
+* restore (R22): each cell's QB pulled to VDD while precharge is on, against the cell's own pull-down
+* (W 0.15 um), so the write replica starts every write from QB high: after power-up, after a write
+* that reset cut and after every write. Off in every access, so it never meets the driver.
+XRS1 WQB1 PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
+XRS2 WQB2 PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
+
+* --- DONE: X = NAND(WQB2, WE) = second cell flipped | !WE; DONE = TRIP & X
+* the NAND's input on WQB2 is small, since every femtofarad on a storage node slows its flip
+XXN1 XW WQB2 XN1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=0.51e-13 pd=1.28e-6 ps=0.64e-6 m=1
+XXN2 XN1 WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.51e-13 as=1.02e-13 pd=0.64e-6 ps=1.28e-6 m=1
+XXP1 XW WQB2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
 XXP2 XW WE  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
 * DONE_N = NAND(TRIP, XW)
 XDDN1 DONEN TRIP DN1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=1.02e-13 pd=1.88e-6 ps=0.94e-6 m=1

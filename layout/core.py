@@ -50,6 +50,7 @@ XPSD = 0.74 # pSD edge: 0.30 from the PMOS gate (pSD.i) and 0.32 from the NMOS g
 XC1 = 1.41  # contact on the left gate (net QB): 0.14 from the PMOS Activ (Cnt.e) at 1.19; its poly
             # (0.07 around, Cnt.d) is 0.18 from the right gate's end cap (Gat.b): W >= 3.11
 YWL = 2.29  # wordline poly contact, mid access gate
+XTAP, YTAP = W - 1.14, 1.05   # the write replica's QB tap (Via1), on QB's vertical above its contact
 YC1, YC2 = 2.20, 3.40   # heights of the two gate contacts (QB's left, Q's right), apart so that
                         # each gate widens for its contact where the other does not
 
@@ -101,8 +102,11 @@ def halves(cell):
         yield (W if right else 0.0), draw
 
 
-def draw_bitcell(cell, replica=False):
-    """islant_bitcell (replica=False) or islant_rcell (Q tied to VSSA, BLB to VDD)."""
+def draw_bitcell(cell, replica=False, tie_q=None, tap=False):
+    """islant_bitcell (replica=False) or islant_rcell (Q tied to VSSA, BLB to VDD). tie_q ties Q to
+    VSSA alone (a write-replica load: islant_rcell with its BLB on the write replica's bitline); tap
+    brings QB up to a Via1 and a Metal2 stub down to the cell's bottom edge (islant_wcell, row 0)."""
+    tie_q = replica if tie_q is None else tie_q
     for edge, draw in halves(cell):
         # NMOS strip: VSSA contact (y 0) | pull-down L 0.13 | Q contact | access L 3.0 | BL contact
         for y in (0.0, 0.57, H):
@@ -151,8 +155,14 @@ def draw_bitcell(cell, replica=False):
     square(cell, V1, W / 2, H, 0.095)
     # Metal3: the wordline (0.30 wide, Via2 + 0.055, M3.c), 0.15 past each edge over the Via2
     box(cell, M3, -0.15, YWL - 0.15, W + 0.15, YWL + 0.15)
-    if replica:
+    if tie_q:
         box(cell, M1, 0.94, 0, 1.10, 0.49)            # Q onto the VSSA rail
+    if tap:
+        # QB's tap: a pad on QB's vertical (0.05 past the Via1 at the sides), Metal2 0.215 from the
+        # VDD line (M2.b 0.21)
+        box(cell, M1, W - 1.285, YTAP - 0.105, W - 0.995, YTAP + 0.105)
+        square(cell, V1, XTAP, YTAP, 0.095)
+        box(cell, M2, XTAP - 0.10, 0, XTAP + 0.10, YTAP + 0.145)
 
 
 def draw_wlload(cell):
@@ -211,23 +221,34 @@ def label(top, layer, text, x0, y0, x1, y1):
 
 
 def build():
-    bit, rcell, wll, tie, tie_top, fill = (LIB.new_cell(n) for n in (
-        "islant_bitcell", "islant_rcell", "islant_wlload", "islant_tie", "islant_tie_top", "islant_fill"))
+    bit, rcell, wcell, wload, wll, tie, tie_top, fill = (LIB.new_cell(n) for n in (
+        "islant_bitcell", "islant_rcell", "islant_wcell", "islant_wload", "islant_wlload", "islant_tie",
+        "islant_tie_top", "islant_fill"))
     draw_bitcell(bit)
     draw_bitcell(rcell, replica=True)
+    draw_bitcell(wcell, tap=True)
+    draw_bitcell(wload, tie_q=True)
     draw_wlload(wll)
     draw_tie(tie)
     draw_tie(tie_top, bl=False)
-    columns(fill, H, bl=False)                        # the replica column's NWell in the dummy row
+    columns(fill, H, bl=False)                        # the replica columns' NWell in the dummy row
     top = LIB.new_cell("islant_core")
 
     XR = 16 * W + G                                   # the replica column's left edge
-    xs = [c * W for c in range(16)] + [XR]
+    xvs = XR + W + 0.46                               # VSS line (0.30 wide), 0.21 from the replica's
+                                                      # pads (M2.b): a quiet neighbour for RBL
+    xrw = XR + W + 0.98                               # RWL line; its row-0 Metal3 to the write replica
+                                                      # is 0.21 from the read replica's row-0 strip
+    XW = xrw + 0.55                                   # the write replica's two columns: their Metal3
+                                                      # 0.25 from the RWL strips of rows 8-15 (M3.b)
+    xvs2 = XW + 2 * W + 0.46                          # the write replica's VSS line
+    xs = [c * W for c in range(16)] + [XR, XW, XW + W]
     # Odd columns are flipped, and so is the replica column (c = 16), so that its RBLB line, tied to
     # VDD, runs beside BL15 as a shield and RBL sits on its far side, beside the VSS line. Unflipped,
     # RBL ran beside BL15 (1.92 fF between them): RBL falls half the supply by SAE and dragged BL15,
     # the side that stays high, about 60 mV down, a third of the split (DESIGN_NOTES.md, issue 7).
-    flip = [c % 2 == 1 or c == 16 for c in range(17)]
+    # The write replica's columns (17, 18) are a mirrored pair sharing their wordline contacts.
+    flip = [c % 2 == 1 or c == 16 for c in range(16)] + [True, False, True]
     # Rows bottom to top: tie, rows 0-5, tie, rows 6-11, tie, rows 12-15, dummy row, tie. Even rows
     # upright (VSSA at the bottom), odd rows flipped. Latch-up (LU.a, LU.b 20 um): no MOS Activ is
     # more than 3 H + 0.36 = 12.4 um from a tie row's ptap (NMOS) or ntap (PMOS); the farthest are
@@ -244,44 +265,58 @@ def build():
     for yt in ties:
         for c, x in enumerate(xs):
             ref(top, tie if yt < ties[-1] else tie_top, x, yt, HT, mx=flip[c])
+
+    def kind(r, c):                                   # the cell drawn at row r, column c
+        if c < 16:
+            return bit
+        if c == 16:
+            return rcell
+        return wcell if r == 0 else wload
+
     for r in range(16):
         for c, x in enumerate(xs):
-            ref(top, rcell if c == 16 else bit, x, rows[r], H, mx=flip[c], my=r % 2 == 1)
+            ref(top, kind(r, c), x, rows[r], H, mx=flip[c], my=r % 2 == 1)
     for c, x in enumerate(xs):
-        ref(top, fill if c == 16 else wll, x, rows["dummy"], H, mx=flip[c])
+        ref(top, wll if c < 16 else fill, x, rows["dummy"], H, mx=flip[c])
 
     def ywl(r):                                       # the wordline's height in row r
         return rows[r] + (H - YWL if r != "dummy" and r % 2 else YWL)
 
     xl = -0.75                                        # left edge: the VSSA strap
-    xvs = XR + W + 0.46                               # VSS line (0.30 wide), 0.21 from the replica's
-                                                      # pads (M2.b): a quiet neighbour for RBL
-    xrw = XR + W + 0.92                               # RWL line, 0.21 beyond the VSS line
-    xe = xrw + 0.15                                   # right edge
-    # VSSA: a Metal1 rail along each VSSA edge (across the gap), onto the left Metal2 strap
+    xe = xvs2 + 0.15                                  # right edge
+    # VSSA: a Metal1 rail along each VSSA edge (across the gaps), onto the left Metal2 strap
     box(top, M2, xl, 0, -0.37, ytop)                  # 0.38 wide: 0.27 from the wordline pads
     vssa = sorted({round(rows[r] + (H if r % 2 else 0), 3) for r in range(16)})
     for yv in vssa:
-        box(top, M1, xl, yv - 0.13, XR + W, yv + 0.13)
+        box(top, M1, xl, yv - 0.13, XW + 2 * W, yv + 0.13)
         square(top, V1, -0.56, yv, 0.095)
     # wordlines enter at the left edge
     for r in list(range(16)) + ["dummy"]:
         box(top, M3, xl, ywl(r) - 0.15, 0, ywl(r) + 0.15)
         label(top, M3, "RWL" if r == "dummy" else f"WL{r}", xl, ywl(r) - 0.15, xl + 0.3, ywl(r) + 0.15)
     # replica gates: rows 8-15 forced (RWL, far from the sense amplifiers like the critical row),
-    # rows 0-7 loads (VSS); RWL runs on to the replica's line from the dummy row
+    # rows 0-7 loads (VSS); RWL runs on to the replica's line from the dummy row, and down it to the
+    # write replica's cells in row 0
     box(top, M3, 16 * W, ywl("dummy") - 0.15, xrw + 0.15, ywl("dummy") + 0.15)
-    box(top, M2, xrw - 0.10, ywl(8) - 0.15, xrw + 0.10, ywl("dummy") + 0.15)
+    box(top, M2, xrw - 0.10, ywl(0) - 0.15, xrw + 0.10, ywl("dummy") + 0.15)
     square(top, V2, xrw, ywl("dummy"), 0.095)
     for r in range(16):
         xv = xrw if r >= 8 else xvs
         box(top, M3, XR + W, ywl(r) - 0.15, xv + 0.15, ywl(r) + 0.15)
         square(top, V2, xv, ywl(r), 0.095)
-    # VSS: the tie rows' Metal3 rails (across the gap) onto the right Metal2 line
-    box(top, M2, xvs - 0.15, 0, xvs + 0.15, ties[-1] + HT)
+    # write replica gates: row 0 on RWL, rows 1-15 loads on the write replica's VSS line
+    box(top, M3, xrw - 0.15, ywl(0) - 0.15, XW, ywl(0) + 0.15)
+    square(top, V2, xrw, ywl(0), 0.095)
+    for r in range(1, 16):
+        box(top, M3, XW + 2 * W, ywl(r) - 0.15, xvs2 + 0.15, ywl(r) + 0.15)
+        square(top, V2, xvs2, ywl(r), 0.095)
+    # VSS: the tie rows' Metal3 rails (across the gaps) onto the two right Metal2 lines
+    for xv in (xvs, xvs2):
+        box(top, M2, xv - 0.15, 0, xv + 0.15, ties[-1] + HT)
     for yt in ties:
         box(top, M3, xl, yt + HT / 2 - 0.15, xe, yt + HT / 2 + 0.15)
-        square(top, V2, xvs, yt + HT / 2, 0.095)
+        for xv in (xvs, xvs2):
+            square(top, V2, xv, yt + HT / 2, 0.095)
     # VDD: the column lines up into a Metal3 strap on top
     box(top, M3, xl, ytop + 0.10, xe, ytop + 0.50)
     for x in xs:
@@ -296,9 +331,17 @@ def build():
         bl, blb = (right, left) if flip[c] else (left, right)
         if c == 16:
             label(top, M2, "RBL", bl, 0, bl + 0.2, 0.3)
-        else:
+        elif c < 16:
             label(top, M2, f"BL{c}", bl, 0, bl + 0.2, 0.3)
             label(top, M2, f"BLB{c}", blb, 0, blb + 0.2, 0.3)
+        else:
+            k = c - 16
+            label(top, M2, f"WBL{k}", bl, 0, bl + 0.2, 0.3)
+            label(top, M2, f"WBLB{k}", blb, 0, blb + 0.2, 0.3)
+            # the QB tap, down from row 0 through the bottom tie row to the core's edge
+            xt = x + (W - XTAP if flip[c] else XTAP)
+            box(top, M2, xt - 0.10, 0, xt + 0.10, rows[0] + 0.01)
+            label(top, M2, f"WQB{k}", xt - 0.10, 0, xt + 0.10, 0.3)
     return top
 
 

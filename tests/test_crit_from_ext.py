@@ -2,8 +2,8 @@
 3 x 3 core in signoff extract's format (tests/cases/crit_ext_3x3.spice: critical row and column 2;
 access devices of row r are 0.15 um x (r + 1) wide with 20 fF x (r + 1) on the bitline's side, and
 row 1's are written source first, as Magic may; the replica cells' QB unnamed, net_<x>_<y>, as the
-match leaves alike cells); a missing file, a garbled line, a stray device and wrong counts each
-fail."""
+match leaves alike cells; a write replica of two columns of three cells, its load cells' QB unnamed);
+a missing file, a garbled line, a stray device and wrong counts each fail."""
 import re
 import sys
 from pathlib import Path
@@ -61,17 +61,18 @@ def test_header_names_generator_input_and_its_digest(deck):
 def test_subckt_has_the_cores_ports_in_order(deck):
     line = next(line for line in deck.splitlines() if line.startswith(".subckt"))
     assert line.split()[1:] == ["islant_critcore", "BL0", "BL1", "BL2", "BLB0", "BLB1", "BLB2",
-                                "WL0", "WL1", "WL2", "RWL", "RBL", "VDD", "VSSA", "VSS"]
+                                "WL0", "WL1", "WL2", "RWL", "RBL", "WBL1", "WBLB1", "WQB1", "WBL2", "WBLB2",
+                                "WQB2", "VDD", "VSSA", "VSS"]
     assert deck.rstrip().endswith(".ends islant_critcore")
 
 
 def test_device_counts(deck):
     devices = [line for line in deck.splitlines() if line[:1] in "Xx"]
     # kept: row 2 (3 cells) and column 2's rows 0, 1 (2 cells) of six, 3 replica cells of six,
-    # 3 dummy pairs; loads: 2 columns of six, 2 rows of two
-    assert len(devices) == 5 * 6 + 3 * 6 + 3 * 2 + 2 * 6 + 2 * 2 == 70
+    # 6 write-replica cells of six, 3 dummy pairs; loads: 2 columns of six, 2 rows of two
+    assert len(devices) == 5 * 6 + 3 * 6 + 6 * 6 + 3 * 2 + 2 * 6 + 2 * 2 == 106
     kept = {line.split()[0] for line in devices if not line.startswith(("XLD", "XWL"))}
-    assert len(kept) == 54
+    assert len(kept) == 90
     # no removed cell's storage node is left, every kept cell's is there
     assert not re.search(r"xarr_xr[01]_xc[01]_q", deck)
     for r, c in [(2, 0), (2, 1), (2, 2), (0, 2), (1, 2)]:
@@ -79,6 +80,16 @@ def test_device_counts(deck):
     for net in ("net_50_45_1_24", "net_50_45_8_69", "net_50_45_16_71"):   # the replica cells' QB
         assert len(re.findall(rf"^X\d+ .*\b{net}\b", deck, re.M)) == 5
     assert "2 forced and 1 load cells" in deck
+
+
+def test_write_replica_kept_as_extracted(deck):
+    source = CASE.read_text().splitlines()
+    for line in source:
+        if re.match(r"X2[0-3]\d ", line) or line.startswith(("Cw20 ", "Cw21 ", "Cw22 ")):
+            assert line in deck.splitlines(), line
+    assert deck.count("xwrep_xw2_q") == 6          # five of its devices and the capacitor to WQB2
+    rows = {row[0]: row for row in cfe.table(cfe.build(CASE, 3))}
+    assert rows["WQB1, WQB2"][1:3] == (near(0.3), near(2.0))    # least and greatest, in fF
 
 
 def test_column_load_is_the_sum_of_its_removed_cells(deck):
@@ -191,6 +202,7 @@ def test_device_joining_two_cells_fails(tmp_path, capsys):
     (r"^X\d+ VDD RWL VDD .*\n", "dummy row"),                   # every dummy load's VDD half gone
     (r"^X\d+ \S+ \S+ net_50_45_16_71 .*\n", "replica"),         # a replica cell's device gone
     (r"^X\d+ RBL VSS VSSA .*\n", "replica"),                      # the load cell's RBL access gone
+    (r"^X\d+ WBLB2 VSS net_60_2_1_7 .*\n", "write replica has 31 devices"),   # a load cell cut off
 ])
 def test_wrong_counts_fail(tmp_path, capsys, cut, message):
     text = CASE.read_text()

@@ -1,5 +1,5 @@
 * islant_core, extracted by Magic
-.subckt islant_core BL0 BL1 BL2 BLB0 BLB1 BLB2 WL0 WL1 WL2 RWL RBL VDD VSSA VSS
+.subckt islant_core BL0 BL1 BL2 BLB0 BLB1 BLB2 WL0 WL1 WL2 RWL RBL WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 VDD VSSA VSS
 X0 BL0 WL0 xarr_xr0_xc0_q VSS sg13_lv_nmos ad=20f pd=0.2u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
 X1 BLB0 WL0 xarr_xr0_xc0_qb VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
 X2 xarr_xr0_xc0_q xarr_xr0_xc0_qb VSSA VSS sg13_lv_nmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=0.13u pre_layout=0
@@ -78,6 +78,42 @@ X74 VSS RWL VSS VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u 
 X75 VDD RWL VDD VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
 X76 VSS RWL VSS VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
 X77 VDD RWL VDD VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X200 WBL1 RWL xwrep_xw1_q VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X201 WBLB1 RWL WQB1 VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X202 xwrep_xw1_q WQB1 VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X203 WQB1 xwrep_xw1_q VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X204 xwrep_xw1_q WQB1 VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X205 WQB1 xwrep_xw1_q VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X206 WBL1 VSS VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X207 WBLB1 VSS net_60_1_1_7 VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X208 VSSA net_60_1_1_7 VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X209 net_60_1_1_7 VSSA VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X210 VSSA net_60_1_1_7 VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X211 net_60_1_1_7 VSSA VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X212 WBL1 VSS VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X213 WBLB1 VSS net_60_1_2_7 VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X214 VSSA net_60_1_2_7 VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X215 net_60_1_2_7 VSSA VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X216 VSSA net_60_1_2_7 VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X217 net_60_1_2_7 VSSA VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X218 WBL2 RWL xwrep_xw2_q VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X219 WBLB2 RWL WQB2 VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X220 xwrep_xw2_q WQB2 VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X221 WQB2 xwrep_xw2_q VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X222 xwrep_xw2_q WQB2 VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X223 WQB2 xwrep_xw2_q VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X224 WBL2 VSS VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X225 WBLB2 VSS net_60_2_1_7 VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X226 VSSA net_60_2_1_7 VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X227 net_60_2_1_7 VSSA VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X228 VSSA net_60_2_1_7 VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X229 net_60_2_1_7 VSSA VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X230 WBL2 VSS VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X231 WBLB2 VSS net_60_2_2_7 VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=3u pre_layout=0
+X232 VSSA net_60_2_2_7 VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X233 net_60_2_2_7 VSSA VSSA VSS sg13_lv_nmos ad=25.5f pd=0.49u as=51f ps=0.98u w=0.15u l=0.13u pre_layout=0
+X234 VSSA net_60_2_2_7 VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
+X235 net_60_2_2_7 VSSA VDD VDD sg13_lv_pmos ad=51f pd=0.98u as=25.5f ps=0.49u w=0.15u l=2u pre_layout=0
 Cw0 BL0 VSS 1e-15
 Cw1 BL0 xarr_xr0_xc0_q 2e-16
 Cw2 BL0 xarr_xr1_xc0_q 3e-16
@@ -93,4 +129,7 @@ Cw11 VSSA xarr_xr1_xc1_qb 1e-16
 Cw12 BL1 net_5_3 1e-17
 Cw13 VSS net_5_3 2e-17
 Rfloat0 net_5_3 0 1e15
+Cw20 WQB1 VSS 2e-15
+Cw21 WBL1 WBLB1 1e-16
+Cw22 WQB2 xwrep_xw2_q 3e-16
 .ends islant_core
