@@ -62,13 +62,17 @@ XPC RBL PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=
 XSAE RBL WE TRIP SAE VDD VSS islant_sae
 
 * --- WRITE REPLICA: PRECHARGE, DRIVERS, RESTORE
-* precharge and equalise of both pairs, islant_sense's devices
+* precharge and equalise of both pairs, islant_sense's devices. The second pair's stay on until its
+* own write starts (WEN2): open on RWL through the first stage, its cell would discharge WBL2 as in a
+* read, and a bitline near VSS on the side that must rise holds Q down through the access device (the
+* second cell then took 6 ns to flip at ff 1.32 V 125 C against the first cell's 3 ns, DESIGN_NOTES.md).
+* A column's bitlines are precharged until its write starts, so this is the far cell's own condition.
 XPW1A WBL1  PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 XPW1B WBLB1 PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 XEW1  WBL1  PRE_N WBLB1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XPW2A WBL2  PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
-XPW2B WBLB2 PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
-XEW2  WBL2  PRE_N WBLB2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
+XPW2A WBL2  WEN2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
+XPW2B WBLB2 WEN2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
+XEW2  WBL2  WEN2 WBLB2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
 * drivers: the columns' own, D high, so each write pulls WBLB low and QB falls
 XWD1 VDD WEN  WBL1 WBLB1 VDD VSS islant_wdrv
 XWD2 VDD WEN2 WBL2 WBLB2 VDD VSS islant_wdrv
