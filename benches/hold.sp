@@ -2,7 +2,8 @@
 * retention_cells, retention_cells_mismatch). islant_core (the 256 array cells and the replica
 * column, without the replica's logic since issue 7's partition) and islant_footer in standby:
 * wordlines and RWL low (the decoder's drivers hold them at VSS), the bitlines and RBL at VDD (the
-* precharge devices, on in standby), PRE_N low (footer off).
+* precharge devices, on in standby), the write replica's bitlines and taps at VDD (its precharge and
+* restore devices), PRE_N low (footer off).
 * Those are DC levels of a standby, tied to the supplies; PRE_N alone moves.
 *  0 to 20 ns  the hold. The array holds a checkerboard; each cell is preloaded (.ic) on its high
 *              node only, so its low node follows VSSA through its on pull-down, and VSSA itself is
@@ -28,7 +29,7 @@ VS_pre s_pre 0 pwl(0 0 20n 0 20.1n {vdd})
 XB_pre pre_n s_pre vddc 0 sg13g2_buf_2
 XCORE vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vdd vdd vssa 0 islant_core
++ 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vssa 0 islant_core
 XFOOT pre_n vssa vdd 0 islant_footer
 .ic v(xcore.xarr.xr0.xc0.qb)={vdd} v(xcore.xarr.xr0.xc1.q)={vdd} v(xcore.xarr.xr0.xc2.qb)={vdd} v(xcore.xarr.xr0.xc3.q)={vdd}
 .ic v(xcore.xarr.xr0.xc4.qb)={vdd} v(xcore.xarr.xr0.xc5.q)={vdd} v(xcore.xarr.xr0.xc6.qb)={vdd} v(xcore.xarr.xr0.xc7.q)={vdd}

@@ -64,7 +64,7 @@ XWD 0 0 bl blb vddm 0 islant_wdrv
 * access devices (K_REP = 8, as one device of their width, gate on the far end of RWL), its 8 load cells'
 * (gates low), its 16 fF wire and precharge device; their sources on VSS, where islant_footer holds
 * VSSA within 11 mV in a read. RWL_FAR from the kit's buffers (100 ps PWL
-* edge). TRIP carries the DONE logic's two gates as islant_rlogic has them (XE1N/XE1P, XDDN1/XDDP1).
+* edge). TRIP carries the DONE logic's gate as islant_rlogic has it (XDDN1/XDDP1).
 * tests/test_sense.py holds these copies to islant_replica's K_REP and islant_rlogic's sizes.
 VS_rwl s_rwl 0 pwl(0 0 0.1n 0 0.2n {vdd})
 XB_rwl0 rwl0 s_rwl vddc 0 sg13g2_buf_2
@@ -75,8 +75,6 @@ XRL rbl 0 0 0 sg13_lv_nmos w=1.2u l=3.0u ng=1 ad=2.04e-13 as=4.08e-13 pd=3.92e-6
 XCRBL rbl 0 cparasitic c=16f
 XRPC rbl pre_n vddm vddm sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 XSAE rbl 0 trip sae vddm 0 islant_sae
-XE1N e1 trip 0 0 sg13_lv_nmos w=0.15u l=0.8u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
-XE1P e1 trip vddm vddm sg13_lv_pmos w=0.3u  l=0.8u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
 XDDN1 dd trip 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=1.02e-13 pd=1.88e-6 ps=0.94e-6 m=1
 XDDP1 dd trip vddm vddm sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
 VS_pre s_pre 0 {vdd}

@@ -6,7 +6,8 @@
 *   VDDA  the drawn core: the 256 cells and the replica column's cells (one VDD net in the layout;
 *         the cells' bitline leakage is drawn through the sense amplifiers' precharge devices, and
 *         so counts under the sense amplifiers, RBL's under the replica's logic)
-*   VDDR  the replica's logic (islant_rlogic: RBL precharge, trip, SAE driver, DONE)
+*   VDDR  the replica's logic (islant_rlogic: RBL precharge, trip, SAE driver, DONE, and the write
+*         replica's precharge, drivers and restore devices)
 *   VDDF  the footer's buffer (the footer and clamp carry VSSA's current to VSS and draw none)
 *   VDDD  the decoder; VDDT the timing block; VDDS the 16 sense amplifiers; VDDW the 16 write drivers.
 * The macro is in standby from the start (benches/stimulus.py, bench standby): ME low for four cycles
@@ -40,13 +41,13 @@
 .subckt standby_periph BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N SAE RWL_FAR RBL A0 A1 A2 A3
++ RWL PRE_N SAE RWL_FAR RBL WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO DONE
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDD VDDT VDDF VDDR VDDS VDDW VSSA VSS
 XDEC A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL PRE_N VDDD VSS islant_decoder
 XTIM GO WE RWL_FAR WLEN WEN PRE_N VDDT VSS islant_timing
 XFOOT PRE_N VSSA VDDF VSS islant_footer
-XRL RBL PRE_N WE SAE DONE VDDR VSS islant_rlogic
+XRL RBL PRE_N WE WEN SAE DONE WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 VDDR VSS islant_rlogic
 XSA0 BL0 BLB0 PRE_N SAE Q0 VDDS VSS islant_sense
 XSA1 BL1 BLB1 PRE_N SAE Q1 VDDS VSS islant_sense
 XSA2 BL2 BLB2 PRE_N SAE Q2 VDDS VSS islant_sense
@@ -115,6 +116,12 @@ XCE_BLB14 BLB14 VSS cparasitic c=1.6f
 XCE_BL15 BL15 VSS cparasitic c=1.6f
 XCE_BLB15 BLB15 VSS cparasitic c=1.6f
 XCE_RBL RBL VSS cparasitic c=1.6f
+XCE_WBL1 WBL1 VSS cparasitic c=1.6f
+XCE_WBLB1 WBLB1 VSS cparasitic c=1.6f
+XCE_WBL2 WBL2 VSS cparasitic c=1.6f
+XCE_WBLB2 WBLB2 VSS cparasitic c=1.6f
+XCE_WQB1 WQB1 VSS cparasitic c=1.2f
+XCE_WQB2 WQB2 VSS cparasitic c=1.2f
 XCRWF RWL_FAR VSS cparasitic c=3f
 XCA0 A0 VSS cparasitic c=3f
 XCA1 A1 VSS cparasitic c=3f
@@ -146,11 +153,11 @@ XCGO GO VSS cparasitic c=3f
 XCORE BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL RBL VDDA VSSA VSS islant_core
++ RWL RBL WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 VDDA VSSA VSS islant_core
 XPER BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ RWL PRE_N SAE RWL RBL A0 A1 A2 A3
++ RWL PRE_N SAE RWL RBL WBL1 WBLB1 WQB1 WBL2 WBLB2 WQB2 A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 WE GO DONE
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDDD VDDT VDDF VDDR VDDS VDDW VSSA VSS standby_periph
 XCDONE DONE VSS cparasitic c=6f

@@ -405,8 +405,8 @@ def deck(group, cells_dir, go_netlist, options, texts):
          f".temp {first.temp:g}",
          f".param vdd={first.vdd:g}",
          f".include {go_netlist}"]
-    for stem in ("islant_bitcell", "islant_replica", "islant_rlogic", "islant_sense", "islant_wdrv", "islant_timing",
-                 "sizer_column") + (("islant_footer",) if footer else ()):
+    for stem in ("islant_bitcell", "islant_replica", "islant_wreplica", "islant_rlogic", "islant_sense", "islant_wdrv",
+                 "islant_timing", "sizer_column") + (("islant_footer",) if footer else ()):
         L.append(f".include {cd / (stem + '.sp')}")
     v = first.vdd
     L += [f"VDDC vddc 0 {v:g}", f"VCOL vcol 0 {v:g}", f"VREP vrep 0 {v:g}", f"VTIM vtim 0 {v:g}",
@@ -427,8 +427,14 @@ def deck(group, cells_dir, go_netlist, options, texts):
     L += ["XQF q vddc 0 sizer_qload", f"XQW q 0 cparasitic c={Q_WIRE_F * 1e15:g}f"]
     L.append(instance(texts, "XREP", "sizer_replica", {"RWL": "rwl", "RBL": "rbl", "VDD": "vrep",
                                                         "VSSA": vssa, "VSS": "0"}))
-    L.append(instance(texts, "XRL", "islant_rlogic", {"RBL": "rbl", "PRE_N": "pre_n", "WE": "we", "SAE": "sae",
-                                                      "DONE": "done", "VDD": "vrep", "VSS": "0"}))
+    # the write replica, its bitlines with the column's wire
+    write_replica = {f"{port}{k}": f"{port.lower()}{k}" for port in ("WBL", "WBLB", "WQB") for k in (1, 2)}
+    L.append(instance(texts, "XWREP", "islant_wreplica", dict(write_replica, RWL="rwl", VDD="vrep", VSSA=vssa,
+                                                              VSS="0")))
+    L += [f"XCW_wbl{k} wbl{k} 0 cparasitic c={w['bl'] * 1e15:g}f" for k in (1, 2)]
+    L += [f"XCW_wblb{k} wblb{k} 0 cparasitic c={w['blb'] * 1e15:g}f" for k in (1, 2)]
+    L.append(instance(texts, "XRL", "islant_rlogic", dict(write_replica, RBL="rbl", PRE_N="pre_n", WE="we", WEN="wen",
+                                                          SAE="sae", DONE="done", VDD="vrep", VSS="0")))
     # the timing block takes RWL at the replica column's end: one drawn net (RWL_FAR in islant_periph)
     L.append(instance(texts, "XTIM", "islant_timing", {"GO": "go", "WE": "we", "RWL_FAR": "rwl", "WLEN": "wlen",
                                                        "WEN": "wen", "PRE_N": "pre_n", "VDD": "vtim", "VSS": "0"}))

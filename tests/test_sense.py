@@ -256,11 +256,11 @@ def test_bench_replica_bitline_follows_k_rep():
 
 
 def test_bench_trip_load_is_the_done_logic():
-    """TRIP's two other gates in islant_rlogic (the extension chain's first inverter and the DONE
-    NAND's input) are copied into the bench with their sizes."""
+    """TRIP's other gate in islant_rlogic (the DONE NAND's input) is copied into the bench with its
+    sizes."""
     rep, bench = devices(CELLS / "islant_rlogic.sp", "islant_rlogic"), bench_devices()
     on_trip = {n for n, d in rep.items() if d[1] == "TRIP"}
-    assert on_trip == {"XE1N", "XE1P", "XDDN1", "XDDP1"}
+    assert on_trip == {"XDDN1", "XDDP1"}
     for name in on_trip:
         assert bench[name][1] == "trip" and bench[name][4:] == rep[name][4:], name
 

@@ -386,7 +386,9 @@ def test_deck_from_the_cells(tmp_path):
     assert C.width(sized["islant_wdrv"], "islant_wdrv", "XC2") == pytest.approx(0.8)
     corners = D.corners()
     text = D.deck(D.groups(corners)[1], cd, go, D.spice_options(), sized)
-    for line in ("XC15 bl blb wl15", "XSA bl blb pre_n sae q", "XREP rwl rbl vrep", "XRL rbl pre_n we sae done vrep 0 islant_rlogic",
+    for line in ("XC15 bl blb wl15", "XSA bl blb pre_n sae q", "XREP rwl rbl vrep",
+                     "XRL rbl pre_n we wen sae done wbl1 wblb1 wqb1 wbl2 wblb2 wqb2 vrep 0 islant_rlogic",
+                     "XWREP rwl wbl1 wblb1 wqb1 wbl2 wblb2 wqb2 vrep",
                  ".ic v(xc15.q)=", "option temp=125", "tran "):
         assert line in text
     assert "mos_sf" in text and text.count("write ") == 2

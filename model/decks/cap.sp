@@ -35,14 +35,14 @@ VW15 wl15 0 0
 VRWL rwl 0 0
 XFOOT pre_n vssa vddm 0 islant_footer
 .include $ROOT/build/crit/islant_critcore_ext.sp
-XCORE bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl vddm vssa 0 islant_critcore
+XCORE bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl wbl1 wblb1 wqb1 wbl2 wblb2 wqb2 vddm vssa 0 islant_critcore
 XSA15 bl15 blb15 pre_n sae q15 vddm 0 islant_sense
 CQD15 q15 0 1.81f
 XWD15 d15 wen bl15 blb15 vddm 0 islant_wdrv
 .ic v(xsa15.qi)=0 v(xsa15.qib)={vdd}
 XCE_BL15 bl15 0 cparasitic c=1.6f
 XCE_BLB15 blb15 0 cparasitic c=1.6f
-XRL rbl pre_n we sae_rl done vddm 0 islant_rlogic
+XRL rbl pre_n we wen sae_rl done wbl1 wblb1 wqb1 wbl2 wblb2 wqb2 vddm 0 islant_rlogic
 XCE_RBL rbl 0 cparasitic c=1.6f
 XCSAE sae_rl 0 cparasitic c=9f
 XCDONE done 0 cparasitic c=6f

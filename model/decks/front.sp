@@ -36,7 +36,7 @@ XCRWF rwl 0 cparasitic c=3f
 XDEC a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl pre_n vddm 0 islant_decoder
 XFOOT pre_n vssa vddm 0 islant_footer
 .include $ROOT/build/crit/islant_critcore_ext.sp
-XCORE bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl vddm vssa 0 islant_critcore
+XCORE bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl rbl wbl1 wblb1 wqb1 wbl2 wblb2 wqb2 vddm vssa 0 islant_critcore
 * the array's ground starts tied (an access), the wordline drivers' header on (as benches/stim/read.sp)
 .ic v(vssa)=0 v(xdec.vwl)={vdd}
 * the critical row 15 holds 1 on every column (Q high: a read discharges BLB); the rest of column 15

@@ -12,7 +12,7 @@
 * DONE (T_SAE_DONE_NS), GO fall to WL15 fall (T_GOF_WLF_NS) and to DONE fall (T_DONE_FALL_NS).
 .include front.sp
 VWE we 0 0
-XRL rbl pre_n we sae done vddm 0 islant_rlogic
+XRL rbl pre_n we wen sae done wbl1 wblb1 wqb1 wbl2 wblb2 wqb2 vddm 0 islant_rlogic
 XCE_RBL rbl 0 cparasitic c=1.6f
 XCSAE sae 0 cparasitic c=9f
 XCDONE done 0 cparasitic c=6f

@@ -1,17 +1,18 @@
 * model block run: the write: the far cell's flip (row 15, column 15) and DONE through the write
-* extension
+* replica
 * The front (front.sp) with WE high: islant_timing raises WEN with WLEN, and column 15's write driver
 * (islant_wdrv, D low) pulls BL15 down while WL15 is open; the cell, holding 1, flips to 0. Column 15
 * carries its sense amplifier (precharge on PRE_N, SAE low, as in every write) and its 1.6 fF of
 * wire. RBL falls under the replica's forced cells as in every cycle; islant_rlogic keeps SAE low
-* (R3) and raises DONE after the write extension, and DONE clears the GO flop as in the macro. The
+* (R3) and raises DONE once the write replica's two cells have flipped, and DONE clears the GO flop
+* as in the macro. The
 * other columns' bitlines are tied to VDD (1 ohm).
 * model/bench.py measures the flip time as benches/measure.py's write does (WL15's rise at VDD/2 to
 * the cell's Q and QB crossing, T_FLIP_NS), GO's rise to DONE's rise (T_GO_DONE_WR_NS), and that SAE
 * stays low.
 .include front.sp
 VWE we 0 {vdd}
-XRL rbl pre_n we sae done vddm 0 islant_rlogic
+XRL rbl pre_n we wen sae done wbl1 wblb1 wqb1 wbl2 wblb2 wqb2 vddm 0 islant_rlogic
 XCE_RBL rbl 0 cparasitic c=1.6f
 XCSAE sae 0 cparasitic c=9f
 XCDONE done 0 cparasitic c=6f
