@@ -342,7 +342,7 @@ def write(folder, vdd):
     """Writes of X and of ~X into row 15 at 10 ns, each read back; Q must not move in a write (R3).
     At the far cell (row 15, column 15): the flip time, from its wordline's 50% rise to the cell's
     Q and QB crossing, and the window where its wordline and WEN are both above VDD/2 (R5)."""
-    bench, (table,) = _bench("write", folder, ["write.txt"])
+    bench, (table, replica) = _bench("write", folder, ["write.txt", "write_replica.txt"])
     t = column(table, "time")
     edges = _clock_edges(bench, t, column(table, "v(clk)"), vdd)
     readback = _sampled_errors(t, table, edges, bench.reads(), vdd)
@@ -380,8 +380,43 @@ def write(folder, vdd):
     if found:
         say("flip_ns", max(flips) * 1e9)
         say("window_over_flip", min(w / f for w, f in zip(windows, flips)))
+        say("window_over_flip_max", max(w / f for w, f in zip(windows, flips)))
+    write_done(bench, t, table, edges, vdd)
+    write_replica(bench, replica, edges, vdd)
     if bench.cut is not None:
         write_reset(bench, t, table, edges, vdd)
+
+
+def write_done(bench, t, table, edges, vdd):
+    """CLK to DONE's 50% fall in each write that runs to its end: the slower of them, and a found
+    flag (DONE rose and fell again before the next edge in every write)."""
+    done = column(table, "v(done)")
+    falls = []
+    for index, _ in bench.writes():
+        start, stop = edges[index], edges[index + 1]
+        rise = crossing(t, done, vdd / 2, "rise", start, stop)
+        fall = None if rise is None else crossing(t, done, vdd / 2, "fall", rise, stop)
+        falls.append(None if fall is None else fall - start)
+    found = all(fall is not None for fall in falls)
+    say("found_done_fall", int(found))
+    if found:
+        say("t_clk_done_fall_ns", max(falls) * 1e9)
+
+
+WRITE_REPLICA_TAPS = ("v(xcrit.wqb1)", "v(xcrit.wqb2)")
+
+
+def write_replica(bench, table, edges, vdd):
+    """R22: the write replica's two cells at each write's CLK edge, the cut write's too. A cell is
+    in its start state when its tap (QB) is within 10% of VDD of the rail; write_replica_unrestored
+    counts the writes that found either cell elsewhere."""
+    t = column(table, "time")
+    taps = [column(table, name) for name in WRITE_REPLICA_TAPS]
+    cut = [] if bench.cut is None else [bench.cut]
+    unrestored = 0
+    for index in sorted([index for index, _ in bench.writes()] + cut):
+        unrestored += any(bit(value_at(t, tap, edges[index]), vdd) != 1 for tap in taps)
+    say("write_replica_unrestored", unrestored)
 
 
 ADDRESS = [f"v(a{b})" for b in range(4)]

@@ -49,8 +49,10 @@ class Bench:
     vssa: bool = False    # standby, retention: the macro starts in standby, with the array's ground
                           # VSSA preloaded at its retention level (the deck's parameter vssa0, R16)
                           # and each cell preloaded on its high node only, its low node following VSSA
-    cut: int = None       # write: the index of the last op, a write that RST_N cuts short: RST_N
-                          # falls RESET_CUT after its edge and stays low over the next edge (R6)
+    cut: int = None       # write: the index of a write that RST_N cuts short: RST_N falls RESET_CUT
+                          # after its edge, stays low over the next edge (R6) and rises SETUP before
+                          # the edge after that, if there is one
+    write_replica_flipped: bool = False   # write: the write replica's two cells start flipped (R22)
 
     def edges(self):
         return [FIRST + k * PERIOD for k in range(len(self.ops) + 1)]
@@ -84,6 +86,13 @@ class Bench:
     def reset_fall(self):
         """When RST_N's source starts to fall in the cut write, or None."""
         return None if self.cut is None else self.edges()[self.cut] + RESET_CUT
+
+    def reset_rise(self):
+        """When RST_N's source rises again, SETUP before the edge after the reset edge, or None if
+        the run ends first."""
+        if self.cut is None or self.cut + 2 >= len(self.ops):
+            return None
+        return self.edges()[self.cut + 2] - SETUP
 
 
 def bits(word):
@@ -140,21 +149,27 @@ def _read():
 
 
 def _write():
-    """Writes of X and of ~X into row 15 (preloaded at ~X), each read back in the next cycle, whose D
-    is the opposite of the word read (R2: a write driver that fired at the write-then-read boundary
-    would flip the cells read). The Q latches are preloaded at ~X, so the write of X must leave Q at
-    ~X (R3) and the read after it must move every Q (R7); the preload stands in for the first cut's
-    opening read of ~X (one cycle of five, R18)."""
-    bench = _crit("write", [Op("W", 15, X), Op("R", 15), Op("W", 15, ~X & MASK), Op("R", 15),
-                            Op("W", 15, X)])
+    """A write of X into row 15 (preloaded at ~X), read back; a write of X cut by RST_N in mid-write
+    (R6); the reset edge; a write of ~X, read back. Each read drives D with the opposite of the word
+    read (R2: a write driver that fired at the write-then-read boundary would flip the cells read).
+    The Q latches are preloaded at ~X, so the read of X must move every Q (R7) and the writes and
+    the reset after it must leave Q at X (R3); the far cell flips both ways, in the first write and
+    in the last.
+    The write replica starts flipped (R22): precharge's restore devices must return it before the
+    first write, whose DONE would otherwise come at once. The cut write leaves it flipped or half
+    way, and the write after the reset must start from its restored state too."""
+    bench = _crit("write", [Op("W", 15, X), Op("R", 15), Op("W", 15, X), Op("N"), Op("W", 15, ~X & MASK),
+                            Op("R", 15)])
     bench.deck = "critext"
     bench.latch = ~X & MASK
-    # The fifth cycle (R6): a write of X into row 15 (holding ~X) cut by RST_N in mid-write; the
-    # address then clears from 1111 to 0000 at the next edge. Column 15's other cells hold ~X's bit
-    # 15, 0, against the 1 that the write drives: a wordline opened on the way to word 0 would flip
-    # row 0's cell. The bench prints the time from the wordline's fall to the first address bit's
-    # move, and counts the cells of column 15 (rows 0 to 14) that changed over the run.
-    bench.cut = len(bench.ops) - 1
+    # The cut write (R6) writes X into row 15, which holds X already, so the far cell stays while
+    # the write replica flips. Column 15's other cells hold ~X's bit 15, 0, against the 1 that the
+    # write drives: a wordline opened on the way to word 0 would flip row 0's cell. RST_N stays low
+    # over the next edge, where the address clears from 1111 to 0000. The bench prints the time from
+    # the wordline's fall to the first address bit's move, and counts the cells of column 15 (rows 0
+    # to 14) that changed over the run.
+    bench.cut = 2
+    bench.write_replica_flipped = True
     return bench
 
 
@@ -249,6 +264,8 @@ def sources(bench):
     for edge in bench.edges():
         clock += [(edge, 1), (edge + PERIOD / 2, 0)]
     reset = [(RESET_END, 1)] + ([] if bench.cut is None else [(bench.reset_fall(), 0)])
+    if bench.reset_rise() is not None:
+        reset.append((bench.reset_rise(), 1))
     inputs = [("clk", clock, 0, "sg13g2_buf_8"), ("rst_n", reset, 0, "sg13g2_buf_2"),
               ("me", _launched(bench, lambda op: int(op.kind != "N")), 0, "sg13g2_buf_2"),
               ("we_i", _launched(bench, lambda op: int(op.kind == "W")), 0, "sg13g2_buf_2")]
@@ -342,6 +359,9 @@ def preloads(bench):
                 if node:
                     cell(node, (word >> column) & 1)
         if copy in ("crit", "critext"):
+            if bench.write_replica_flipped:
+                # the write replica's taps, QB of each cell, low: its Q follows through the pull-up
+                lines.append(f".ic v({top}wqb1)=0 v({top}wqb2)=0")
             for row, value in sorted(bench.column_preload.items()):
                 if row not in bench.preload:
                     cell(_cell_nodes(copy, row, BITS - 1), value)
@@ -375,6 +395,8 @@ def deck_text(bench):
     if bench.cut is not None:
         head.insert(3, f"* RST_N falls {RESET_CUT * 1e9:g} ns after edge {bench.cut + 1} (the write cut by reset, R6)"
                     " and stays low over the next edge")
+    if bench.write_replica_flipped:
+        head.insert(3, "* the write replica's two cells start flipped (R22)")
     if bench.invert:
         head.append(".param pat=0")
     return "\n".join(head + sources(bench) + preloads(bench)) + "\n"

@@ -1,15 +1,19 @@
 * write: writes at 10 ns on the critical deck with the controller (row write_readback).
-* Four cycles (benches/stimulus.py, bench write): row 15 preloaded at ~X and the Q latches at ~X
-* (in place of the first cut's opening read of ~X, R18); write X; read it back; write ~X; read it
-* back. The far cell (row 15, column 15) flips both ways. In the reads D is driven with the opposite
-* of the word read (R2), so the write-then-read boundary is tested twice.
+* Six cycles (benches/stimulus.py, bench write): row 15 preloaded at ~X and the Q latches at ~X
+* (in place of the first cut's opening read of ~X, R18); write X; read it back; a write of X cut by
+* RST_N (R6); the reset edge; write ~X; read it back. The far cell (row 15, column 15) flips both
+* ways. In the reads D is driven with the opposite of the word read (R2), so the write-then-read
+* boundary is tested twice. The write replica starts flipped, and the write after the cut one
+* starts from wherever the cut left it (R22).
 * benches/measure.py write prints: errors (wrong bits of the two reads, sampled at the next CLK
 * edge within 10% of the rail; Q bits that moved during a write, R3; cycles not ended by the next
 * edge), q_changes and overruns apart, flip_ns (the slower flip of the far cell, from its
 * wordline's 50% rise to Q and QB crossing), window_ns (the shorter time both its wordline and WEN
-* are above VDD/2, R5), window_over_flip, found_flip.
-* A fifth cycle (R6): a write of X into row 15 cut by RST_N in mid-write, RST_N held low over the
-* next edge, where the address clears from 1111 to 0000. measure.py prints found_reset,
+* are above VDD/2, R5), window_over_flip and window_over_flip_max (the least and greatest of each
+* write's own ratio), found_flip; t_clk_done_fall_ns (CLK to DONE's fall, the slower write) and
+* found_done_fall; write_replica_unrestored (writes that found a write-replica cell flipped at
+* their CLK edge).
+* For the cut write (R6) measure.py prints found_reset,
 * reset_mid_write (row 15's wordline and WEN high as RST_N fell), reset_rst_to_go_ns,
 * reset_wl_to_a_ns (the wordline's 50% fall to the first address bit's 50% move: positive when the
 * address moves under a closed wordline) and reset_column_changes (cells of column 15, rows 0 to 14,
@@ -70,7 +74,9 @@ XQW15 q15 0 cparasitic c=20f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(go) v(done) v(xcrit.wl15) v(xcrit.xper.wen) v(xcrit.xcore.xarr_xr15_xc15_q) v(xcrit.xcore.xarr_xr15_xc15_qb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rst_n) v(a0) v(a1) v(a2) v(a3) v(xcrit.xcore.xarr_xr0_xc15_q) v(xcrit.xcore.xarr_xr0_xc15_qb) v(xcrit.xcore.xarr_xr1_xc15_q) v(xcrit.xcore.xarr_xr1_xc15_qb) v(xcrit.xcore.xarr_xr2_xc15_q) v(xcrit.xcore.xarr_xr2_xc15_qb) v(xcrit.xcore.xarr_xr3_xc15_q) v(xcrit.xcore.xarr_xr3_xc15_qb) v(xcrit.xcore.xarr_xr4_xc15_q) v(xcrit.xcore.xarr_xr4_xc15_qb) v(xcrit.xcore.xarr_xr5_xc15_q) v(xcrit.xcore.xarr_xr5_xc15_qb) v(xcrit.xcore.xarr_xr6_xc15_q) v(xcrit.xcore.xarr_xr6_xc15_qb) v(xcrit.xcore.xarr_xr7_xc15_q) v(xcrit.xcore.xarr_xr7_xc15_qb) v(xcrit.xcore.xarr_xr8_xc15_q) v(xcrit.xcore.xarr_xr8_xc15_qb) v(xcrit.xcore.xarr_xr9_xc15_q) v(xcrit.xcore.xarr_xr9_xc15_qb) v(xcrit.xcore.xarr_xr10_xc15_q) v(xcrit.xcore.xarr_xr10_xc15_qb) v(xcrit.xcore.xarr_xr11_xc15_q) v(xcrit.xcore.xarr_xr11_xc15_qb) v(xcrit.xcore.xarr_xr12_xc15_q) v(xcrit.xcore.xarr_xr12_xc15_qb) v(xcrit.xcore.xarr_xr13_xc15_q) v(xcrit.xcore.xarr_xr13_xc15_qb) v(xcrit.xcore.xarr_xr14_xc15_q) v(xcrit.xcore.xarr_xr14_xc15_qb)
+save v(xcrit.wqb1) v(xcrit.wqb2)
 tran 50p $&tstopc
 wrdata write.txt v(clk) v(go) v(done) v(xcrit.wl15) v(xcrit.xper.wen) v(xcrit.xcore.xarr_xr15_xc15_q) v(xcrit.xcore.xarr_xr15_xc15_qb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rst_n) v(a0) v(a1) v(a2) v(a3) v(xcrit.xcore.xarr_xr0_xc15_q) v(xcrit.xcore.xarr_xr0_xc15_qb) v(xcrit.xcore.xarr_xr1_xc15_q) v(xcrit.xcore.xarr_xr1_xc15_qb) v(xcrit.xcore.xarr_xr2_xc15_q) v(xcrit.xcore.xarr_xr2_xc15_qb) v(xcrit.xcore.xarr_xr3_xc15_q) v(xcrit.xcore.xarr_xr3_xc15_qb) v(xcrit.xcore.xarr_xr4_xc15_q) v(xcrit.xcore.xarr_xr4_xc15_qb) v(xcrit.xcore.xarr_xr5_xc15_q) v(xcrit.xcore.xarr_xr5_xc15_qb) v(xcrit.xcore.xarr_xr6_xc15_q) v(xcrit.xcore.xarr_xr6_xc15_qb) v(xcrit.xcore.xarr_xr7_xc15_q) v(xcrit.xcore.xarr_xr7_xc15_qb) v(xcrit.xcore.xarr_xr8_xc15_q) v(xcrit.xcore.xarr_xr8_xc15_qb) v(xcrit.xcore.xarr_xr9_xc15_q) v(xcrit.xcore.xarr_xr9_xc15_qb) v(xcrit.xcore.xarr_xr10_xc15_q) v(xcrit.xcore.xarr_xr10_xc15_qb) v(xcrit.xcore.xarr_xr11_xc15_q) v(xcrit.xcore.xarr_xr11_xc15_qb) v(xcrit.xcore.xarr_xr12_xc15_q) v(xcrit.xcore.xarr_xr12_xc15_qb) v(xcrit.xcore.xarr_xr13_xc15_q) v(xcrit.xcore.xarr_xr13_xc15_qb) v(xcrit.xcore.xarr_xr14_xc15_q) v(xcrit.xcore.xarr_xr14_xc15_qb)
+wrdata write_replica.txt v(xcrit.wqb1) v(xcrit.wqb2)
 .endc
 .end

@@ -245,15 +245,17 @@ def test_bench_cycles_the_tests_rely_on():
     assert b["read"].edges()[:2] == pytest.approx([first, first + 10 * NS])
     # the read bench is one preloaded cycle now; its cases are in tests/test_sense.py
     assert b["read"].reads() == [(0, 0xC5A3, MASK)] and b["read"].latch == ~X & MASK
-    # the write bench's opening read of ~X is a preload of the Q latches now (R18)
-    assert b["write"].reads() == [(1, 0xC5A3, MASK), (3, 0x3A5C, MASK)] and b["write"].latch == 0x3A5C
-    assert b["write"].writes() == [(0, 0xC5A3), (2, 0x3A5C)]
-    # and its fifth cycle, a write of X cut by RST_N 1.5 ns after its edge (R6)
-    assert [op.kind for op in b["write"].ops] == ["W", "R", "W", "R", "W"] and b["write"].cut == 4
-    assert b["write"].ops[4] == stimulus.Op("W", 15, 0xC5A3)
-    assert b["write"].reset_fall() == pytest.approx(first + 41.5 * NS)
+    # the write bench's opening read of ~X is a preload of the Q latches (R18); a write of X cut by
+    # RST_N 1.5 ns after its edge (R6), the reset edge, then a write of ~X and its read (R22)
+    assert b["write"].reads() == [(1, 0xC5A3, MASK), (5, 0x3A5C, MASK)] and b["write"].latch == 0x3A5C
+    assert b["write"].writes() == [(0, 0xC5A3), (4, 0x3A5C)]
+    assert [op.kind for op in b["write"].ops] == ["W", "R", "W", "N", "W", "R"] and b["write"].cut == 2
+    assert b["write"].ops[2] == stimulus.Op("W", 15, 0xC5A3)
+    assert b["write"].reset_fall() == pytest.approx(first + 21.5 * NS)
+    assert b["write"].reset_rise() == pytest.approx(first + 37 * NS)
+    assert b["write"].write_replica_flipped
     assert b["write"].column_preload == {r: 0 for r in range(15)}
-    assert all(bench.cut is None for name, bench in b.items() if name != "write")
+    assert all(bench.cut is None and not bench.write_replica_flipped for name, bench in b.items() if name != "write")
     assert b["lowv"].reads() == [(0, 0x5555, MASK), (1, 0x8000, 0x8000)] and b["lowv"].latch == 0xAAAA
     assert len(b["rw"].ops) == 16 and len(b["rw"].reads()) == 8
     assert [op.kind for op in b["standby"].ops] == ["N", "N", "N", "N"]
@@ -688,20 +690,23 @@ RESET_AT, RESET_WL, A_MOVE = 1.5, 0.4, 0.35     # ns: RST_N's fall after the cut
 
 def _write_write(folder, flips=(0.3, 0.5), wen_falls=(2.0, 2.2), glitches=(), go=None, done=None,
                  no_flip=(), no_wl=(), q_level=None, drop=(), end=None, reset_at=RESET_AT,
-                 wl_after_reset=RESET_WL, a_moves=None, column=None):
-    """The write bench: W15 X, R15 (X), W15 ~X, R15 (~X), the Q latches preloaded at ~X, then W15 X
-    cut by reset. The far cell's Q - QB crosses
+                 wl_after_reset=RESET_WL, a_moves=None, column=None, taps=None):
+    """The write bench: W15 X, R15 (X), W15 X cut by reset, the reset edge, W15 ~X, R15 (~X), the Q
+    latches preloaded at ~X. The far cell's Q - QB crosses
     zero flips[i] ns after its wordline's 50% rise in write i; WEN is high from 0.6 ns to
     wen_falls[i] ns, so the window (WL and WEN both above VDD/2) is wen_falls[i] - 0.8 ns.
     glitches: [(cycle, bit, fraction of VDD)], a pulse on Q during that cycle. go, done:
     overrides of their pulses {cycle: (rise, fall)}. no_flip, no_wl: write numbers (0, 1) whose
     cell does not flip / whose wordline does not rise. q_level: {(read index, bit): final voltage}.
-    The cut write (cycle 4): RST_N's 50% fall reset_at ns after its edge; GO falls 0.1 ns and the
-    wordline wl_after_reset ns after that, WEN 0.2 ns after the wordline, no DONE; the far cell does
-    not flip. The address is 1111 from 0.3 ns after the first edge and moves to 0000 a_moves[b] ns
-    after the last edge (default A_MOVE for every bit; None: that bit does not move). column:
-    {row: [(time in ns from the run's start, Q's level as a fraction of VDD)]}, the moves of a cell
-    of column 15 (rows 0 to 14 hold 0)."""
+    The cut write (cycle 2): RST_N's 50% fall reset_at ns after its edge and its rise 3 ns before
+    the edge after the reset edge; GO falls 0.1 ns and the wordline wl_after_reset ns after the
+    fall, WEN 0.2 ns after the wordline, no DONE; the far cell does not flip. The address is 1111
+    from 0.3 ns after the first edge, moves to 0000 a_moves[b] ns after the reset edge (default
+    A_MOVE for every bit; None: that bit does not move) and back to 1111 0.3 ns after the next.
+    column: {row: [(time in ns from the run's start, Q's level as a fraction of VDD)]}, the moves of
+    a cell of column 15 (rows 0 to 14 hold 0). taps: {tap: [(time in ns, level as a fraction of
+    VDD)]}, the moves of a write-replica tap (a cell's QB) from its restored level, VDD (default:
+    each tap falls 2 ns after every write's edge, the cut one's too, and is restored 3 ns later)."""
     q_level = q_level or {}
     column = column or {}
     edges = measured_edges(WRITE)
@@ -712,23 +717,26 @@ def _write_write(folder, flips=(0.3, 0.5), wen_falls=(2.0, 2.2), glitches=(), go
 
     go = dict(go or {})
     go.setdefault(cut, (0.3, reset_at + 0.1))
+    go.setdefault(cut + 1, None)
     done = dict(done or {})
     done.setdefault(cut, None)
+    done.setdefault(cut + 1, None)
     waves = {
         "v(clk)": clock_wave(WRITE),
         "v(go)": pulses(WRITE, 0.3, 3.0, overrides=go),
         "v(done)": pulses(WRITE, 2.6, 3.4, overrides=done),
         "v(xcrit.wl15)": pulses(WRITE, WL_RISE, WL_FALL,
-                                overrides={write_cycles[i]: None for i in no_wl} | {cut: (WL_RISE, wl_fall)}),
+                                overrides={write_cycles[i]: None for i in no_wl} | {cut: (WL_RISE, wl_fall),
+                                                                                    cut + 1: None}),
         "v(xcrit.xper.wen)": pulses(WRITE, WEN_RISE, 0, cycles=set(write_cycles) | {cut},
                                     overrides={k: (WEN_RISE, wen_falls[i]) for i, k in enumerate(write_cycles)}
                                     | {cut: (WEN_RISE, wl_fall + 0.2)}),
-        "v(rst_n)": Wave(0.0).to(0.6 * NS, VDD).to(edges[cut] + reset_at * NS, 0.0),
+        "v(rst_n)": Wave(0.0).to(0.6 * NS, VDD).to(edges[cut] + reset_at * NS, 0.0).to(edges[cut + 2] - 3 * NS, VDD),
     }
     for b in range(4):
         a = Wave(0.0).to(edges[0] + 0.3 * NS, VDD)
         if a_moves[b] is not None:
-            a.to(edges[-1] + a_moves[b] * NS, 0.0)
+            a.to(edges[cut + 1] + a_moves[b] * NS, 0.0).to(edges[cut + 2] + 0.3 * NS, VDD)
         waves[f"v(a{b})"] = a
     for row in range(15):
         q = Wave(0.0)
@@ -754,6 +762,18 @@ def _write_write(folder, flips=(0.3, 0.5), wen_falls=(2.0, 2.2), glitches=(), go
         bump = Wave(0.0).to(m + 1.0 * NS, sign * fraction * VDD).to(m + 1.5 * NS, 0.0)
         waves[f"v(q{c})"] = Sum(base, bump)
     build_table(folder / "write.txt", "write", waves, WRITE.stop(), drop, end)
+    # the write replica's taps: restored (Q low) at every write's edge, flipped in each write
+    if taps is None:
+        flipped = [(edges[k] / NS + 2.0, 0.0) for k in write_cycles + [cut]]
+        taps = {name: sorted(flipped + [(time + 3.0, 1.0) for time, _ in flipped])
+                for name in measure.WRITE_REPLICA_TAPS}
+    replica = {}
+    for name in measure.WRITE_REPLICA_TAPS:
+        tap = Wave(VDD)
+        for time, level in taps.get(name, []):
+            tap.to(time * NS, level * VDD)
+        replica[name] = tap
+    build_table(folder / "write_replica.txt", "write", replica, WRITE.stop(), drop, end)
 
 
 def _mirror(wave):
@@ -769,27 +789,30 @@ def test_write_runs_on_a_good_table(tmp_path, monkeypatch, capsys):
     assert rc == 0 and found["errors"] == 0
 
 
-@pytest.mark.parametrize("flips, wen_falls, flip, window, ratio", [
-    ((0.3, 0.5), (2.0, 2.2), 0.5, 1.2, min(1.2 / 0.3, 1.4 / 0.5)),   # 2.8
-    ((0.5, 0.3), (2.0, 2.2), 0.5, 1.2, min(1.2 / 0.5, 1.4 / 0.3)),   # 2.4
-    ((0.3, 0.5), (2.2, 2.0), 0.5, 1.2, min(1.4 / 0.3, 1.2 / 0.5)),   # 2.4
-    ((0.5, 0.3), (2.2, 2.0), 0.5, 1.2, min(1.4 / 0.5, 1.2 / 0.3)),   # 2.8
+@pytest.mark.parametrize("flips, wen_falls, flip, window, ratio, ratio_max", [
+    ((0.3, 0.5), (2.0, 2.2), 0.5, 1.2, 2.8, 4.0),     # 1.2 / 0.3 and 1.4 / 0.5
+    ((0.5, 0.3), (2.0, 2.2), 0.5, 1.2, 2.4, 1.4 / 0.3),
+    ((0.3, 0.5), (2.2, 2.0), 0.5, 1.2, 2.4, 1.4 / 0.3),
+    ((0.5, 0.3), (2.2, 2.0), 0.5, 1.2, 2.8, 4.0),
 ], ids=["slow_second", "slow_first", "short_first_wen_swapped", "both_swapped"])
-def test_write_known_answer(flips, wen_falls, flip, window, ratio, rail_fix, tmp_path, monkeypatch, capsys):
-    """flip_ns is the slower flip, window_ns the shorter window, window_over_flip the least ratio of
-    each write's own window and flip (so a pairing of one write's window with the other's flip is
-    caught)."""
+def test_write_known_answer(flips, wen_falls, flip, window, ratio, ratio_max, rail_fix, tmp_path, monkeypatch,
+                            capsys):
+    """flip_ns is the slower flip, window_ns the shorter window, window_over_flip and
+    window_over_flip_max the least and greatest ratio of each write's own window and flip (so a
+    pairing of one write's window with the other's flip is caught)."""
     _write_write(tmp_path, flips, wen_falls)
     rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
     assert rc == 0
     assert set(found) == {"q_changes", "overruns", "errors", "found_flip", "window_ns", "flip_ns",
-                          "window_over_flip", "found_reset", "reset_mid_write", "reset_column_changes",
+                          "window_over_flip", "window_over_flip_max", "found_done_fall", "t_clk_done_fall_ns",
+                          "write_replica_unrestored", "found_reset", "reset_mid_write", "reset_column_changes",
                           "reset_rst_to_go_ns", "reset_wl_to_a_ns"}
     assert found["q_changes"] == 0 and found["overruns"] == 0 and found["errors"] == 0
     assert found["found_flip"] == 1
     assert found["flip_ns"] == pytest.approx(flip, abs=T_TOL)
     assert found["window_ns"] == pytest.approx(window, abs=T_TOL)
     assert found["window_over_flip"] == pytest.approx(ratio, rel=2e-3)
+    assert found["window_over_flip_max"] == pytest.approx(ratio_max, rel=2e-3)
 
 
 # The write cut by reset (R6): the last edge is 10 ns after the cut cycle's, so with the defaults
@@ -858,7 +881,7 @@ def test_write_reset_column_changes(column, changed, tmp_path, monkeypatch, caps
 
 def test_write_reset_q_change_in_the_cut_cycle(tmp_path, monkeypatch, capsys):
     """Q must hold through the cut write too (R3)."""
-    _write_write(tmp_path, glitches=[(4, 6, 0.5)])
+    _write_write(tmp_path, glitches=[(WRITE.cut, 6, 0.5)])
     rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
     assert rc == 0 and found["q_changes"] == 1
 
@@ -875,6 +898,44 @@ def test_write_q_changes(glitches, moved, rail_fix, tmp_path, monkeypatch, capsy
     assert rc == 0
     assert found["q_changes"] == moved
     assert found["errors"] == moved and found["overruns"] == 0
+
+
+@pytest.mark.parametrize("done, fall", [
+    ({0: (2.6, 3.4), 4: (2.6, 5.1)}, 5.1), ({0: (2.6, 5.1), 4: (2.6, 3.4)}, 5.1), ({0: (1.0, 7.05), 4: (2.0, 6.9)}, 7.05),
+], ids=["second_later", "first_later", "rise_differs"])
+def test_write_done_fall_known_answer(done, fall, tmp_path, monkeypatch, capsys):
+    """CLK to DONE's 50% fall: the slower of the two writes that run to their end, whichever it is."""
+    _write_write(tmp_path, done=done)
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0 and found["found_done_fall"] == 1
+    assert found["t_clk_done_fall_ns"] == pytest.approx(fall, abs=T_TOL)
+
+
+@pytest.mark.parametrize("done", [{4: None}, {0: (2.6, 10.4)}], ids=["no_done", "falls_after_the_next_edge"])
+def test_write_done_fall_not_found(done, tmp_path, monkeypatch, capsys):
+    _write_write(tmp_path, done=done)
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0 and found["found_done_fall"] == 0 and "t_clk_done_fall_ns" not in found
+
+
+def _edge_ns(index):
+    return measured_edges(WRITE)[index] / NS
+
+
+@pytest.mark.parametrize("taps, unrestored", [
+    (None, 0),                                                                        # restored each time
+    ({"v(xcrit.wqb1)": [(0.5, 0.0), (_edge_ns(0) + 0.5, 1.0)]}, 1),                    # flipped at the first edge
+    ({"v(xcrit.wqb2)": [(_edge_ns(2) + 1.0, 0.0)]}, 1),                                # left by the cut write
+    ({"v(xcrit.wqb1)": [(_edge_ns(0) - 1.0, 0.5), (_edge_ns(0) + 0.5, 1.0)],
+      "v(xcrit.wqb2)": [(_edge_ns(2) - 1.0, 0.88), (_edge_ns(2) + 0.5, 1.0)]}, 2),      # half way; 12% off VDD
+    ({"v(xcrit.wqb1)": [(_edge_ns(4) - 1.0, 0.92), (_edge_ns(4) + 0.5, 1.0)]}, 0),     # 8%: within the rail
+], ids=["restored", "first_write", "after_the_cut", "half_and_12pct", "8pct"])
+def test_write_replica_unrestored(taps, unrestored, tmp_path, monkeypatch, capsys):
+    """R22: a write whose CLK edge finds a write-replica tap (QB) off VDD (outside 10% of VDD) counts,
+    the cut write too; each write once, however many taps."""
+    _write_write(tmp_path, taps=taps)
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0 and found["write_replica_unrestored"] == unrestored
 
 
 @pytest.mark.parametrize("go, done", [({1: (0.3, 10.1)}, None), (None, {3: (2.6, 10.1)})], ids=["go", "done"])
@@ -908,7 +969,7 @@ def test_write_flip_not_found(no_flip, no_wl, rail_fix, tmp_path, monkeypatch, c
 
 
 @pytest.mark.parametrize("name", ["v(xcrit.xper.wen)", measure.FAR_QB, "v(q15)", "v(done)", "v(rst_n)",
-                                  "v(a2)", "v(xcrit.xcore.xarr_xr0_xc15_qb)"])
+                                  "v(a2)", "v(xcrit.xcore.xarr_xr0_xc15_qb)", "v(xcrit.wqb2)"])
 def test_write_missing_column_fails(name, rail_fix, tmp_path, monkeypatch, capsys):
     _write_write(tmp_path, drop={name})
     rc, found, err = run("write", tmp_path, monkeypatch, capsys)
