@@ -97,19 +97,19 @@ def core(tmp_path_factory):
 
 def test_every_port_labelled_on_metal(core):
     ports = subckts(SCHEMATIC)["islant_core"][0]
-    assert len(ports) == 53
+    assert len(ports) == 59             # 53 and the write replica's two pairs and two taps
     assert sorted(labels(core)) == sorted(ports)
 
 
 def test_gates_are_the_schematics_devices(core):
     wanted = devices(subckts(SCHEMATIC), "islant_core")
-    assert sum(wanted.values()) == 1664
+    assert sum(wanted.values()) == 1856               # 1664 and the write replica's 32 cells
     assert gates(core) == wanted
 
 
 def test_a_schematic_that_disagrees_fails(core, tmp_path):
-    text = SCHEMATIC.read_text().replace("+ RWL RBL VDD VSSA VSS", "+ RWL RBL VDD VSSA VSS EXTRA", 1)
-    for name in ("islant_array.sp", "islant_row.sp", "islant_bitcell.sp", "islant_replica.sp"):
+    text = SCHEMATIC.read_text().replace(" VDD VSSA VSS\nXARR", " VDD VSSA VSS EXTRA\nXARR", 1)
+    for name in ("islant_array.sp", "islant_row.sp", "islant_bitcell.sp", "islant_replica.sp", "islant_wreplica.sp"):
         (tmp_path / name).write_text((SCHEMATIC.parent / name).read_text())
     (tmp_path / "islant_core.sp").write_text(text)
     assert sorted(labels(core)) != sorted(subckts(tmp_path / "islant_core.sp")["islant_core"][0])
