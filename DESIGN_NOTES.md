@@ -754,3 +754,106 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
   split 99.4 mV at 125 C (97 mV with the first estimates, CI of f7e87cd), every Q at least 1.78 ns
   before its SAE falls. The sizer's column deck keeps the first estimates (signoff/pending,
   sizer_wires).
+
+## The self-timed write: the write replica (issue 13, part 2)
+A write used to end on the replica's read trip plus nine long-channel inverters. It now ends on a
+write replica beside the read replica: two columns of real cells in the drawn core (layout/core.py,
+cells/islant_wreplica.sp), each with one cell on RWL in row 0 and 15 load cells with their gates off,
+on a bitline pair of its own. islant_rlogic writes the first cell through an islant_wdrv instance on
+WEN, the second through another once the first has flipped, and DONE = TRIP & (second cell flipped
+| !WE). A restore device on each cell's tap, on while precharge is on, returns both cells to their
+start state (R22). The runs below are `signoff sim ... write --samples 0` on the critical deck
+generated from the extracted core, schematic periphery, PSP in the kit's quasi-static form, in
+scratch copies of the worktree of branch wrep.
+
+### Attempt 1: QB taps
+- Built: the tap on each cell's QB, the node that the driver pulls down through the access device;
+  WEN2 = NOR(!WEN, QB1) and X = NAND(QB2, WE); restore by a 0.5 um PMOS on QB.
+- Seen: window over flip 1.98 to 2.03 at ff 1.32 V 125 C, 2.34 to 2.41 at typ 125 C, 2.73 to 2.82 at
+  typ, 2.77 to 2.86 at ss 1.08 V 125 C, 2.97 to 3.07 at typ -40 C and 3.46 to 3.60 at ss 1.08 V
+  -40 C; CLK to DONE's fall 8.93 ns at ss 1.08 V 125 C (5.01 ns at ff 1.32 V 125 C); every write
+  read back, and the write replica was restored at every write's edge.
+- Cause: the far cell's flip (its Q and QB crossing) ends with Q rising through the weak L 2 um
+  pull-up, which is slow when hot, while the detectors watched QB's fall under the access device,
+  which is not. At ff 1.32 V 125 C the far cell crossed 1.79 times its own QB-50% time, at ss 1.08 V
+  125 C and at typ 1.52 times, so no fixed detection on QB tracks the flip over temperature. The QB
+  taps also carried 2.2 fF of core wire against the far cell's 1.4 fF, and the replica's QB fell 1.4
+  to 1.5 times more slowly than the far cell's at every corner.
+- Fix: taps on Q, the node whose rise ends the flip (attempt 2).
+
+### Attempt 2: Q taps
+- Built: the tap on each cell's Q, a low-threshold inverter on it as the detector (NMOS 0.3 um,
+  PMOS 0.15 um), restore by a 0.15 um NMOS on Q gated by !PRE_N, the periphery's tap wire 0.3 fF
+  (the detector and restore device at the core's edge under their column).
+- Seen: no write ended (DONE never rose, two overruns) at ff 1.32 V 125 C and ss 1.08 V at both
+  temperatures. At ff 1.32 V 125 C the first cell's Q reached 0.43 V 2.5 ns after the wordline and
+  WEN2 rose 3.1 ns after WEN, but the second cell's Q was at 0.16 V 2.3 ns after WEN2.
+- Cause: the second cell sat on the open RWL, as in a read, through the whole first stage, and
+  pulled its WBL2 from 1.35 V to 0.2 V; in its write that bitline held Q down through the access
+  device against the weak pull-up. A column's bitlines stay precharged until its write starts.
+- Fix: the second pair's precharge and equalise on WEN2 instead of PRE_N (attempt 3).
+
+### Attempt 3: Q taps, the second pair precharged until WEN2
+- Built: attempt 2 with the second pair's precharge and equalise gated by WEN2, and detectors of
+  NMOS 0.45 um against PMOS 0.15 um for a lower trip point.
+- Seen: window over flip 3.23 to 3.30 at ff 1.32 V 125 C and 5.20 to 5.37 at ss 1.08 V -40 C (16
+  read-back errors there, DONE falling 9.93 ns after CLK); at ss 1.08 V 125 C DONE had not fallen by
+  the next edge in either write.
+- Cause: a Q tap puts its wire and detector on the node that the weak pull-up charges, so each stage
+  waits for the slowest part of the flip, and at ss 1.08 V, where the pull-up is weakest, for longer
+  than the whole far cell's flip. Both attempts also show what no detector choice mends: at
+  ss 1.08 V -40 C the far cell flips in 1.52 ns while the logic after the second cell (its detector,
+  the DONE gates) and DONE's path to the wordline's close (the controller's clear, WLEN, the decoder)
+  take about 1.9 ns, 1.25 flips, against 0.4 flips at ff 1.32 V 125 C. Within a window of 2 to 3
+  flips the two stages must then come to 1.6 to 1.75 flips at both corners.
+- Kept: QB taps (attempt 1), with the second pair precharged until WEN2 (a write condition the far
+  cell has too); the Q taps were not kept.
+
+### The design kept, and the rows it leaves open
+- Built: QB taps as in attempt 1, the second pair precharged until WEN2 as in attempt 3.
+- The whole write bench at every corner and both temperatures (`signoff sim -j 2
+  signoff/islant.toml write --samples 0`, worktree of branch wrep at 09327db; critical deck generated
+  from the extracted core, schematic periphery, quasi-static PSP):
+
+  | corner | flip | window over flip, least to greatest | CLK to DONE's fall |
+  |---|---|---|---|
+  | typ -40 C | 1.17 ns | 3.07 to 3.18 | 4.82 ns |
+  | typ 125 C | 2.20 ns | 2.41 to 2.49 | 6.57 ns |
+  | ss 1.08 V -40 C | 1.52 ns | 3.57 to 3.71 | 7.59 ns |
+  | ss 1.08 V 125 C | 2.53 ns | 2.86 to 2.95 | 9.17 ns |
+  | ff 1.32 V -40 C | 1.02 ns | 2.65 to 2.73 | 3.52 ns |
+  | ff 1.32 V 125 C | 2.08 ns | 2.05 to 2.10 | 5.14 ns |
+  | sf 1.08 V -40 C | 1.47 ns | 3.11 to 3.22 | 6.12 ns |
+  | sf 1.08 V 125 C | 2.59 ns | 2.41 to 2.48 | 7.76 ns |
+  | fs 1.08 V -40 C | 1.18 ns | 3.52 to 3.65 | 5.77 ns |
+  | fs 1.08 V 125 C | 2.15 ns | 2.71 to 2.80 | 7.40 ns |
+
+  Every write read back (errors 0), both write-replica cells were in their start state at every
+  write's edge, the preloaded flip and the cut write's included, and R6's two rows held.
+- Met: the window is at least twice the flip at every corner (least 2.05 at ff 1.32 V 125 C, where
+  the delay chain gave 1.96). Missed: at most three times at -40 C on every corner but ff (3.71 at
+  ss 1.08 V -40 C), and CLK to DONE's fall at ss 1.08 V 125 C, 9.17 ns against 7.0 (the chain's
+  9.2 ns).
+- Why both miss: the span of the ratio over the corners, 2.05 to 3.71, is wider than the band of 2
+  to 3, and most of it is fixed delay, not the replica. In the first write at ss 1.08 V -40 C the far
+  cell flips in 1.46 ns, the two stages take 1.45 and 2.06 ns (WEN to QB1 at VDD/2, QB1 to QB2),
+  and then the DONE gates take 0.84 ns from QB2 at VDD/2 and DONE's way to the wordline's close
+  1.06 ns (the controller's clear of GO 0.51 ns, WLEN and the decoder 0.56 ns): 1.9 ns, 1.3 flips.
+  At ff 1.32 V 125 C the same delays are 0.35 and 0.50 ns, 0.4 of a 2.03 ns flip, and the stages
+  1.60 and 1.82 ns. The second stage is also the slower at the cold corners, since WEN2 waits for QB1
+  to pass the NOR's low trip point. And at ss 1.08 V 125 C, CLK to the wordline (1.12 ns), two flips (5.05 ns) and the
+  wordline's close to DONE's fall (0.80 ns) already add to 6.97 ns, so the cycle row and a ratio of
+  at least 2 meet only if the ratio there is 2.00 to 2.01. Closing either row needs the fixed part
+  shorter: DONE's clear of GO and the wordline's close belong to the controller, islant_timing and
+  the decoder.
+- Read at typ against the same bench on 9319e13 (both `signoff sim read --corner typ --at temp=25
+  --samples 0`, same machine, critical deck from each commit's extracted core): access 1.929 against
+  1.951 ns (-1.1%), split 167.3 against 173.6 mV (-3.6%). TRIP no longer drives the chain's first
+  inverter, so SAE comes 22 ps sooner (WL to SAE 0.856 against 0.878 ns); RWL carries 65.2 fF of wire
+  against 52.4 fF (its line down to the write replica's row 0 and four more access gates).
+- Standby at fast_hot (`signoff sim standby --corner fast_hot`): 3.42 uA against 3.48 uA in the CI of
+  d02a587; the replica's logic 0.23 against 0.30 uA without the chain's five off long NMOS, the core
+  0.26 against 0.25 uA with the 32 new cells. Row 6's 4 uA holds.
+- Cost: the critical deck holds 626 devices against 434 (the write replica's 192, kept as
+  extracted); a read run took 61 s against 60 s, a write run about 15% longer with its sixth cycle
+  (189 against 164 s at ff 1.32 V 125 C, both on a loaded machine).
