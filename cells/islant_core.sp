@@ -3,7 +3,7 @@
 * cells, the dummy row on RWL and RBL's wire; and the write replica (islant_wreplica) beside it, two
 * bitline pairs of a real column's cells, whose storage-node taps WQB1 and WQB2 leave the core for
 * islant_rlogic. The replica's logic (RBL precharge, trip, SAE driver,
-* write gating, DONE, write extension) is islant_rlogic, in the periphery. No estimated wire loads:
+* write gating, DONE, the write replica's drivers) is islant_rlogic, in the periphery. No estimated wire loads:
 * signoff simulates this block's extraction (parasitics "c"). VSSA is the array's and the replica
 * cells' switched ground (islant_footer, in islant_periph, switches it); VSS the bodies and the
 * substrate (R17). RWL enters from its driver in the decoder; the timing block takes it at the

@@ -6,7 +6,7 @@
 *     faster than a bitline under one cell, and 16 - K_REP load cells with their gates off, the load
 *     that a bitline's unselected cells are; RBL's wire is the drawn Metal2 of a column.
 * The replica's logic (RBL's precharge, the trip inverter, the SAE path with its write gating, DONE
-* and the write extension) is a periphery leaf of its own, islant_rlogic: this file holds only what is
+* and the write replica's drivers) is a periphery leaf of its own, islant_rlogic: this file holds only what is
 * drawn, and no estimated wire (the extraction carries the wires). The wordline's resistance is not
 * extracted (capacitance only, toolnotes); it was 27 ohm, under 2 ps (DESIGN_NOTES.md).
 *

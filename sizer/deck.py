@@ -54,8 +54,8 @@ EDGE = 100e-12          # every source's edge (architecture: loads and sources)
 RST_RISE = 0.2e-9       # RST_N rises (GO flop cleared before it)
 ME_RISE = 0.4e-9
 FIRST = 1.0e-9          # the first rising CLK source edge
-# The cycles: read 1, write 0, read 0. The write keeps the product's 10 ns cycle (its window is
-# extended by islant_replica's chain: at ss 1.08 V 125 C DONE falls about 9 ns after the edge); a
+# The cycles: read 1, write 0, read 0. The write keeps the product's 10 ns cycle (its window follows
+# the write replica: at ss 1.08 V 125 C DONE falls about 9 ns after the edge); a
 # read ends (DONE low) within 5 ns there, so the reads get 6.5 ns.
 PERIODS = (6.5e-9, 10.0e-9, 6.5e-9)
 N_CYCLES = len(PERIODS)
