@@ -29,7 +29,7 @@ VS_pre s_pre 0 pwl(0 0 20n 0 20.1n {vdd})
 XB_pre pre_n s_pre vddc 0 sg13g2_buf_2
 XCORE vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vssa 0 islant_core
++ 0 vdd vdd vdd vdd vdd vdd vdd vdd vssa 0 islant_core
 XFOOT pre_n vssa vdd 0 islant_footer
 .ic v(xcore.xarr.xr0.xc0.qb)={vdd} v(xcore.xarr.xr0.xc1.q)={vdd} v(xcore.xarr.xr0.xc2.qb)={vdd} v(xcore.xarr.xr0.xc3.q)={vdd}
 .ic v(xcore.xarr.xr0.xc4.qb)={vdd} v(xcore.xarr.xr0.xc5.q)={vdd} v(xcore.xarr.xr0.xc6.qb)={vdd} v(xcore.xarr.xr0.xc7.q)={vdd}
