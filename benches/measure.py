@@ -288,6 +288,30 @@ def read(folder, vdd):
             # the side that the data discharges: BLB for a 1 (a 1 leaves BL high)
             falling = column(table, f"v(xcrit.{'blb' if word >> critical & 1 else 'bl'}{critical})")
             say("untracked_mv", (value_at(t, falling, trip) - value_at(t, falling, sae)) * 1e3)
+    storage_nodes(folder, "read_nodes.txt")
+
+
+# Row 15 and column 15 of the critical deck generated from the extraction: every cell real, its
+# storage nodes flat (xcrit.xcore.xarr_xr<row>_xc<column>_q and _qb). The kit rates sg13_lv devices
+# to 1.6 V on every terminal pair, so a node above VDD or below ground is watched in reads and writes.
+CRITICAL_CELLS = [(15, c) for c in range(stimulus.BITS)] + [(r, 15) for r in range(stimulus.WORDS - 1)]
+
+
+def storage_nodes(folder, file):
+    """The highest and lowest voltage over the run of every storage node of the critical row and
+    column (table `file`), over all of them and at the far cell (row 15, column 15). A node missing
+    from the table fails."""
+    table = read_table(folder / file)
+    highs, lows = {}, {}
+    for row, col in CRITICAL_CELLS:
+        for side in ("q", "qb"):
+            v = column(table, f"v(xcrit.xcore.xarr_xr{row}_xc{col}_{side})")
+            highs[row, col, side], lows[row, col, side] = float(np.max(v)), float(np.min(v))
+    say("nodes_cells", len(CRITICAL_CELLS))
+    say("node_max_v", max(highs.values()))
+    say("node_min_v", min(lows.values()))
+    say("far_node_max_v", max(highs[15, 15, "q"], highs[15, 15, "qb"]))
+    say("far_node_min_v", min(lows[15, 15, "q"], lows[15, 15, "qb"]))
 
 
 # The core bench's two circuits: (figure prefix, instance prefix of SAE and the bitlines, Q's name):
@@ -382,6 +406,7 @@ def write(folder, vdd):
         say("window_over_flip", min(w / f for w, f in zip(windows, flips)))
     if bench.cut is not None:
         write_reset(bench, t, table, edges, vdd)
+    storage_nodes(folder, "write_nodes.txt")
 
 
 ADDRESS = [f"v(a{b})" for b in range(4)]

@@ -75,7 +75,9 @@ XQW15 q15 0 cparasitic c=20f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(go) v(xcrit.wl15) v(xcrit.xper.xrl.trip) v(xcrit.sae) v(xcrit.bl15) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(xcrit.xcore.xarr_xr15_xc0_q) v(xcrit.xcore.xarr_xr15_xc0_qb) v(xcrit.xcore.xarr_xr15_xc1_q) v(xcrit.xcore.xarr_xr15_xc1_qb) v(xcrit.xcore.xarr_xr15_xc2_q) v(xcrit.xcore.xarr_xr15_xc2_qb) v(xcrit.xcore.xarr_xr15_xc3_q) v(xcrit.xcore.xarr_xr15_xc3_qb) v(xcrit.xcore.xarr_xr15_xc4_q) v(xcrit.xcore.xarr_xr15_xc4_qb) v(xcrit.xcore.xarr_xr15_xc5_q) v(xcrit.xcore.xarr_xr15_xc5_qb) v(xcrit.xcore.xarr_xr15_xc6_q) v(xcrit.xcore.xarr_xr15_xc6_qb) v(xcrit.xcore.xarr_xr15_xc7_q) v(xcrit.xcore.xarr_xr15_xc7_qb) v(xcrit.xcore.xarr_xr15_xc8_q) v(xcrit.xcore.xarr_xr15_xc8_qb) v(xcrit.xcore.xarr_xr15_xc9_q) v(xcrit.xcore.xarr_xr15_xc9_qb) v(xcrit.xcore.xarr_xr15_xc10_q) v(xcrit.xcore.xarr_xr15_xc10_qb) v(xcrit.xcore.xarr_xr15_xc11_q) v(xcrit.xcore.xarr_xr15_xc11_qb) v(xcrit.xcore.xarr_xr15_xc12_q) v(xcrit.xcore.xarr_xr15_xc12_qb) v(xcrit.xcore.xarr_xr15_xc13_q) v(xcrit.xcore.xarr_xr15_xc13_qb) v(xcrit.xcore.xarr_xr15_xc14_q) v(xcrit.xcore.xarr_xr15_xc14_qb) v(xcrit.xcore.xarr_xr15_xc15_q) v(xcrit.xcore.xarr_xr15_xc15_qb) v(xcrit.xcore.xarr_xr0_xc15_q) v(xcrit.xcore.xarr_xr0_xc15_qb) v(xcrit.xcore.xarr_xr1_xc15_q) v(xcrit.xcore.xarr_xr1_xc15_qb) v(xcrit.xcore.xarr_xr2_xc15_q) v(xcrit.xcore.xarr_xr2_xc15_qb) v(xcrit.xcore.xarr_xr3_xc15_q) v(xcrit.xcore.xarr_xr3_xc15_qb) v(xcrit.xcore.xarr_xr4_xc15_q) v(xcrit.xcore.xarr_xr4_xc15_qb) v(xcrit.xcore.xarr_xr5_xc15_q) v(xcrit.xcore.xarr_xr5_xc15_qb) v(xcrit.xcore.xarr_xr6_xc15_q) v(xcrit.xcore.xarr_xr6_xc15_qb) v(xcrit.xcore.xarr_xr7_xc15_q) v(xcrit.xcore.xarr_xr7_xc15_qb) v(xcrit.xcore.xarr_xr8_xc15_q) v(xcrit.xcore.xarr_xr8_xc15_qb) v(xcrit.xcore.xarr_xr9_xc15_q) v(xcrit.xcore.xarr_xr9_xc15_qb) v(xcrit.xcore.xarr_xr10_xc15_q) v(xcrit.xcore.xarr_xr10_xc15_qb) v(xcrit.xcore.xarr_xr11_xc15_q) v(xcrit.xcore.xarr_xr11_xc15_qb) v(xcrit.xcore.xarr_xr12_xc15_q) v(xcrit.xcore.xarr_xr12_xc15_qb) v(xcrit.xcore.xarr_xr13_xc15_q) v(xcrit.xcore.xarr_xr13_xc15_qb) v(xcrit.xcore.xarr_xr14_xc15_q) v(xcrit.xcore.xarr_xr14_xc15_qb)
 tran 50p $&tstopc
 wrdata read.txt v(clk) v(go) v(xcrit.wl15) v(xcrit.xper.xrl.trip) v(xcrit.sae) v(xcrit.bl15) v(xcrit.blb15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata read_nodes.txt v(xcrit.xcore.xarr_xr15_xc0_q) v(xcrit.xcore.xarr_xr15_xc0_qb) v(xcrit.xcore.xarr_xr15_xc1_q) v(xcrit.xcore.xarr_xr15_xc1_qb) v(xcrit.xcore.xarr_xr15_xc2_q) v(xcrit.xcore.xarr_xr15_xc2_qb) v(xcrit.xcore.xarr_xr15_xc3_q) v(xcrit.xcore.xarr_xr15_xc3_qb) v(xcrit.xcore.xarr_xr15_xc4_q) v(xcrit.xcore.xarr_xr15_xc4_qb) v(xcrit.xcore.xarr_xr15_xc5_q) v(xcrit.xcore.xarr_xr15_xc5_qb) v(xcrit.xcore.xarr_xr15_xc6_q) v(xcrit.xcore.xarr_xr15_xc6_qb) v(xcrit.xcore.xarr_xr15_xc7_q) v(xcrit.xcore.xarr_xr15_xc7_qb) v(xcrit.xcore.xarr_xr15_xc8_q) v(xcrit.xcore.xarr_xr15_xc8_qb) v(xcrit.xcore.xarr_xr15_xc9_q) v(xcrit.xcore.xarr_xr15_xc9_qb) v(xcrit.xcore.xarr_xr15_xc10_q) v(xcrit.xcore.xarr_xr15_xc10_qb) v(xcrit.xcore.xarr_xr15_xc11_q) v(xcrit.xcore.xarr_xr15_xc11_qb) v(xcrit.xcore.xarr_xr15_xc12_q) v(xcrit.xcore.xarr_xr15_xc12_qb) v(xcrit.xcore.xarr_xr15_xc13_q) v(xcrit.xcore.xarr_xr15_xc13_qb) v(xcrit.xcore.xarr_xr15_xc14_q) v(xcrit.xcore.xarr_xr15_xc14_qb) v(xcrit.xcore.xarr_xr15_xc15_q) v(xcrit.xcore.xarr_xr15_xc15_qb) v(xcrit.xcore.xarr_xr0_xc15_q) v(xcrit.xcore.xarr_xr0_xc15_qb) v(xcrit.xcore.xarr_xr1_xc15_q) v(xcrit.xcore.xarr_xr1_xc15_qb) v(xcrit.xcore.xarr_xr2_xc15_q) v(xcrit.xcore.xarr_xr2_xc15_qb) v(xcrit.xcore.xarr_xr3_xc15_q) v(xcrit.xcore.xarr_xr3_xc15_qb) v(xcrit.xcore.xarr_xr4_xc15_q) v(xcrit.xcore.xarr_xr4_xc15_qb) v(xcrit.xcore.xarr_xr5_xc15_q) v(xcrit.xcore.xarr_xr5_xc15_qb) v(xcrit.xcore.xarr_xr6_xc15_q) v(xcrit.xcore.xarr_xr6_xc15_qb) v(xcrit.xcore.xarr_xr7_xc15_q) v(xcrit.xcore.xarr_xr7_xc15_qb) v(xcrit.xcore.xarr_xr8_xc15_q) v(xcrit.xcore.xarr_xr8_xc15_qb) v(xcrit.xcore.xarr_xr9_xc15_q) v(xcrit.xcore.xarr_xr9_xc15_qb) v(xcrit.xcore.xarr_xr10_xc15_q) v(xcrit.xcore.xarr_xr10_xc15_qb) v(xcrit.xcore.xarr_xr11_xc15_q) v(xcrit.xcore.xarr_xr11_xc15_qb) v(xcrit.xcore.xarr_xr12_xc15_q) v(xcrit.xcore.xarr_xr12_xc15_qb) v(xcrit.xcore.xarr_xr13_xc15_q) v(xcrit.xcore.xarr_xr13_xc15_qb) v(xcrit.xcore.xarr_xr14_xc15_q) v(xcrit.xcore.xarr_xr14_xc15_qb)
 .endc
 .end

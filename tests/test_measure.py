@@ -144,6 +144,23 @@ def build_table(path, bench_name, waves, stop, drop=(), end=None):
         w = waves[n]
         columns[n] = w(t) if callable(w) else np.full_like(t, float(w))
     write_table(path, [n for n in names if n not in drop], columns)
+    if path.name == f"{bench_name}.txt" and bench_name in NODE_TABLES:
+        _write_nodes(path.parent, bench_name, waves, t)
+
+
+# read and write also write the critical row's and column's storage nodes to a table of their own
+NODE_TABLES = {"read": "read_nodes.txt", "write": "write_nodes.txt"}
+
+
+def _write_nodes(folder, bench_name, waves, t, extra=None, drop=()):
+    """The storage-node table: each node from waves if given there, else held at its rail (Q low,
+    QB high); extra overrides (name: wave)."""
+    names = deck_columns(bench_name, NODE_TABLES[bench_name])
+    columns = {names[0]: t}
+    for n in names[1:]:
+        w = (extra or {}).get(n, waves.get(n, VDD if n.endswith("_qb)") else 0.0))
+        columns[n] = w(t) if callable(w) else np.full_like(t, float(w))
+    write_table(folder / NODE_TABLES[bench_name], [n for n in names if n not in drop], columns)
 
 
 LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -784,7 +801,8 @@ def test_write_known_answer(flips, wen_falls, flip, window, ratio, rail_fix, tmp
     assert rc == 0
     assert set(found) == {"q_changes", "overruns", "errors", "found_flip", "window_ns", "flip_ns",
                           "window_over_flip", "found_reset", "reset_mid_write", "reset_column_changes",
-                          "reset_rst_to_go_ns", "reset_wl_to_a_ns"}
+                          "reset_rst_to_go_ns", "reset_wl_to_a_ns", "nodes_cells", "node_max_v", "node_min_v",
+                          "far_node_max_v", "far_node_min_v"}
     assert found["q_changes"] == 0 and found["overruns"] == 0 and found["errors"] == 0
     assert found["found_flip"] == 1
     assert found["flip_ns"] == pytest.approx(flip, abs=T_TOL)
@@ -1234,7 +1252,8 @@ def test_rw_truncated_table_fails(tmp_path, monkeypatch, capsys):
     assert rc == 1 and "the run ends" in err and found == {}
 
 
-TABLES = {"snm": ["snm_a.txt", "snm_b.txt"], "read": ["read.txt"], "core": ["core.txt"], "write": ["write.txt"],
+TABLES = {"snm": ["snm_a.txt", "snm_b.txt"], "read": ["read.txt", "read_nodes.txt"], "core": ["core.txt"],
+          "write": ["write.txt", "write_nodes.txt"],
           "lowv": ["lowv_0.txt", "lowv_1.txt"], "rw": ["rw.txt"], "standby": ["standby.txt"],
           "power": ["power.txt"], "retention": ["retention.txt"], "hold": ["hold.txt"]}
 
@@ -1271,3 +1290,67 @@ def test_column_finds_a_core_node_by_its_extracted_name():
     for missing in ("v(xmac.xcore.xarr.xr0.xc0.qb)", "v(xmac.xper.xrl.trip)", "v(xmac.xcore.xarr.xr0.xc1.q)"):
         with pytest.raises(measure.MeasureError):
             measure.column(table, missing)
+
+
+# --- storage nodes of the critical row and column (read and write) --------------------------------
+
+def _node(row, col, side):
+    return f"v(xcrit.xcore.xarr_xr{row}_xc{col}_{side})"
+
+
+def _pulse(side, top, at):
+    """A node at its rail (Q low, QB high) that goes to top at at and back 0.3 ns later."""
+    rail = VDD if side == "qb" else 0.0
+    return Wave(rail).to(at, top).to(at + 0.3 * NS, rail)
+
+
+@pytest.mark.parametrize("bench_name", ["read", "write"])
+@pytest.mark.parametrize("high_at, low_at", [
+    ((15, 15, "q"), (3, 15, "qb")),          # the far cell highest, a column neighbour lowest
+    ((15, 4, "qb"), (15, 15, "qb")),         # a row neighbour highest, the far cell lowest
+], ids=["far_high", "far_low"])
+def test_storage_nodes_known_answer(bench_name, high_at, low_at, tmp_path, capsys):
+    """One node pulses to 1.635 V and another to -0.35 V; the far cell's own extremes are printed
+    apart, so a node taken from the wrong cell or a swapped sign is caught."""
+    t = np.linspace(0.0, 10 * NS, 1001)
+    extra = {_node(*high_at): _pulse(high_at[2], 1.635, 3 * NS), _node(*low_at): _pulse(low_at[2], -0.35, 6 * NS)}
+    _write_nodes(tmp_path, bench_name, {}, t, extra)
+    measure.storage_nodes(tmp_path, NODE_TABLES[bench_name])
+    found = {m.group(1): float(m.group(2)) for m in map(LINE.match, capsys.readouterr().out.splitlines())}
+    assert found["nodes_cells"] == 31
+    assert found["node_max_v"] == pytest.approx(1.635, abs=1e-6)
+    assert found["node_min_v"] == pytest.approx(-0.35, abs=1e-6)
+    assert found["far_node_max_v"] == pytest.approx(1.635 if high_at[:2] == (15, 15) else VDD, abs=1e-6)
+    assert found["far_node_min_v"] == pytest.approx(-0.35 if low_at[:2] == (15, 15) else 0.0, abs=1e-6)
+
+
+def test_write_prints_the_storage_nodes(tmp_path, monkeypatch, capsys):
+    """Through measure.main: the write bench's run prints the node figures beside its own."""
+    _write_write(tmp_path)
+    table = measure.read_table(tmp_path / "write_nodes.txt")
+    _write_nodes(tmp_path, "write", {}, table["time"], {_node(0, 15, "q"): _pulse("q", -0.2, 20 * NS)})
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0 and found["errors"] == 0
+    assert found["node_min_v"] == pytest.approx(-0.2, abs=1e-6) and found["node_max_v"] == pytest.approx(VDD)
+    assert found["far_node_min_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("bench_name", ["read", "write"])
+def test_storage_nodes_missing_node_fails(bench_name, tmp_path):
+    _write_nodes(tmp_path, bench_name, {}, np.linspace(0.0, 10 * NS, 101), drop={_node(15, 7, "qb")})
+    with pytest.raises(MeasureError, match=re.escape("no column v(xcrit.xcore.xarr_xr15_xc7_qb)")):
+        measure.storage_nodes(tmp_path, NODE_TABLES[bench_name])
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_storage_nodes_bad_table_fails(damage, tmp_path, monkeypatch, capsys):
+    _write_write(tmp_path)
+    path = tmp_path / "write_nodes.txt"
+    if damage == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        lines[5] = lines[5].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    rc, _, err = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 1 and ("no such table" in err if damage == "missing" else "not a number" in err)
