@@ -207,5 +207,13 @@ model-params: venv ctrl crit
 	  [ -f build/model/$$corner/islant_model_params.svh ] || { echo "make model-params: the block runs at $$corner wrote no build/model/$$corner/islant_model_params.svh" >&2; exit 1; }; \
 	done
 
+# Outside CI: the one-cell deck (benches/onecell.py) at ff 1.32 V 125 C in the four PSP forms, two
+# ngspice at once, about 4 minutes; its record in runs/onecell.md.
+.PHONY: onecell
+onecell: venv crit
+	ONECELL_FORMS=qs,nqs0,nqs,nqs_pu ONECELL_CUTS=0.25,0.5,0.75,1.0 ONECELL_JOBS=2 signoff sim -j 2 signoff/islant.toml onecell \
+	  --corner fast_hot --at temp=125 --samples 0 --out build/onecell
+	$(PY) benches/onecell.py --record build/onecell runs/onecell.md
+
 clean:
 	rm -rf build

@@ -7,8 +7,9 @@ netlist, in $SIGNOFF_DIR. For each form it writes the form's device wrappers (th
 $PDK_ROOT at run time, never a copy), the extraction's capacitors on the deck's nets (from the drawn
 core in $SIGNOFF_NETLIST), runs one transient of four cycles (write 0, read, write 1, read) and then
 cut writes whose wordline closes at set fractions of that flip, and prints its figures as
-`FORM_NAME = number`. Forms come from $ONECELL_FORMS (default "qs,nqs"), runs at once from
-$ONECELL_JOBS (default 1). Any run that fails, or an edge not found, exits non-zero.
+`FORM_NAME = number`. Forms come from $ONECELL_FORMS (default "nqs"), the cuts from $ONECELL_CUTS
+(default 0.5,0.75,1.0), runs at once from $ONECELL_JOBS (default 1). Any run that fails, or an edge
+not found, exits non-zero.
 
 Forms:
   qs      the kit's sg13_lv_nmos and sg13_lv_pmos (psp103va, quasi-static)
@@ -49,7 +50,7 @@ PERIOD = 8e-9           # a cycle of the four-cycle run
 GO_WRITE = 4.5e-9       # GO's width in a write: past the slowest flip plus the wordline's delay
 GO_READ = 2.0e-9
 LEAD = 0.5e-9           # WE and D move this long before GO rises
-CUTS = (0.25, 0.5, 0.75, 1.0)   # the cut write's wordline closes at these fractions of the flip
+CUTS = (0.5, 0.75, 1.0)  # the cut write's wordline closes at these fractions of the flip ($ONECELL_CUTS)
 TAIL = 3e-9             # a cut run goes on this long after GO falls
 
 
@@ -327,14 +328,20 @@ def cut_width(fraction, flip, rise_delay, fall_delay):
     return width
 
 
-def cut_figures(table):
+def cut_figures(table, vdd):
+    """The far cell's highest and lowest node in a cut write, and whether it ended flipped; the
+    wordline must have opened and closed."""
     t = table["time"]
+    opened = measure.crossing(t, table["v(wl)"], vdd / 2, "rise", t[0], t[-1])
+    closed = None if opened is None else measure.crossing(t, table["v(wl)"], vdd / 2, "fall", opened, t[-1])
+    if closed is None:
+        raise OnecellError("a cut write's wordline made no full pulse")
     high, low = zip(*(extremes(t, table[n], START / 2) for n in ("v(q)", "v(qb)")))
     diff_end = table["v(q)"][-1] - table["v(qb)"][-1]
     return max(high), min(low), int(diff_end > 0)
 
 
-def run_form(form, env, cards_text, wires, jobs_folder):
+def run_form(form, env, cards_text, wires, jobs_folder, cuts=CUTS):
     vdd = env["vdd"]
     folder = jobs_folder / form
     started = time.time()
@@ -354,11 +361,12 @@ def run_form(form, env, cards_text, wires, jobs_folder):
 
     # cut writes of 1, as the write bench's fifth cycle
     cut_high, cut_low = [], []
-    for k, fraction in enumerate(CUTS):
+    for k, fraction in enumerate(cuts):
         width = cut_width(fraction, fig["flip1_ns"] * 1e-9, fig["go_wl_rise_ns"] * 1e-9, fig["go_wl_fall_ns"] * 1e-9)
         sources, stop = cut_stimulus(vdd, width)
-        high, low, flipped = cut_figures(simulate(f"cut{k}", sources, preloads(0, vdd), stop))
+        high, low, flipped = cut_figures(simulate(f"cut{k}", sources, preloads(0, vdd), stop), vdd)
         fig[f"cut{k}_max_v"], fig[f"cut{k}_min_v"], fig[f"cut{k}_flipped"] = high, low, flipped
+        fig[f"cut{k}_fraction"] = fraction
         cut_high.append(high)
         cut_low.append(low)
     fig["cut_max_v"], fig["cut_min_v"] = max(cut_high), min(cut_low)
@@ -385,17 +393,87 @@ ORDER = ["found_flip", "flip_ns", "flip0_ns", "flip1_ns", "node_max_v", "node_mi
          "go_wl_rise_ns", "go_wl_fall_ns", "seconds"]
 
 
+LABELS = {
+    "flip_ns": "flip, the slower write (wordline 50% to Q and QB crossing), ns",
+    "flip0_ns": "flip writing 0, ns", "flip1_ns": "flip writing 1, ns",
+    "node_max_v": "highest storage node, any case, V", "node_min_v": "lowest storage node, any case, V",
+    "write_max_v": "highest, full writes and reads, V", "write_min_v": "lowest, full writes and reads, V",
+    "cut_max_v": "highest, cut writes, V", "cut_min_v": "lowest, cut writes, V",
+    "read_bump_mv": "read: bitline bump on the 0 side, mV", "read_rise_mv": "read: low node's rise, mV",
+    "neighbour_max_v": "neighbours' highest node, V", "neighbour_min_v": "neighbours' lowest node, V",
+    "go_wl_rise_ns": "GO to wordline rise, ns", "go_wl_fall_ns": "GO to wordline fall, ns",
+    "seconds": "seconds of the form's runs",
+}
+
+
+def record(folder, out):
+    """runs/onecell.md from a run of make onecell: one column a form."""
+    logs = sorted(Path(folder).glob("spec/onecell/*/command.log"))
+    if len(logs) != 1:
+        raise OnecellError(f"{folder}: {len(logs)} command logs of bench onecell, not one")
+    figures, note = {}, ""
+    for line in logs[0].read_text().splitlines():
+        if line.startswith("# "):
+            note = line[2:]
+            continue
+        name, _, value = line.partition(" = ")
+        form, _, figure = name.partition("_")
+        for known in sorted(FORMS, key=len, reverse=True):
+            if name.startswith(known + "_"):
+                form, figure = known, name[len(known) + 1:]
+                break
+        else:
+            raise OnecellError(f"{logs[0]}: a line of no form: {line}")
+        figures.setdefault(form, {})[figure] = float(value)
+    forms = [f for f in FORMS if f in figures]
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    lines = [
+        "# The one-cell deck in the kit's PSP forms",
+        "",
+        f"Generated by `make onecell` (benches/onecell.py --record) from bench onecell at {logs[0].parent.name}"
+        f" (ff 1.32 V 125 C), tree {commit or 'unknown'}: the macro's schematic decoder, timing, footer, sense"
+        f" amplifier and write drivers, a cell of islant_bitcell's devices, and the drawn core's extracted"
+        f" capacitors on the deck's nets ({note}). Forms: qs the kit's sg13_lv_nmos (quasi-static); nqs0 the"
+        " kit's plain card as pspnqs103va at swnqs = 0 on the access devices; nqs the same at swnqs = 5;"
+        " nqs_pu as nqs with the pull-ups' card at swnqs = 5 too.",
+        "",
+        "| figure | " + " | ".join(forms) + " |",
+        "|---|" + "---|" * len(forms),
+    ]
+    labels = dict(LABELS)
+    for k in range(9):
+        fractions = {figures[f].get(f"cut{k}_fraction") for f in forms} - {None}
+        if len(fractions) == 1:
+            labels[f"cut{k}_min_v"] = f"lowest, cut at {fractions.pop():g} of the flip, V"
+    for figure, label in labels.items():
+        if any(figure in figures[f] for f in forms):
+            cells = [f"{figures[f][figure]:.4g}" if figure in figures[f] else "" for f in forms]
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "--record":
+        try:
+            record(argv[2], argv[3])
+        except OnecellError as error:
+            print(f"onecell.py: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 1:
-        print("usage: onecell.py  (through signoff; forms from $ONECELL_FORMS)", file=sys.stderr)
+        print("usage: onecell.py  (through signoff; forms from $ONECELL_FORMS) | onecell.py --record RUN OUT",
+              file=sys.stderr)
         return 2
     try:
         env = environment()
-        forms = [f.strip() for f in os.environ.get("ONECELL_FORMS", "qs,nqs").split(",") if f.strip()]
+        forms = [f.strip() for f in os.environ.get("ONECELL_FORMS", "nqs").split(",") if f.strip()]
         unknown = [f for f in forms if f not in FORMS]
         if not forms or unknown:
             raise OnecellError(f"forms {unknown or forms} (known: {', '.join(FORMS)})")
         jobs = int(os.environ.get("ONECELL_JOBS", "1"))
+        cuts = tuple(float(c) for c in os.environ.get("ONECELL_CUTS", ",".join(map(str, CUTS))).split(","))
+        if not cuts or not all(0 < c <= 1.5 for c in cuts):
+            raise OnecellError(f"cut fractions {cuts}: each above 0 and at most 1.5")
         cards = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models" / CARDS
         if not cards.is_file():
             raise OnecellError(f"no kit card file {cards}")
@@ -404,7 +482,7 @@ def main(argv):
         print(f"# extraction: bl {total(pairs, 'bl') * 1e15:.2f} fF, wl {total(pairs, 'wl') * 1e15:.2f} fF, "
               f"q {total(pairs, 'q') * 1e15:.3f} fF, qb {total(pairs, 'qb') * 1e15:.3f} fF of wire", flush=True)
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-            futures = {f: pool.submit(run_form, f, env, cards_text, wires, env["dir"]) for f in forms}
+            futures = {f: pool.submit(run_form, f, env, cards_text, wires, env["dir"], cuts) for f in forms}
             results = {f: futures[f].result() for f in forms}
     except (OnecellError, measure.MeasureError) as error:
         print(f"onecell.py: {error}", file=sys.stderr)
@@ -412,7 +490,7 @@ def main(argv):
     failed = False
     for form in forms:
         fig = results[form]
-        for name in ORDER + sorted(k for k in fig if k.startswith(("cut0", "cut1", "cut2", "cut3", "read0", "read1"))):
+        for name in ORDER + sorted(k for k in fig if re.match(r"(cut\d+|read[01])_", k)):
             if name in fig:
                 print(f"{form}_{name} = {fig[name]:.6g}")
         failed |= not fig["found_flip"]

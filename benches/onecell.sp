@@ -113,7 +113,7 @@ CEBLBX blbx 0 24f
 set wr_singlescale
 set wr_vecnames
 save v(go) v(wl) v(wen) v(pre_n) v(bl) v(blb) v(q) v(qb) v(blx) v(blbx) v(cq0) v(cqb0) v(cq1) v(cqb1) v(cq2) v(cqb2) v(cq3) v(cqb3) v(cq4) v(cqb4) v(cq5) v(cqb5) v(cq6) v(cqb6) v(cq7) v(cqb7) v(cq8) v(cqb8) v(cq9) v(cqb9) v(cq10) v(cqb10) v(cq11) v(cqb11) v(cq12) v(cqb12) v(cq13) v(cqb13) v(cq14) v(cqb14) v(rq0) v(rqb0) v(rq7) v(rqb7) v(rq14) v(rqb14)
-tran 10p @TSTOP@
+tran 25p @TSTOP@
 wrdata onecell.txt v(go) v(wl) v(wen) v(pre_n) v(bl) v(blb) v(q) v(qb) v(blx) v(blbx) v(cq0) v(cqb0) v(cq1) v(cqb1) v(cq2) v(cqb2) v(cq3) v(cqb3) v(cq4) v(cqb4) v(cq5) v(cqb5) v(cq6) v(cqb6) v(cq7) v(cqb7) v(cq8) v(cqb8) v(cq9) v(cqb9) v(cq10) v(cqb10) v(cq11) v(cqb11) v(cq12) v(cqb12) v(cq13) v(cqb13) v(cq14) v(cqb14) v(rq0) v(rqb0) v(rq7) v(rqb7) v(rq14) v(rqb14)
 .endc
 .end
