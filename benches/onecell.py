@@ -8,7 +8,7 @@ $PDK_ROOT at run time, never a copy), the extraction's capacitors on the deck's 
 core in $SIGNOFF_NETLIST), runs one transient of four cycles (write 0, read, write 1, read) and then
 cut writes whose wordline closes at set fractions of that flip, and prints its figures as
 `FORM_NAME = number`. Forms come from $ONECELL_FORMS (default "nqs"), the cuts from $ONECELL_CUTS
-(default 0.5,0.75,1.0), runs at once from $ONECELL_JOBS (default 1). Any run that fails, or an edge
+(default 0.5,0.65,0.8), runs at once from $ONECELL_JOBS (default 1). Any run that fails, or an edge
 not found, exits non-zero.
 
 Forms:
@@ -50,7 +50,7 @@ PERIOD = 8e-9           # a cycle of the four-cycle run
 GO_WRITE = 4.5e-9       # GO's width in a write: past the slowest flip plus the wordline's delay
 GO_READ = 2.0e-9
 LEAD = 0.5e-9           # WE and D move this long before GO rises
-CUTS = (0.5, 0.75, 1.0)  # the cut write's wordline closes at these fractions of the flip ($ONECELL_CUTS)
+CUTS = (0.5, 0.65, 0.8)  # the cut write's wordline closes at these fractions of the flip ($ONECELL_CUTS)
 TAIL = 3e-9             # a cut run goes on this long after GO falls
 
 
