@@ -754,3 +754,95 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
   split 99.4 mV at 125 C (97 mV with the first estimates, CI of f7e87cd), every Q at least 1.78 ns
   before its SAE falls. The sizer's column deck keeps the first estimates (signoff/pending,
   sizer_wires).
+
+## Storage nodes and the PSP form (issue 13, part 1)
+- Seen: in the write bench at ff 1.32 V 125 C (signoff sim of write at fast_hot 125 C, worktree of
+  branch nodes at 9319e13, critical deck from the extracted core, quasi-static PSP) the far cell's
+  high node rose to 1.635 V as its bitline was pulled down, and in the write that reset cuts its
+  rising node fell to -0.345 V as the wordline closed. The kit rates sg13_lv to 1.6 V on every
+  terminal pair. The flip was 2.084 ns in a 4.075 ns window (1.96x).
+- Cause: the 3 um access device's channel charge. Its transit time, about L^2 / (mobility x
+  overdrive), is about 0.3 ns, while the bitline falls in 0.16 ns (90-10) and the wordline in
+  0.13 to 0.15 ns. The kit's sg13_lv_nmos is PSP's quasi-static form, which hands part of that
+  charge to the drain at once. The non-quasi-static form (the kit's plain card as pspnqs103va with
+  swnqs = 5, the RF card's own setting) solves the charge along the channel, so it is the right form
+  for this device and these edges. Its channel charge still has to go somewhere, so a fast wordline
+  fall still pushes the low node below ground.
+- One-cell deck (benches/onecell.sp, make onecell; the macro's schematic decoder, timing, footer,
+  sense amplifier and write drivers, islant_bitcell's devices, the drawn core's capacitors on every
+  net it keeps; signoff sim of bench onecell at fast_hot 125 C, same tree, 10 ps steps). Its
+  quasi-static figures stand for the write bench's: 1.653 V, -0.344 V and a flip of 2.080 ns.
+
+  | ff 1.32 V 125 C, 9319e13's decoder | qs | nqs0 | nqs | nqs_pu |
+  |---|---|---|---|---|
+  | highest node, V | 1.653 | 1.653 | 1.475 | 1.475 |
+  | lowest node in full writes and reads, V | -0.126 | -0.126 | -0.103 | -0.102 |
+  | lowest node in cut writes (cut at 0.25, 0.5, 0.75, 1.0 of the flip), V | -0.344 | -0.344 | -0.266 | -0.270 |
+  | flip, ns | 2.080 | 2.080 | 2.139 | 2.146 |
+  | read: bitline bump on the 0 side, mV | 119 | 119 | 61 | 61 |
+
+  nqs0 (the same card at swnqs = 0) equals qs to every digit printed, so the differences are the
+  non-quasi-static channel alone and the generated wrapper is the kit's device. nqs_pu (the 2 um
+  pull-ups in the same form) moves nothing by more than 4 mV or 7 ps: the access devices decide.
+- The high node is a quasi-static artefact: 1.475 V in the right form. The low node is real:
+  -0.103 V after a full write and -0.266 V in a write cut at 0.75 of its flip.
+- Flip time: 2.8% longer in the right form (2.139 against 2.080 ns). The write window over the flip
+  at ff 1.32 V 125 C is then about 1.90 (4.075 / 2.143 ns) against the 1.96 the benches print, and
+  write_readback keeps its margin (the flip ends at about half the window). A write replica whose
+  cells are islant_bitcell copies slows with the far cell in either form, so its ratio holds to first
+  order; a window set by anything else should aim 3% above the 2x floor when measured quasi-static.
+- Fix: the data wordlines' driver NMOS from 3.2 um (ng=2) to 0.8 um, a 0.55 ns fall at ff 1.32 V
+  125 C (cells/islant_decoder.sp). Attempts, all on bench onecell, non-quasi-static:
+  1. 1.6 um and 1.2 um (one GO width for every cut, fast_hot 125 C): full writes -0.065 and
+     -0.050 V, cut at 0.75 -0.202 and -0.149 V. Not enough.
+  2. 0.8 um on the data wordlines and on RWL, so RWL_FAR still falls after them (R5): at every corner
+     and both temperatures the highest node 1.488 V and full writes at least -0.054 V, but cut writes
+     -0.116 V at ss 1.08 V 125 C and -0.104 V at fs 1.08 V 125 C; and the write bench at ss 1.08 V
+     125 C read back 16 wrong bits, since DONE fell 10.09 ns after CLK (9.47 ns with the first
+     driver) and the next read never started. 0.5 um on both gave -0.032 V at ss 125 C and 18 wrong
+     bits there.
+  3. Chosen: 0.8 um on the data wordlines, RWL's driver as it was. The write cycle ends as before
+     (DONE 9.47 ns after CLK at ss 1.08 V 125 C); the data wordline is still at about 0.5 V as WEN
+     and PRE_N end, every cell long since flipped (the window is 2.84x the flip there).
+- Result (signoff sim of bench onecell at every corner and both temperatures, non-quasi-static
+  access devices, worktree of branch nodes with the chosen decoder; cuts at 0.5 and 0.75 of the flip):
+
+  | corner, temperature | highest node, V | lowest, full writes and reads, V | lowest, cut writes, V | flip, ns |
+  |---|---|---|---|---|
+  | typ -40 C | 1.346 | -0.068 | -0.061 | 1.210 |
+  | typ 125 C | 1.346 | -0.071 | -0.082 | 2.258 |
+  | ss 1.08 V -40 C | 1.198 | -0.048 | -0.049 | 1.550 |
+  | ss 1.08 V 125 C | 1.203 | -0.057 | -0.089 | 2.586 |
+  | ff 1.32 V -40 C | 1.502 | -0.089 | -0.066 | 1.057 |
+  | ff 1.32 V 125 C | 1.492 | -0.083 | -0.067 | 2.146 |
+  | sf 1.08 V -40 C | 1.211 | -0.061 | -0.047 | 1.502 |
+  | sf 1.08 V 125 C | 1.216 | -0.060 | -0.064 | 2.650 |
+  | fs 1.08 V -40 C | 1.203 | -0.054 | -0.053 | 1.214 |
+  | fs 1.08 V 125 C | 1.204 | -0.059 | -0.082 | 2.213 |
+
+  A finer sweep of the cut (0.6, 0.7, 0.8, 0.9 of the flip) found -0.101 V at 0.8 at ss 1.08 V
+  125 C and -0.066 V at ff 1.32 V 125 C, so the rows cut at 0.5, 0.65 and 0.8. Rows storage_node_high
+  and storage_node_low are met; storage_node_low_cut misses by 1 mV at ss 1.08 V 125 C and stands in
+  signoff/pending. With both drivers at 0.5 um the same case gave -0.032 V, once a write ends
+  early enough to afford RWL's slower fall (the write replica).
+- The quasi-static read and write benches print the same figures for row 15 and column 15
+  (storage_nodes in benches/measure.py). With the chosen decoder, write at ss 1.08 V 125 C gives
+  1.281 V and -0.117 V (-0.302 V with the first driver) and read at ss 1.08 V 125 C 1.189 V and
+  -0.019 V; their high figure at ff 1.32 V 125 C stays near 1.63 V, the quasi-static artefact above,
+  so they gate nothing.
+- What the chosen decoder moves (signoff sim of each bench, worktree of branch nodes, critical deck
+  from the extracted core, quasi-static): the data wordline falls over 0.53 ns (90-10) at ff 1.32 V
+  125 C and 0.27 ns later after GO; read access 1.950 ns at typ and 1.585 ns at ff 1.32 V 125 C,
+  3.221 ns at ss 1.08 V 125 C (unchanged), split 176.7, 140.7 and 150.0 mV; write reads back with 0
+  errors at typ, ff 1.32 V 125 C and ss 1.08 V 125 C, and its window over the flip grows from 1.955 to
+  2.034 at ff 1.32 V 125 C and from 2.73 to 2.84 at ss 1.08 V 125 C, since the wordline now stays above
+  VDD/2 until WEN ends; standby 3.466 uA at fast_hot (3.48 before, the decoder 0.896 uA). Runs not
+  made: the read and write benches at the other corners, and their mismatch samples.
+- runs/onecell.md (make onecell) is the same comparison on the chosen decoder at ff 1.32 V 125 C:
+  highest node 1.666 V quasi-static against 1.492 V non-quasi-static, lowest -0.086 and -0.083 V,
+  flip 2.088 and 2.146 ns. Its read figure "low node's peak above its level at GO's rise" grew from
+  85 to 135 mV (non-quasi-static) only because the node now starts the read lower (-0.036 V, left by
+  the write before); the peak itself, as the wordline rises, is 0.099 V with either driver.
+- Cost in CI: bench onecell at five corners and two temperatures, non-quasi-static only, took 9.5
+  CPU-minutes with two cuts (user time of signoff sim, two runs at once on the shared machine), about
+  57 s a point; the third cut adds about 10 s a point, so about 11 CPU-minutes.
