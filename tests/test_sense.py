@@ -424,7 +424,8 @@ def _read_table(folder, rise=1.95, fall=1.90, q_stuck=(), trip_missing=False, sa
 
 READ_FIGURES = {"errors", "found_go", "found_wl", "found_trip", "found_sae", "found_sae_rise", "found_q",
                 "t_clk_go_ns", "t_go_wl_ns", "t_wl_sae_ns", "t_sae_q_ns", "t_q_rise_ns", "t_q_fall_ns",
-                "t_access_ns", "t_sae_rise_ns", "split_mv", "untracked_mv", "t_trip_sae_ns"}
+                "t_access_ns", "t_sae_rise_ns", "split_mv", "untracked_mv", "t_trip_sae_ns",
+                "nodes_cells", "node_max_v", "node_min_v", "far_node_max_v", "far_node_min_v"}
 
 
 @pytest.mark.parametrize("rise, fall", [(1.95, 1.90), (1.90, 1.95)], ids=["rise_slower", "fall_slower"])
