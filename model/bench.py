@@ -182,15 +182,21 @@ def replica_figures(tb, vdd):
 
 
 def replica_write_figures(tb, vdd):
-    """From the write run (model/decks/write.sp): GO to DONE rising (the write extension, ns); SAE
-    must stay low (R3)."""
+    """From the write run (model/decks/write.sp): the write replica's stages, each between 50%
+    crossings (ns): RWL's rise to the first cell's QB fall (T_RWL_WR1_NS), that to the second cell's
+    (T_WR1_WR2_NS), that to DONE's rise (T_WR2_DONE_NS); and GO's rise to DONE's rise (t_go_done_wr_ns,
+    the record). SAE must stay low (R3)."""
     t = tb["time"]
     half = vdd / 2
     go_r = edge(t, tb["v(go)"], half, "rise", 0.9e-9, t[-1], "GO")
-    done = edge(t, tb["v(done)"], half, "rise", go_r, t[-1], "DONE")
+    rwl = edge(t, tb["v(rwl)"], half, "rise", go_r, t[-1], "RWL")
+    wr1 = edge(t, tb["v(wqb1)"], half, "fall", rwl, t[-1], "the first write-replica cell's QB")
+    wr2 = edge(t, tb["v(wqb2)"], half, "fall", wr1, t[-1], "the second write-replica cell's QB")
+    done = edge(t, tb["v(done)"], half, "rise", wr2, t[-1], "DONE")
     if max(tb["v(sae)"]) > half:
         raise MeasureError("SAE rose in a write (R3: the replica keeps it from the sense amplifiers)")
-    return {"T_GO_DONE_WR_NS": (done - go_r) * 1e9}
+    return {"T_RWL_WR1_NS": (wr1 - rwl) * 1e9, "T_WR1_WR2_NS": (wr2 - wr1) * 1e9,
+            "T_WR2_DONE_NS": (done - wr2) * 1e9, "t_go_done_wr_ns": (done - go_r) * 1e9}
 
 
 def capacitance(t, v, current, v_high, v_low, what):
@@ -301,19 +307,19 @@ def block_runs(env, work):
         return tb
 
     blocks.update(clk_go_figures(run("clk_go", "clk_go.sp", "clk_go.txt", 1.8e-9), vdd))
-    # stops long enough for slow_cold (ss 1.08 V -40 C): DONE falls there after about 5 ns, and in a
-    # write DONE rises after about 6 ns
+    # stops long enough for slow_cold (ss 1.08 V -40 C): DONE falls there after about 5 ns; in a write
+    # the write replica's DONE rises up to about 8 ns after CLK (ss 1.08 V 125 C, bench write)
     replica = run("replica", "replica.sp", "replica.txt", 6.5e-9, subs={"TSTOP": "6.5n"})
     blocks.update(wordline_figures(replica, vdd))
     blocks.update(replica_figures(replica, vdd))
-    write = run("write", "write.sp", "write.txt", 10e-9, subs={"TSTOP": "10n"})
+    write = run("write", "write.sp", "write.txt", 12e-9, subs={"TSTOP": "12n"})
     blocks.update(write_figures(write, vdd))
     blocks.update(replica_write_figures(write, vdd))
     blocks.update(cap_figures(run("cap", "cap.sp", "cap.txt", 2.5e-9), vdd))
     k_rep = count_forced_cells(CRIT.read_text())
     p = {"VDD_MV": vdd * 1e3, "K_REP": float(k_rep)}
     for key in ("T_GO_WL_NS", "T_WL_RWL_NS", "T_GOF_WLF_NS", "V_TRIP_MV", "T_U_NS", "T_SAE_DONE_NS",
-                "T_DONE_FALL_NS", "T_GO_DONE_WR_NS", "C_BL_FF", "C_RBL_FF"):
+                "T_DONE_FALL_NS", "T_RWL_WR1_NS", "T_WR1_WR2_NS", "T_WR2_DONE_NS", "C_BL_FF", "C_RBL_FF"):
         p[key] = blocks[key]
     # one forced cell's current, averaged over RBL's fall from VDD to the trip: I = C dV / (K dt)
     p["I_REP_UA"] = p["C_RBL_FF"] * (p["VDD_MV"] - p["V_TRIP_MV"]) / (k_rep * blocks["t_rbl_ns"]) / 1000.0
@@ -340,8 +346,8 @@ def block_runs(env, work):
 
 # the model's parameters in the order of model/islant_macro.sv
 PARAMS = ("T_GO_WL_NS", "T_WL_RWL_NS", "VDD_MV", "V_TRIP_MV", "C_RBL_FF", "K_REP", "I_REP_UA", "C_BL_FF",
-          "I_CELL_UA", "T_U_NS", "T_SAE_Q_NS", "SENSE_MARGIN_MV", "T_SAE_DONE_NS", "T_GO_DONE_WR_NS",
-          "T_DONE_FALL_NS", "T_GOF_WLF_NS", "T_FLIP_NS", "I_STANDBY_UA")
+          "I_CELL_UA", "T_U_NS", "T_SAE_Q_NS", "SENSE_MARGIN_MV", "T_SAE_DONE_NS", "T_RWL_WR1_NS",
+          "T_WR1_WR2_NS", "T_WR2_DONE_NS", "T_DONE_FALL_NS", "T_GOF_WLF_NS", "T_FLIP_NS", "I_STANDBY_UA")
 
 
 def svh_text(p, corner, source):

@@ -22,8 +22,11 @@
 //                     Q = word A after T_SAE_Q_NS, or X if split < SENSE_MARGIN_MV (the latch's
 //                     offset reserve, 4 sigma); DONE rises T_SAE_DONE_NS after SAE. SAE fires only
 //                     if RBL trips while the wordline is open (it closes T_GOF_WLF_NS after GO falls).
-// The cycle (write):  WL[A] rises after T_GO_WL_NS; DONE rises T_GO_DONE_WR_NS after GO (the write
-//                     extension); the controller clears GO on DONE; WL[A] closes T_GOF_WLF_NS after
+// The cycle (write):  WL[A] rises after T_GO_WL_NS and RWL T_WL_RWL_NS later; the write replica's
+//                     first cell flips T_RWL_WR1_NS after RWL, its second T_WR1_WR2_NS after the
+//                     first, and DONE rises T_WR2_DONE_NS after that, so GO to DONE in a write is
+//                        T_GO_WL_NS + T_WL_RWL_NS + T_RWL_WR1_NS + T_WR1_WR2_NS + T_WR2_DONE_NS
+//                     the controller clears GO on DONE; WL[A] closes T_GOF_WLF_NS after
 //                     GO falls. The window (WL and WEN both high) is WL's open time; at its end the
 //                     word takes D if window >= T_FLIP_NS (the far cell's flip time), else X.
 // End of cycle:       DONE falls T_DONE_FALL_NS after GO falls (wordline closed, RBL precharged).
@@ -35,7 +38,8 @@
 // Units: ns, mV, fF, uA. (mV * fF / uA = ps; uA / fF = mV/ps.)
 // Defaults: the typ figures (tt, 1.2 V, 25 C) of model/bench.py's block runs (signoff sim of bench
 // model at typ on the tree of commit ed37e4d with this model; the block run of each is named beside
-// it); the generated parameter file replaces them at each corner.
+// it; the write replica's three stages from the tree of the merge of issue 13's write replica, make
+// model-params' block run at typ); the generated parameter file replaces them at each corner.
 `timescale 1ns/1ps
 
 module islant_macro_model #(
@@ -75,9 +79,11 @@ module islant_macro_model #(
     // SAE at VDD/2 to DONE at VDD/2 in a read, ns; negative: DONE, from the ungated trip, leads SAE
     // (block run: model/decks/replica.sp)
     parameter real T_SAE_DONE_NS = -0.0411,
-    // GO rising to DONE rising in a write, through the write extension, ns
-    // (block run: model/decks/write.sp)
-    parameter real T_GO_DONE_WR_NS = 3.990,
+    // the write replica (block run: model/decks/write.sp), ns between 50% crossings: RWL's rise to
+    // its first cell's QB fall, that to its second cell's QB fall, that to DONE's rise
+    parameter real T_RWL_WR1_NS = 1.117,
+    parameter real T_WR1_WR2_NS = 1.477,
+    parameter real T_WR2_DONE_NS = 0.465,
     // GO falling to DONE falling (the wordline closed, RBL precharged), ns
     // (block run: model/decks/replica.sp)
     parameter real T_DONE_FALL_NS = 1.102,
@@ -172,12 +178,13 @@ module islant_macro_model #(
         end
     endtask
 
-    // a write: WL opens; DONE rises after the write extension; the word is stored when WL closes
+    // a write: WL opens; DONE rises once the write replica's two cells have flipped; the word is
+    // stored when WL closes
     task automatic do_write(input integer id);
         #(T_GO_WL_NS);
         if (id == cyc && go_hi) begin             // else GO fell before WLEN: the word is untouched
             wl = 1'b1;
-            if (T_GO_DONE_WR_NS > T_GO_WL_NS) #(T_GO_DONE_WR_NS - T_GO_WL_NS);
+            #(T_WL_RWL_NS + T_RWL_WR1_NS + T_WR1_WR2_NS + T_WR2_DONE_NS);
             if (id == cyc && go_hi) DONE = 1'b1;
         end
     endtask

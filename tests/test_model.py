@@ -112,11 +112,47 @@ def test_replica_without_trip_fails():
         bench.replica_figures(tb, VDD)
 
 
-def test_replica_write_figures_and_sae_in_a_write():
-    tb = ramp_table(T, **{"v(go)": pulse(1.2 * NS, 5.5 * NS), "v(done)": pulse(5.2 * NS, 5.9 * NS),
-                          "v(sae)": step(50 * NS)})
-    assert bench.replica_write_figures(tb, VDD)["T_GO_DONE_WR_NS"] == pytest.approx(4.0, abs=1e-3)
-    tb["v(sae)"] = np.interp(T, *zip(*pulse(2.6 * NS, 3.0 * NS)))
+def write_replica_table(**over):
+    # GO at 1.2 ns, RWL at 1.8 ns; QB1 falls at 3.0 ns, QB2 at 4.5 ns, DONE rises at 5.0 ns
+    nodes = {"v(go)": pulse(1.2 * NS, 5.5 * NS), "v(rwl)": pulse(1.8 * NS, 6.0 * NS),
+             "v(wqb1)": [(0, VDD), (3.0 * NS - 0.05 * NS, VDD), (3.0 * NS + 0.05 * NS, 0.0), (100 * NS, 0.0)],
+             "v(wqb2)": [(0, VDD), (4.5 * NS - 0.05 * NS, VDD), (4.5 * NS + 0.05 * NS, 0.0), (100 * NS, 0.0)],
+             "v(done)": pulse(5.0 * NS, 5.9 * NS), "v(sae)": step(50 * NS)}
+    nodes.update(over)
+    return ramp_table(T, **nodes)
+
+
+def test_replica_write_figures_stages():
+    got = bench.replica_write_figures(write_replica_table(), VDD)
+    assert got["T_RWL_WR1_NS"] == pytest.approx(1.2, abs=1e-3)
+    assert got["T_WR1_WR2_NS"] == pytest.approx(1.5, abs=1e-3)
+    assert got["T_WR2_DONE_NS"] == pytest.approx(0.5, abs=1e-3)
+    assert got["t_go_done_wr_ns"] == pytest.approx(3.8, abs=1e-3)
+
+
+def test_replica_write_figures_second_cell_first_fails():
+    # the second cell flipping before the first is no write replica's order: its fall is searched
+    # after the first's, and DONE's rise after the second's
+    swapped = {"v(wqb1)": [(0, VDD), (4.45 * NS, VDD), (4.55 * NS, 0.0), (100 * NS, 0.0)],
+               "v(wqb2)": [(0, VDD), (2.95 * NS, VDD), (3.05 * NS, 0.0), (100 * NS, 0.0)]}
+    with pytest.raises(MeasureError):
+        bench.replica_write_figures(write_replica_table(**swapped), VDD)
+
+
+def test_replica_write_figures_unflipped_cell_fails():
+    with pytest.raises(MeasureError, match="second write-replica"):
+        bench.replica_write_figures(write_replica_table(**{"v(wqb2)": [(0, VDD), (100 * NS, VDD)]}), VDD)
+
+
+def test_replica_write_figures_missing_node_fails():
+    tb = write_replica_table()
+    del tb["v(wqb1)"]
+    with pytest.raises(KeyError):
+        bench.replica_write_figures(tb, VDD)
+
+
+def test_replica_write_figures_sae_in_a_write_fails():
+    tb = write_replica_table(**{"v(sae)": pulse(2.6 * NS, 3.0 * NS)})
     with pytest.raises(MeasureError, match="SAE"):
         bench.replica_write_figures(tb, VDD)
 
@@ -197,7 +233,8 @@ def test_count_forced_cells():
 
 KNOWN = {"T_GO_WL_NS": 0.5, "T_WL_RWL_NS": 0.05, "VDD_MV": 1200.0, "V_TRIP_MV": 600.0, "C_RBL_FF": 20.0,
          "K_REP": 8.0, "I_REP_UA": 3.0, "C_BL_FF": 20.0, "I_CELL_UA": 4.0, "T_U_NS": 0.2,
-         "T_SAE_Q_NS": 0.3, "SENSE_MARGIN_MV": 42.4, "T_SAE_DONE_NS": -0.05, "T_GO_DONE_WR_NS": 3.0,
+         "T_SAE_Q_NS": 0.3, "SENSE_MARGIN_MV": 42.4, "T_SAE_DONE_NS": -0.05, "T_RWL_WR1_NS": 1.0,
+         "T_WR1_WR2_NS": 1.2, "T_WR2_DONE_NS": 0.25,
          "T_DONE_FALL_NS": 1.0, "T_GOF_WLF_NS": 0.3, "T_FLIP_NS": 1.0, "I_STANDBY_UA": 3.48}
 # by hand: t_rbl = 600 mV * 20 fF / (8 * 3 uA) = 500 ps; split = 600 * 20 / (8 * 20) * 4 / 3 = 100 mV
 # tracked, + (4 uA / 20 fF = 200 mV/ns) * (0.2 + 0.05) ns = 50 mV: 150 mV; GO to Q = 0.5 + 0.05 + 0.5

@@ -8,8 +8,9 @@
 * as in the macro. The
 * other columns' bitlines are tied to VDD (1 ohm).
 * model/bench.py measures the flip time as benches/measure.py's write does (WL15's rise at VDD/2 to
-* the cell's Q and QB crossing, T_FLIP_NS), GO's rise to DONE's rise (T_GO_DONE_WR_NS), and that SAE
-* stays low.
+* the cell's Q and QB crossing, T_FLIP_NS), the write replica's stages (RWL's rise to the first cell's
+* QB at VDD/2, T_RWL_WR1_NS; that to the second cell's, T_WR1_WR2_NS; that to DONE's rise,
+* T_WR2_DONE_NS), and that SAE stays low.
 .include front.sp
 VWE we 0 {vdd}
 XRL rbl pre_n we wen sae done wbl1 wblb1 wqb1 wbl2 wblb2 wqb2 vddm 0 islant_rlogic
@@ -56,8 +57,8 @@ RT_BLB14 blb14 vddm 1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(go) v(wl15) v(wen) v(sae) v(done) v(xcore.xarr_xr15_xc15_q) v(xcore.xarr_xr15_xc15_qb)
+save v(clk) v(go) v(wl15) v(rwl) v(wqb1) v(wqb2) v(wen) v(sae) v(done) v(xcore.xarr_xr15_xc15_q) v(xcore.xarr_xr15_xc15_qb)
 tran 50p @TSTOP@
-wrdata write.txt v(clk) v(go) v(wl15) v(wen) v(sae) v(done) v(xcore.xarr_xr15_xc15_q) v(xcore.xarr_xr15_xc15_qb)
+wrdata write.txt v(clk) v(go) v(wl15) v(rwl) v(wqb1) v(wqb2) v(wen) v(sae) v(done) v(xcore.xarr_xr15_xc15_q) v(xcore.xarr_xr15_xc15_qb)
 .endc
 .end
