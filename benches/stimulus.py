@@ -109,12 +109,15 @@ def _random_words(seed, skip=()):
 
 
 def _rw():
+    """The March sequence on words 0, 5, 10 and 15, D preloaded in place of its first element (up:
+    write D), four of the first cut's sixteen cycles (R18). Every write is of ~D over D, so every bit
+    is still written both ways among the four words, and the address still moves every bit both ways
+    (0 to 5 to 10 to 15 and back, 5 and 10 moving all four bits at once)."""
     data = _rw_data()
     words = sorted(data)
-    ops = [Op("W", w, data[w]) for w in words]                                       # up: write D
-    ops += [op for w in words for op in (Op("R", w), Op("W", w, ~data[w] & MASK))]  # up: read D, write ~D
+    ops = [op for w in words for op in (Op("R", w), Op("W", w, ~data[w] & MASK))]  # up: read D, write ~D
     ops += [Op("R", w) for w in reversed(words)]                                     # down: read ~D
-    preload = _random_words(1) | {w: ~data[w] & MASK for w in words}
+    preload = _random_words(1) | data
     return Bench("rw", ops, preload, latch=0)
 
 

@@ -255,7 +255,8 @@ def test_bench_cycles_the_tests_rely_on():
     assert b["write"].column_preload == {r: 0 for r in range(15)}
     assert all(bench.cut is None for name, bench in b.items() if name != "write")
     assert b["lowv"].reads() == [(0, 0x5555, MASK), (1, 0x8000, 0x8000)] and b["lowv"].latch == 0xAAAA
-    assert len(b["rw"].ops) == 16 and len(b["rw"].reads()) == 8
+    # rw: the March with D preloaded in place of its first element, four writes and eight reads
+    assert len(b["rw"].ops) == 12 and len(b["rw"].reads()) == 8 and len(b["rw"].writes()) == 4
     assert [op.kind for op in b["standby"].ops] == ["N", "N", "N", "N"]
     assert b["standby"].stop() == pytest.approx(first + 41 * NS)
     assert [op.kind for op in b["power"].ops] == ["W", "R", "W", "R", "W", "R"]
@@ -1082,9 +1083,9 @@ def test_rw_clean(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("extra, want_mv", [
     ([(9, 6, 1.0, 2.0, 0.30)], 300.0),                       # row 9 in cycle 6 (R5)
-    ([(9, 6, 1.0, 2.0, 0.30), (2, 13, 1.2, 1.9, 0.41)], 410.0),
-    ([(0, 1, 0.5, 1.5, 0.45)], 450.0),                       # row 0 (addressed in 0, 4, 5, 15) in cycle 1
-    ([(5, 6, 3.0, 4.0, 0.9)], 0.0),                          # a second pulse on the addressed row 5
+    ([(9, 6, 1.0, 2.0, 0.30), (2, 10, 1.2, 1.9, 0.41)], 410.0),
+    ([(0, 2, 0.5, 1.5, 0.45)], 450.0),                       # row 0 (addressed in 0, 1, 11) in cycle 2
+    ([(5, 3, 3.0, 4.0, 0.9)], 0.0),                          # a second pulse on the addressed row 5
 ], ids=["one", "the_higher", "addressed_elsewhere", "addressed_here"])
 def test_rw_unselected_wordline(extra, want_mv, tmp_path, monkeypatch, capsys):
     _write_rw(tmp_path, extra)
@@ -1095,13 +1096,13 @@ def test_rw_unselected_wordline(extra, want_mv, tmp_path, monkeypatch, capsys):
 
 
 def test_rw_wordline_left_high_into_the_next_cycle(tmp_path, monkeypatch, capsys):
-    """Row 10 (addressed in cycle 2, W10) held at VDD until 1 ns into cycle 3 (W15): counted."""
+    """Row 10 (addressed in cycle 5, W10) held at VDD until 1 ns into cycle 6 (R15): counted."""
     edges = measured_edges(RW)
     _write_rw(tmp_path)
     path = tmp_path / "rw.txt"
     table = measure.read_table(path)
     t, wl = table["time"], table["v(xmac.wl10)"]
-    hold = (t > edges[2] + 2.75 * NS) & (t < edges[3] + 1.0 * NS)
+    hold = (t > edges[5] + 2.75 * NS) & (t < edges[6] + 1.0 * NS)
     wl[hold] = VDD
     names = deck_columns("rw", "rw.txt")
     write_table(path, names, table)
@@ -1110,8 +1111,8 @@ def test_rw_wordline_left_high_into_the_next_cycle(tmp_path, monkeypatch, capsys
 
 
 @pytest.mark.parametrize("q_level, errors", [
-    ({(6, 0): 0.0}, 1),                     # read of word 5 (0xA5C3): bit 0 is 1, reads 0
-    ({(6, 0): 0.5 * VDD, (13, 15): 0.5 * VDD}, 2),
+    ({(2, 0): 0.0}, 1),                     # read of word 5 (0x96E1): bit 0 is 1, reads 0
+    ({(2, 0): 0.5 * VDD, (9, 15): 0.5 * VDD}, 2),
 ], ids=["one", "two"])
 def test_rw_errors(q_level, errors, tmp_path, monkeypatch, capsys):
     _write_rw(tmp_path, q_level=q_level)

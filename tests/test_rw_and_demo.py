@@ -34,6 +34,25 @@ def test_the_bench_reads_each_word_as_written():
     assert [word for _, word, _ in reads[4:]] == [~data[w] & stimulus.MASK for w in sorted(data, reverse=True)]
 
 
+
+def test_the_march_starts_from_d_preloaded():
+    bench = stimulus.BENCHES["rw"]
+    data = stimulus._rw_data()
+    words = sorted(data)
+    assert {w: bench.preload[w] for w in words} == data
+    # up: each word read, then written with its inverse; down: each read again
+    up = [(op.kind, op.addr, op.data) for op in bench.ops[:8]]
+    assert up == [step for w in words for step in (("R", w, 0), ("W", w, ~data[w] & stimulus.MASK))]
+    assert [(op.kind, op.addr) for op in bench.ops[8:]] == [("R", w) for w in reversed(words)]
+
+
+def test_the_address_moves_every_bit_both_ways():
+    addresses = [op.addr for op in stimulus.BENCHES["rw"].ops]
+    moves = [(a, b) for a, b in zip(addresses, addresses[1:]) if a != b]
+    for bit in range(4):
+        assert any(not a >> bit & 1 and b >> bit & 1 for a, b in moves), f"bit {bit} never rises"
+        assert any(a >> bit & 1 and not b >> bit & 1 for a, b in moves), f"bit {bit} never falls"
+
 # --- make demo's waveform plot (benches/plot_waves.py) ------------------------------------------
 import pytest  # noqa: E402
 
