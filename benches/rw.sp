@@ -1,7 +1,11 @@
 * rw: the whole circuit, controller included, writes and reads a pattern (rows function_typ,
 * function). Words 0, 5, 10 and 15 (every predecode line) with data unique to each word, in March
-* order (benches/stimulus.py, bench rw): up, write D; up, read D and write ~D; down, read ~D. The
-* other twelve words hold a fixed pseudo-random preload. Sources and loads as in benches/read.sp.
+* order (benches/stimulus.py, bench rw): D preloaded, then up, read D and write ~D; down, read ~D.
+* The other twelve words hold a fixed pseudo-random preload. Sources and loads as in benches/read.sp.
+* The preload of D stands in for the first cut's opening element (up, write D; 16 cycles, issue 13):
+* no write now follows a write at another address, and the address never moves from 15 to 0 at
+* once. WLEN's rise does not depend on WE, so the decoder's race (R4) is still seen at every address
+* move, and 5 to 10 and back moves all four bits.
 * benches/measure.py rw prints errors (every read's 16 bits at the next CLK edge, right only within
 * 10% of the rail, and cycles not ended by the next edge), overruns apart, and
 * wl_unselected_max_mv, the highest voltage on any wordline its cycle did not address (R1, R4, R9).
@@ -61,7 +65,11 @@ save v(clk) v(go) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) 
 * steps of at most 50 ps: on the extracted core the run at fast_hot stopped with 'timestep too
 * small' at 45.4 ns, as DONE cleared the GO flop, the trap of DESIGN_NOTES.md (the largest step taken
 * across 100 ps edges); with the step held to half an edge it ran through (0 errors), as it did with
-* reltol 2e-4 or trtol 5 instead, each at about the same time (DESIGN_NOTES.md, issue 7)
+* reltol 2e-4 or trtol 5 instead, each at about the same time (DESIGN_NOTES.md, issue 7). Without
+* the cap at typ the run took 3% less CPU time; with steps up to 500 ps it stopped in the same trap.
+* trtol 30 in place of 7 (issue 13): a third less CPU time at typ, with DONE's fall 0.7% later in
+* writes and 1.5% in reads and the highest unselected wordline 0.2 mV lower (DESIGN_NOTES.md)
+option trtol=30
 tran 100p $&tstopc 0 50p
 wrdata rw.txt v(clk) v(go) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmac.wl0) v(xmac.wl1) v(xmac.wl2) v(xmac.wl3) v(xmac.wl4) v(xmac.wl5) v(xmac.wl6) v(xmac.wl7) v(xmac.wl8) v(xmac.wl9) v(xmac.wl10) v(xmac.wl11) v(xmac.wl12) v(xmac.wl13) v(xmac.wl14) v(xmac.wl15)
 .endc
