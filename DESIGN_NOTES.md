@@ -754,3 +754,66 @@ the header (`signoff sim signoff/islant.toml read --samples 0 -j 2`, 10 runs).
   split 99.4 mV at 125 C (97 mV with the first estimates, CI of f7e87cd), every Q at least 1.78 ns
   before its SAE falls. The sizer's column deck keeps the first estimates (signoff/pending,
   sizer_wires).
+
+## CI's cost: rw and lowv (issue 13)
+CI of 9319e13 took 208 CPU-minutes (user and sys of the whole .ci/run), and rw and lowv were more
+than half of it (runs/runtime.md). We cut rw's cost by about half without touching a locked row's
+corners, samples or temperatures. lowv's step cuts brought back the timestep trap and were not
+kept. Each figure below is one run with `signoff sim -j 1` or the same run.sp
+under plain ngspice, CPU seconds by /usr/bin/time, on the shared 8-core machine with 3 to 7 runs
+beside it. Before and after were measured under the same load, since CPU time alone still moves with
+the load by several percent. rw runs on the drawn core's extraction, lowv on the schematic critical
+deck, both in the kit's quasi-static PSP form.
+
+- rw, preloads in place of cycles: the March's first element (up, write D) became a preload of D,
+  so the bench runs 12 cycles in place of 16 (125 ns in place of 165 ns). At typ, 758.6 CPU s became
+  599.3 s (signoff sim, worktree of branch ci against a clone of 9319e13), 0 errors and 0 overruns
+  both, the highest unselected wordline 8.34 mV before and 8.22 mV after. What it gives up: no write
+  follows a write at another address, and the address no longer moves from 15 to 0 in one step.
+  WLEN's rise does not depend on WE, so the decoder's race (R4) is measured at every address move,
+  read or write, and 5 to 10 and back still moves all four bits at once. Every bit is still written
+  both ways among the four words, and the up element still reads each word before writing it.
+- rw, steps: the step cap of 50 ps costs little. Without it the 16-cycle run at typ took 733 CPU s
+  against 757 s, since it rejected more steps (1,447 of 5,874 against 1,335 of 6,736). With steps
+  of up to 500 ps it stopped with 'timestep too small' at 135.8 ns, at xb_clk.net1, as DONE cleared
+  the GO flop: the trap recorded above. So the cap stays, and trtol goes from 7 to 30. On the
+  12-cycle deck at typ that took 402 CPU s against 599 s (300 steps rejected of 3,323), and 381.6 s
+  by signoff sim on a quieter machine; trtol 14 took 497 s. DONE fell 0.7% later in writes (5.68
+  against 5.64 ns after CLK) and 1.5% later in reads (3.02 against 2.97 ns), and the highest
+  unselected wordline was 8.03 mV against 8.22 mV, with 0 errors and 0 overruns.
+- rw over its five corners with both changes (signoff sim, worktree of branch ci): 0 errors and
+  0 overruns at each; the highest unselected wordline 8.03 mV at typ, 12.97 at fast_hot (13.6 in
+  the CI of d02a587), 6.18 at slow_cold, 7.61 at sf_cold and 7.27 at fs_hot; 370 to 403 CPU s a
+  run. DONE falls at most 7.48 ns after CLK (writes at slow_cold), 2.5 ns before the next edge.
+- lowv, steps: trtol 30 with steps of up to 500 ps took 58.7 CPU s a run against 91.8 s (typ
+  1.0 V -40 C, nominal devices, plain ngspice on the signoff run.sp). We compared the figures with a
+  tight solve (reltol 1e-4, trtol 3, 50 ps steps, 149 s) of the same deck:
+
+| lowv at typ 1.0 V -40 C | tight solve | trtol 7, 100 ps (kept) | trtol 14, 100 ps | trtol 30, 500 ps |
+|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 |
+| split_min_mv | 149.26 | 148.66 (-0.4%) | 148.50 (-0.5%) | 151.08 (+1.2%) |
+| t_sae_q_max_ns | 0.5772 | 0.5817 (+0.8%) | 0.5895 (+2.1%) | 0.5948 (+3.0%) |
+| q_before_sae_fall_ns | 1.9044 | 1.9268 (+1.2%) | 1.9500 (+2.4%) | 1.9876 (+4.4%) |
+| CPU s | 149.0 | 91.8 | 82.6 | 58.7 |
+
+  The shifts are small beside what the rows hold the figures to (0 errors; q_before_sae_fall_ns at
+  least 0, its least 1.78 ns in the CI of d02a587), but neither looser solve runs through.
+- Seen: with trtol 30 and steps of up to 500 ps, signoff sim of lowv at typ (41 runs) stopped 7
+  of the 40 mismatch runs with 'timestep too small' (timestep about 1e-22 s), at 6.2 to 6.5 ns or
+  16.2 to 16.7 ns, as DONE cleared the GO flop in the first or second read. The node named was
+  always one of the bench's own source buffers (xb_clk0.net1, xb_clk.net1, xb_we_i.net1, we_i),
+  static at that moment. On those 7 decks, trtol 30 with 100 ps steps stopped one and trtol 14 with
+  100 ps steps none, but trtol 14 over all 41 runs stopped sample 11 at -40 C (6.46 ns,
+  xb_we_i.net1; run stopped after 17 runs). On that deck itl4 = 100 stopped at the same point, and
+  the default vntol (1e-6 in place of 1e-5) ran through, which only shows again that any small
+  change moves the trap.
+- Cause: the trap above, not the circuit; its root cause is still not found.
+- Fix: none for lowv, which keeps trtol 7 and steps of at most 100 ps, the solve that has run all
+  41 runs through in every CI since issue 6. rw keeps trtol 30: its five runs are the CI's own
+  decks and ran through, and each deck repeats its result. A change of rw's circuit can bring the
+  trap back there, as it did in issue 7.
+- Tool note: an `option` command inside .control does not outlast `reset` (on a one-resistor deck,
+  ngspice-45 went back to the default trtol after it), so a deck that resets between transients,
+  as lowv does, must set an option on a .options line of the netlist, which signoff keeps in
+  run.sp.
