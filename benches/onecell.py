@@ -8,7 +8,7 @@ $PDK_ROOT at run time, never a copy), the extraction's capacitors on the deck's 
 core in $SIGNOFF_NETLIST), runs one transient of four cycles (write 0, read, write 1, read) and then
 cut writes whose wordline closes at set fractions of that flip, and prints its figures as
 `FORM_NAME = number`. Forms come from $ONECELL_FORMS (default "nqs"), the cuts from $ONECELL_CUTS
-(default 0.5,0.65,0.8), runs at once from $ONECELL_JOBS (default 1). Any run that fails, or an edge
+(default 0.8,0.85), runs at once from $ONECELL_JOBS (default 1). Any run that fails, or an edge
 not found, exits non-zero.
 
 Forms:
@@ -46,12 +46,17 @@ FORMS = {
 
 EDGE = 100e-12          # every source's edge
 START = 1e-9            # the first GO edge
-PERIOD = 8e-9           # a cycle of the four-cycle run
 GO_WRITE = 4.5e-9       # GO's width in a write: past the slowest flip plus the wordline's delay
 GO_READ = 2.0e-9
 LEAD = 0.5e-9           # WE and D move this long before GO rises
-CUTS = (0.5, 0.65, 0.8)  # the cut write's wordline closes at these fractions of the flip ($ONECELL_CUTS)
-TAIL = 3e-9             # a cut run goes on this long after GO falls
+END = 1.5e-9            # the four-cycle run goes on this long after its last GO falls
+CUTS = (0.8, 0.85)      # the cut write's wordline closes at these fractions of the flip ($ONECELL_CUTS)
+TAIL = 2e-9             # a cut run goes on this long after GO falls
+
+# A cycle from GO's rise to the next. Shorter cycles would cost the storage node's restore through
+# its 2 um pull-up: with 7 ns writes and 4.5 ns reads the high node started write 1 lower and peaked
+# 6 mV lower at ss 1.08 V 125 C (1.194 against 1.200 V).
+PERIOD = {"W": 8e-9, "R": 8e-9}
 
 
 class OnecellError(Exception):
@@ -200,17 +205,25 @@ def pwl(name, node, start_level, changes, vdd):
     return f"V{name} {node} 0 PWL({body})"
 
 
+def schedule(ops):
+    """GO's rise in each cycle, and the run's stop."""
+    rises = [START]
+    for kind, _ in ops[:-1]:
+        rises.append(rises[-1] + PERIOD[kind])
+    stop = rises[-1] + (GO_WRITE if ops[-1][0] == "W" else GO_READ) + END
+    return rises, stop
+
+
 def cycles_stimulus(vdd):
     """Write 0, read, write 1, read (the far cell starts at 1): GO, WE, D and their stop."""
     ops = [("W", 0), ("R", None), ("W", 1), ("R", None)]
+    rises, stop = schedule(ops)
     go, we, d = [], [], []
-    for k, (kind, data) in enumerate(ops):
-        rise = START + k * PERIOD
+    for rise, (kind, data) in zip(rises, ops):
         go += [(rise, 1), (rise + (GO_WRITE if kind == "W" else GO_READ), 0)]
         we += [(rise - LEAD, 1 if kind == "W" else 0)]
         if data is not None:
             d += [(rise - LEAD, data)]
-    stop = START + len(ops) * PERIOD
     return [pwl("GO", "sgo", 0, go, vdd), pwl("WE", "swe", 0, we, vdd), pwl("D", "sd", 1, d, vdd)], ops, stop
 
 
@@ -281,8 +294,10 @@ def cycle_figures(table, ops, vdd):
     q, qb = table["v(q)"], table["v(qb)"]
     fig, flips, delays = {}, {}, {}
     state = 1
+    rises, _ = schedule(ops)
+    bounds = [rise - LEAD for rise in rises] + [t[-1]]
     for k, (kind, data) in enumerate(ops):
-        start, stop = START + k * PERIOD - LEAD, START + (k + 1) * PERIOD - LEAD
+        start, stop = bounds[k], bounds[k + 1]
         go_rise = measure.crossing(t, go, vdd / 2, "rise", start, stop)
         go_fall = measure.crossing(t, go, vdd / 2, "fall", start, stop)
         wl_rise = measure.crossing(t, wl, vdd / 2, "rise", start, stop)

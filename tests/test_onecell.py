@@ -154,6 +154,24 @@ def test_pwl_edges():
     assert line == "VGO sgo 0 PWL(0 0 1e-09 0 1.1e-09 1.2 5e-09 1.2 5.1e-09 0)"
 
 
+def test_schedule():
+    """Each cycle starts a period after the one before; the run stops END after the last GO falls."""
+    ops = [("W", 0), ("R", None), ("W", 1), ("R", None)]
+    rises, stop = onecell.schedule(ops)
+    assert rises[0] == onecell.START
+    assert [b - a for a, b in zip(rises, rises[1:])] == pytest.approx([onecell.PERIOD[k] for k, _ in ops[:-1]])
+    assert stop == pytest.approx(rises[3] + onecell.GO_READ + onecell.END)
+    assert onecell.schedule(ops[:3])[1] == pytest.approx(rises[2] + onecell.GO_WRITE + onecell.END)
+
+
+def test_cycles_stimulus_ends_after_the_last_read():
+    sources, ops, stop = onecell.cycles_stimulus(VDD)
+    rises, _ = onecell.schedule(ops)
+    go_times = [float(x) for x in sources[0].split("PWL(")[1].rstrip(")").split()[::2]]
+    assert go_times[-1] == pytest.approx(rises[3] + onecell.GO_READ + onecell.EDGE)
+    assert stop > go_times[-1] + 1e-9
+
+
 def test_cut_width():
     """GO's width is the wordline's rise delay plus the fraction of the flip, less its fall delay."""
     assert onecell.cut_width(0.5, 2 * NS, 0.35 * NS, 0.25 * NS) == pytest.approx(1.1 * NS)
@@ -193,15 +211,16 @@ def _ramp(t, points):
 
 
 def _cycles_table(flips=(2.0, 1.5), bump=(0.1, 0.05), rise=(0.08, 0.06), high=1.635, low=-0.35):
-    """The four cycles: GO at START + k PERIOD, the wordline 0.3 ns after GO (50%) and 0.2 ns after
+    """The four cycles: GO at the schedule's rises, the wordline 0.3 ns after GO (50%) and 0.2 ns after
     its fall; the cell flips flips[i] ns after the wordline in write i; in the reads the 0 side's
     bitline bumps by bump and its node rises by rise; Q peaks at high early in write 0, QB dips to
     low at the end of write 1."""
-    t = np.arange(0.0, onecell.START + 4 * onecell.PERIOD, 5e-12)
+    rises, stop = onecell.schedule(_ops())
+    t = np.arange(0.0, stop, 5e-12)
     go, wl, q, qb, bl, blb = [], [], [(0, VDD)], [(0, 0.0)], [(0, VDD)], [(0, VDD)]
     q_level = VDD
-    for k, (kind, data) in enumerate([("W", 0), ("R", None), ("W", 1), ("R", None)]):
-        g0 = onecell.START + k * onecell.PERIOD
+    for k, (kind, data) in enumerate(_ops()):
+        g0 = rises[k]
         width = onecell.GO_WRITE if kind == "W" else onecell.GO_READ
         go += [(g0 - 50e-12, 0), (g0 + 50e-12, VDD), (g0 + width - 50e-12, VDD), (g0 + width + 50e-12, 0)]
         w0, w1 = g0 + 0.3 * NS, g0 + width + 0.2 * NS
@@ -221,7 +240,7 @@ def _cycles_table(flips=(2.0, 1.5), bump=(0.1, 0.05), rise=(0.08, 0.06), high=1.
     q.insert(1, (onecell.START + 0.4 * NS, VDD))
     q.insert(2, (onecell.START + 0.45 * NS, high))
     q.insert(3, (onecell.START + 0.5 * NS, VDD))
-    end = onecell.START + 2 * onecell.PERIOD + onecell.GO_WRITE + 0.3 * NS
+    end = rises[2] + onecell.GO_WRITE + 0.3 * NS
     table = {"time": t, "v(go)": _ramp(t, sorted(go)), "v(wl)": _ramp(t, sorted(wl)),
              "v(q)": _ramp(t, sorted(q)), "v(qb)": _ramp(t, sorted(qb)),
              "v(bl)": _ramp(t, sorted(bl)), "v(blb)": _ramp(t, sorted(blb))}
