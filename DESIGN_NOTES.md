@@ -1012,3 +1012,78 @@ deck, both in the kit's quasi-static PSP form.
   ngspice-45 went back to the default trtol after it), so a deck that resets between transients,
   as lowv does, must set an option on a .options line of the netlist, which signoff keeps in
   run.sp.
+
+## CI's cost, the second round: onecell and hold (issue 13)
+The first round left CI at about 181 CPU-minutes, and issue 13's additions (bench onecell, a sixth
+write cycle, a larger critical core, the write replica's samples) bring it to 200 or over. This round
+cut bench onecell and bench hold. Each pair of figures below is one run before and one after, side
+by side on the shared 8-core machine (two at once, each `signoff sim -j 1` or the same run.sp in
+plain ngspice), CPU seconds by /usr/bin/time. "Before" is a clone of a74751f, "after" the worktree of
+branch cost2.
+
+- onecell, cut writes: a sweep of the cut at 0.5, 0.6, 0.7, 0.75, 0.8, 0.85 and 0.9 of the flip at
+  every corner and both temperatures (ONECELL_CUTS, signoff sim of onecell, worktree of branch cost2,
+  non-quasi-static access devices, extracted wires on a schematic cell) found the least at 0.8 at
+  125 C and at 0.85 at -40 C, except at ff 1.32 V, where the curve is flat:
+
+  | lowest node in the cut write, mV | 0.5 | 0.6 | 0.7 | 0.75 | 0.8 | 0.85 | 0.9 |
+  |---|---|---|---|---|---|---|---|
+  | typ -40 C | -36.3 | -45.9 | -52.2 | -57.2 | -64.5 | **-70.4** | -56.2 |
+  | typ 125 C | -55.3 | -58.7 | -71.6 | -80.5 | **-85.6** | -78.5 | -53.7 |
+  | ss 1.08 V -40 C | -23.0 | -27.7 | -37.1 | -45.7 | -62.6 | **-80.7** | -77.3 |
+  | ss 1.08 V 125 C | -44.2 | -52.6 | -72.1 | -88.4 | **-100.8** | -95.3 | -67.8 |
+  | ff 1.32 V -40 C | **-57.2** | -55.4 | -54.6 | -56.0 | -55.2 | -44.4 | -15.8 |
+  | ff 1.32 V 125 C | -58.7 | -58.7 | -64.1 | **-65.3** | -62.4 | -50.6 | -25.8 |
+  | sf 1.08 V -40 C | -29.4 | -38.3 | -41.6 | -43.6 | -46.6 | **-48.0** | -37.5 |
+  | sf 1.08 V 125 C | -49.2 | -50.3 | -57.2 | -62.1 | **-64.1** | -54.9 | -27.6 |
+  | fs 1.08 V -40 C | -24.6 | -31.0 | -42.7 | -51.7 | -66.9 | **-82.5** | -74.1 |
+  | fs 1.08 V 125 C | -45.5 | -51.9 | -68.5 | -80.8 | **-89.9** | -88.9 | -73.4 |
+
+  No cut flipped the cell. The minimum is sharp at -40 C, so the old cuts (0.5, 0.65, 0.8) missed
+  it there by up to 18 mV (-62.6 against -80.7 mV at ss 1.08 V -40 C). The bench now cuts at 0.8 and
+  0.85: two runs in place of three, and a figure within 3 mV of the sweep's least at every point
+  (2.0 mV short at ff 1.32 V -40 C, 2.9 mV at ff 1.32 V 125 C, where the row has 35 mV to spare).
+  The binding point, ss 1.08 V 125 C at 0.8, is unchanged (-100.8 mV), so storage_node_low_cut
+  stays pending as it was.
+- onecell, run lengths: the four-cycle run now ends 1.5 ns after its last GO falls (33.0 ns became
+  28.7 ns) and a cut run 2 ns after GO falls (3 ns before; the low node's dip comes 0.35 ns after the
+  wordline closes at ss 1.08 V 125 C). At ff 1.32 V 125 C with one cut at 0.8 every printed figure
+  of the rows was the same to six digits.
+- onecell, shorter cycles were tried and not kept. With 7 ns writes and 4.5 ns reads the run took
+  half the CPU time, but the high node started the second write before its 2 um pull-up had
+  restored it, and peaked 6 mV lower at ss 1.08 V 125 C (1.194 against 1.200 V). The bench keeps
+  8 ns cycles, so its highest node is what a restored cell gives.
+- onecell at all ten points, final bench (signoff sim -j 2, worktree of branch cost2): 581 CPU s,
+  58 s a point. Rows: highest node 1.497 V at ff 1.32 V -40 C (limit 1.6), lowest in full writes
+  -0.076 V at ff 1.32 V -40 C (limit -0.1), lowest in cut writes -0.1008 V at ss 1.08 V 125 C
+  (missed by 0.8 mV, pending as before); the cut figure at -40 C now reads -0.0807 V at ss 1.08 V and
+  -0.0825 V at fs 1.08 V (-0.063 and -0.067 V with the old cuts).
+- hold: steps of up to 1 ns in place of 100 ps (`tran 100p 30n 0 1n`). The hold is static and
+  PRE_N's edge is a breakpoint, so the truncation error sets the steps at the wake. At typ, 13.7
+  against 21.6 CPU s (76 accepted steps against 333), at fs_hot 26.9 against 34.4 CPU s. The
+  figures: i_core_na 4.345 against 4.339 nA at typ and 99.86 against 99.69 nA at fs_hot (0.2%, the
+  average over fewer points), vssa_wake_mv 0.084 against 0.084 mV at fs_hot, vssa_level_mv,
+  vssa_drift_mv and hold_diff_min_mv equal to the digits printed. All 25 of hold's CI runs: 0 cells
+  lost, hold_diff_min_mv at least 787 mV (sf_cold) and 854 mV over the 20 samples at fs_hot,
+  458 CPU s in all.
+- hold, operating-point guesses (a .nodeset of VSSA and every low node at 0.2 V): the operating
+  point took 48 Newton iterations in place of 171, but the run's CPU time did not move beyond the
+  machine's noise, and VSSA's level moved by 0.015 mV. Not kept. Parsing and expanding the
+  extracted core take 8.7 s of hold's 14 s a run now, which no deck setting reaches.
+- Tried and not kept elsewhere, each one run side by side at typ:
+  - core with steps of up to 100 ps (50 ps now): 1,838 Newton iterations against 2,015, 92.5
+    against 94.8 CPU s. The step is set by the truncation error, not by the cap; a core run is
+    14.5 s of parsing, 12 s of operating point and 74 s of transient.
+  - sense: a run at slow_cold is 6 to 9 transients of 0.6 s each after 1 to 2 s of set-up; its
+    trials end at 3 ns, where the slowest latch (SAE at 1.29 ns, Q settled at 2.0 ns at a 70 mV
+    split) leaves no room worth the risk of a metastable trial.
+  - lowv with ME low before its last sampling edge and its inputs starting at their first-cycle
+    values (a scratch copy of its run.sp at typ 0.9 V -40 C): 79.8 against 82.8 CPU s (3.6%), 12
+    fewer steps before the first edge and 3 fewer after the last. Both need the shared stimulus
+    code (a Bench field and sources()), so they are not made here.
+- Together, onecell's cut (about 11 to 8.7 CPU-minutes, by the ratio side by side at typ -40 C,
+  59.3 against 75.5 CPU s) and hold's (9.5 to 7.4, by the ratio at fs_hot) take about 4.4
+  CPU-minutes off CI, well short of the 15 that issue 13's additions need. What is left in the
+  benches that this round could change is set-up (parsing the kit's libraries and the extracted
+  core, 2.6 to 14.5 s a run) and operating points, which no deck setting shortened here. The large
+  share is still lowv's 50 CPU-minutes, held by the timestep trap.

@@ -25,7 +25,7 @@ few percent with the machine's load, so the shares are good to about 5%.
 | power | whole macro, core extracted | 65 ns, 6 cycles | 297 | 1 | supply_current | 5.0 | scaled |
 | sense | one sense amplifier and the SAE path | 12 transients of 3 ns | 10 | 45 | sense_offset_* | 7.4 | scaled |
 | retention | whole macro, core extracted, + islant_go | 16 reads after a standby hold | 543 | 1 (fs_hot) | retention_errors, retention_q_rail | 9.1 | scaled |
-| hold | core extracted + footer | hold and wake | 23 | 25 | retention_cells(_mismatch) | 9.5 | scaled |
+| hold (issue 13) | core extracted + footer | hold and wake, steps of at most 1 ns | 18 (23 before) | 25 | retention_cells(_mismatch) | 7.4 (9.5 before) | scaled x 0.78 (26.9 / 34.4 CPU s at fs_hot, where 21 of its 25 runs are; 13.7 / 21.6 at typ) |
 | model | command: six block decks, the model in Icarus, the read bench's deck | block runs, then 15 ns | 106 | 1 | model_access_agreement, model_split, model_split_target | 1.8 | scaled |
 | ctrl | command: Icarus, the controller around the model, the reset test | | seconds | 1 | ctrl_bench, ctrl_reset, ctrl_reset_r6 | 0.4 | scaled |
 | flow | command: the kit's stock OpenROAD flow on islant_ctrl (two threads), OpenSTA at two corners | | | 1 | ctrl_setup/hold_slow/fast, ctrl_route, ctrl_output_skew | 2.3 | scaled |
@@ -35,6 +35,7 @@ few percent with the machine's load, so the shares are good to about 5%.
 | set-up and pytest | venv, controller netlist, make tables, make crit, pytest (one BLAS thread) | | | | | 3.0 | scaled |
 | **whole, before issue 13** | | | | 179 | | **208 (measured)** | CI of 9319e13 |
 | **whole, with rw cut** | | | | 179 | | **about 181** | estimate: 208 - 26.6 |
+| **whole, with rw and hold cut** | | | | 179 | | **about 179** | estimate: 181 - 2.1 |
 
 Issue 13 adds the runs below; each line is filled in with its measured cost before it lands, and the
 CI run that lands them enters the measured whole.
@@ -43,6 +44,7 @@ CI run that lands them enters the measured whole.
 |---|---|---|---|---|
 | write: two or three more cycles (the write replica started in the wrong state, a write right after a cut write, R22) | critical deck from the extraction + controller | 10 | | (about 5 a cycle at 10 runs, from write's 152 s for 5 cycles) |
 | write replica: 20 mismatch samples at typ on a short deck (R25) | write replica and the far column | 20 | | |
+| onecell (issue 13, part 1): the far cell's storage nodes, non-quasi-static access devices; cuts at 0.8 and 0.85 of the flip | one cell on the macro's own decoder, timing, footer, sense amplifier and write drivers | 10 | 58 | 9.7 measured (581 CPU s, signoff sim -j 2 of its 10 runs); 0.79 of the bench with three cuts (59.3 / 75.5 CPU s side by side at typ -40 C), which was about 11 |
 | storage-node figures printed by read and write | existing runs | 0 | 0 | 0 |
 | **whole, with issue 13** | | | | **to be measured** |
 
@@ -68,6 +70,21 @@ second one run (DESIGN_NOTES.md). Left for later, each still to be measured:
   18 CPU-minutes.
 Every change of a deck can move the trap, so each of these must run all of the bench's CI runs
 before it lands.
+
+The second round (DESIGN_NOTES.md, "CI's cost, the second round") cut onecell and hold, about 2.3
+and 2.1 CPU-minutes, against the 15 that issue 13's additions need:
+- onecell cuts its writes at 0.8 and 0.85 of the flip in place of 0.5, 0.65 and 0.8. A sweep of
+  0.5 to 0.9 at every corner and both temperatures found the least at 0.8 at 125 C and 0.85 at
+  -40 C, so at -40 C the two cuts find up to 18 mV more than the three did; at ff 1.32 V -40 C,
+  where the curve is flat, they give up 2.0 mV against a cut at 0.5 (-55.2 against -57.2 mV, limit
+  -100 mV). Its four-cycle run ends 1.5 ns after the last GO falls and a cut run 2 ns after GO
+  falls, which moved no row's figure at ff 1.32 V 125 C.
+- hold takes steps of up to 1 ns through its static hold. It gives up nothing that it prints:
+  i_core_na moved by 0.2% and no other figure by a digit printed, at typ and fs_hot.
+- Measured, not made: lowv with ME low before its last edge and its inputs starting at their
+  first-cycle values took 3.6% less CPU time (79.8 against 82.8 s, one run at typ 0.9 V -40 C),
+  about 1.8 CPU-minutes over its 41 runs, less than the 11% estimated above; both need the shared
+  stimulus code. core with steps of up to 100 ps took 92.5 against 94.8 CPU s at typ (2.5%).
 
 How issues 6 to 8 came here, in the old measure: core-minutes are the sum of each run folder's wall
 seconds while 8 runs contend (each a CI run on a clean clone, the same script over its run folders).
