@@ -492,6 +492,75 @@ def write_reset(bench, t, table, edges, vdd):
         say("reset_wl_to_a_ns", (first - wl_fall) * 1e9)
 
 
+# The short deck of the write replica (benches/wrep.sp): two writes into the far cell, 0 then 1, at
+# 10 ns from the first CLK edge; 22 ns of run.
+WREP_DATA = (0, 1)
+WREP_STOP = 22e-9
+WREP_Q, WREP_QB = "v(xcore.xarr_xr15_xc15_q)", "v(xcore.xarr_xr15_xc15_qb)"
+
+
+def wrep_figures(t, table, vdd, data=WREP_DATA):
+    """Each write of the short deck, between its CLK edge (50% rise) and the next (or the run's end):
+    the far cell's flip (its wordline's 50% rise to Q and QB crossing), its window (wordline and WEN
+    above VDD/2), their ratio, CLK to DONE's 50% fall, and R5's order at the write's end: the
+    wordline's level as PRE_N and as WEN fall through VDD/2, and RWL_FAR's 50% fall after the
+    wordline's. Returns {name: value} with the worst of the writes and a found flag for each group
+    of edges; a figure whose edges were not all found is left out."""
+    clk = column(table, "v(clk)")
+    edges, start = [], t[0]
+    while len(edges) < len(data):
+        edge = crossing(t, clk, vdd / 2, "rise", start, t[-1])
+        if edge is None:
+            raise MeasureError(f"{len(edges)} rising CLK edges, not {len(data)}")
+        edges.append(edge)
+        start = edge + 1e-9
+    bounds = list(zip(edges, edges[1:] + [t[-1]]))
+    wl, wen, pre_n, rwl = (column(table, n) for n in ("v(wl15)", "v(wen)", "v(pre_n)", "v(rwl)"))
+    done = column(table, "v(done)")
+    diff = column(table, WREP_Q) - column(table, WREP_QB)
+    flips, windows, done_falls, wl_pre, wl_wen, lead = [], [], [], [], [], []
+    for (begin, end), bit_in in zip(bounds, data):
+        rise = crossing(t, wl, vdd / 2, "rise", begin, end)
+        cross = None if rise is None else crossing(t, diff, 0.0, "rise" if bit_in else "fall", rise, end)
+        flips.append(None if cross is None else cross - rise)
+        windows.append(time_above(t, wl, wen, vdd / 2, begin, end))
+        up = crossing(t, done, vdd / 2, "rise", begin, end)
+        down = None if up is None else crossing(t, done, vdd / 2, "fall", up, end)
+        done_falls.append(None if down is None else down - begin)
+        wl_fall = None if rise is None else crossing(t, wl, vdd / 2, "fall", rise, end)
+        rwl_fall = None if wl_fall is None else crossing(t, rwl, vdd / 2, "fall", rise, end)
+        pre_fall = None if rise is None else crossing(t, pre_n, vdd / 2, "fall", rise, end)
+        wen_fall = None if rise is None else crossing(t, wen, vdd / 2, "fall", rise, end)
+        wl_pre.append(None if pre_fall is None else value_at(t, wl, pre_fall))
+        wl_wen.append(None if wen_fall is None else value_at(t, wl, wen_fall))
+        lead.append(None if rwl_fall is None else rwl_fall - wl_fall)
+    fig = {"found_flip": int(None not in flips), "found_done_fall": int(None not in done_falls),
+           "found_ends": int(None not in wl_pre + wl_wen + lead)}
+    fig["window_ns"] = min(windows) * 1e9
+    if fig["found_flip"]:
+        ratios = [w / f for w, f in zip(windows, flips)]
+        fig["flip_ns"] = max(flips) * 1e9
+        fig["window_over_flip"] = min(ratios)
+        fig["window_over_flip_max"] = max(ratios)
+    if fig["found_done_fall"]:
+        fig["t_clk_done_fall_ns"] = max(done_falls) * 1e9
+    if fig["found_ends"]:
+        fig["wl_at_pre_n_fall_mv"] = max(wl_pre) * 1e3
+        fig["wl_at_wen_fall_mv"] = max(wl_wen) * 1e3
+        fig["wl_before_rwl_fall_ns"] = min(lead) * 1e9
+    return fig
+
+
+def wrep(folder, vdd):
+    """The short deck of the write replica and the far column (wrep_figures)."""
+    table = read_table(folder / "wrep.txt")
+    t = column(table, "time")
+    if t[-1] < WREP_STOP - stimulus.EDGE:
+        raise MeasureError(f"wrep.txt: the run ends at {t[-1]:.4g} s, before {WREP_STOP:.4g} s")
+    for name, value in wrep_figures(t, table, vdd).items():
+        say(name, value)
+
+
 def lowv(folder, vdd):
     """Reads only, at low supply: row 15 (the critical row, all 16 bits) and row 0 (column 15's
     nearest cell) of a checkerboard, then the same of its inverse (second transient, pat = 1).
@@ -714,7 +783,7 @@ def hold(folder, vdd):
 
 
 BENCHES = {"snm": snm, "read": read, "core": core, "write": write, "lowv": lowv, "rw": rw, "standby": standby, "power": power,
-           "hold": hold, "retention": retention}
+           "hold": hold, "retention": retention, "wrep": wrep}
 
 
 def main(argv):
