@@ -123,18 +123,20 @@ XCP7 P7 VSS cparasitic c=10.8f
 * WL driver pmos 8.0 (ng=2): the wordline's rise is the access path. 77 fF (16 access gates of 4.2 fF
 *   of charge, the channel forming late in the swing, plus 9.6 fF of wire) rises 10-90% in 94 ps at
 *   typ (target about 100 ps) and 137 ps at ss 1.08 V 125 C, measured on a row of 16 islant_bitcell.
-* WL driver nmos 0.8 (data rows): the fall ends the pulse and is off the access path. It is slow on
+* WL driver nmos 0.65 (data rows): the fall ends the pulse and is off the access path. It is slow on
 *   purpose: a fall faster than the 3 um access device's channel transit (about 0.3 ns) drives that
-*   channel's charge into the cell's low node. With the first 3.2 um (ng=2, a 0.13 ns 90-10 fall at
-*   ff 1.32 V 125 C) that node went to -0.10 V after every write and to -0.27 V in a write cut at
-*   0.75 of its flip; 0.8 gives about 0.55 ns there (bench onecell, non-quasi-static access devices;
-*   DESIGN_NOTES.md, "Storage nodes and the PSP form").
-* RWL driver nmos 3.2 (ng=2): RWL_FAR's fall releases precharge and the write drivers (R5) and ends
-*   the write cycle, which at ss 1.08 V 125 C has no room for a slower fall (DONE fell 10.09 ns after
-*   CLK with RWL's driver at 0.8 too, bench write). So the data wordline is still at about 0.5 V as WEN
-*   and PRE_N end there, every cell of the row long since flipped.
+*   channel's charge into the cell's low node. With the first 3.2 um (ng=2) that node went to -0.10 V
+*   after every write and to -0.27 V in a write cut at 0.75 of its flip (bench onecell,
+*   non-quasi-static access devices); 0.65 holds it above -0.07 V at every corner. 0.5 held it
+*   above -0.06 V but its longer fall left the cut writes at 0.5 of a cold flip without a wordline
+*   pulse (GO narrower than the WLEN delay) and added 0.1 flip to the cold windows (DESIGN_NOTES.md,
+*   "Closing the write's timing").
+* RWL driver nmos 0.8: RWL_FAR's fall releases precharge and the write drivers (R5), so RWL, with
+*   about twice a data wordline's load, must fall after it: 0.8 against the rows' 0.65 puts RWL_FAR's
+*   50% fall 0.05 to 0.22 ns after the far wordline's (bench wrep, every corner and temperature;
+*   0.7 let it lead by 5 ps at ff 1.32 V 125 C, 3.2 by 0.17 to 0.36 ns).
 * NAND3 nmos 3.0 each: the stack (1.0 um equivalent) pulls WLr_N down against the driver's input
-*   (8.0 x 1.65 + 3.2 x 2.0 = 20 fF), effort 5/3 x 20 / 8 = 4. WLEN on top (next to WLr_N): it is the
+*   (8.0 x 1.65 + 0.65 x 2.0 = 15 fF), effort 5/3 x 15 / 8 = 3. WLEN on top (next to WLr_N): it is the
 *   last input to arrive, and the predecode inputs below have already discharged S1 and S2.
 * NAND3 pmos on WLEN 1.2: raises WLr_N when WLEN falls, the normal end of every wordline pulse
 *   (about 0.6 of the stack's strength, so the fall is slower than the rise, which is the access path);
@@ -149,7 +151,7 @@ XN3B_WL0 WL0_S2 P0 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3
 XP3E_WL0 WL0_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL0 WL0_N P4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL0 WL0_N P0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL0 WL0 WL0_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL0 WL0 WL0_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL0 WL0 WL0_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL1: row 1, P4 & P1
 XN3T_WL1 WL1_N WLEN WL1_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -158,7 +160,7 @@ XN3B_WL1 WL1_S2 P1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3
 XP3E_WL1 WL1_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL1 WL1_N P4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL1 WL1_N P1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL1 WL1 WL1_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL1 WL1 WL1_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL1 WL1 WL1_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL2: row 2, P4 & P2
 XN3T_WL2 WL2_N WLEN WL2_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -167,7 +169,7 @@ XN3B_WL2 WL2_S2 P2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3
 XP3E_WL2 WL2_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL2 WL2_N P4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL2 WL2_N P2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL2 WL2 WL2_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL2 WL2 WL2_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL2 WL2 WL2_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL3: row 3, P4 & P3
 XN3T_WL3 WL3_N WLEN WL3_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -176,7 +178,7 @@ XN3B_WL3 WL3_S2 P3 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3
 XP3E_WL3 WL3_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL3 WL3_N P4 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL3 WL3_N P3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL3 WL3 WL3_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL3 WL3 WL3_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL3 WL3 WL3_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL4: row 4, P5 & P0
 XN3T_WL4 WL4_N WLEN WL4_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -185,7 +187,7 @@ XN3B_WL4 WL4_S2 P0 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3
 XP3E_WL4 WL4_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL4 WL4_N P5 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL4 WL4_N P0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL4 WL4 WL4_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL4 WL4 WL4_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL4 WL4 WL4_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL5: row 5, P5 & P1
 XN3T_WL5 WL5_N WLEN WL5_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -194,7 +196,7 @@ XN3B_WL5 WL5_S2 P1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3
 XP3E_WL5 WL5_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL5 WL5_N P5 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL5 WL5_N P1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL5 WL5 WL5_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL5 WL5 WL5_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL5 WL5 WL5_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL6: row 6, P5 & P2
 XN3T_WL6 WL6_N WLEN WL6_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -203,7 +205,7 @@ XN3B_WL6 WL6_S2 P2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3
 XP3E_WL6 WL6_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL6 WL6_N P5 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL6 WL6_N P2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL6 WL6 WL6_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL6 WL6 WL6_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL6 WL6 WL6_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL7: row 7, P5 & P3
 XN3T_WL7 WL7_N WLEN WL7_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -212,7 +214,7 @@ XN3B_WL7 WL7_S2 P3 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3
 XP3E_WL7 WL7_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL7 WL7_N P5 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL7 WL7_N P3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL7 WL7 WL7_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL7 WL7 WL7_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL7 WL7 WL7_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL8: row 8, P6 & P0
 XN3T_WL8 WL8_N WLEN WL8_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -221,7 +223,7 @@ XN3B_WL8 WL8_S2 P0 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3
 XP3E_WL8 WL8_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL8 WL8_N P6 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL8 WL8_N P0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL8 WL8 WL8_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL8 WL8 WL8_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL8 WL8 WL8_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL9: row 9, P6 & P1
 XN3T_WL9 WL9_N WLEN WL9_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -230,7 +232,7 @@ XN3B_WL9 WL9_S2 P1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=3
 XP3E_WL9 WL9_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL9 WL9_N P6 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL9 WL9_N P1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL9 WL9 WL9_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL9 WL9 WL9_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL9 WL9 WL9_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL10: row 10, P6 & P2
 XN3T_WL10 WL10_N WLEN WL10_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -239,7 +241,7 @@ XN3B_WL10 WL10_S2 P2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd
 XP3E_WL10 WL10_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL10 WL10_N P6 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL10 WL10_N P2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL10 WL10 WL10_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL10 WL10 WL10_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL10 WL10 WL10_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL11: row 11, P6 & P3
 XN3T_WL11 WL11_N WLEN WL11_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -248,7 +250,7 @@ XN3B_WL11 WL11_S2 P3 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd
 XP3E_WL11 WL11_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL11 WL11_N P6 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL11 WL11_N P3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL11 WL11 WL11_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL11 WL11 WL11_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL11 WL11 WL11_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL12: row 12, P7 & P0
 XN3T_WL12 WL12_N WLEN WL12_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -257,7 +259,7 @@ XN3B_WL12 WL12_S2 P0 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd
 XP3E_WL12 WL12_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL12 WL12_N P7 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL12 WL12_N P0 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL12 WL12 WL12_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL12 WL12 WL12_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL12 WL12 WL12_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL13: row 13, P7 & P1
 XN3T_WL13 WL13_N WLEN WL13_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -266,7 +268,7 @@ XN3B_WL13 WL13_S2 P1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd
 XP3E_WL13 WL13_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL13 WL13_N P7 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL13 WL13_N P1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL13 WL13 WL13_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL13 WL13 WL13_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL13 WL13 WL13_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL14: row 14, P7 & P2
 XN3T_WL14 WL14_N WLEN WL14_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -275,7 +277,7 @@ XN3B_WL14 WL14_S2 P2 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd
 XP3E_WL14 WL14_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL14 WL14_N P7 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL14 WL14_N P2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL14 WL14 WL14_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL14 WL14 WL14_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL14 WL14 WL14_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * WL15: row 15, P7 & P3
 XN3T_WL15 WL15_N WLEN WL15_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -284,7 +286,7 @@ XN3B_WL15 WL15_S2 P3 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd
 XP3E_WL15 WL15_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_WL15 WL15_N P7 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_WL15 WL15_N P3 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_WL15 WL15 WL15_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XNWD_WL15 WL15 WL15_N VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p as=0.221p pd=1.98u ps=1.98u m=1
 XPWD_WL15 WL15 WL15_N VWL VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * RWL: replica row: both predecode inputs tied to VDD, WLEN alone
 XN3T_RWL RWL_N WLEN RWL_S1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.51p pd=6.68u ps=3.34u m=1
@@ -293,7 +295,7 @@ XN3B_RWL RWL_S2 VDD VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.51p as=1.02p pd=
 XP3E_RWL RWL_N WLEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
 XP3M_RWL RWL_N VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XP3B_RWL RWL_N VDD VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XNWD_RWL RWL RWL_N VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.544p as=1.088p pd=3.88u ps=7.76u m=1
+XNWD_RWL RWL RWL_N VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
 XPWD_RWL RWL RWL_N VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u m=1
 * --- shared header on the 16 wordline drivers (standby; DESIGN_NOTES.md, "Standby") ---------------
 * The wordline drivers' PMOS (136 um with RWL's, off with VDS = VDD while every wordline is low)
