@@ -76,31 +76,36 @@ XEW2  WBL2  WEN2 WBLB2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e
 * drivers: the columns' own, D high, so each write pulls WBLB low and QB falls
 XWD1 VDD WEN  WBL1 WBLB1 VDD VSS islant_wdrv
 XWD2 VDD WEN2 WBL2 WBLB2 VDD VSS islant_wdrv
-* the second driver waits for the first cell: WEN2 = WEN & !WQB1. The series PMOS put the NOR's trip
-* low on WQB1, so WEN2 rises only once that cell is past its own trip point
-XWIN WENN WEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XWIP WENN WEN VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
-XW2P1 W2M  WENN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=1.02e-13 pd=1.88e-6 ps=0.94e-6 m=1
-XW2P2 WEN2 WQB1 W2M VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=1.02e-13 as=2.04e-13 pd=0.94e-6 ps=1.88e-6 m=1
-XW2N1 WEN2 WENN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
-XW2N2 WEN2 WQB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
+* the second driver waits for the first cell: WEN2 = WEN & W1D, W1D = !WQB1 by a PMOS-heavy detector.
+* It trips at 0.33 of VDD on WQB1 at ss 1.08 V -40 C and 0.48 at ff 1.32 V 125 C, and WEN2 follows in
+* 0.07 to 0.2 ns, against the first cut's NOR's 0.34 to 0.75 ns after WQB1's 50% point; 1.3 fF of
+* gate on WQB1, as the NOR had (bench wrep; DESIGN_NOTES.md, "Closing the write's timing")
+XD1N W1D WQB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-6 ps=0.98e-6 m=1
+XD1P W1D WQB1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-6 ps=1.88e-6 m=1
+XW2N1 WEN2N W1D W2S VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=1.02e-13 pd=1.88e-6 ps=0.94e-6 m=1
+XW2N2 W2S WEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=1.02e-13 as=2.04e-13 pd=0.94e-6 ps=1.88e-6 m=1
+XW2P1 WEN2N W1D VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
+XW2P2 WEN2N WEN VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
+XW2DN WEN2 WEN2N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
+XW2DP WEN2 WEN2N VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-6 ps=3.08e-6 m=1
 * restore (R22): each cell's QB pulled to VDD while precharge is on, against the cell's own pull-down
 * (W 0.15 um), so the write replica starts every write from QB high: after power-up, after a write
 * that reset cut and after every write. Off in every access, so it never meets the driver.
 XRS1 WQB1 PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 XRS2 WQB2 PRE_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 
-* --- DONE: X = NAND(WQB2, WE) = second cell flipped | !WE; DONE = TRIP & X
-* the NAND's input on WQB2 is small, since every femtofarad on a storage node slows its flip
-XXN1 XW WQB2 XN1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=0.51e-13 pd=1.28e-6 ps=0.64e-6 m=1
-XXN2 XN1 WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.51e-13 as=1.02e-13 pd=0.64e-6 ps=1.28e-6 m=1
+* --- DONE: XW = NAND(WQB2, WE) = second cell past the NAND's trip | !WE; DONE = TRIP & XW
+* NMOS 0.15 on WQB2 (0.8 fF with the PMOS): XW rises on WQB2's fall as before, and falls in the
+* restore only once WQB2 is near VDD, so DONE's fall waits for the replica's restore or RBL's
+XXN1 XW WQB2 XN1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=2.55e-14 pd=0.98e-6 ps=0.49e-6 m=1
+XXN2 XN1 WE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.55e-14 as=2.04e-13 pd=0.49e-6 ps=1.88e-6 m=1
 XXP1 XW WQB2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-6 ps=1.28e-6 m=1
 XXP2 XW WE  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
-* DONE_N = NAND(TRIP, XW)
-XDDN1 DONEN TRIP DN1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=1.02e-13 pd=1.88e-6 ps=0.94e-6 m=1
-XDDN2 DN1 XW VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=1.02e-13 as=2.04e-13 pd=0.94e-6 ps=1.88e-6 m=1
+* DONE_N = NAND(TRIP, XW), its NMOS 1.0 for DONE's rise, the edge that ends the window
+XDDN1 DONEN TRIP DN1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=1.7e-13 pd=2.68e-6 ps=1.34e-6 m=1
+XDDN2 DN1 XW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=1.7e-13 as=3.4e-13 pd=1.34e-6 ps=2.68e-6 m=1
 XDDP1 DONEN TRIP VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
-XDDP2 DONEN XW  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
+XDDP2 DONEN XW VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
 * DONE driver: the controller's clear gate and about 40 um of wire to it (6 fF, in islant_macro)
 XON DONE DONEN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-6 ps=2.16e-6 m=1
 XOP DONE DONEN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-6 ps=2.92e-6 m=1
