@@ -323,6 +323,9 @@ def cycle_figures(table, ops, vdd):
 def cut_width(fraction, flip, rise_delay, fall_delay):
     """GO's width that closes the wordline (50%) at fraction of the flip after it opened."""
     width = rise_delay + fraction * flip - fall_delay
+    # A wordline closes no sooner than its own fall delay after it opened, so a cut earlier than that
+    # is no write at all: GO then stays up until the wordline is half open, the earliest cut there is.
+    width = max(width, rise_delay)
     if width <= 2 * EDGE:
         raise OnecellError(f"a cut at {fraction} of a {flip:.3g} s flip needs GO {width:.3g} s wide")
     return width
@@ -366,7 +369,7 @@ def run_form(form, env, cards_text, wires, jobs_folder, cuts=CUTS):
         sources, stop = cut_stimulus(vdd, width)
         high, low, flipped = cut_figures(simulate(f"cut{k}", sources, preloads(0, vdd), stop), vdd)
         fig[f"cut{k}_max_v"], fig[f"cut{k}_min_v"], fig[f"cut{k}_flipped"] = high, low, flipped
-        fig[f"cut{k}_fraction"] = fraction
+        fig[f"cut{k}_fraction"] = (width - fig["go_wl_rise_ns"] * 1e-9 + fig["go_wl_fall_ns"] * 1e-9) / (fig["flip1_ns"] * 1e-9)
         cut_high.append(high)
         cut_low.append(low)
     fig["cut_max_v"], fig["cut_min_v"] = max(cut_high), min(cut_low)

@@ -161,6 +161,12 @@ def test_cut_width():
         onecell.cut_width(0.1, 0.5 * NS, 0.1 * NS, 0.3 * NS)
 
 
+def test_cut_width_no_sooner_than_the_wordline_can_close():
+    """A cut before the wordline's own fall delay keeps GO up until the wordline is half open."""
+    assert onecell.cut_width(0.5, 1.2 * NS, 0.6 * NS, 1.0 * NS) == pytest.approx(0.6 * NS)
+    assert onecell.cut_width(1.0, 1.2 * NS, 0.6 * NS, 1.0 * NS) == pytest.approx(0.8 * NS)
+
+
 def test_deck_cell_is_islant_bitcell():
     """The deck's cell has islant_bitcell's devices, sizes and junctions."""
     def devices(text, start):
