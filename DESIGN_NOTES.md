@@ -949,3 +949,101 @@ scratch copies of the worktree of branch wrep.
 - Cost in CI: bench onecell at five corners and two temperatures, non-quasi-static only, took 9.5
   CPU-minutes with two cuts (user time of signoff sim, two runs at once on the shared machine), about
   57 s a point; the third cut adds about 10 s a point, so about 11 CPU-minutes.
+
+## Closing the write's timing (issue 13, part 3)
+The write's end is now ordered as R5 asks, and the storage nodes stay inside the kit's ratings in the
+non-quasi-static form at every corner. The write window holds at least twice the flip everywhere,
+but still reaches 3.8 flips when cold, and the write cycle at ss 1.08 V 125 C grew to 9.64 ns. The
+search ran on a short deck, bench wrep (benches/wrep.sp: the GO flop with DONE connected, the timing
+block, the decoder, the critical core generated from the extracted core, islant_rlogic with the
+write replica, column 15's sense amplifier and write driver, and the other columns' write drivers
+and precharge as WEN's and PRE_N's loads; two writes of the far cell, about 30 s a run). Its figures
+come within 0.03 to 0.09 of the write bench's ratio and within 0.03 ns of its cycle. All runs below
+are signoff sim in the worktree of branch wtime, extracted core and schematic periphery, in the
+kit's quasi-static PSP form unless bench onecell is named.
+
+### What the first cut left
+- Seen (bench wrep on ca1fd0d): RWL_FAR fell 0.17 to 0.36 ns ahead of the far data wordline at every
+  corner, so PRE_N fell with that wordline still at 0.49 to 0.83 V (ff 1.32 V 125 C the highest),
+  against R5's order. The data wordline's driver had been cut to 0.8 um for the storage nodes while
+  RWL's stayed at 3.2 um, and RWL carries only about twice a data wordline's load.
+- The window's parts, in flips of the far cell (wrep): each write-replica stage to its tap's 50%
+  point takes 0.72 flips at ff 1.32 V 125 C and 0.91 at ss 1.08 V -40 C; the NOR and NAND on the
+  taps take 0.34 and 0.43 ns at ff 1.32 V 125 C but 0.75 and 0.98 ns at ss 1.08 V -40 C; DONE to
+  GO's fall (the controller) and GO to the wordline's 50% fall take 0.79 ns and 1.32 ns there. The
+  logic costs 0.75 flips hot and 2.0 flips cold, so the ratio ran from 2.13 to 3.90.
+
+### Attempt 1: data wordlines and RWL at 0.5 um, NMOS-heavy detectors
+- Built: both drivers at 0.5 um; WEN2 = WEN & !WQB1 through an inverter (NMOS 0.3, PMOS 0.15) and a
+  NAND2 and driver; DONE's NAND on WQB2 as before, its DONE_N stage at 1.0 um NMOS.
+- Seen: RWL_FAR fell 0.21 to 0.49 ns after the data wordline (wl at PRE_N's fall 0.3 to 209 mV), but
+  the write at ss 1.08 V 125 C overran its 10 ns cycle in wrep, and with RWL at 1.0 um RWL_FAR led
+  again by 0.09 to 0.27 ns. The detector tripped at 0.25 of VDD at ss 1.08 V -40 C against 0.41 at
+  ff 1.32 V 125 C: WEN2 came 1.49 flips after the wordline cold and 0.97 hot, so the ratio still ran
+  2.24 to 4.09.
+- Cause: near threshold at 1.08 V and -40 C the PMOS that lifts the detector's output barely
+  conducts, so any detector that waits for a PMOS trips late on the tap's slow tail.
+
+### Attempt 2: PMOS-heavy detectors
+- Built: the detector at PMOS 0.6, NMOS 0.15, the same 1.3 fF of gate on WQB1; DONE's NAND with its
+  WQB2 NMOS at 0.15 and PMOS at 0.6 (0.45 and 0.3 tried as well).
+- Seen: the trips rose to 0.33 of VDD cold and 0.48 hot, the same spread as before; the ratio ran
+  2.04 to 3.89 with the DONE PMOS at 0.6 and 1.98 to 3.76 with the data wordlines at 0.65 um. The
+  spread of the ratio over the corners stayed at 1.7 flips.
+- Cause: measured on the first write-replica tap (wrep, every corner), the time to reach 0.35 of VDD
+  is 1.08 to 1.21 flips everywhere, while the time to 0.5 of VDD is 0.70 flips hot and 0.87 cold.
+  The replica tracks the flip only at low tap levels, and logic that detects a low level is slow
+  cold. The logic after the replica is a further 0.38 flips hot against 0.9 cold.
+
+### Attempt 3: drivers for R5 and the storage nodes, detectors kept
+- Built (kept): data wordline drivers 0.65 um, RWL's 0.8 um; the PMOS-heavy detector on WQB1; DONE's
+  NAND with WQB2's NMOS 0.15 and PMOS 0.3 (0.8 fF on WQB2, 1.1 fF before), DONE_N's NMOS 1.0 um.
+  A wider restore device on WQB2 (0.8 um) and DONE_N's PMOS at 0.9 um were tried for DONE's fall: the
+  extra junction slowed the second stage and the cycle grew 0.12 ns at ss 1.08 V 125 C, so both stay
+  at 0.5 and 0.45 um.
+- Bench onecell at first stopped at ss 1.08 V -40 C and fs 1.08 V -40 C: its cut at 0.5 of the flip
+  asked for a GO pulse narrower than WLEN's delay, so no wordline opened. With a slower fall a
+  wordline cannot close sooner than its fall delay after it opened. Fix (benches/onecell.py,
+  cut_width): GO stays up at least until the wordline is half open, the earliest cut the macro can
+  make; the cut's fraction printed is then the one made (about 0.67 of the flip there).
+
+### The design kept
+- R5 (wrep, every corner and both temperatures): RWL_FAR's 50% fall comes 0.05 to 0.22 ns after the
+  far data wordline's; the data wordline is at 0.3 to 313 mV as PRE_N falls and at 12 to 262 mV as
+  WEN falls, the highest at ff 1.32 V 125 C. Row write_end_order holds the order.
+- Write bench, every corner and both temperatures (`signoff sim -j 4 signoff/islant.toml write
+  --samples 0`): 0 errors, no overrun, the write replica restored at every write's edge, R6's rows
+  held.
+
+  | corner | flip, ns | window over flip | CLK to DONE's fall, ns |
+  |---|---|---|---|
+  | typ -40 C | 1.18 | 3.16 to 3.25 | 5.26 |
+  | typ 125 C | 2.21 | 2.43 to 2.49 | 6.80 |
+  | ss 1.08 V -40 C | 1.53 | 3.69 to 3.83 | 8.29 |
+  | ss 1.08 V 125 C | 2.54 | 2.89 to 2.97 | 9.64 |
+  | ff 1.32 V -40 C | 1.03 | 2.71 to 2.78 | 3.73 |
+  | ff 1.32 V 125 C | 2.09 | 2.04 to 2.09 | 5.28 |
+  | sf 1.08 V -40 C | 1.48 | 3.24 to 3.34 | 6.77 |
+  | sf 1.08 V 125 C | 2.60 | 2.45 to 2.51 | 8.09 |
+  | fs 1.08 V -40 C | 1.19 | 3.60 to 3.73 | 6.41 |
+  | fs 1.08 V 125 C | 2.16 | 2.73 to 2.81 | 7.74 |
+
+- Storage nodes (bench onecell with the cut's floor, non-quasi-static access devices, every corner
+  and both temperatures): highest 1.490 V (ff 1.32 V -40 C), lowest in full writes and reads
+  -0.055 V (ff 1.32 V -40 C), lowest in cut writes -0.076 V (ss 1.08 V 125 C; -0.101 V before), so
+  storage_node_high, storage_node_low and storage_node_low_cut are met. The data wordlines at 0.5 um
+  gave -0.035 V there, at the cost of 0.1 flip more on the cold windows.
+- R25 (wrep, 20 mismatch samples at typ): window over flip 2.76 to 3.10, at least 1.5 in each (row
+  write_window_ratio_mismatch). Read at typ 25 C: access 1.927 ns, split 170.8 mV; at ss 1.08 V
+  125 C: 3.182 ns, 145.0 mV. Standby at fast_hot 3.434 uA.
+- The write bench's figures above ran before the detector's and DONE NAND's junction areas were
+  corrected (their outputs W1D and XW, about 0.1 fF); wrep moved by under 0.001 in ratio and 2 ps in
+  cycle with them.
+- Rows left unmet, with their best figures: write_window_ratio_max 3.83 at ss 1.08 V -40 C (at most
+  3), and write_cycle_done_fall 9.64 ns at ss 1.08 V 125 C (at most 7.0). The cycle there is CLK to
+  the wordline 1.08 ns, the window 7.32 ns and the wordline's close to DONE's fall 1.24 ns (in wrep: RWL_FAR
+  0.19 ns after the wordline, PRE_N 0.45 ns after RWL_FAR, RBL's recovery and DONE 0.51 ns). Even a
+  window of exactly two flips leaves 1.08 + 5.08 + 1.24 = 7.4 ns, so the cycle row cannot be met
+  while R5 and the two-flip floor hold. The ratio's band needs a replica that tracks the flip at a
+  tap level the logic can detect quickly when cold: a tap on Q as well as QB (its crossing is the
+  flip's own definition) is the next step, and it moves taps in the drawn core.
