@@ -1035,7 +1035,9 @@ kit's quasi-static PSP form unless bench onecell is named.
   gave -0.035 V there, at the cost of 0.1 flip more on the cold windows.
 - R25 (wrep, 20 mismatch samples at typ): window over flip 2.76 to 3.10, at least 1.5 in each (row
   write_window_ratio_mismatch). Read at typ 25 C: access 1.927 ns, split 170.8 mV; at ss 1.08 V
-  125 C: 3.182 ns, 145.0 mV. Standby at fast_hot 3.434 uA.
+  125 C: 3.182 ns, 145.0 mV. Standby at fast_hot 3.434 uA. rw at fast_hot (whole macro, extracted
+  core): 0 errors, no overrun, the highest unselected wordline 40.4 mV (13.6 mV in the CI of
+  d02a587, with 3.2 um drivers): the weaker pull-down holds a neighbour's coupled bump longer.
 - The write bench's figures above ran before the detector's and DONE NAND's junction areas were
   corrected (their outputs W1D and XW, about 0.1 fF); wrep moved by under 0.001 in ratio and 2 ps in
   cycle with them.
