@@ -407,28 +407,52 @@ def write(folder, vdd):
         say("window_over_flip_max", max(w / f for w, f in zip(windows, flips)))
     write_done(bench, t, table, edges, vdd)
     write_replica(bench, replica, edges, vdd)
+    write_ends(bench, t, wl, wen, replica, edges, vdd)
     if bench.cut is not None:
         write_reset(bench, t, table, edges, vdd)
     storage_nodes(folder, "write_nodes.txt")
 
 
 def write_done(bench, t, table, edges, vdd):
-    """CLK to DONE's 50% fall in each write that runs to its end: the slower of them, and a found
-    flag (DONE rose and fell again before the next edge in every write)."""
+    """CLK to DONE's 50% fall in each write that runs to its end, and in each read: the slower of
+    each kind, and a found flag for each (DONE rose and fell again before the next edge in every
+    such cycle). The two set the least cycle (docs/datasheet.md)."""
     done = column(table, "v(done)")
-    falls = []
-    for index, _ in bench.writes():
-        start, stop = edges[index], edges[index + 1]
-        rise = crossing(t, done, vdd / 2, "rise", start, stop)
-        fall = None if rise is None else crossing(t, done, vdd / 2, "fall", rise, stop)
-        falls.append(None if fall is None else fall - start)
-    found = all(fall is not None for fall in falls)
-    say("found_done_fall", int(found))
-    if found:
-        say("t_clk_done_fall_ns", max(falls) * 1e9)
+    for kind, cycles, suffix in (("write", [index for index, _ in bench.writes()], ""),
+                                 ("read", [index for index, _, _ in bench.reads()], "_read")):
+        falls = []
+        for index in cycles:
+            start, stop = edges[index], edges[index + 1]
+            rise = crossing(t, done, vdd / 2, "rise", start, stop)
+            fall = None if rise is None else crossing(t, done, vdd / 2, "fall", rise, stop)
+            falls.append(None if fall is None else fall - start)
+        found = bool(falls) and all(fall is not None for fall in falls)
+        say(f"found_done_fall{suffix}", int(found))
+        if found:
+            say(f"t_clk_done_fall{suffix}_ns", max(falls) * 1e9)
 
 
 WRITE_REPLICA_TAPS = ("v(xcrit.wqb1)", "v(xcrit.wqb2)")
+WRITE_ENDS = ("v(xcrit.pre_n)", "v(xcrit.rwl)")
+
+
+def write_ends(bench, t, wl, wen, replica, edges, vdd):
+    """R5 in each write that runs to its end (end_order): the far wordline's highest level as PRE_N
+    and as WEN fall, and RWL_FAR's least lead over it (wl_before_rwl_fall_ns), with found_ends.
+    PRE_N and RWL come from write_replica.txt, taken onto write.txt's time points."""
+    t_replica = column(replica, "time")
+    pre_n, rwl = (np.interp(t, t_replica, column(replica, name)) for name in WRITE_ENDS)
+    found = []
+    for index, _ in bench.writes():
+        start, stop = edges[index], edges[index + 1]
+        rise = crossing(t, wl, vdd / 2, "rise", start, stop)
+        found.append(end_order(t, wl, wen, pre_n, rwl, rise, stop, vdd))
+    ok = all(None not in ends for ends in found)
+    say("found_ends", int(ok))
+    if ok:
+        say("wl_at_pre_n_fall_mv", max(ends[0] for ends in found) * 1e3)
+        say("wl_at_wen_fall_mv", max(ends[1] for ends in found) * 1e3)
+        say("wl_before_rwl_fall_ns", min(ends[2] for ends in found) * 1e9)
 
 
 def write_replica(bench, table, edges, vdd):
@@ -499,6 +523,21 @@ WREP_STOP = 22e-9
 WREP_Q, WREP_QB = "v(xcore.xarr_xr15_xc15_q)", "v(xcore.xarr_xr15_xc15_qb)"
 
 
+def end_order(t, wl, wen, pre_n, rwl, rise, end, vdd):
+    """R5 at a cycle's end, after the data wordline's 50% rise at rise: the wordline's level as PRE_N
+    and as WEN fall through VDD/2, and RWL_FAR's 50% fall after the wordline's (positive when the
+    data wordline closes first). Each is None where its edges were not found."""
+    if rise is None:
+        return None, None, None
+    wl_fall = crossing(t, wl, vdd / 2, "fall", rise, end)
+    rwl_fall = None if wl_fall is None else crossing(t, rwl, vdd / 2, "fall", rise, end)
+    pre_fall = crossing(t, pre_n, vdd / 2, "fall", rise, end)
+    wen_fall = crossing(t, wen, vdd / 2, "fall", rise, end)
+    return (None if pre_fall is None else value_at(t, wl, pre_fall),
+            None if wen_fall is None else value_at(t, wl, wen_fall),
+            None if rwl_fall is None else rwl_fall - wl_fall)
+
+
 def wrep_figures(t, table, vdd, data=WREP_DATA):
     """Each write of the short deck, between its CLK edge (50% rise) and the next (or the run's end):
     the far cell's flip (its wordline's 50% rise to Q and QB crossing), its window (wordline and WEN
@@ -527,13 +566,10 @@ def wrep_figures(t, table, vdd, data=WREP_DATA):
         up = crossing(t, done, vdd / 2, "rise", begin, end)
         down = None if up is None else crossing(t, done, vdd / 2, "fall", up, end)
         done_falls.append(None if down is None else down - begin)
-        wl_fall = None if rise is None else crossing(t, wl, vdd / 2, "fall", rise, end)
-        rwl_fall = None if wl_fall is None else crossing(t, rwl, vdd / 2, "fall", rise, end)
-        pre_fall = None if rise is None else crossing(t, pre_n, vdd / 2, "fall", rise, end)
-        wen_fall = None if rise is None else crossing(t, wen, vdd / 2, "fall", rise, end)
-        wl_pre.append(None if pre_fall is None else value_at(t, wl, pre_fall))
-        wl_wen.append(None if wen_fall is None else value_at(t, wl, wen_fall))
-        lead.append(None if rwl_fall is None else rwl_fall - wl_fall)
+        at_pre, at_wen, ahead = end_order(t, wl, wen, pre_n, rwl, rise, end, vdd)
+        wl_pre.append(at_pre)
+        wl_wen.append(at_wen)
+        lead.append(ahead)
     fig = {"found_flip": int(None not in flips), "found_done_fall": int(None not in done_falls),
            "found_ends": int(None not in wl_pre + wl_wen + lead)}
     fig["window_ns"] = min(windows) * 1e9

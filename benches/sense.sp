@@ -75,7 +75,7 @@ XRL rbl 0 0 0 sg13_lv_nmos w=1.2u l=3.0u ng=1 ad=2.04e-13 as=4.08e-13 pd=3.92e-6
 XCRBL rbl 0 cparasitic c=16f
 XRPC rbl pre_n vddm vddm sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-6 ps=1.68e-6 m=1
 XSAE rbl 0 trip sae vddm 0 islant_sae
-XDDN1 dd trip 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=1.02e-13 pd=1.88e-6 ps=0.94e-6 m=1
+XDDN1 dd trip 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=1.7e-13 pd=2.68e-6 ps=1.34e-6 m=1
 XDDP1 dd trip vddm vddm sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58e-6 ps=1.58e-6 m=1
 VS_pre s_pre 0 {vdd}
 XB_pre pre_n s_pre vddc 0 sg13g2_buf_2

@@ -11,8 +11,10 @@
 * wordline's 50% rise to Q and QB crossing), window_ns (the shorter time both its wordline and WEN
 * are above VDD/2, R5), window_over_flip and window_over_flip_max (the least and greatest of each
 * write's own ratio), found_flip; t_clk_done_fall_ns (CLK to DONE's fall, the slower write) and
-* found_done_fall; write_replica_unrestored (writes that found a write-replica cell flipped at
-* their CLK edge).
+* found_done_fall, the same of the reads (t_clk_done_fall_read_ns, found_done_fall_read);
+* write_replica_unrestored (writes that found a write-replica cell flipped at their CLK edge); R5 at
+* each write's end: the far wordline's level as PRE_N and as WEN fall (wl_at_pre_n_fall_mv,
+* wl_at_wen_fall_mv) and RWL_FAR's fall after the wordline's (wl_before_rwl_fall_ns), found_ends.
 * For the cut write (R6) measure.py prints found_reset,
 * reset_mid_write (row 15's wordline and WEN high as RST_N fell), reset_rst_to_go_ns,
 * reset_wl_to_a_ns (the wordline's 50% fall to the first address bit's 50% move: positive when the
@@ -74,11 +76,11 @@ XQW15 q15 0 cparasitic c=20f
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(go) v(done) v(xcrit.wl15) v(xcrit.xper.wen) v(xcrit.xcore.xarr_xr15_xc15_q) v(xcrit.xcore.xarr_xr15_xc15_qb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rst_n) v(a0) v(a1) v(a2) v(a3) v(xcrit.xcore.xarr_xr0_xc15_q) v(xcrit.xcore.xarr_xr0_xc15_qb) v(xcrit.xcore.xarr_xr1_xc15_q) v(xcrit.xcore.xarr_xr1_xc15_qb) v(xcrit.xcore.xarr_xr2_xc15_q) v(xcrit.xcore.xarr_xr2_xc15_qb) v(xcrit.xcore.xarr_xr3_xc15_q) v(xcrit.xcore.xarr_xr3_xc15_qb) v(xcrit.xcore.xarr_xr4_xc15_q) v(xcrit.xcore.xarr_xr4_xc15_qb) v(xcrit.xcore.xarr_xr5_xc15_q) v(xcrit.xcore.xarr_xr5_xc15_qb) v(xcrit.xcore.xarr_xr6_xc15_q) v(xcrit.xcore.xarr_xr6_xc15_qb) v(xcrit.xcore.xarr_xr7_xc15_q) v(xcrit.xcore.xarr_xr7_xc15_qb) v(xcrit.xcore.xarr_xr8_xc15_q) v(xcrit.xcore.xarr_xr8_xc15_qb) v(xcrit.xcore.xarr_xr9_xc15_q) v(xcrit.xcore.xarr_xr9_xc15_qb) v(xcrit.xcore.xarr_xr10_xc15_q) v(xcrit.xcore.xarr_xr10_xc15_qb) v(xcrit.xcore.xarr_xr11_xc15_q) v(xcrit.xcore.xarr_xr11_xc15_qb) v(xcrit.xcore.xarr_xr12_xc15_q) v(xcrit.xcore.xarr_xr12_xc15_qb) v(xcrit.xcore.xarr_xr13_xc15_q) v(xcrit.xcore.xarr_xr13_xc15_qb) v(xcrit.xcore.xarr_xr14_xc15_q) v(xcrit.xcore.xarr_xr14_xc15_qb)
-save v(xcrit.wqb1) v(xcrit.wqb2)
+save v(xcrit.wqb1) v(xcrit.wqb2) v(xcrit.pre_n) v(xcrit.rwl)
 save v(xcrit.xcore.xarr_xr15_xc0_q) v(xcrit.xcore.xarr_xr15_xc0_qb) v(xcrit.xcore.xarr_xr15_xc1_q) v(xcrit.xcore.xarr_xr15_xc1_qb) v(xcrit.xcore.xarr_xr15_xc2_q) v(xcrit.xcore.xarr_xr15_xc2_qb) v(xcrit.xcore.xarr_xr15_xc3_q) v(xcrit.xcore.xarr_xr15_xc3_qb) v(xcrit.xcore.xarr_xr15_xc4_q) v(xcrit.xcore.xarr_xr15_xc4_qb) v(xcrit.xcore.xarr_xr15_xc5_q) v(xcrit.xcore.xarr_xr15_xc5_qb) v(xcrit.xcore.xarr_xr15_xc6_q) v(xcrit.xcore.xarr_xr15_xc6_qb) v(xcrit.xcore.xarr_xr15_xc7_q) v(xcrit.xcore.xarr_xr15_xc7_qb) v(xcrit.xcore.xarr_xr15_xc8_q) v(xcrit.xcore.xarr_xr15_xc8_qb) v(xcrit.xcore.xarr_xr15_xc9_q) v(xcrit.xcore.xarr_xr15_xc9_qb) v(xcrit.xcore.xarr_xr15_xc10_q) v(xcrit.xcore.xarr_xr15_xc10_qb) v(xcrit.xcore.xarr_xr15_xc11_q) v(xcrit.xcore.xarr_xr15_xc11_qb) v(xcrit.xcore.xarr_xr15_xc12_q) v(xcrit.xcore.xarr_xr15_xc12_qb) v(xcrit.xcore.xarr_xr15_xc13_q) v(xcrit.xcore.xarr_xr15_xc13_qb) v(xcrit.xcore.xarr_xr15_xc14_q) v(xcrit.xcore.xarr_xr15_xc14_qb) v(xcrit.xcore.xarr_xr15_xc15_q) v(xcrit.xcore.xarr_xr15_xc15_qb) v(xcrit.xcore.xarr_xr0_xc15_q) v(xcrit.xcore.xarr_xr0_xc15_qb) v(xcrit.xcore.xarr_xr1_xc15_q) v(xcrit.xcore.xarr_xr1_xc15_qb) v(xcrit.xcore.xarr_xr2_xc15_q) v(xcrit.xcore.xarr_xr2_xc15_qb) v(xcrit.xcore.xarr_xr3_xc15_q) v(xcrit.xcore.xarr_xr3_xc15_qb) v(xcrit.xcore.xarr_xr4_xc15_q) v(xcrit.xcore.xarr_xr4_xc15_qb) v(xcrit.xcore.xarr_xr5_xc15_q) v(xcrit.xcore.xarr_xr5_xc15_qb) v(xcrit.xcore.xarr_xr6_xc15_q) v(xcrit.xcore.xarr_xr6_xc15_qb) v(xcrit.xcore.xarr_xr7_xc15_q) v(xcrit.xcore.xarr_xr7_xc15_qb) v(xcrit.xcore.xarr_xr8_xc15_q) v(xcrit.xcore.xarr_xr8_xc15_qb) v(xcrit.xcore.xarr_xr9_xc15_q) v(xcrit.xcore.xarr_xr9_xc15_qb) v(xcrit.xcore.xarr_xr10_xc15_q) v(xcrit.xcore.xarr_xr10_xc15_qb) v(xcrit.xcore.xarr_xr11_xc15_q) v(xcrit.xcore.xarr_xr11_xc15_qb) v(xcrit.xcore.xarr_xr12_xc15_q) v(xcrit.xcore.xarr_xr12_xc15_qb) v(xcrit.xcore.xarr_xr13_xc15_q) v(xcrit.xcore.xarr_xr13_xc15_qb) v(xcrit.xcore.xarr_xr14_xc15_q) v(xcrit.xcore.xarr_xr14_xc15_qb)
 tran 50p $&tstopc
 wrdata write.txt v(clk) v(go) v(done) v(xcrit.wl15) v(xcrit.xper.wen) v(xcrit.xcore.xarr_xr15_xc15_q) v(xcrit.xcore.xarr_xr15_xc15_qb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(rst_n) v(a0) v(a1) v(a2) v(a3) v(xcrit.xcore.xarr_xr0_xc15_q) v(xcrit.xcore.xarr_xr0_xc15_qb) v(xcrit.xcore.xarr_xr1_xc15_q) v(xcrit.xcore.xarr_xr1_xc15_qb) v(xcrit.xcore.xarr_xr2_xc15_q) v(xcrit.xcore.xarr_xr2_xc15_qb) v(xcrit.xcore.xarr_xr3_xc15_q) v(xcrit.xcore.xarr_xr3_xc15_qb) v(xcrit.xcore.xarr_xr4_xc15_q) v(xcrit.xcore.xarr_xr4_xc15_qb) v(xcrit.xcore.xarr_xr5_xc15_q) v(xcrit.xcore.xarr_xr5_xc15_qb) v(xcrit.xcore.xarr_xr6_xc15_q) v(xcrit.xcore.xarr_xr6_xc15_qb) v(xcrit.xcore.xarr_xr7_xc15_q) v(xcrit.xcore.xarr_xr7_xc15_qb) v(xcrit.xcore.xarr_xr8_xc15_q) v(xcrit.xcore.xarr_xr8_xc15_qb) v(xcrit.xcore.xarr_xr9_xc15_q) v(xcrit.xcore.xarr_xr9_xc15_qb) v(xcrit.xcore.xarr_xr10_xc15_q) v(xcrit.xcore.xarr_xr10_xc15_qb) v(xcrit.xcore.xarr_xr11_xc15_q) v(xcrit.xcore.xarr_xr11_xc15_qb) v(xcrit.xcore.xarr_xr12_xc15_q) v(xcrit.xcore.xarr_xr12_xc15_qb) v(xcrit.xcore.xarr_xr13_xc15_q) v(xcrit.xcore.xarr_xr13_xc15_qb) v(xcrit.xcore.xarr_xr14_xc15_q) v(xcrit.xcore.xarr_xr14_xc15_qb)
-wrdata write_replica.txt v(xcrit.wqb1) v(xcrit.wqb2)
+wrdata write_replica.txt v(xcrit.wqb1) v(xcrit.wqb2) v(xcrit.pre_n) v(xcrit.rwl)
 wrdata write_nodes.txt v(xcrit.xcore.xarr_xr15_xc0_q) v(xcrit.xcore.xarr_xr15_xc0_qb) v(xcrit.xcore.xarr_xr15_xc1_q) v(xcrit.xcore.xarr_xr15_xc1_qb) v(xcrit.xcore.xarr_xr15_xc2_q) v(xcrit.xcore.xarr_xr15_xc2_qb) v(xcrit.xcore.xarr_xr15_xc3_q) v(xcrit.xcore.xarr_xr15_xc3_qb) v(xcrit.xcore.xarr_xr15_xc4_q) v(xcrit.xcore.xarr_xr15_xc4_qb) v(xcrit.xcore.xarr_xr15_xc5_q) v(xcrit.xcore.xarr_xr15_xc5_qb) v(xcrit.xcore.xarr_xr15_xc6_q) v(xcrit.xcore.xarr_xr15_xc6_qb) v(xcrit.xcore.xarr_xr15_xc7_q) v(xcrit.xcore.xarr_xr15_xc7_qb) v(xcrit.xcore.xarr_xr15_xc8_q) v(xcrit.xcore.xarr_xr15_xc8_qb) v(xcrit.xcore.xarr_xr15_xc9_q) v(xcrit.xcore.xarr_xr15_xc9_qb) v(xcrit.xcore.xarr_xr15_xc10_q) v(xcrit.xcore.xarr_xr15_xc10_qb) v(xcrit.xcore.xarr_xr15_xc11_q) v(xcrit.xcore.xarr_xr15_xc11_qb) v(xcrit.xcore.xarr_xr15_xc12_q) v(xcrit.xcore.xarr_xr15_xc12_qb) v(xcrit.xcore.xarr_xr15_xc13_q) v(xcrit.xcore.xarr_xr15_xc13_qb) v(xcrit.xcore.xarr_xr15_xc14_q) v(xcrit.xcore.xarr_xr15_xc14_qb) v(xcrit.xcore.xarr_xr15_xc15_q) v(xcrit.xcore.xarr_xr15_xc15_qb) v(xcrit.xcore.xarr_xr0_xc15_q) v(xcrit.xcore.xarr_xr0_xc15_qb) v(xcrit.xcore.xarr_xr1_xc15_q) v(xcrit.xcore.xarr_xr1_xc15_qb) v(xcrit.xcore.xarr_xr2_xc15_q) v(xcrit.xcore.xarr_xr2_xc15_qb) v(xcrit.xcore.xarr_xr3_xc15_q) v(xcrit.xcore.xarr_xr3_xc15_qb) v(xcrit.xcore.xarr_xr4_xc15_q) v(xcrit.xcore.xarr_xr4_xc15_qb) v(xcrit.xcore.xarr_xr5_xc15_q) v(xcrit.xcore.xarr_xr5_xc15_qb) v(xcrit.xcore.xarr_xr6_xc15_q) v(xcrit.xcore.xarr_xr6_xc15_qb) v(xcrit.xcore.xarr_xr7_xc15_q) v(xcrit.xcore.xarr_xr7_xc15_qb) v(xcrit.xcore.xarr_xr8_xc15_q) v(xcrit.xcore.xarr_xr8_xc15_qb) v(xcrit.xcore.xarr_xr9_xc15_q) v(xcrit.xcore.xarr_xr9_xc15_qb) v(xcrit.xcore.xarr_xr10_xc15_q) v(xcrit.xcore.xarr_xr10_xc15_qb) v(xcrit.xcore.xarr_xr11_xc15_q) v(xcrit.xcore.xarr_xr11_xc15_qb) v(xcrit.xcore.xarr_xr12_xc15_q) v(xcrit.xcore.xarr_xr12_xc15_qb) v(xcrit.xcore.xarr_xr13_xc15_q) v(xcrit.xcore.xarr_xr13_xc15_qb) v(xcrit.xcore.xarr_xr14_xc15_q) v(xcrit.xcore.xarr_xr14_xc15_qb)
 .endc
 .end

@@ -708,7 +708,8 @@ RESET_AT, RESET_WL, A_MOVE = 1.5, 0.4, 0.35     # ns: RST_N's fall after the cut
 
 def _write_write(folder, flips=(0.3, 0.5), wen_falls=(2.0, 2.2), glitches=(), go=None, done=None,
                  no_flip=(), no_wl=(), q_level=None, drop=(), end=None, reset_at=RESET_AT,
-                 wl_after_reset=RESET_WL, a_moves=None, column=None, taps=None):
+                 wl_after_reset=RESET_WL, a_moves=None, column=None, taps=None, rwl_lags=(0.1, 0.1),
+                 pre_n_after=(0.3, 0.3)):
     """The write bench: W15 X, R15 (X), W15 X cut by reset, the reset edge, W15 ~X, R15 (~X), the Q
     latches preloaded at ~X. The far cell's Q - QB crosses
     zero flips[i] ns after its wordline's 50% rise in write i; WEN is high from 0.6 ns to
@@ -724,7 +725,10 @@ def _write_write(folder, flips=(0.3, 0.5), wen_falls=(2.0, 2.2), glitches=(), go
     column: {row: [(time in ns from the run's start, Q's level as a fraction of VDD)]}, the moves of
     a cell of column 15 (rows 0 to 14 hold 0). taps: {tap: [(time in ns, level as a fraction of
     VDD)]}, the moves of a write-replica tap (a cell's QB) from its restored level, VDD (default:
-    each tap falls 2 ns after every write's edge, the cut one's too, and is restored 3 ns later)."""
+    each tap falls 2 ns after every write's edge, the cut one's too, and is restored 3 ns later).
+    RWL_FAR follows the far wordline 0.05 ns later on its rise and rwl_lags[i] ns later on its fall in
+    write i (0.1 ns in the other cycles); PRE_N is high from 0.4 ns and falls pre_n_after[i] ns after
+    the wordline's 50% fall in write i (0.3 ns in the other cycles)."""
     q_level = q_level or {}
     column = column or {}
     edges = measured_edges(WRITE)
@@ -791,6 +795,13 @@ def _write_write(folder, flips=(0.3, 0.5), wen_falls=(2.0, 2.2), glitches=(), go
         for time, level in taps.get(name, []):
             tap.to(time * NS, level * VDD)
         replica[name] = tap
+    full = {k: i for i, k in enumerate(write_cycles)}
+    replica["v(xcrit.rwl)"] = pulses(WRITE, WL_RISE + 0.05, WL_FALL + 0.1,
+                                     overrides={k: (WL_RISE + 0.05, WL_FALL + rwl_lags[i]) for k, i in full.items()}
+                                     | {cut: (WL_RISE + 0.05, wl_fall + 0.1), cut + 1: None})
+    replica["v(xcrit.pre_n)"] = pulses(WRITE, 0.4, WL_FALL + 0.3,
+                                       overrides={k: (0.4, WL_FALL + pre_n_after[i]) for k, i in full.items()}
+                                       | {cut: (0.4, wl_fall + 0.3), cut + 1: None})
     build_table(folder / "write_replica.txt", "write", replica, WRITE.stop(), drop, end)
 
 
@@ -825,7 +836,9 @@ def test_write_known_answer(flips, wen_falls, flip, window, ratio, ratio_max, ra
                           "window_over_flip", "window_over_flip_max", "found_done_fall", "t_clk_done_fall_ns",
                           "write_replica_unrestored", "found_reset", "reset_mid_write", "reset_column_changes",
                           "reset_rst_to_go_ns", "reset_wl_to_a_ns",
-                          "nodes_cells", "node_max_v", "node_min_v", "far_node_max_v", "far_node_min_v"}
+                          "nodes_cells", "node_max_v", "node_min_v", "far_node_max_v", "far_node_min_v",
+                          "found_done_fall_read", "t_clk_done_fall_read_ns", "found_ends", "wl_at_pre_n_fall_mv",
+                          "wl_at_wen_fall_mv", "wl_before_rwl_fall_ns"}
     assert found["q_changes"] == 0 and found["overruns"] == 0 and found["errors"] == 0
     assert found["found_flip"] == 1
     assert found["flip_ns"] == pytest.approx(flip, abs=T_TOL)
@@ -1416,3 +1429,47 @@ def test_storage_nodes_bad_table_fails(damage, tmp_path, monkeypatch, capsys):
         path.write_text("\n".join(lines) + "\n")
     rc, _, err = run("write", tmp_path, monkeypatch, capsys)
     assert rc == 1 and ("no such table" in err if damage == "missing" else "not a number" in err)
+
+
+# --- R5 at a write's end and the read cycles' DONE fall (write bench) ---------------------------------
+
+@pytest.mark.parametrize("lags, lead", [((0.1, 0.25), 0.1), ((0.25, 0.1), 0.1), ((-0.05, 0.2), -0.05)])
+def test_write_ends_least_lead_in_both_orders(lags, lead, tmp_path, monkeypatch, capsys):
+    """wl_before_rwl_fall_ns is RWL_FAR's 50% fall after the far wordline's, the least of the full
+    writes; negative when RWL_FAR falls first (R5 broken)."""
+    _write_write(tmp_path, rwl_lags=lags)
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0
+    assert found["found_ends"] == 1
+    assert found["wl_before_rwl_fall_ns"] == pytest.approx(lead, abs=T_TOL)
+
+
+def test_write_ends_wordline_level_at_pre_n_fall(tmp_path, monkeypatch, capsys):
+    """PRE_N falling 0.02 ns after the wordline's 50% point, inside its 0.1 ns ramp, finds the
+    wordline at 30% of VDD; falling 0.3 ns after it, at 0."""
+    _write_write(tmp_path, pre_n_after=(0.3, 0.02))
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0
+    assert found["wl_at_pre_n_fall_mv"] == pytest.approx(0.3 * VDD * 1e3, abs=15)
+
+
+def test_write_ends_without_rwl_fall_are_not_found(tmp_path, monkeypatch, capsys):
+    _write_write(tmp_path, rwl_lags=(0.1, 7.5))   # past the next edge
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert found["found_ends"] == 0
+    assert "wl_before_rwl_fall_ns" not in found
+
+
+def test_write_ends_missing_column_fails(tmp_path, monkeypatch, capsys):
+    _write_write(tmp_path, drop=("v(xcrit.rwl)",))
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc != 0
+
+
+def test_write_read_cycles_done_fall(tmp_path, monkeypatch, capsys):
+    """The reads' DONE falls 3.4 ns after their edges in the default table: the slower read's."""
+    _write_write(tmp_path, done={1: (2.6, 3.9)})
+    rc, found, _ = run("write", tmp_path, monkeypatch, capsys)
+    assert rc == 0
+    assert found["found_done_fall_read"] == 1
+    assert found["t_clk_done_fall_read_ns"] == pytest.approx(3.9, abs=T_TOL)
