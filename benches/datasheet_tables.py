@@ -6,7 +6,11 @@ the run folders of a signoff run:
 Each run folder of the read and write benches at 'CORNER_temp_T' holds post.log, the figures that
 benches/measure.py printed ('name = number'). The read table gives CLK-GO, GO-WL, WL-SAE, SAE-Q, the
 access and the split; the write table the far cell's WL-and-WEN window, its flip time and their
-ratio. It judges nothing; a missing folder, log or figure, or a line it cannot read, stops it (exit 1).
+ratio (least and greatest of the bench's writes), CLK to DONE's fall in the slower write and the
+slower read, and the least cycle: the slower of the two, then GO low for GO_LOW_NS before the next
+edge (islant_timing's GO_LATE must fall first; 0.31 ns at ss 1.08 V, the longest, taken at every
+corner). It judges nothing; a missing folder, log or figure, or a line it cannot read, stops it
+(exit 1).
 """
 
 import argparse
@@ -19,7 +23,11 @@ CORNERS = [("typ", "tt 1.20 V"), ("slow_cold", "ss 1.08 V"), ("fast_hot", "ff 1.
 TEMPS = ["-40", "125"]
 READ = [("t_clk_go_ns", "CLK-GO (ns)", 3), ("t_go_wl_ns", "GO-WL (ns)", 3), ("t_wl_sae_ns", "WL-SAE (ns)", 3),
         ("t_sae_q_ns", "SAE-Q (ns)", 3), ("t_access_ns", "access (ns)", 3), ("split_mv", "split (mV)", 1)]
-WRITE = [("window_ns", "window (ns)", 2), ("flip_ns", "flip (ns)", 2), ("window_over_flip", "window / flip", 2)]
+WRITE = [("window_ns", "window (ns)", 2), ("flip_ns", "flip (ns)", 2), ("window_over_flip", "window / flip", 2),
+         ("window_over_flip_max", "greatest", 2), ("t_clk_done_fall_ns", "CLK-DONE fall, write (ns)", 2),
+         ("t_clk_done_fall_read_ns", "CLK-DONE fall, read (ns)", 2)]
+GO_LOW_NS = 0.31
+LEAST_CYCLE = ("least cycle (ns)", 2)
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -45,16 +53,26 @@ def figures(folder):
     return out
 
 
-def table(spec, bench, columns):
-    head = "| corner | temperature | " + " | ".join(label for _, label, _ in columns) + " |"
-    rows = [head, "|" + "---|" * (len(columns) + 2)]
+def least_cycle(found):
+    """The least cycle at a corner, ns: the slower of a write's and a read's CLK to DONE's fall, then
+    GO low for GO_LOW_NS."""
+    return max(found["t_clk_done_fall_ns"], found["t_clk_done_fall_read_ns"]) + GO_LOW_NS
+
+
+def table(spec, bench, columns, cycle=False):
+    labels = [label for _, label, _ in columns] + ([LEAST_CYCLE[0]] if cycle else [])
+    head = "| corner | temperature | " + " | ".join(labels) + " |"
+    rows = [head, "|" + "---|" * (len(labels) + 2)]
     for corner, label in CORNERS:
         for temp in TEMPS:
             found = figures(spec / bench / f"{corner}_temp_{temp}")
             missing = [key for key, _, _ in columns if key not in found]
             if missing:
                 raise TableError(f"{spec / bench / f'{corner}_temp_{temp}'}: no {missing}")
-            rows.append(f"| {label} | {temp} C | " + " | ".join(f"{found[k]:.{d}f}" for k, _, d in columns) + " |")
+            cells = [f"{found[k]:.{d}f}" for k, _, d in columns]
+            if cycle:
+                cells.append(f"{least_cycle(found):.{LEAST_CYCLE[1]}f}")
+            rows.append(f"| {label} | {temp} C | " + " | ".join(cells) + " |")
     return rows
 
 
@@ -65,7 +83,7 @@ def main(argv=None):
     spec = Path(args.spec)
     try:
         out = ["Read (bench read, critical deck from the extraction):", ""] + table(spec, "read", READ)
-        out += ["", "Write (bench write, the far cell):", ""] + table(spec, "write", WRITE)
+        out += ["", "Write (bench write, the far cell):", ""] + table(spec, "write", WRITE, cycle=True)
     except TableError as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1

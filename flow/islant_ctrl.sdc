@@ -1,14 +1,13 @@
 # islant_ctrl: constraints of the kit's stock flow (flow/run.sh, flow/config.mk). Times in ns, loads in pF.
 #
-# Clock: the macro's own shortest cycle at ss 1.08 V 125 C, 9.51 ns. From the CI run of ed37e4d
+# Clock: the macro's own shortest cycle at ss 1.08 V 125 C, 9.95 ns. From the CI run of 9d76d85
 # (extracted core, schematic periphery, controller as transistors), bench write at slow_cold,
-# temp = 125 (write.txt, 50% crossings of 1.08 V): in the write cycle, CLK at the controller pin rises
-# at 4.280 ns and DONE falls at 13.478 ns, 9.198 ns later; in the read cycle that follows, DONE falls
-# 4.827 ns after CLK (the read bench saves no DONE; its GO and wordline edges match the write bench's
-# read cycle). The next CLK edge may come once DONE has fallen and GO, cleared by DONE, has then been
-# low for at least 0.31 ns more (islant_timing's need): 9.198 + 0.31 = 9.51 ns, the write cycle
-# setting it.
-set clk_period 9.51
+# temp = 125: CLK at the controller pin to DONE's 50% fall is 9.639 ns in the slower write (the write
+# replica's DONE, with the wordlines' slow fall that the storage nodes need and R5's order) and
+# 5.454 ns in the slower read. The next CLK edge may come once DONE has fallen and GO, cleared by
+# DONE, has then been low for at least 0.31 ns more (islant_timing's need): 9.639 + 0.31 = 9.95 ns, the
+# write cycle setting it (the delay chain of issue 8 gave 9.51 ns).
+set clk_period 9.95
 create_clock -name clk -period $clk_period [get_ports CLK]
 # The tree's own latency once it is built (flow/post_cts.tcl sets clock_tree_built).
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {

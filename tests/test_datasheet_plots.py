@@ -79,7 +79,8 @@ import datasheet_tables  # noqa: E402
 
 def _spec(tmp_path, skip=None, garble=None):
     """A spec folder whose read and write logs hold known figures: access = 1 + corner index +
-    (0.5 at 125 C), split = 100 + 10 * corner index; window 4, flip 2 (ratio 2)."""
+    (0.5 at 125 C), split = 100 + 10 * corner index; window 4, flip 2 (ratio 2, greatest 2.5); CLK to
+    DONE's fall 6 ns in a write and 3 ns in a read, but at ss 1.08 V -40 C a read's 7 ns."""
     for k, (corner, _) in enumerate(datasheet_tables.CORNERS):
         for temp in datasheet_tables.TEMPS:
             hot = temp == "125"
@@ -94,7 +95,10 @@ def _spec(tmp_path, skip=None, garble=None):
             if (corner, temp) == garble:
                 lines.append("t_access_ns 3.0")
             (read / "post.log").write_text("\n".join(lines) + "\n")
-            (write / "post.log").write_text("window_ns = 4\nflip_ns = 2\nwindow_over_flip = 2\n")
+            read_fall = 7 if (corner, temp) == ("slow_cold", "-40") else 3
+            (write / "post.log").write_text("window_ns = 4\nflip_ns = 2\nwindow_over_flip = 2\n"
+                                            "window_over_flip_max = 2.5\nt_clk_done_fall_ns = 6\n"
+                                            f"t_clk_done_fall_read_ns = {read_fall}\n")
     return tmp_path
 
 
@@ -103,7 +107,9 @@ def test_tables_known_answer(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "| ss 1.08 V | 125 C | 0.200 | 0.500 | 0.800 | 0.300 | 2.500 | 110.0 |" in out
     assert "| fs 1.08 V | -40 C | 0.200 | 0.500 | 0.800 | 0.300 | 5.000 | 140.0 |" in out
-    assert "| ff 1.32 V | 125 C | 4.00 | 2.00 | 2.00 |" in out
+    # the least cycle: the slower of the write's and the read's DONE fall, plus 0.31 ns
+    assert "| ff 1.32 V | 125 C | 4.00 | 2.00 | 2.00 | 2.50 | 6.00 | 3.00 | 6.31 |" in out
+    assert "| ss 1.08 V | -40 C | 4.00 | 2.00 | 2.00 | 2.50 | 6.00 | 7.00 | 7.31 |" in out
 
 
 def test_tables_missing_figure_fails(tmp_path, capsys):
