@@ -1187,3 +1187,28 @@ kit's quasi-static PSP form unless bench onecell is named.
   while R5 and the two-flip floor hold. The ratio's band needs a replica that tracks the flip at a
   tap level the logic can detect quickly when cold: a tap on Q as well as QB (its crossing is the
   flip's own definition) is the next step, and it moves taps in the drawn core.
+
+## Issue 13: what the merge of its parts found
+- Seen: with the write replica, R5's mend and the storage nodes' wordline drivers merged, pytest's
+  test_bench_trip_load_is_the_done_logic failed: the sense bench copies TRIP's other gate (the DONE
+  NAND's input) from islant_rlogic, whose NMOS had grown from 0.6 to 1.0 um for DONE's rise.
+  Cause: the sense bench keeps its own copy of that gate. Fix: the copy follows (benches/sense.sp);
+  the sense bench at typ gave 0.125 mV of systematic offset, as before.
+- Seen: R5's row ran on bench wrep, whose ten corner runs (about 5 CPU-minutes) served that row
+  alone, while the write bench runs the same corners. Fix: the write bench saves PRE_N and RWL_FAR
+  and prints the same figures (benches/measure.py, write_ends); row write_end_order reads them, and
+  bench wrep runs only its 20 samples.
+- Seen: the schematic critical deck of lowv kept RWL's wire at 52.4 fF after the write replica's
+  line took the drawn RWL to 65.2 fF (make crit's table). Tried: the deck at 65.2 fF with its
+  operating-point guesses rewritten; `signoff sim -j 6 signoff/islant.toml lowv` ran 40 of its 41
+  runs with 0 errors (least split 97.2 mV at 125 C, q_before_sae_fall at least 2.36 ns), but stopped
+  sample 10 at typ -40 C 1.0 V with 'timestep too small' at 6.34 ns, at node xb_we_i.net1: the trap
+  of "Tool trap: timestep too small as DONE clears the GO flop", which any change of a deck can move.
+  Not kept: the deck stays at 52.4 fF, as the CI run of 9d76d85 ran all 41 runs through, and the item
+  is listed (signoff/pending, lowv_rwl_wire).
+- Seen: the CI run of 9d76d85 took 265 CPU-minutes against 200 (runs/runtime.md), though the two
+  rounds of cuts were estimated to leave about 181 before the issue's additions. Cause: those
+  estimates scaled the old table's wall seconds by 208/275; in this run the runs' wall seconds
+  summed to about their CPU time, so the scaling understated every bench by about a third. Fix: none
+  yet; the table now gives each bench's measured share, and the item stays open
+  (signoff/pending, ci_core_minutes).

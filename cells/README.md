@@ -12,12 +12,14 @@ Every device carries ad, as, pd, ps. A diffusion at a device's end is W x 0.34 u
 
 ## The drawn core, and estimated wire loads of what is not drawn
 
-Since issue 7 islant_core (islant_array with islant_row and islant_bitcell, and the replica column
-islant_replica) is drawn (layout/core.py) and its schematics carry no wire loads: signoff simulates
-its extraction, and the timing benches a critical deck generated from that extraction
-(benches/crit_from_ext.py). The replica's logic is islant_rlogic, in islant_periph. Extracted
-wires (make crit, build/crit/islant_critcore_ext.sp's table): a wordline 29 fF, RWL 51.5 fF, a
-bitline 11.5 to 13.3 fF, RBL 11.5 fF, VSSA 149 fF; the drawn cell is 3.11 um by 4.01 um.
+Since issue 7 islant_core (islant_array with islant_row and islant_bitcell, the replica column
+islant_replica and, since issue 13, the write replica's two columns islant_wreplica) is drawn
+(layout/core.py) and its schematics carry no wire loads: signoff simulates its extraction, and the
+timing benches a critical deck generated from that extraction (benches/crit_from_ext.py). The
+replica's and the write replica's logic is islant_rlogic, in islant_periph. Extracted wires (make
+crit, build/crit/islant_critcore_ext.sp's table): a wordline 29 fF, RWL 65 fF (its line runs down
+to the write replica's row 0 since issue 13), a bitline 11.5 to 13.3 fF, RBL 11.5 fF, VSSA 149 fF;
+the drawn cell is 3.11 um by 4.01 um.
 
 The periphery is not drawn, and its wires stay estimated, as do the array's wires in the two views
 that still run the schematic array: the schematic critical deck (benches/islant_crit.sp, for lowv)

@@ -2,51 +2,55 @@
 
 CI's cost is counted in CPU time: user plus sys of the whole `bash .ci/run`, by `time`, on a clean
 clone with an empty HOME. A machine of 2 cores must finish CI within 120 minutes, so the whole stays
-within 200 CPU-minutes (architecture, budgets). The run of 9319e13 took 208 CPU-minutes (37.6
-minutes of wall time on 8 cores, SIGNOFF PASS on both configurations). Until issue 13 this table
-summed each run folder's wall seconds instead, which counts the time that 8 runs spend waiting for
-each other (275 for the same tree).
+within 200 CPU-minutes (architecture, budgets). Until issue 13 this table summed each run folder's
+wall seconds instead (275 for the tree of 9319e13, whose CPU time was 208 minutes).
 
-The table gives each bench's share of the CPU total: runs times CPU seconds a run. Where a bench was
-not measured alone, its CPU seconds are the CI run's wall seconds (d02a587) scaled by 208/275. rw and
-lowv were measured in issue 13 (DESIGN_NOTES.md, "CI's cost: rw and lowv"): one run before and after
-each change, under the same load, with `signoff sim -j 1` or the same run.sp in plain ngspice, and
-their shares are the scaled share times the measured ratio. A single run's CPU time here moves by a
-few percent with the machine's load, so the shares are good to about 5%.
+**The CI run of 9d76d85 (issue 13) took 265 CPU-minutes** (15,777 s user and 102 s sys by
+/usr/bin/time, 44.9 minutes of wall time on 8 cores; islant SIGNOFF OPEN with its two open rows
+listed in signoff/pending, islant_core SIGNOFF PASS). **That is over the 200 budget**;
+signoff/pending keeps ci_core_minutes open.
 
-| bench | deck | simulated | CPU s a run | runs | rows that use the runs | CPU-minutes | source |
-|---|---|---|---|---|---|---|---|
-| snm | two bitcells, DC | two sweeps | 0.8 | 5 | read_snm | 0.1 | scaled |
-| read | critical deck from the extraction + controller | 15 ns, 1 preloaded cycle | 50 | 30 | read_access, bitline_split(_mismatch), untracked_share, stretch | 25.0 | scaled |
-| write | critical deck from the extraction + controller | 55 ns, 5 cycles (the fifth cut by RST_N) | 152 | 10 | write_readback, write_reset_order, write_reset_column | 25.3 | scaled |
-| lowv | schematic critical deck + islant_go | 2 x 25 ns, steps of at most 100 ps | 73 | 41 | low_supply_checkerboard, lowv_q_before_sae_fall, 0v9 stretch | 50.1 | scaled (91.8 CPU s measured at typ 1.0 V -40 C, unchanged) |
-| rw (issue 13) | whole macro, core extracted, + controller | 125 ns, 12 cycles, steps of at most 50 ps, trtol 30 | 362 (681 before) | 5 | function_typ, function | 30.1 (56.7 before) | scaled x 0.531 (402.5 / 757.8 CPU s at typ) |
-| standby | the macro's blocks, a source each, core extracted, + islant_go | 45 ns | 96 | 1 | standby_current | 1.6 | scaled |
-| power | whole macro, core extracted | 65 ns, 6 cycles | 297 | 1 | supply_current | 5.0 | scaled |
-| sense | one sense amplifier and the SAE path | 12 transients of 3 ns | 10 | 45 | sense_offset_* | 7.4 | scaled |
-| retention | whole macro, core extracted, + islant_go | 16 reads after a standby hold | 543 | 1 (fs_hot) | retention_errors, retention_q_rail | 9.1 | scaled |
-| hold (issue 13) | core extracted + footer | hold and wake, steps of at most 1 ns | 18 (23 before) | 25 | retention_cells(_mismatch) | 7.4 (9.5 before) | scaled x 0.78 (26.9 / 34.4 CPU s at fs_hot, where 21 of its 25 runs are; 13.7 / 21.6 at typ) |
-| model | command: six block decks, the model in Icarus, the read bench's deck | block runs, then 15 ns | 106 | 1 | model_access_agreement, model_split, model_split_target | 1.8 | scaled |
-| ctrl | command: Icarus, the controller around the model, the reset test | | seconds | 1 | ctrl_bench, ctrl_reset, ctrl_reset_r6 | 0.4 | scaled |
-| flow | command: the kit's stock OpenROAD flow on islant_ctrl (two threads), OpenSTA at two corners | | | 1 | ctrl_setup/hold_slow/fast, ctrl_route, ctrl_output_skew | 2.3 | scaled |
-| faults (islant) | sense_miswire, replica_ratio, ctrl_ignores_done | | | 7 | sense_offset_nominal, model_split_target, ctrl_bench | 2.8 | scaled |
-| core (signoff/islant_core.toml) | drawn core extracted + periphery, beside the critical deck | 15 ns, 1 preloaded read | 90 | 5 | core_split, core_macro_split | 7.5 | scaled |
-| drc, lvs, pex, fault core_contact (islant_core) | KLayout on one thread; Magic and netgen | | | | | 0.4 | scaled |
-| set-up and pytest | venv, controller netlist, make tables, make crit, pytest (one BLAS thread) | | | | | 3.0 | scaled |
-| **whole, before issue 13** | | | | 179 | | **208 (measured)** | CI of 9319e13 |
-| **whole, with rw cut** | | | | 179 | | **about 181** | estimate: 208 - 26.6 |
-| **whole, with rw and hold cut** | | | | 179 | | **about 179** | estimate: 181 - 2.1 |
+The table gives each bench's share: its runs' summed wall seconds in that CI run (each run folder
+from its first file to its last). The machine ran nothing else, signoff ran 8 runs at once on 8
+cores with one ngspice thread each, and the runs' wall sum (256 minutes for the two configurations)
+came within 4% of the whole's CPU time, so a run's wall seconds stand for its CPU seconds here; the
+rest (about 9 minutes) is the set-up, pytest (87 s), the faults and the flow's second thread.
 
-Issue 13 adds the runs below; each line is filled in with its measured cost before it lands, and the
-CI run that lands them enters the measured whole.
+| bench | deck | simulated | CPU s a run | runs | rows that use the runs | CPU-minutes |
+|---|---|---|---|---|---|---|
+| snm | two bitcells, DC | two sweeps | 0.7 | 5 | read_snm | 0.1 |
+| read | critical deck from the extraction + controller | 15 ns, 1 preloaded cycle | 72 | 30 | read_access, bitline_split(_mismatch), untracked_share, stretch | 35.9 |
+| write | critical deck from the extraction + controller | 65 ns, 6 cycles (the write replica preloaded flipped, a cut write, a write after it) | 215 | 10 | write_readback, write_reset_*, write_window_ratio(_max), write_cycle_done_fall, write_replica_restored, write_end_order | 35.9 |
+| lowv | schematic critical deck + islant_go | 2 x 25 ns | 110 | 41 | low_supply_checkerboard, lowv_q_before_sae_fall, 0v9 stretch | 75.0 |
+| rw | whole macro, core extracted, + controller | 125 ns, 12 cycles, trtol 30 | 480 | 5 | function_typ, function | 40.0 |
+| standby | the macro's blocks, a source each, core extracted, + islant_go | 45 ns | 106 | 1 | standby_current | 1.8 |
+| power | whole macro, core extracted | 65 ns, 6 cycles | 351 | 1 | supply_current | 5.8 |
+| sense | one sense amplifier and the SAE path | 6 to 9 transients of 3 ns | 11 | 45 | sense_offset_* | 8.1 |
+| retention | whole macro, core extracted, + islant_go | 16 reads after a standby hold | 714 | 1 (fs_hot) | retention_errors, retention_q_rail | 11.9 |
+| hold | core extracted + footer | hold and wake, steps of up to 1 ns in the hold | 17.5 | 25 | retention_cells(_mismatch) | 7.3 |
+| onecell (issue 13) | command: the far cell, non-quasi-static access devices | a four-cycle run and two cut writes | 60 | 10 | storage_node_high, storage_node_low, storage_node_low_cut | 10.0 |
+| wrep (issue 13) | the write replica and the far column, critical core from the extraction | 22 ns, two writes | 35 | 20 (samples at typ) | write_window_ratio_mismatch | 11.5 |
+| model | command: seven block decks, the model in Icarus, the read bench's deck | block runs, then 15 ns | 139 | 1 | model_access_agreement, model_split, model_split_target | 2.3 |
+| ctrl | command: Icarus | | under 1 | 1 | ctrl_bench, ctrl_reset, ctrl_reset_r6 | under 0.1 |
+| flow | command: the stock OpenROAD flow on islant_ctrl (two threads) | | 72 (wall) | 1 | ctrl_*, ctrl_output_skew | 1.2 (wall) |
+| core (signoff/islant_core.toml) | drawn core extracted + periphery, beside the critical deck | 15 ns, 1 preloaded read | 110 | 5 | core_split, core_macro_split | 9.2 |
+| faults, drc, lvs, pex, set-up and pytest | | | | | | about 9 |
+| **whole, CI of 9d76d85** | | | | 212 | | **265 (measured)** |
 
-| addition | deck | runs | CPU s a run | CPU-minutes |
-|---|---|---|---|---|
-| write: two or three more cycles (the write replica started in the wrong state, a write right after a cut write, R22) | critical deck from the extraction + controller | 10 | | (about 5 a cycle at 10 runs, from write's 152 s for 5 cycles) |
-| write replica: 20 mismatch samples at typ on a short deck (R25) | write replica and the far column | 20 | | |
-| onecell (issue 13, part 1): the far cell's storage nodes, non-quasi-static access devices; cuts at 0.8 and 0.85 of the flip | one cell on the macro's own decoder, timing, footer, sense amplifier and write drivers | 10 | 58 | 9.7 measured (581 CPU s, signoff sim -j 2 of its 10 runs); 0.79 of the bench with three cuts (59.3 / 75.5 CPU s side by side at typ -40 C), which was about 11 |
-| storage-node figures printed by read and write | existing runs | 0 | 0 | 0 |
-| **whole, with issue 13** | | | | **to be measured** |
+Against earlier runs: the CI of d02a587 took 272 minutes of user CPU by `time` (runs/signoff-ci.md
+of that run), and the tree of 9319e13, the same circuits with their documents, 208 (issue 13's
+measure); the two differ by more than any change between them, so a single CI run's CPU time is
+known to perhaps 25%, and the first rounds' estimate of "about 181", made by scaling the old wall
+seconds by 208/275, was too low. Since then rw's cut took its runs from about 900 to 480 s; onecell
+(10.0) and wrep (11.5) are new; the write bench grew with its sixth cycle and the write replica (201
+to 215 s a run); every other bench's runs took within about 15% of their wall seconds in the CI of
+d02a587. The measured 265 is the figure.
+
+Where the rest must come from: lowv (75) is more than a quarter, and its solver steps are held by the
+timestep trap (below); read and write (36 each) run the critical deck at every corner and both
+temperatures and read's 20 samples, all locked; rw (40) is the locked whole-circuit row at five
+corners. No cut found in this issue reaches the 65 CPU-minutes needed without cutting a locked
+row's corner, sample or temperature; the candidates left are below and in signoff/pending.
 
 What the cuts give up. rw runs the March with D preloaded in place of its first element (up, write
 D): no write follows a write at another address, and the address never moves from 15 to 0 in one
