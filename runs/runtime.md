@@ -8,7 +8,9 @@ wall seconds instead (275 for the tree of 9319e13, whose CPU time was 208 minute
 **The CI run of 9d76d85 (issue 13) took 265 CPU-minutes** (15,777 s user and 102 s sys by
 /usr/bin/time, 44.9 minutes of wall time on 8 cores; islant SIGNOFF OPEN with its two open rows
 listed in signoff/pending, islant_core SIGNOFF PASS). **That is over the 200 budget**;
-signoff/pending keeps ci_core_minutes open.
+signoff/pending keeps ci_core_minutes open. The CI run of 8407dec, the same simulations (its
+table equal to the last digit), took 285 CPU-minutes (17,101 s) and 49.1 minutes of wall time: a
+single CI run's CPU time moves by about 8% with the machine.
 
 The table gives each bench's share: its runs' summed wall seconds in that CI run (each run folder
 from its first file to its last). The machine ran nothing else, signoff ran 8 runs at once on 8
