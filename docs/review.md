@@ -93,13 +93,13 @@ columns kept as extracted), periphery schematic, in the kit's quasi-static PSP f
 names bench onecell (the far cell's access devices in the kit's non-quasi-static form). "CI" is the
 CI run recorded in runs/signoff-ci.md.
 
-| # | finding | fix in the design | test or run | status |
-|---|---|---|---|---|
-| R22 | nothing returns the write replica to its start state: after power-up or a write that reset cut it may start a write flipped, and DONE then fires at once | a 0.5 um PMOS on each write-replica cell's QB tap, on while PRE_N is low (islant_rlogic): QB is pulled high in every precharge, after power-up, after a cut write and after every write; off in every access, and WEN is low in reads, so the cells never flip there | the write bench starts with both write-replica cells preloaded flipped, and writes right after the write that reset cut (benches/stimulus.py, bench write); write_replica_unrestored counts the writes that find a cell off its start state (row write_replica_restored) | in CI (9d76d85): write_replica_unrestored 0 at every corner and both temperatures, with both write-replica cells preloaded flipped and a write right after the cut one; every write reads back (write_readback 0 errors) |
-| R25 | CI over its 200 CPU-minutes, and the plan only adds to it | counted as CPU time (user plus sys of `time bash .ci/run`); rw in 12 cycles (D preloaded in place of the March's first element) with trtol 30; hold's steps through its static hold; onecell's cut writes at the two fractions that bind; the write replica's mismatch on a short deck of its own (bench wrep); R5's row on the write bench's runs rather than on ten more wrep runs | runs/runtime.md, each addition entered with its cut | open: the CI of 9d76d85 took 265 CPU-minutes (15,879 s of user plus sys, 44.9 minutes of wall time on 8 cores) against 200; lowv 75, rw 40, read 36, write 36 of it (signoff/pending, ci_core_minutes; runs/runtime.md) |
-| 13.1 | the flipping cell's high storage node rose to 1.635 V and a cut write's rising node fell to -0.35 V in the write bench (quasi-static form), beyond the kit's 1.6 V ratings | the non-quasi-static form judged right for the 3 um access device, whose channel transit (about 0.3 ns) is longer than the bitline's and the wordline's edges: on the one-cell deck at ff 1.32 V 125 C it gives 1.475 V where the quasi-static form gives 1.653 V (the high excursion is the quasi-static form's), and -0.266 V against -0.344 V in the cut write (the low excursion is real); the data wordline drivers' NMOS cut from 3.2 to 0.65 um so the wordline falls slower than the channel empties (DESIGN_NOTES.md, "Storage nodes and the PSP form") | bench onecell (benches/onecell.py: the far cell on the macro's own decoder, timing, sense amplifier and write drivers with the extraction's capacitors; its access devices on the kit's card as pspnqs103va with swnqs = 5, generated at run time; make onecell for the four forms); rows storage_node_high, storage_node_low, storage_node_low_cut at every corner and both temperatures; the read and write benches print the critical row's and column's nodes in the quasi-static form beside them | in CI (9d76d85): highest 1.490 V (ff 1.32 V -40 C), lowest in full writes and reads -0.055 V (ff 1.32 V -40 C), lowest in a cut write -0.076 V (ss 1.08 V 125 C), all met; the quasi-static benches print 1.635 V and -0.034 V beside them |
-| 13.2 | the first storage-node mend (data wordline drivers at 0.8 um, RWL's kept at 3.2 um) let RWL_FAR fall ahead of the data wordlines, so PRE_N and WEN ended with a wordline still at 0.49 to 0.83 V: R5's order broken | RWL's driver at 0.8 um against the data wordlines' 0.65 um, so RWL, with about twice a data wordline's load, falls after every data wordline | the write bench prints the far wordline's level as PRE_N and WEN fall and RWL_FAR's fall after it (row write_end_order, at least 0 at every corner and both temperatures) | in CI (9d76d85): RWL_FAR falls 0.108 ns (ff 1.32 V -40 C) to 0.237 ns after the far data wordline; the wordline is at most 209 mV as PRE_N falls and 162 mV as WEN falls |
-| 13.3 | a write ended on a delay chain (the read trip and nine long-channel inverters): the window was 1.96 flips at ff 1.32 V 125 C and DONE fell 9.2 ns after CLK at ss 1.08 V 125 C | the write replica: two islant_bitcell copies on RWL in the drawn core, each on a bitline pair of its own with a real column's load, written through islant_wdrv instances by WEN and, for the second, by WEN and the first's flip; DONE = TRIP and (the second cell flipped or not WE) | the write bench (rows write_window_ratio, write_window_ratio_max, write_cycle_done_fall), bench wrep's 20 samples at typ (row write_window_ratio_mismatch), the model's write from the write replica's block run | in CI (9d76d85): window 2.04 (ff 1.32 V 125 C) to 3.83 (ss 1.08 V -40 C) flips, 2.76 to 3.10 over the 20 samples at typ; CLK to DONE's fall 9.64 ns at ss 1.08 V 125 C; 0 errors everywhere; no inverter chain ends a write; write_window_ratio_max and write_cycle_done_fall open (row 13.4) |
-| 13.4 | the write replica's QB tap tracks the far cell's flip (its Q and QB crossing, which ends on the weak 2 um pull-up) only at low tap levels, and logic that detects a low level is slow at 1.08 V and -40 C, so the window spans 2.0 to 3.8 flips over the corners | PMOS-heavy detector on the first tap, DONE's NAND at 0.15 um on the second, DONE_N's NMOS at 1.0 um (six attempts recorded); a tap on Q beside QB is the next step, in the drawn core | the write bench's window ratio at every corner and both temperatures | open: write_window_ratio_max and write_cycle_done_fall in signoff/pending with their best figures |
-| 13.5 | signoff/pending's sizer_wires row said the sizer's column deck keeps the first wire estimates, while it has read the extraction's figures from benches/islant_crit.sp since issue 8 | the row says what stands: runs/size.md is of the first estimates, and make size has not run since | signoff/pending | done |
-| 13.6 | the schematic critical deck of lowv kept RWL's wire at 52.4 fF after the write replica's line took the drawn RWL to 65.2 fF | the deck to take the extraction's figure | lowv over its 41 runs | open: with 65.2 fF one of the 41 runs (typ -40 C, sample 10) stopped with 'timestep too small', the trap that any deck change moves, so the deck keeps 52.4 fF (least split 95.7 mV in the CI of 9d76d85; 97.2 mV in the 40 runs that ran with 65.2 fF); signoff/pending, lowv_rwl_wire |
+| # | finding | severity | fix in the design | test or run | status |
+|---|---|---|---|---|---|
+| R22 | nothing returns the write replica to its start state: after power-up or a write that reset cut it may start a write flipped, and DONE then fires at once | high: a write lost | a 0.5 um PMOS on each write-replica cell's QB tap, on while PRE_N is low (islant_rlogic): QB is pulled high in every precharge, after power-up, after a cut write and after every write; off in every access, and WEN is low in reads, so the cells never flip there | the write bench starts with both write-replica cells preloaded flipped, and writes right after the write that reset cut (benches/stimulus.py, bench write); write_replica_unrestored counts the writes that find a cell off its start state (row write_replica_restored) | in CI (9d76d85): write_replica_unrestored 0 at every corner and both temperatures, with both write-replica cells preloaded flipped and a write right after the cut one; every write reads back (write_readback 0 errors) |
+| R25 | CI over its 200 CPU-minutes, and the plan only adds to it | medium: CI over its budget | counted as CPU time (user plus sys of `time bash .ci/run`); rw in 12 cycles (D preloaded in place of the March's first element) with trtol 30; hold's steps through its static hold; onecell's cut writes at the two fractions that bind; the write replica's mismatch on a short deck of its own (bench wrep); R5's row on the write bench's runs rather than on ten more wrep runs | runs/runtime.md, each addition entered with its cut | open: the CI of 9d76d85 took 265 CPU-minutes (15,879 s of user plus sys, 44.9 minutes of wall time on 8 cores) against 200; lowv 75, rw 40, read 36, write 36 of it (signoff/pending, ci_core_minutes; runs/runtime.md) |
+| 13.1 | the flipping cell's high storage node rose to 1.635 V and a cut write's rising node fell to -0.35 V in the write bench (quasi-static form), beyond the kit's 1.6 V ratings | high: device ratings | the non-quasi-static form judged right for the 3 um access device, whose channel transit (about 0.3 ns) is longer than the bitline's and the wordline's edges: on the one-cell deck at ff 1.32 V 125 C it gives 1.475 V where the quasi-static form gives 1.653 V (the high excursion is the quasi-static form's), and -0.266 V against -0.344 V in the cut write (the low excursion is real); the data wordline drivers' NMOS cut from 3.2 to 0.65 um so the wordline falls slower than the channel empties (DESIGN_NOTES.md, "Storage nodes and the PSP form") | bench onecell (benches/onecell.py: the far cell on the macro's own decoder, timing, sense amplifier and write drivers with the extraction's capacitors; its access devices on the kit's card as pspnqs103va with swnqs = 5, generated at run time; make onecell for the four forms); rows storage_node_high, storage_node_low, storage_node_low_cut at every corner and both temperatures; the read and write benches print the critical row's and column's nodes in the quasi-static form beside them | in CI (9d76d85): highest 1.490 V (ff 1.32 V -40 C), lowest in full writes and reads -0.055 V (ff 1.32 V -40 C), lowest in a cut write -0.076 V (ss 1.08 V 125 C), all met; the quasi-static benches print 1.635 V and -0.034 V beside them |
+| 13.2 | the first storage-node mend (data wordline drivers at 0.8 um, RWL's kept at 3.2 um) let RWL_FAR fall ahead of the data wordlines, so PRE_N and WEN ended with a wordline still at 0.49 to 0.83 V: R5's order broken | high: R5 broken by a mend | RWL's driver at 0.8 um against the data wordlines' 0.65 um, so RWL, with about twice a data wordline's load, falls after every data wordline | the write bench prints the far wordline's level as PRE_N and WEN fall and RWL_FAR's fall after it (row write_end_order, at least 0 at every corner and both temperatures) | in CI (9d76d85): RWL_FAR falls 0.108 ns (ff 1.32 V -40 C) to 0.237 ns after the far data wordline; the wordline is at most 209 mV as PRE_N falls and 162 mV as WEN falls |
+| 13.3 | a write ended on a delay chain (the read trip and nine long-channel inverters): the window was 1.96 flips at ff 1.32 V 125 C and DONE fell 9.2 ns after CLK at ss 1.08 V 125 C | medium: a budget of the architecture | the write replica: two islant_bitcell copies on RWL in the drawn core, each on a bitline pair of its own with a real column's load, written through islant_wdrv instances by WEN and, for the second, by WEN and the first's flip; DONE = TRIP and (the second cell flipped or not WE) | the write bench (rows write_window_ratio, write_window_ratio_max, write_cycle_done_fall), bench wrep's 20 samples at typ (row write_window_ratio_mismatch), the model's write from the write replica's block run | in CI (9d76d85): window 2.04 (ff 1.32 V 125 C) to 3.83 (ss 1.08 V -40 C) flips, 2.76 to 3.10 over the 20 samples at typ; CLK to DONE's fall 9.64 ns at ss 1.08 V 125 C; 0 errors everywhere; no inverter chain ends a write; write_window_ratio_max and write_cycle_done_fall open (row 13.4) |
+| 13.4 | the write replica's QB tap tracks the far cell's flip (its Q and QB crossing, which ends on the weak 2 um pull-up) only at low tap levels, and logic that detects a low level is slow at 1.08 V and -40 C, so the window spans 2.0 to 3.8 flips over the corners | medium: budgets missed | PMOS-heavy detector on the first tap, DONE's NAND at 0.15 um on the second, DONE_N's NMOS at 1.0 um (six attempts recorded); a tap on Q beside QB is the next step, in the drawn core | the write bench's window ratio at every corner and both temperatures | open: write_window_ratio_max and write_cycle_done_fall in signoff/pending with their best figures |
+| 13.5 | signoff/pending's sizer_wires row said the sizer's column deck keeps the first wire estimates, while it has read the extraction's figures from benches/islant_crit.sp since issue 8 | low: a record untrue | the row says what stands: runs/size.md is of the first estimates, and make size has not run since | signoff/pending | done |
+| 13.6 | the schematic critical deck of lowv kept RWL's wire at 52.4 fF after the write replica's line took the drawn RWL to 65.2 fF | low: a bench wire stale | the deck to take the extraction's figure | lowv over its 41 runs | open: with 65.2 fF one of the 41 runs (typ -40 C, sample 10) stopped with 'timestep too small', the trap that any deck change moves, so the deck keeps 52.4 fF (least split 95.7 mV in the CI of 9d76d85; 97.2 mV in the 40 runs that ran with 65.2 fF); signoff/pending, lowv_rwl_wire |
