@@ -106,8 +106,8 @@ demo: venv ctrl crit
 	@echo "== make demo: bench rw at typ (tt, 1.2 V, 25 C): the whole circuit, controller included, as"
 	@echo "   transistors in ngspice (one thread), the drawn core as extracted, reads words 0, 5, 10 and"
 	@echo "   15 from their preloads, writes their inverse and reads that back (12 cycles of 10 ns). It"
-	@echo "   takes about 8 minutes here (rw at typ ran 480 s in the CI run of 9d76d85, 381 s alone"
-	@echo "   before the write replica); the"
+	@echo "   takes about 9 minutes here (8.9 minutes for make demo on a fresh clone of b020e6f, set-up"
+	@echo "   included); the"
 	@echo "   waveforms go to build/demo_rw_typ.png."
 	signoff sim signoff/islant.toml rw --corner typ
 	$(PY) benches/plot_waves.py build/signoff/islant.sim.rw/spec/rw/typ/rw.txt build/demo_rw_typ.png

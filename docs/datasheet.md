@@ -407,6 +407,9 @@ cycles, 0 failures (runs/ctrl_long.md, model).
 
 - A drawn and extracted periphery: every figure here has the periphery schematic with estimated
   wire loads; the macro's whole area is not known.
+- The write replica's own storage nodes and the other cells of the critical row and column in the
+  non-quasi-static form: bench onecell holds the far cell; the read and write benches print the
+  critical row's and column's nodes in the quasi-static form only.
 - The write's timing over mismatch at the corners: bench wrep's 20 samples run at typ only, and the
   write bench's figures rest on the quasi-static PSP form (about 3% short on the flip, above).
 - Mismatch at the crossings: runs/crossings.md holds each block's shortest bench beyond the five
