@@ -7,9 +7,9 @@ Each run folder of the read and write benches at 'CORNER_temp_T' holds post.log,
 benches/measure.py printed ('name = number'). The read table gives CLK-GO, GO-WL, WL-SAE, SAE-Q, the
 access and the split; the write table the far cell's WL-and-WEN window, its flip time and their
 ratio (least and greatest of the bench's writes), CLK to DONE's fall in the slower write and the
-slower read, and the least cycle: the slower of the two, then GO low for GO_LOW_NS before the next
-edge (islant_timing's GO_LATE must fall first; 0.31 ns at ss 1.08 V, the longest, taken at every
-corner). It judges nothing; a missing folder, log or figure, or a line it cannot read, stops it
+slower read, and the least cycle: the slower of the two, since DONE must be low when the next GO
+rises or it clears that GO (rtl/islant_ctrl.sv). GO has then been low since DONE's rise, longer
+than islant_timing's GO_LATE takes to fall (0.31 ns at ss 1.08 V). It judges nothing; a missing folder, log or figure, or a line it cannot read, stops it
 (exit 1).
 """
 
@@ -26,7 +26,6 @@ READ = [("t_clk_go_ns", "CLK-GO (ns)", 3), ("t_go_wl_ns", "GO-WL (ns)", 3), ("t_
 WRITE = [("window_ns", "window (ns)", 2), ("flip_ns", "flip (ns)", 2), ("window_over_flip", "window / flip", 2),
          ("window_over_flip_max", "greatest", 2), ("t_clk_done_fall_ns", "CLK-DONE fall, write (ns)", 2),
          ("t_clk_done_fall_read_ns", "CLK-DONE fall, read (ns)", 2)]
-GO_LOW_NS = 0.31
 LEAST_CYCLE = ("least cycle (ns)", 2)
 LINE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -54,9 +53,8 @@ def figures(folder):
 
 
 def least_cycle(found):
-    """The least cycle at a corner, ns: the slower of a write's and a read's CLK to DONE's fall, then
-    GO low for GO_LOW_NS."""
-    return max(found["t_clk_done_fall_ns"], found["t_clk_done_fall_read_ns"]) + GO_LOW_NS
+    """The least cycle at a corner, ns: the slower of a write's and a read's CLK to DONE's fall."""
+    return max(found["t_clk_done_fall_ns"], found["t_clk_done_fall_read_ns"])
 
 
 def table(spec, bench, columns, cycle=False):

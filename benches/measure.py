@@ -597,6 +597,56 @@ def wrep(folder, vdd):
         say(name, value)
 
 
+# A write and the read of the same word at the next edge (benches/wrrd.sp): row 15 written 1 over its
+# 0, read at the edge 10 ns later with the sense latch preloaded at 0; 20 ns of run.
+WRRD_STOP = 20e-9
+
+
+def wrrd_figures(t, table, vdd):
+    """CLK to DONE's 50% fall in the write, how long before the read's CLK edge it falls (positive
+    when before), CLK to GO's 50% rise in the read, RBL's level (in % of VDD) as the read's PRE_N
+    rises through VDD/2 (precharge off), and the read's errors: 1 when after the read's edge GO or
+    the wordline never rose, or SAE did not rise after the wordline (a lost read whose SAE fires on
+    the write's bitlines can leave Q right), or Q is not a clean 1 at the run's end; else 0. Returns
+    {name: value}; a figure whose edges were not all found is left out, with its found flag at 0."""
+    clk, go, done = (column(table, n) for n in ("v(clk)", "v(go)", "v(done)"))
+    q, pre_n, rbl = (column(table, n) for n in ("v(q15)", "v(pre_n)", "v(rbl)"))
+    wl, sae = column(table, "v(wl15)"), column(table, "v(sae)")
+    write_edge = crossing(t, clk, vdd / 2, "rise", t[0], t[-1])
+    if write_edge is None:
+        raise MeasureError("no rising CLK edge: the clock buffer did not switch")
+    read_edge = crossing(t, clk, vdd / 2, "rise", write_edge + 1e-9, t[-1])
+    if read_edge is None:
+        raise MeasureError("one rising CLK edge, not two")
+    up = crossing(t, done, vdd / 2, "rise", write_edge, read_edge)
+    down = None if up is None else crossing(t, done, vdd / 2, "fall", up, t[-1])
+    go_up = crossing(t, go, vdd / 2, "rise", read_edge, t[-1])
+    wl_up = crossing(t, wl, vdd / 2, "rise", read_edge, t[-1])
+    sae_up = None if wl_up is None else crossing(t, sae, vdd / 2, "rise", wl_up, t[-1])
+    fig = {"found_done_fall": int(down is not None), "read_go_rose": int(go_up is not None),
+           "read_wl_rose": int(wl_up is not None), "read_sae_after_wl": int(sae_up is not None)}
+    if down is not None:
+        fig["t_clk_done_fall_ns"] = (down - write_edge) * 1e9
+        fig["done_fall_before_edge_ns"] = (read_edge - down) * 1e9
+    if go_up is not None:
+        fig["read_clk_go_ns"] = (go_up - read_edge) * 1e9
+        pre_up = crossing(t, pre_n, vdd / 2, "rise", read_edge, t[-1])
+        if pre_up is not None:
+            fig["rbl_at_read_start_pct"] = value_at(t, rbl, pre_up) / vdd * 100
+    fig["read_errors"] = int(sae_up is None or go_up is None or bit(value_at(t, q, t[-1]), vdd) != 1)
+    return fig
+
+
+def wrrd(folder, vdd):
+    """A write and the read of the same word at the next edge (wrrd_figures)."""
+    table = read_table(folder / "wrrd.txt")
+    t = column(table, "time")
+    if t[-1] < WRRD_STOP - stimulus.EDGE:
+        raise MeasureError(f"wrrd.txt: the run ends at {t[-1]:.4g} s, before {WRRD_STOP:.4g} s")
+    for name, value in wrrd_figures(t, table, vdd).items():
+        say(name, value)
+
+
 def lowv(folder, vdd):
     """Reads only, at low supply: row 15 (the critical row, all 16 bits) and row 0 (column 15's
     nearest cell) of a checkerboard, then the same of its inverse (second transient, pat = 1).
@@ -819,7 +869,7 @@ def hold(folder, vdd):
 
 
 BENCHES = {"snm": snm, "read": read, "core": core, "write": write, "lowv": lowv, "rw": rw, "standby": standby, "power": power,
-           "hold": hold, "retention": retention, "wrep": wrep}
+           "hold": hold, "retention": retention, "wrep": wrep, "wrrd": wrrd}
 
 
 def main(argv):

@@ -1,13 +1,13 @@
 # islant_ctrl: constraints of the kit's stock flow (flow/run.sh, flow/config.mk). Times in ns, loads in pF.
 #
-# Clock: the macro's own shortest cycle at ss 1.08 V 125 C, 9.95 ns. From the CI run of 9d76d85
-# (extracted core, schematic periphery, controller as transistors), bench write at slow_cold,
-# temp = 125: CLK at the controller pin to DONE's 50% fall is 9.639 ns in the slower write (the write
-# replica's DONE, with the wordlines' slow fall that the storage nodes need and R5's order) and
-# 5.454 ns in the slower read. The next CLK edge may come once DONE has fallen and GO, cleared by
-# DONE, has then been low for at least 0.31 ns more (islant_timing's need): 9.639 + 0.31 = 9.95 ns, the
-# write cycle setting it (the delay chain of issue 8 gave 9.51 ns).
-set clk_period 9.95
+# Clock: the macro's own shortest cycle at ss 1.08 V 125 C, 9.60 ns: bench write at slow_cold,
+# temp = 125 (extracted core, schematic periphery, controller as transistors), CLK at the
+# controller pin to DONE's 50% fall, 9.599 ns in the slower write (the write replica's DONE, with the
+# wordlines' slow fall that the storage nodes need and R5's order) and 5.411 ns in the slower read
+# (the CI run recorded in runs/signoff-ci.md). The next CLK edge may come once DONE has fallen: DONE
+# must be low when the next GO rises, or it clears that GO (rtl/islant_ctrl.sv); GO, cleared by
+# DONE's rise, has by then been low for longer than islant_timing's GO_LATE takes to fall (0.31 ns).
+set clk_period 9.60
 create_clock -name clk -period $clk_period [get_ports CLK]
 # The tree's own latency once it is built (flow/post_cts.tcl sets clock_tree_built).
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -28,8 +28,8 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [concat $data_in [get_ports DONE]
 set_input_delay -clock clk -max [expr 0.2 * $clk_period] $data_in
 set_input_delay -clock clk -min 0.0 $data_in
 # DONE comes from the macro's replica column and clears GO asynchronously; the handshake (DONE after
-# GO, GO low 0.31 ns before the next edge) is the macro's timing, shown by the transistor benches and
-# the controller's bench around the model, not a path of this block.
+# GO, DONE low before the next edge) is the macro's timing, shown by the transistor benches and the
+# controller's bench around the model, not a path of this block.
 set_false_path -from [get_ports DONE]
 
 # Loads: the macro's input gates at each pin, from cells/islant_decoder.sp, islant_wdrv.sp,

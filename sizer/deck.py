@@ -65,7 +65,9 @@ SAVED = ("v(clk)", "v(go)", "v(done)", "v(wlen)", "v(wl15)", "v(rwl)", "v(sae)",
          "v(q)", "v(pre_n)", "v(wen)", "v(xc15.q)", "v(xc15.qb)", "i(vcol)", "i(vrep)", "i(vtim)")
 QLOAD_CELL = "sg13g2_dfrbpq_1"   # Q's next stage; its D pin's gates are the load (architecture)
 LOAD_COPIES = 15        # the other 15 columns (sense, write driver) and rows (NAND3, cells on WL15)
-STDCELLS = ("sg13g2_buf_2", "sg13g2_buf_8", "sg13g2_dfrbpq_1", "sg13g2_nor2b_1")
+# the sources' buffers, the Q load, and the cells of build/ctrl/islant_go.sp (the GO flop and its clear)
+STDCELLS = ("sg13g2_buf_2", "sg13g2_buf_8", "sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2", "sg13g2_a21oi_2", "sg13g2_inv_1",
+            "sg13g2_tiehi")
 
 
 def groups(runs):

@@ -107,9 +107,9 @@ def test_tables_known_answer(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "| ss 1.08 V | 125 C | 0.200 | 0.500 | 0.800 | 0.300 | 2.500 | 110.0 |" in out
     assert "| fs 1.08 V | -40 C | 0.200 | 0.500 | 0.800 | 0.300 | 5.000 | 140.0 |" in out
-    # the least cycle: the slower of the write's and the read's DONE fall, plus 0.31 ns
-    assert "| ff 1.32 V | 125 C | 4.00 | 2.00 | 2.00 | 2.50 | 6.00 | 3.00 | 6.31 |" in out
-    assert "| ss 1.08 V | -40 C | 4.00 | 2.00 | 2.00 | 2.50 | 6.00 | 7.00 | 7.31 |" in out
+    # the least cycle: the slower of the write's and the read's DONE fall, in both orders
+    assert "| ff 1.32 V | 125 C | 4.00 | 2.00 | 2.00 | 2.50 | 6.00 | 3.00 | 6.00 |" in out
+    assert "| ss 1.08 V | -40 C | 4.00 | 2.00 | 2.00 | 2.50 | 6.00 | 7.00 | 7.00 |" in out
 
 
 def test_tables_missing_figure_fails(tmp_path, capsys):

@@ -1330,7 +1330,8 @@ def test_rw_truncated_table_fails(tmp_path, monkeypatch, capsys):
 TABLES = {"snm": ["snm_a.txt", "snm_b.txt"], "read": ["read.txt", "read_nodes.txt"], "core": ["core.txt"],
           "write": ["write.txt", "write_nodes.txt"],
           "lowv": ["lowv_0.txt", "lowv_1.txt"], "rw": ["rw.txt"], "standby": ["standby.txt"],
-          "power": ["power.txt"], "retention": ["retention.txt"], "hold": ["hold.txt"], "wrep": ["wrep.txt"]}
+          "power": ["power.txt"], "retention": ["retention.txt"], "hold": ["hold.txt"], "wrep": ["wrep.txt"],
+          "wrrd": ["wrrd.txt"]}
 
 
 @pytest.mark.parametrize("bench_name", sorted(TABLES))

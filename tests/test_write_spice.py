@@ -176,10 +176,18 @@ def test_build_controller(build):
             assert not {"VDD", "VSS"} & set(nodes[:-2]), f"{name}: {inst} ties a pin to a supply"
     assert sum(cell == "islant_go" for _, _, cell in ctrl["islant_ctrl"][1]) == 1
 
-    # 22 flip-flops: A 4, D 16, WE 1 in islant_ctrl, GO 1 in islant_go
+    # 23 flip-flops: A 4, D 16, WE 1 in islant_ctrl, GO and begun (its clear's) in islant_go
     flops = flops_of(subs, "islant_ctrl", kit)
-    assert len(flops) == 22, flops
-    assert sorted(q for _, q in flops) == sorted(bits("A", 4) + bits("D", 16) + ["WE", "GO"])
+    assert len(flops) == 23, flops
+    assert sorted(q for _, q in flops) == sorted(bits("A", 4) + bits("D", 16) + ["WE", "GO", "begun"])
+
+    # GO's clear (ctrl/synth.ys): GO's flop and the clear gate at the kit's _2 strength, the clear
+    # gate on both flops' RESET_B
+    cells = {nodes[0] if cell.startswith("sg13g2_a21oi") else nodes[kit[cell].index("Q")]: cell
+             for _, nodes, cell in go["islant_go"][1] if re.match(r"sg13g2_(a21oi|s?df)", cell)}
+    assert cells == {"GO": "sg13g2_dfrbpq_2", "begun": "sg13g2_dfrbpq_1", "clr_n": "sg13g2_a21oi_2"}, cells
+    assert sum(nodes[kit[cell].index("RESET_B")] == "clr_n" for _, nodes, cell in go["islant_go"][1]
+               if "RESET_B" in kit.get(cell, [])) == 2
 
     # GO drives no gate inside the controller (R15): in islant_go only the flop's Q is on GO,
     # in islant_ctrl only the islant_go instance

@@ -1212,3 +1212,77 @@ kit's quasi-static PSP form unless bench onecell is named.
   summed to about their CPU time, so the scaling understated every bench by about a third. Fix: none
   yet; the table now gives each bench's measured share, and the item stays open
   (signoff/pending, ci_core_minutes).
+
+## A read right after a write (issue 20)
+Bench wrrd (benches/wrrd.sp) is bench wrep's short deck run as rows 5 and 7 run the macro: row 15
+written with every bit flipped, then read at the next edge of the 10 ns cycle, WE falling 0.3 ns
+after that edge. It prints CLK to DONE's fall in the write, how long before the read's edge DONE
+falls, the read's CLK to GO and RBL's level as the read's precharge turns off, and counts the read
+lost or wrong: GO or the wordline never rose, SAE did not fire after the wordline, or Q is not a
+clean 1. Row read_after_write asks for no such read in 10 fixed-seed mismatch samples at
+ss 1.08 V 125 C. All runs below are `signoff sim signoff/islant.toml wrrd --corner slow_cold --at
+temp=125`, extracted core, schematic periphery (runs/read_after_write.md).
+
+### What the bench found
+- Seen (bc51e03 with the bench added, 10 samples): DONE fell 9.38 to 9.74 ns after CLK (sigma
+  0.12 ns; 9.61 ns with nominal devices, 0.39 ns before the edge). Sample 10, where DONE fell
+  0.264 ns before the edge, lost its read: GO never rose. In samples 3 and 8 (0.301 and 0.311 ns)
+  GO rose 0.43 and 0.53 ns after CLK, against 0.32 to 0.34 ns in the others.
+- Cause: the GO flop's clear, the NOR2B of DONE and RST_N, held RESET_B low until DONE fell, and
+  DONE falls only once precharge has brought RBL back past the trip: in a write at ss 1.08 V 125 C
+  1.11 ns after the far wordline closes (RWL_FAR 0.20 ns after it, PRE_N 0.40 ns later, then RBL's
+  rise from -0.24 V, where RWL's fall leaves it, and DONE's gates, 0.51 ns). The NOR2B (0.10 ns)
+  and the flop's recovery (0.1 to 0.2 ns in the kit's slow Liberty) then need about 0.3 ns before
+  the edge, and the write replica's mismatch moves DONE's fall by 0.2 ns either way.
+
+### Attempt 1: DONE's fall sooner
+- Built (scratch copies, nominal devices): RBL's precharge at 1.0 um (0.5); DONE_N's PMOS at
+  0.9 um (0.45); PRE_N's NOR with 4.5 um PMOS (3.0); all three.
+- Seen: DONE fell 9.587, 9.683, 9.549 and 9.607 ns after CLK, against 9.610 ns. The wider
+  precharge brought RBL's 50% point 0.20 ns sooner, but DONE then waited on TRIP's and XW's slow
+  falls; the wider DONE_N PMOS made DONE's rise 0.1 ns later, lengthening the window.
+- Cause: the tail is several slow edges at 1.08 V and none is worth more than 0.06 ns, against
+  about 0.4 ns wanted; the window before it cannot shrink, as it is 2.04 flips at ff 1.32 V 125 C
+  against the floor of 2 (row write_window_ratio).
+- Not kept.
+
+### Attempt 2: the clear lets go once GO has fallen
+- Built: clr_n = RST_N & ~(DONE & GO) (Yosys: sg13g2_a21oi_1 and sg13g2_inv_1).
+- Seen: every read held in the 10 samples (DONE 9.57 to 9.98 ns after CLK), with CLK to GO 0.33 to
+  0.35 ns in each; with nominal devices DONE fell at 9.71 ns, 0.10 ns later, as the AOI's NMOS
+  stack clears GO more slowly than the NOR2B did. But the routed controller's GO reached its pin
+  0.611 ns after CLK at the slow corner, against R15's 0.6 ns (row ctrl_setup_slow, slack -10.8 ps;
+  +5.3 ps before): the clear gate's input loaded GO.
+- Fix: attempt 3.
+
+### Attempt 3: a flop of the clear's own
+- Built: begun, a flop set at every edge (D tied high) and cleared with GO by the same
+  clr_n = RST_N & ~(DONE & begun); GO again drives no gate inside the controller. A copy of GO's
+  flop (D = ME) would be the same cell with the same inputs, and Yosys merged it into GO's flop even
+  when marked keep.
+- Seen: flow: GO at its pin 0.5947 ns after CLK at the slow corner (slack 5.3 ps). wrrd, 10
+  samples: every read held (DONE 9.58 to 9.92 ns after CLK). But with nominal devices DONE's rise
+  to GO's fall took 0.602 ns against the NOR2B's 0.503 ns: the AOI's NMOS stack, and clr_n now
+  drives two flops' RESET_B. The write bench at ss 1.08 V 125 C gave a window of 7.42 ns, 3.01
+  flips, where it had held at 2.97 (row write_window_ratio_max), and DONE fell 9.75 ns after CLK
+  (9.64 before).
+- Fix: attempt 4.
+
+### Attempt 4, kept: the clear and GO's flop at the kit's _2 strength
+- Built: attempt 3, with ctrl/synth.ys setting the AOI to sg13g2_a21oi_2 and GO's flop to
+  sg13g2_dfrbpq_2, the cell the routed controller's repair already gives GO's flop.
+- Seen (nominal devices, ss 1.08 V 125 C): DONE's rise to GO's fall 0.533 ns (a21oi_2 alone:
+  0.552 ns), CLK to GO 0.302 ns against 0.326 ns. Write bench: window over flip 2.89 to 2.98 at
+  ss 1.08 V 125 C (2.89 to 2.97 before the issue) and 2.05 to 2.09 at ff 1.32 V 125 C (2.04 to 2.09),
+  CLK to DONE's fall 9.60 ns (9.64) and 5.27 ns (5.28), 0 errors; flow unchanged (GO 0.5947 ns).
+  wrrd, 10 samples: DONE fell 9.43 to 9.77 ns after CLK (sigma 0.12 ns), 0.23 to 0.57 ns before the
+  edge, and every read held with CLK to GO 0.30 to 0.31 ns and RBL at 100.6 to 100.8% of VDD as the
+  read's precharge turns off; with nominal devices 9.57 ns.
+- The room: with the read's edge moved earlier in steps (scratch decks, nominal devices), the read
+  held with DONE falling 0.23 and 0.03 ns before the edge and 0.17 and 0.27 ns after it (RBL at
+  100.6, 99.9, 95.8 and 88.8% of VDD as precharge turns off). With DONE 0.65 ns after the edge,
+  DONE cleared the new GO at once: no wordline opened, and SAE fired on the write's bitlines and
+  loaded the written 1, so Q came out right; the bench counts that read as lost (read_wl_rose,
+  read_sae_after_wl). The read holds while DONE falls before the new GO rises, 0.30 ns after the
+  edge: in the 10 ns cycle that leaves 0.73 ns at ss 1.08 V 125 C, six times the sigma of DONE's
+  fall, where the NOR2B's clear left 0.09 ns.
