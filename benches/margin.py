@@ -9,6 +9,10 @@ that carry the split are those whose figure is read.split_mv, the sigma rows tho
 sense.offset_mv with statistic "sigma"; both are found in the configuration (signoff/islant.toml
 and the files it includes), and so are the corners.
 
+The split rows measure the read bench's one word, 0xC5A3, on column 15 (benches/stimulus.py); in the
+drawn core neighbouring bitlines run side by side, so other words and columns give a smaller split
+(a checkerboard the least, on column 0), and the margin printed is this word's on that column.
+
 For each corner of the configuration it prints the least split over its temperatures and samples,
 and the margin: that split minus 4 times the sigma used, which is the largest sigma found (the
 offset is measured at typical and at the corner where the latch is slowest; the largest of them
@@ -138,6 +142,8 @@ def main(argv):
         print(f"margin.py: {error}", file=sys.stderr)
         return 1
     print(f"# sigma of the offset: {sigma:.6g} mV ({source}); margin = least split - {SIGMAS} sigma")
+    print("# the splits are the read bench's word (0xC5A3) on column 15; other words and columns split "
+          "less, a checkerboard least, on column 0")
     print(f"sigma_mv = {sigma:.6g}")
     for corner in corners:
         print(f"split_min_{corner}_mv = {least[corner]:.6g}")

@@ -80,13 +80,13 @@ write cycle, unmet and listed in signoff/pending) and SIGNOFF PASS for the drawn
 | # | row | limit | figure (worst) | where | status, source |
 |---|---|---|---|---|---|
 | 1 | read_access: CLK at the controller pin to Q at the macro pin | at most 4.0 ns | 3.18 ns (1.25 ns at ff 1.32 V -40 C) | slow_cold at 125 C | met, extracted |
-| 2 | bitline_split at sense enable, critical column | 70 to 250 mV | 120 to 210 mV | sf 1.08 V 125 C / fs 1.08 V -40 C | met, extracted |
-| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 163 to 179 mV | typ | met, extracted |
+| 2 | bitline_split at sense enable, critical column | 70 to 250 mV | 120 to 210 mV for the word 0xC5A3 on column 15 (other words and columns less, a checkerboard least, on column 0) | sf 1.08 V 125 C / fs 1.08 V -40 C | met, extracted |
+| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 163 to 179 mV (0xC5A3, column 15) | typ | met, extracted |
 | 3 | read_snm | at least 130 mV | 257 mV (356 mV at typ) | fs_hot | met, schematic |
 | 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 95.7 mV | typ at -40 and 125 C | met, schematic |
 | 5 | write_readback, 10 ns cycle | 0 errors | 0 errors | every corner and temperature | met, extracted |
 | 6 | standby_current | at most 4 uA | 3.43 uA (target 2.5 missed) | fast_hot | met, extracted |
-| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.229 mA (2.75 pJ a cycle: 2.55 a read, 2.94 a write) | typ | met, extracted |
+| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.229 mA (2.75 pJ a cycle: 2.55 a read with Q moving on about half its bits, 2.94 a write; a read moving every Q bit takes more) | typ | met, extracted |
 | M | model_access_agreement | within 15% | 0.33% (model 1.921 ns, transistors 1.927 ns) | typ | met, model against extracted |
 | F | function_typ, function: whole circuit with controller | 0 errors | 0 errors; unselected wordlines at most 38.7 mV | every corner | met, extracted |
 | L | ctrl_bench: the controller around the model, 2,000 random cycles | 0 failures | 0 failures | one run | met, model |
@@ -111,7 +111,7 @@ write cycle, unmet and listed in signoff/pending) and SIGNOFF PASS for the drawn
 | | lowv_q_before_sae_fall (second review, case 2) | at least 0 ns | 2.32 ns | typ 125 C, 1.0 V | met, schematic |
 | | sense_offset_sigma, _slow (20 samples) | at most 12 mV | 10.6 mV typ, 10.7 mV ss 1.08 V -40 C | | met, schematic |
 | | untracked_share (R11) | at most 80 mV | 64.8 mV | fs 1.08 V -40 C | met, extracted |
-| | read margin (R13): least split minus 4 sigma | above 0 | 76.9 mV | sf 1.08 V 125 C | met (make margin, printed by make test), extracted split |
+| | read margin (R13): least split minus 4 sigma | above 0 | 76.9 mV, from the split of the word 0xC5A3 on column 15 (other words and columns split less, a checkerboard least, on column 0) | sf 1.08 V 125 C | met (make margin, printed by make test), extracted split |
 | | retention_errors, retention_q_rail (standby as a mode) | 0 bits, 10% | 0 bits, Q within 0.071% of its rail | fs_hot (the other corners: runs/retention.md, extracted) | met, extracted |
 | | retention_cells, _mismatch (hold bench, 20 samples) | 0 cells | 0 cells | every corner; fs_hot samples | met, extracted |
 

@@ -85,6 +85,14 @@ folders, build/signoff/islant/spec):
 | fs 1.08 V | -40 C | 0.304 | 0.610 | 0.914 | 0.474 | 2.302 | 210.1 |
 | fs 1.08 V | 125 C | 0.299 | 0.614 | 1.255 | 0.456 | 2.624 | 154.7 |
 
+The split column holds for the read bench's one word, 0xC5A3, measured on column 15, the critical
+column; so do rows bitline_split and bitline_split_mismatch below, the curves under "Curves", and
+R13's read margin (the least split minus 4 sigma of the sense offset, README). In the drawn core
+each column's bitlines run beside its neighbours', so a column's split depends on what its
+neighbours read: other words and other columns give a smaller split, a checkerboard row the least,
+on column 0. The least split in this table is therefore this word's on column 15, not the macro's
+least.
+
 Write (bench write: the far cell; window = the time its wordline and WEN are both high, flip = its
 storage nodes crossing; CI, extracted): 0 errors at every corner and temperature in a 10 ns cycle.
 
@@ -194,13 +202,16 @@ extracted). Q stays within 0.1% of VDD of its rail through standby (row retentio
 
 | operation | energy | source, run |
 |---|---|---|
-| a read (100 MHz, typ) | 2.55 pJ | extracted; bench power, CI (the read cycles of the window) |
-| a write (100 MHz, typ) | 2.94 pJ | extracted; bench power, CI (the write cycles; the write replica's two cells are written in every write) |
+| a read (100 MHz, typ) | 2.55 pJ | extracted; bench power, CI (the read cycles of the window, in which Q changes on 8, 10 and 6 of its 16 bits) |
+| a write (100 MHz, typ) | 2.94 pJ | extracted; bench power, CI (the write cycles, which flip 10, 9 and 16 of the word's 16 bits; the write replica's two cells are written in every write) |
 | reads and writes alternating, 100 MHz, typ (row 7) | 2.75 pJ a cycle, 0.229 mA (limit 0.5 mA) | extracted; CI |
 | idle, per 10 ns at typ | 0.45 fJ (0.037 uA at 1.2 V) | extracted; runs/datasheet_runs.md |
 | idle at ff 1.32 V 125 C, per 10 ns | 45 fJ | extracted; CI (row 6) |
 
-The controller's own supply is not in these figures (the architecture's loads and sources).
+The read figure holds for Q changing on about half of its bits a read (bench power's words,
+benches/stimulus.py): each Q bit that moves charges or discharges a flip-flop's D pin and 20 fF of
+wire, so a read that moves every Q bit takes more, and so does the alternating cycle of row 7. The
+controller's own supply is not in these figures (the architecture's loads and sources).
 
 ## The rows of the specification
 
@@ -285,13 +296,14 @@ Drawn by `make datasheet-plots` (benches/datasheet_plots.py) from the CI run's v
 ![read access and split against temperature](datasheet_access_split.png)
 
 Read access and the split at sense enable at -40 and 125 C at each corner (rows read_access and
-bitline_split, CI, extracted). The split stays inside 70 to 250 mV at every point because it is set
-by the replica's trip, which moves with the cell current.
+bitline_split, CI, extracted; the read bench's word 0xC5A3 on column 15, where other words and
+columns give a smaller split, "Timing"). The split stays inside 70 to 250 mV at every point because
+it is set by the replica's trip, which moves with the cell current.
 
 ![the split over mismatch](datasheet_split_mismatch.png)
 
 The split in 20 fixed-seed mismatch samples of one read at typ (row bitline_split_mismatch, CI,
-extracted).
+extracted; the word 0xC5A3 on column 15, as above).
 
 ## Replica timing against a delay chain
 

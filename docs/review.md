@@ -1,7 +1,7 @@
 # Review table
 
 The findings R1 to R25 of the design review of the plan (shared design-review.md; R21, R23 and R24
-belong to later issues), and the findings of issues 6 to 8 and 13, each with the test or run that covers it and its status. Rows R1 to R15
+belong to later issues), and the findings of issues 6 to 8, 13, 20 and 21, each with the test or run that covers it and its status. Rows R1 to R15
 were written for the first cut (issue 2); R11, R12 and R13 are brought up to date in issue 6's
 table, R14, R17 and R18 in issue 7's. The first two tables' figures are schematic with estimated
 wire loads, from the CI run of commit b36eecb, before the core was drawn; issue 7's table gives the
@@ -103,3 +103,10 @@ CI run recorded in runs/signoff-ci.md.
 | 13.4 | the write replica's QB tap tracks the far cell's flip (its Q and QB crossing, which ends on the weak 2 um pull-up) only at low tap levels, and logic that detects a low level is slow at 1.08 V and -40 C, so the window spans 2.0 to 3.8 flips over the corners | medium: budgets missed | PMOS-heavy detector on the first tap, DONE's NAND at 0.15 um on the second, DONE_N's NMOS at 1.0 um (six attempts recorded); a tap on Q beside QB is the next step, in the drawn core | the write bench's window ratio at every corner and both temperatures | open: write_window_ratio_max and write_cycle_done_fall in signoff/pending with their best figures |
 | 13.5 | signoff/pending's sizer_wires row said the sizer's column deck keeps the first wire estimates, while it has read the extraction's figures from benches/islant_crit.sp since issue 8 | low: a record untrue | the row says what stands: runs/size.md is of the first estimates, and make size has not run since | signoff/pending | done |
 | 13.6 | the schematic critical deck of lowv kept RWL's wire at 52.4 fF after the write replica's line took the drawn RWL to 65.2 fF | low: a bench wire stale | the deck to take the extraction's figure | lowv over its 41 runs | open: with 65.2 fF one of the 41 runs (typ -40 C, sample 10) stopped with 'timestep too small', the trap that any deck change moves, so the deck keeps 52.4 fF (least split 95.7 mV in the CI of 9d76d85; 97.2 mV in the 40 runs that ran with 65.2 fF); signoff/pending, lowv_rwl_wire |
+
+## Issues 20 and 21
+
+| # | finding | severity | fix | test or run | status |
+|---|---|---|---|---|---|
+| 20.1 | at ss 1.08 V 125 C a write's late DONE fall left the GO flop in recovery, losing the next read | high: a read lost | the clear releases once begun, cleared with GO, falls | bench wrrd, row read_after_write | done |
+| 21.1 | split, least split and R13's margin read as the macro's, but hold for word 0xC5A3 on column 15; read energy for half of Q moving | low: documents overclaimed | wording narrowed | datasheet, README, benches/margin.py | done |
