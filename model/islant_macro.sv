@@ -38,7 +38,7 @@
 // Units: ns, mV, fF, uA. (mV * fF / uA = ps; uA / fF = mV/ps.)
 // Defaults: the typ figures (tt, 1.2 V, 25 C) of model/bench.py's block runs (signoff sim of bench
 // model at typ on the tree of commit ed37e4d with this model; the block run of each is named beside
-// it; the write replica's three stages from bench model's block run at typ in the CI run of 9d76d85);
+// it; the write replica's three stages from bench model's block run at typ in the CI run of 61f435a);
 // the generated parameter file replaces them at each corner.
 `timescale 1ns/1ps
 
@@ -81,9 +81,9 @@ module islant_macro_model #(
     parameter real T_SAE_DONE_NS = -0.0411,
     // the write replica (block run: model/decks/write.sp), ns between 50% crossings: RWL's rise to
     // its first cell's QB fall, that to its second cell's QB fall, that to DONE's rise
-    parameter real T_RWL_WR1_NS = 1.137,
+    parameter real T_RWL_WR1_NS = 1.138,
     parameter real T_WR1_WR2_NS = 1.292,
-    parameter real T_WR2_DONE_NS = 0.464,
+    parameter real T_WR2_DONE_NS = 0.472,
     // GO falling to DONE falling (the wordline closed, RBL precharged), ns
     // (block run: model/decks/replica.sp)
     parameter real T_DONE_FALL_NS = 1.102,

@@ -1285,4 +1285,5 @@ temp=125`, extracted core, schematic periphery (runs/read_after_write.md).
   loaded the written 1, so Q came out right; the bench counts that read as lost (read_wl_rose,
   read_sae_after_wl). The read holds while DONE falls before the new GO rises, 0.30 ns after the
   edge: in the 10 ns cycle that leaves 0.73 ns at ss 1.08 V 125 C, six times the sigma of DONE's
-  fall, where the NOR2B's clear left 0.09 ns.
+  fall, where the NOR2B's clear left 0.09 ns. The CI run of 61f435a gave the same figures
+  (runs/signoff-ci.md; runs/read_after_write.md).

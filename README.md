@@ -21,7 +21,7 @@ its last column, is drawn by one gdstk script (layout/core.py), clean in the kit
 specification asks for after extraction run on its extraction (the whole-circuit benches) or on a
 critical deck generated from it (the timing benches), with the periphery still schematic. A
 real-number SystemVerilog model (model/islant_macro.sv) carries the architecture's equations on
-parameters from block runs at each corner and agrees with the transistors' access within 0.4% at
+parameters from block runs at each corner and agrees with the transistors' access within 0.5% at
 typ; the controller has a self-checking bench around it and a reset test in Icarus, and goes
 through the kit's stock OpenROAD flow with no violation and no negative slack. The datasheet,
 docs/datasheet.md, says what the macro does and how its timing differs from a delay-chain design.
@@ -60,10 +60,10 @@ docs/datasheet.md, says what the macro does and how its timing differs from a de
 
 ## Results
 
-All from the CI run of commit 9d76d85 (issue 13; `bash .ci/run` on a clean clone with an empty
+All from the CI run of commit 61f435a (issue 20; `bash .ci/run` on a clean clone with an empty
 HOME; its cost in runs/runtime.md); "worst" is over the corners, temperatures and samples
 each row runs. Source: "extracted" is the drawn core's extraction (whole, or the critical deck
-generated from it for read and write, or bench wrep's short deck on that critical core) with the
+generated from it for read and write, or benches wrep's and wrrd's short deck on that critical core) with the
 periphery schematic; "schematic" is the schematic throughout, as the specification asks for rows 3
 and 4; "NQS" is bench onecell's far cell with the extraction's capacitors and its access devices in
 the kit's non-quasi-static PSP form; "model" is the real-number SystemVerilog model
@@ -79,40 +79,41 @@ write cycle, unmet and listed in signoff/pending) and SIGNOFF PASS for the drawn
 
 | # | row | limit | figure (worst) | where | status, source |
 |---|---|---|---|---|---|
-| 1 | read_access: CLK at the controller pin to Q at the macro pin | at most 4.0 ns | 3.18 ns (1.25 ns at ff 1.32 V -40 C) | slow_cold at 125 C | met, extracted |
+| 1 | read_access: CLK at the controller pin to Q at the macro pin | at most 4.0 ns | 3.13 ns (1.23 ns at ff 1.32 V -40 C) | slow_cold at 125 C | met, extracted |
 | 2 | bitline_split at sense enable, critical column | 70 to 250 mV | 120 to 210 mV for the word 0xC5A3 on column 15 (other words and columns less, a checkerboard least, on column 0) | sf 1.08 V 125 C / fs 1.08 V -40 C | met, extracted |
-| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 163 to 179 mV (0xC5A3, column 15) | typ | met, extracted |
+| 2 | bitline_split_mismatch, 20 samples at typ | 70 to 250 mV | 160 to 179 mV (0xC5A3, column 15) | typ | met, extracted |
 | 3 | read_snm | at least 130 mV | 257 mV (356 mV at typ) | fs_hot | met, schematic |
-| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 95.7 mV | typ at -40 and 125 C | met, schematic |
+| 4 | low_supply_checkerboard, 20 samples, 1.0 V | 0 errors | 0 errors; least split 96.5 mV | typ at -40 and 125 C | met, schematic |
 | 5 | write_readback, 10 ns cycle | 0 errors | 0 errors | every corner and temperature | met, extracted |
 | 6 | standby_current | at most 4 uA | 3.43 uA (target 2.5 missed) | fast_hot | met, extracted |
-| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.229 mA (2.75 pJ a cycle: 2.55 a read with Q moving on about half its bits, 2.94 a write; a read moving every Q bit takes more) | typ | met, extracted |
-| M | model_access_agreement | within 15% | 0.33% (model 1.921 ns, transistors 1.927 ns) | typ | met, model against extracted |
+| 7 | supply_current, 100 MHz, R/W alternating | at most 0.5 mA | 0.229 mA (2.75 pJ a cycle: 2.56 a read with Q moving on about half its bits, 2.95 a write; a read moving every Q bit takes more) | typ | met, extracted |
+| M | model_access_agreement | within 15% | 0.48% (model 1.883 ns, transistors 1.892 ns) | typ | met, model against extracted |
 | F | function_typ, function: whole circuit with controller | 0 errors | 0 errors; unselected wordlines at most 38.7 mV | every corner | met, extracted |
 | L | ctrl_bench: the controller around the model, 2,000 random cycles | 0 failures | 0 failures | one run | met, model |
 | L | ctrl_reset: unknown outputs after reset (power-up, mid-read, mid-write; RTL and Yosys netlist) | 0 | 0 | one run | met, Icarus |
-| L | ctrl_setup_slow, ctrl_hold_slow | slack at least 0 | 0.0055 ns, 0.127 ns | ss 1.08 V 125 C, 5% derate | met, flow |
-| L | ctrl_setup_fast, ctrl_hold_fast | slack at least 0 | 0.346 ns, 0.048 ns | ff 1.32 V -40 C, 5% derate | met, flow |
+| L | ctrl_setup_slow, ctrl_hold_slow | slack at least 0 | 0.0053 ns, 0.147 ns | ss 1.08 V 125 C, 5% derate | met, flow |
+| L | ctrl_setup_fast, ctrl_hold_fast | slack at least 0 | 0.346 ns, 0.050 ns | ff 1.32 V -40 C, 5% derate | met, flow |
 | L | ctrl_route | 0 violations | 0 | after detailed routing | met, flow |
-| C | core_split (islant_core: drawn core, periphery loads, R14) | 70 to 250 mV | 137 to 187 mV | fast_hot / slow_cold | met, extracted |
-| S | read_access_stretch | at most 2.5 ns | 3.18 ns | slow_cold 125 C | unmet (stretch, gates nothing) |
+| C | core_split (islant_core: drawn core, periphery loads, R14) | 70 to 250 mV | 137 to 188 mV | fast_hot / slow_cold | met, extracted |
+| S | read_access_stretch | at most 2.5 ns | 3.13 ns | slow_cold 125 C | unmet (stretch, gates nothing) |
 | S | low_supply_0v9_stretch | 0 errors | 0 errors | typ, 0.9 V | met (stretch), schematic |
-| | write_window_ratio, write_window_ratio_max: the far cell's window (wordline and WEN high) over its flip | 2 to 3 | 2.04 to 3.83 | ff 1.32 V 125 C / ss 1.08 V -40 C | at least 2 met; at most 3 unmet (signoff/pending), extracted |
-| | write_window_ratio_mismatch (R25): the same on bench wrep, 20 samples | at least 1.5 | 2.76 to 3.10 | typ | met, extracted |
-| | write_cycle_done_fall: CLK to DONE's fall in a write | at most 7.0 ns | 9.64 ns (9.20 with the delay chain) | ss 1.08 V 125 C | unmet (signoff/pending), extracted |
+| | write_window_ratio, write_window_ratio_max: the far cell's window (wordline and WEN high) over its flip | 2 to 3 | 2.05 to 3.83 | ff 1.32 V 125 C / ss 1.08 V -40 C | at least 2 met; at most 3 unmet (signoff/pending), extracted |
+| | write_window_ratio_mismatch (R25): the same on bench wrep, 20 samples | at least 1.5 | 2.75 to 3.11 | typ | met, extracted |
+| | read_after_write: a write, then the read of the same word at the next edge, on bench wrep's deck (bench wrrd), 10 samples | 0 reads lost or wrong | 0; DONE falls 0.23 to 0.57 ns before the edge | ss 1.08 V 125 C | met, extracted |
+| | write_cycle_done_fall: CLK to DONE's fall in a write | at most 7.0 ns | 9.60 ns (9.20 with the delay chain) | ss 1.08 V 125 C | unmet (signoff/pending), extracted |
 | | write_replica_restored (R22): writes that find the write replica out of its start state | 0 | 0 (started flipped; a write after a cut write) | every corner and temperature | met, extracted |
-| | write_end_order (R5): RWL_FAR falls after the data wordline | at least 0 ns | 0.108 ns | ff 1.32 V -40 C | met, extracted |
+| | write_end_order (R5): RWL_FAR falls after the data wordline | at least 0 ns | 0.107 ns | ff 1.32 V -40 C | met, extracted |
 | | storage_node_high, storage_node_low, storage_node_low_cut: within the kit's 1.6 V ratings | at most 1.6 V; at least -0.1 V | 1.490 V; -0.055 V; -0.076 V in a cut write | ff 1.32 V -40 C; ss 1.08 V 125 C for the cut | met, NQS |
 | | model_split, model_split_target: the model's split at SAE | 70 to 250 mV; 95 to 190 mV | 165 mV (transistors 171) | typ | met, model |
 | | ctrl_reset_r6: GO falls before any address bit moves; outputs 0 after reset | 0 failures | 0 | one run | met, Icarus |
-| | write_reset_order, write_reset_column: a write cut by RST_N (R6) | wordline falls first; 0 other cells change | 7.28 ns before the first address bit; 0 cells | every corner and temperature | met, extracted |
-| | ctrl_output_skew (R4): A, D, WE against GO | at most 125 ps | 40.8 ps | ff 1.32 V -40 C | met, flow |
-| | core_macro_split (R14): core bench against the critical deck | within 15% | 0.008% | typ | met, extracted |
-| | lowv_q_before_sae_fall (second review, case 2) | at least 0 ns | 2.32 ns | typ 125 C, 1.0 V | met, schematic |
+| | write_reset_order, write_reset_column: a write cut by RST_N (R6) | wordline falls first; 0 other cells change | 7.32 ns before the first address bit; 0 cells | every corner and temperature | met, extracted |
+| | ctrl_output_skew (R4): A, D, WE against GO | at most 125 ps | 38.0 ps | ff 1.32 V -40 C | met, flow |
+| | core_macro_split (R14): core bench against the critical deck | within 15% | 0.011% | typ | met, extracted |
+| | lowv_q_before_sae_fall (second review, case 2) | at least 0 ns | 2.36 ns | typ 125 C, 1.0 V | met, schematic |
 | | sense_offset_sigma, _slow (20 samples) | at most 12 mV | 10.6 mV typ, 10.7 mV ss 1.08 V -40 C | | met, schematic |
-| | untracked_share (R11) | at most 80 mV | 64.8 mV | fs 1.08 V -40 C | met, extracted |
+| | untracked_share (R11) | at most 80 mV | 65.2 mV | fs 1.08 V -40 C | met, extracted |
 | | read margin (R13): least split minus 4 sigma | above 0 | 76.9 mV, from the split of the word 0xC5A3 on column 15 (other words and columns split less, a checkerboard least, on column 0) | sf 1.08 V 125 C | met (make margin, printed by make test), extracted split |
-| | retention_errors, retention_q_rail (standby as a mode) | 0 bits, 10% | 0 bits, Q within 0.071% of its rail | fs_hot (the other corners: runs/retention.md, extracted) | met, extracted |
+| | retention_errors, retention_q_rail (standby as a mode) | 0 bits, 10% | 0 bits, Q within 0.074% of its rail | fs_hot (the other corners: runs/retention.md, extracted) | met, extracted |
 | | retention_cells, _mismatch (hold bench, 20 samples) | 0 cells | 0 cells | every corner; fs_hot samples | met, extracted |
 
 Outside CI (records in runs/): the controller around the model, March C- over all 16 words with five
@@ -121,11 +122,12 @@ backgrounds and 100,000 random cycles at the model's slow and fast parameters, 0
 split over the corners and crossings is 122 to 214 mV with the replica, 94 to 277 mV with an
 inverter chain sized to the same split at typ 25 C; extracted core, before issue 13); the one-cell
 deck in the kit's four PSP forms (runs/onecell.md); the write cycle and least cycle at every corner
-before and after the write replica (runs/write_cycle.md); each block's shortest bench at the
+before and after the write replica (runs/write_cycle.md); a write and the read after it at every
+corner, over mismatch at ss 1.08 V 125 C, and how much later DONE may fall (runs/read_after_write.md); each block's shortest bench at the
 crossings beyond the five corners on the drawn core, every binding row met (runs/crossings.md, 42
 runs, before issue 13); standby as a mode at the four corners that CI does not run, 0 errors
-(runs/retention.md, extracted, before issue 13). At ss 1.08 V: GO to WL 0.74 ns and SAE to Q 0.60 ns,
-over their budgets of 0.6 and 0.5 ns (DESIGN_NOTES.md, "Budget misses"). CI took 265 CPU-minutes
+(runs/retention.md, extracted, before issue 13). At ss 1.08 V: GO to WL 0.71 ns and SAE to Q 0.60 ns,
+over their budgets of 0.6 and 0.5 ns (DESIGN_NOTES.md, "Budget misses"). CI took 345 CPU-minutes
 against its budget of 200 (runs/runtime.md; signoff/pending, ci_core_minutes).
 
 ## Area

@@ -4,7 +4,7 @@ Datasheet. Every figure names the run that made it and its source: **extracted**
 extraction, whole or as the critical deck generated from it, with the periphery schematic and its
 estimated wire loads), **schematic** (schematic throughout, as the specification asks for rows 3 and
 4), or **model** (the real-number SystemVerilog model). "CI" is `bash .ci/run` on a clean clone of
-commit 9d76d85 (issue 13), unless a figure names another run. The periphery is not drawn: no figure here is of a fully extracted
+commit 61f435a (issue 20), unless a figure names another run. The periphery is not drawn: no figure here is of a fully extracted
 macro.
 
 ## What it is, and for whom
@@ -74,16 +74,16 @@ folders, build/signoff/islant/spec):
 
 | corner | temperature | CLK-GO (ns) | GO-WL (ns) | WL-SAE (ns) | SAE-Q (ns) | access (ns) | split (mV) |
 |---|---|---|---|---|---|---|---|
-| tt 1.20 V | -40 C | 0.227 | 0.465 | 0.757 | 0.351 | 1.800 | 187.5 |
-| tt 1.20 V | 125 C | 0.236 | 0.492 | 1.063 | 0.360 | 2.151 | 143.2 |
-| ss 1.08 V | -40 C | 0.367 | 0.739 | 1.129 | 0.595 | 2.830 | 187.5 |
-| ss 1.08 V | 125 C | 0.361 | 0.744 | 1.497 | 0.580 | 3.182 | 145.0 |
-| ff 1.32 V | -40 C | 0.151 | 0.320 | 0.557 | 0.227 | 1.254 | 181.6 |
-| ff 1.32 V | 125 C | 0.164 | 0.353 | 0.809 | 0.244 | 1.569 | 136.5 |
-| sf 1.08 V | -40 C | 0.279 | 0.590 | 0.906 | 0.453 | 2.229 | 160.7 |
-| sf 1.08 V | 125 C | 0.275 | 0.588 | 1.208 | 0.440 | 2.511 | 119.8 |
-| fs 1.08 V | -40 C | 0.304 | 0.610 | 0.914 | 0.474 | 2.302 | 210.1 |
-| fs 1.08 V | 125 C | 0.299 | 0.614 | 1.255 | 0.456 | 2.624 | 154.7 |
+| tt 1.20 V | -40 C | 0.213 | 0.443 | 0.757 | 0.352 | 1.764 | 187.2 |
+| tt 1.20 V | 125 C | 0.220 | 0.473 | 1.064 | 0.361 | 2.118 | 143.7 |
+| ss 1.08 V | -40 C | 0.346 | 0.701 | 1.126 | 0.598 | 2.772 | 186.9 |
+| ss 1.08 V | 125 C | 0.338 | 0.711 | 1.496 | 0.585 | 3.130 | 144.8 |
+| ff 1.32 V | -40 C | 0.142 | 0.307 | 0.559 | 0.226 | 1.234 | 182.5 |
+| ff 1.32 V | 125 C | 0.153 | 0.341 | 0.810 | 0.243 | 1.547 | 136.8 |
+| sf 1.08 V | -40 C | 0.267 | 0.561 | 0.906 | 0.455 | 2.189 | 160.7 |
+| sf 1.08 V | 125 C | 0.261 | 0.565 | 1.207 | 0.442 | 2.476 | 119.8 |
+| fs 1.08 V | -40 C | 0.283 | 0.580 | 0.915 | 0.474 | 2.252 | 210.3 |
+| fs 1.08 V | 125 C | 0.277 | 0.590 | 1.255 | 0.455 | 2.577 | 154.5 |
 
 The split column holds for the read bench's one word, 0xC5A3, measured on column 15, the critical
 column; so do rows bitline_split and bitline_split_mismatch below, the curves under "Curves", and
@@ -98,22 +98,22 @@ storage nodes crossing; CI, extracted): 0 errors at every corner and temperature
 
 | corner | temperature | window (ns) | flip (ns) | window / flip | greatest | CLK-DONE fall, write (ns) | CLK-DONE fall, read (ns) | least cycle (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt 1.20 V | -40 C | 3.72 | 1.18 | 3.16 | 3.25 | 5.26 | 3.18 | 5.57 |
-| tt 1.20 V | 125 C | 5.34 | 2.21 | 2.43 | 2.49 | 6.80 | 3.64 | 7.11 |
-| ss 1.08 V | -40 C | 5.64 | 1.53 | 3.69 | 3.83 | 8.29 | 5.10 | 8.60 |
-| ss 1.08 V | 125 C | 7.32 | 2.54 | 2.89 | 2.97 | 9.64 | 5.45 | 9.95 |
-| ff 1.32 V | -40 C | 2.78 | 1.03 | 2.71 | 2.78 | 3.73 | 2.20 | 4.04 |
-| ff 1.32 V | 125 C | 4.26 | 2.09 | 2.04 | 2.09 | 5.28 | 2.64 | 5.59 |
-| sf 1.08 V | -40 C | 4.78 | 1.48 | 3.24 | 3.34 | 6.77 | 4.02 | 7.08 |
-| sf 1.08 V | 125 C | 6.35 | 2.60 | 2.45 | 2.51 | 8.09 | 4.29 | 8.40 |
-| fs 1.08 V | -40 C | 4.26 | 1.19 | 3.61 | 3.74 | 6.42 | 4.09 | 6.73 |
-| fs 1.08 V | 125 C | 5.89 | 2.16 | 2.73 | 2.81 | 7.74 | 4.46 | 8.05 |
+| tt 1.20 V | -40 C | 3.73 | 1.18 | 3.17 | 3.26 | 5.24 | 3.16 | 5.24 |
+| tt 1.20 V | 125 C | 5.35 | 2.21 | 2.43 | 2.49 | 6.78 | 3.62 | 6.78 |
+| ss 1.08 V | -40 C | 5.65 | 1.53 | 3.70 | 3.83 | 8.25 | 5.05 | 8.25 |
+| ss 1.08 V | 125 C | 7.33 | 2.54 | 2.89 | 2.98 | 9.60 | 5.41 | 9.60 |
+| ff 1.32 V | -40 C | 2.79 | 1.03 | 2.72 | 2.79 | 3.73 | 2.19 | 3.73 |
+| ff 1.32 V | 125 C | 4.28 | 2.09 | 2.05 | 2.09 | 5.27 | 2.63 | 5.27 |
+| sf 1.08 V | -40 C | 4.80 | 1.48 | 3.25 | 3.35 | 6.76 | 4.00 | 6.76 |
+| sf 1.08 V | 125 C | 6.36 | 2.60 | 2.45 | 2.51 | 8.07 | 4.27 | 8.07 |
+| fs 1.08 V | -40 C | 4.28 | 1.19 | 3.63 | 3.75 | 6.39 | 4.06 | 6.39 |
+| fs 1.08 V | 125 C | 5.90 | 2.16 | 2.74 | 2.82 | 7.72 | 4.43 | 7.72 |
 
-The window is at least twice the flip at every corner and temperature (2.04 at ff 1.32 V 125 C) and
+The window is at least twice the flip at every corner and temperature (2.05 at ff 1.32 V 125 C) and
 at most 3.83 times it (ss 1.08 V -40 C), against the architecture's 2 to 3: the write replica's tap
 tracks the flip only at low levels, and the logic that detects it is slow when cold
 (signoff/pending, write_window_ratio_max). Over 20 fixed-seed mismatch samples at typ, on a short
-deck of the write replica and the far column (bench wrep, CI, extracted), the window is 2.76 to 3.10
+deck of the write replica and the far column (bench wrep, CI, extracted), the window is 2.75 to 3.11
 times the flip (row write_window_ratio_mismatch, at least 1.5). The write replica is restored to its
 start state in every precharge: the write bench starts with it flipped and writes right after a write
 that reset cut, and every write reads back (R22). The flip and window are in the kit's quasi-static
@@ -126,42 +126,47 @@ Setup, hold and cycle at the controller's pins:
 At the controller's input pins, from the flow's static timing of the routed controller in CI (bench
 flow: OpenSTA on the routed design with its extracted parasitics, one Liberty corner at a time, 5%
 derate; build/flow/sta_slow.log and sta_fast.log, sections "input"), against the SDC's input delays
-(at most 0.2 of the period after the edge, none before it) and its clock of 9.95 ns (9.51 ns in
-the CI of d02a587, where the sections were read; a setup here is the worst late path's own delay,
-so it does not move with the period). Setup is the
+(at most 0.2 of the period after the edge, none before it) and its clock of 9.60 ns (a setup here
+is the worst late path's own delay, so it does not move with the period). Setup is the
 time an input must be settled before the rising CLK edge, T - (0.2 T + slack of its worst late
 path); hold is how long after the edge it must stay, - (slack of its worst early path) with the
 input changing at the edge:
 
 | input | setup, slow (ss 1.08 V 125 C) | setup, fast (ff 1.32 V -40 C) | hold |
 |---|---|---|---|
-| ME | 1.76 ns | 0.74 ns | none: it may change at the edge (least margin 0.27 ns, fast) |
-| WE_I | 0.90 ns | 0.36 ns | none (0.27 ns) |
-| A_I[3:0] | 0.92 ns | 0.37 ns | none (0.26 ns) |
-| D_I[15:0] | 0.93 ns | 0.37 ns | none (0.26 ns) |
-| RST_N (recovery and removal at GO's clear) | 0.46 ns | 0.18 ns | none (0.14 ns) |
+| ME | 1.43 ns | 0.58 ns | none: it may change at the edge (least margin 0.08 ns, fast) |
+| WE_I | 0.82 ns | 0.34 ns | none (0.22 ns) |
+| A_I[3:0] | 1.37 ns | 0.57 ns | none (0.21 ns) |
+| D_I[15:0] | 0.83 ns | 0.34 ns | none (0.21 ns) |
+| RST_N (the synchronous clear of A, D and WE; recovery and removal at GO's clear, 0.30 and 0.11 ns) | 0.99 ns | 0.40 ns | none (0.05 ns) |
 
 ME's setup is the longest: it selects the load of all 22 flops through buffers, and the flow's hold
 repair put delay cells in the input paths (the SDC lets inputs change at the edge). These are the
 laid-out controller's figures; the transistor benches run Yosys's netlist without the flow's
 buffers, delay cells or clock tree.
 
-Clock to GO at the controller's pin: 0.15 to 0.37 ns in the transistor benches (bench read, CI;
+Clock to GO at the controller's pin: 0.14 to 0.35 ns in the transistor benches (bench read, CI;
 R15's budget 0.6 ns), 0.595 ns in the routed controller at the slow corner with the 5% derate
 (its clock tree; flow, CI).
 
-Least cycle: the slower of a write's and a read's CLK to DONE's fall, then GO low for 0.31 ns before
-the next edge (islant_timing's copy of the predecode path must fall first; 0.31 ns is its time at
-ss 1.08 V, taken at every corner), the last column of the write table above (bench write, CI,
-extracted). The write sets it at every corner: 9.95 ns at ss 1.08 V 125 C, 4.04 ns at ff 1.32 V
--40 C, 5.57 and 7.11 ns at typ -40 and 125 C. The 10 ns cycle of rows 5 and 7 (100 MHz) is longer at
-every corner, by 0.05 ns at ss 1.08 V 125 C. flow/islant_ctrl.sdc clocks the controller's flow at
-9.95 ns.
+Least cycle: the slower of a write's and a read's CLK to DONE's fall, the last column of the write
+table above (bench write, CI, extracted, nominal devices). DONE clears GO and the controller's own
+flop begun together, and the clear lets go as soon as begun has fallen, long before DONE falls; the
+next edge needs only DONE low by the time the next GO rises, or DONE clears that GO at once
+(rtl/islant_ctrl.sv). The write sets it at every corner: 9.60 ns at ss 1.08 V 125 C, 3.73 ns at
+ff 1.32 V -40 C, 5.24 and 6.78 ns at typ -40 and 125 C. The 10 ns cycle of rows 5 and 7 (100 MHz) is
+longer at every corner, by 0.40 ns at ss 1.08 V 125 C. With the kit's mismatch models a write's DONE
+falls 9.43 to 9.77 ns after CLK there (10 fixed-seed samples; bench wrrd, a write and the read of
+the same word at the next edge, CI, extracted), and the read at the next edge held in every sample
+(row read_after_write); with nominal devices it holds until DONE falls 0.27 ns after the edge,
+0.70 ns later than its fall in the 10 ns cycle (runs/read_after_write.md). flow/islant_ctrl.sdc
+clocks the controller's flow at 9.60 ns.
 
 Before the write replica (CI of d02a587, the delay chain of nine inverters) the write's DONE fell
 9.20 ns after CLK at ss 1.08 V 125 C (least cycle 9.51 ns); the first write replica gave 9.17 ns
 there, and the wordlines' slower fall that the storage nodes need, with R5's order kept (RWL_FAR
-falls after every data wordline, so PRE_N and WEN end after it), adds about 0.5 ns: 9.64 ns. The
+falls after every data wordline, so PRE_N and WEN end after it), adds about 0.5 ns: 9.64 ns, and
+the GO clear of issue 20 (its AOI and GO's flop at the kit's _2 strength) 9.60 ns. The
 architecture's budget of 7.0 ns is missed (signoff/pending, write_cycle_done_fall); with R5's order
 and a window of exactly two flips it would still be 7.4 ns there. At the other corners, before and
 after: runs/write_cycle.md.
@@ -202,8 +207,8 @@ extracted). Q stays within 0.1% of VDD of its rail through standby (row retentio
 
 | operation | energy | source, run |
 |---|---|---|
-| a read (100 MHz, typ) | 2.55 pJ | extracted; bench power, CI (the read cycles of the window, in which Q changes on 8, 10 and 6 of its 16 bits) |
-| a write (100 MHz, typ) | 2.94 pJ | extracted; bench power, CI (the write cycles, which flip 10, 9 and 16 of the word's 16 bits; the write replica's two cells are written in every write) |
+| a read (100 MHz, typ) | 2.56 pJ | extracted; bench power, CI (the read cycles of the window, in which Q changes on 8, 10 and 6 of its 16 bits) |
+| a write (100 MHz, typ) | 2.95 pJ | extracted; bench power, CI (the write cycles, which flip 10, 9 and 16 of the word's 16 bits; the write replica's two cells are written in every write) |
 | reads and writes alternating, 100 MHz, typ (row 7) | 2.75 pJ a cycle, 0.229 mA (limit 0.5 mA) | extracted; CI |
 | idle, per 10 ns at typ | 0.45 fJ (0.037 uA at 1.2 V) | extracted; runs/datasheet_runs.md |
 | idle at ff 1.32 V 125 C, per 10 ns | 45 fJ | extracted; CI (row 6) |
@@ -215,7 +220,7 @@ controller's own supply is not in these figures (the architecture's loads and so
 
 ## The rows of the specification
 
-Every row of the specification (locked), then the project's own rows, from the CI run of 9d76d85
+Every row of the specification (locked), then the project's own rows, from the CI run of 61f435a
 (signoff's tables, build/signoff/islant/spec/table.md and build/signoff/islant_core/spec/table.md,
 with each row's name; "where" is the corner, temperature, supply or sample of the worst figure; rows
 ctrl_* and the flow's rows run once, shown at typ by signoff). lowv's schematic critical deck keeps RWL's wire at 52.4 fF, under the drawn 65.2 fF
@@ -223,58 +228,59 @@ ctrl_* and the flow's rows run once, shown at typ by signoff). lowv's schematic 
 
 | row | limit | worst (least to greatest) | where | source |
 |---|---|---|---|---|
-| read_access: read access, clock edge at the controller to data at the macro's output, at every corner and both ends of the temperature range, with the core extracted | at most 4 ns | 3.1821 ns (1.2545 to 3.1821) | slow_cold temp=125 | extracted core, schematic periphery |
-| bitline_split: bitline split at sense enable on the critical column, at every corner and both ends of the temperature range, with the core extracted | at least 70, at most 250 mV | 210.08 mV (119.79 to 210.08) | fs_hot temp=-40 | extracted core, schematic periphery |
-| bitline_split_mismatch: bitline split at sense enable over 20 fixed-seed mismatch runs of one read at typical, with the core extracted | at least 70, at most 250 mV | 178.78 mV (162.94 to 178.78) | typ sample 20 | extracted core, schematic periphery |
+| read_access: read access, clock edge at the controller to data at the macro's output, at every corner and both ends of the temperature range, with the core extracted | at most 4 ns | 3.1303 ns (1.2339 to 3.1303) | slow_cold temp=125 | extracted core, schematic periphery |
+| bitline_split: bitline split at sense enable on the critical column, at every corner and both ends of the temperature range, with the core extracted | at least 70, at most 250 mV | 210.32 mV (119.76 to 210.32) | fs_hot temp=-40 | extracted core, schematic periphery; the word 0xC5A3 on column 15 (other words and columns split less, "Timing") |
+| bitline_split_mismatch: bitline split at sense enable over 20 fixed-seed mismatch runs of one read at typical, with the core extracted | at least 70, at most 250 mV | 179.46 mV (159.95 to 179.46) | typ sample 18 | extracted core, schematic periphery; the word 0xC5A3 on column 15 (other words and columns split less, "Timing") |
 | read_snm: read static noise margin of the cell, at every corner, schematic | at least 130 mV | 257.39 mV (257.39 to 355.65) | fs_hot | schematic |
 | low_supply_checkerboard: a checkerboard and its inverse read back on the critical row and column, in all 20 mismatch runs, schematic | at most 0 bits | 0 bits | typ temp=-40 vdd=1.0 sample 1 | schematic (wires from the extraction) |
 | write_readback: writes within a 10 ns cycle complete and read back, at every corner and both ends of the temperature range, with the core extracted | at most 0 bits | 0 bits | typ temp=-40 | extracted core, schematic periphery |
-| standby_current: standby current of array and periphery, from a transient, schematic | at most 4 uA | 3.4341 uA | fast_hot | extracted core, schematic periphery |
-| supply_current: macro supply current without the controller, alternating reads and writes at 100 MHz, with the core extracted | at most 0.5 mA | 0.22905 mA | typ | extracted core, schematic periphery |
-| model_access_agreement: the real-number model's access time against the transistors', from block runs at the same corner | at most 15 % | 0.32614 % | typ | model against the extracted core (schematic periphery) |
+| standby_current: standby current of array and periphery, from a transient, schematic | at most 4 uA | 3.4343 uA | fast_hot | extracted core, schematic periphery |
+| supply_current: macro supply current without the controller, alternating reads and writes at 100 MHz, with the core extracted | at most 0.5 mA | 0.2294 mA | typ | extracted core, schematic periphery |
+| model_access_agreement: the real-number model's access time against the transistors', from block runs at the same corner | at most 15 % | 0.48292 % | typ | model against the extracted core (schematic periphery) |
 | function_typ: the whole circuit writes and reads a pattern at typical | at most 0 bits | 0 bits | typ | extracted core, schematic periphery |
 | function: the whole circuit writes and reads a pattern at every corner | at most 0 bits | 0 bits | typ | extracted core, schematic periphery |
 | ctrl_bench: failed checks of the self-checking bench around the model | at most 0 | 0 | typ | the controller's RTL and Yosys netlist, model (Icarus) |
 | ctrl_reset: outputs unknown after reset in the Icarus reset test | at most 0 | 0 | typ | the controller's RTL and Yosys netlist, model (Icarus) |
-| ctrl_setup_slow: worst setup slack at the slow corner, 5% derate | at least 0 ns | 0.0055 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
-| ctrl_hold_slow: worst hold slack at the slow corner, 5% derate | at least 0 ns | 0.1265 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
-| ctrl_setup_fast: worst setup slack at the fast corner, 5% derate | at least 0 ns | 0.346 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
-| ctrl_hold_fast: worst hold slack at the fast corner, 5% derate | at least 0 ns | 0.0484 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| ctrl_setup_slow: worst setup slack at the slow corner, 5% derate | at least 0 ns | 0.0053 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| ctrl_hold_slow: worst hold slack at the slow corner, 5% derate | at least 0 ns | 0.1468 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| ctrl_setup_fast: worst setup slack at the fast corner, 5% derate | at least 0 ns | 0.3459 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| ctrl_hold_fast: worst hold slack at the fast corner, 5% derate | at least 0 ns | 0.0502 ns | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
 | ctrl_route: violations left after detailed routing | at most 0 | 0 | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
-| read_access_stretch: stretch: read access within 2.5 ns at every corner and both ends of the temperature range | at most 2.5 ns | 3.1821 ns (1.2545 to 3.1821), unmet (stretch, gates nothing) | slow_cold temp=125 | extracted core, schematic periphery |
+| read_access_stretch: stretch: read access within 2.5 ns at every corner and both ends of the temperature range | at most 2.5 ns | 3.1303 ns (1.2339 to 3.1303), unmet (stretch, gates nothing) | slow_cold temp=125 | extracted core, schematic periphery |
 | low_supply_0v9_stretch: stretch: correct reads on the critical row and column at 0.9 V, typical | at most 0 bits | 0 bits | typ vdd=0.9 | schematic (wires from the extraction) |
-| core_split (islant_core): bitline split of the critical column at the replica's sense enable, on the drawn and extracted core | at least 70, at most 250 mV | 187.47 mV (136.97 to 187.47) | slow_cold | extracted core, schematic periphery |
+| core_split (islant_core): bitline split of the critical column at the replica's sense enable, on the drawn and extracted core | at least 70, at most 250 mV | 187.54 mV (137.29 to 187.54) | slow_cold | extracted core, schematic periphery |
 
 The project's own rows:
 
 | row | limit | worst (least to greatest) | where | source |
 |---|---|---|---|---|
-| lowv_q_before_sae_fall: each Q edge comes before the self-timed loop ends its SAE pulse, in all 20 mismatch runs at 1.0 V | at least 0 ns | 2.3171 ns (2.3171 to 2.7065) | typ temp=125 vdd=1.0 sample 1 | schematic (wires from the extraction) |
+| lowv_q_before_sae_fall: each Q edge comes before the self-timed loop ends its SAE pulse, in all 20 mismatch runs at 1.0 V | at least 0 ns | 2.3556 ns (2.3556 to 2.7077) | typ temp=125 vdd=1.0 sample 17 | schematic (wires from the extraction) |
 | sense_offset_sigma: the sense amplifier's input offset, sigma over 20 fixed-seed mismatch runs at typical, schematic | at most 12 mV | 10.567 mV | typ, sigma of 20 samples | schematic |
 | sense_offset_sigma_slow: the sense amplifier's input offset, sigma over the same 20 mismatch runs at ss 1.08 V -40 C, schematic | at most 12 mV | 10.719 mV | slow_cold, sigma of 20 samples | schematic |
 | sense_offset_each: each sample's sense offset within the read margin's 4-sigma reserve, 20 fixed-seed mismatch runs at typical, schematic | at least -48, at most 48 mV | -21.375 mV (-21.375 to 16.375) | typ sample 18 | schematic |
 | sense_offset_nominal: the sense amplifier's systematic offset (nominal devices) at every corner, schematic | at least -5, at most 5 mV | 0.125 mV | typ | schematic |
-| untracked_share: the split's untracked share (R11) on the critical column, at every corner and both ends of the temperature range, schematic | at most 80 mV | 64.827 mV (15.973 to 64.827) | fs_hot temp=-40 | extracted core, schematic periphery |
+| untracked_share: the split's untracked share (R11) on the critical column, at every corner and both ends of the temperature range, schematic | at most 80 mV | 65.164 mV (15.905 to 65.164) | fs_hot temp=-40 | extracted core, schematic periphery |
 | retention_errors: every bit of every word read back right after a standby hold at the array's retention level, schematic | at most 0 bits | 0 bits | fs_hot | extracted core, schematic periphery |
-| retention_q_rail: Q within 10% of VDD of its rail through the standby hold (R20), schematic | at most 10 % of VDD | 0.070527 % of VDD | fs_hot | extracted core, schematic periphery |
+| retention_q_rail: Q within 10% of VDD of its rail through the standby hold (R20), schematic | at most 10 % of VDD | 0.074331 % of VDD | fs_hot | extracted core, schematic periphery |
 | retention_cells: every cell holds its data at the array's retention level and through its wake, at every corner, schematic | at most 0 cells | 0 cells | typ | extracted core, schematic periphery |
 | retention_cells_mismatch: every cell holds its data at the retention level and through its wake, in all 20 mismatch samples at fs_hot, schematic | at most 0 cells | 0 cells | fs_hot sample 1 | extracted core, schematic periphery |
 | ctrl_reset_r6: R6 in the Icarus reset test (RTL and Yosys netlist, real-number model): GO falls before any address bit moves, outputs cleared to 0, the controller works after reset | at most 0 | 0 | typ | the controller's RTL and Yosys netlist, model (Icarus) |
-| write_reset_order: R6: in a write cut by reset, row 15's wordline falls before the first address bit moves, at every corner and both ends of the temperature range, critical deck from the extracted core | at least 0 ns | 7.2765 ns (7.2765 to 7.9799) | slow_cold temp=125 | extracted core, schematic periphery |
+| write_reset_order: R6: in a write cut by reset, row 15's wordline falls before the first address bit moves, at every corner and both ends of the temperature range, critical deck from the extracted core | at least 0 ns | 7.3243 ns (7.3243 to 7.9981) | slow_cold temp=125 | extracted core, schematic periphery |
 | write_reset_column: R6: no cell of the critical column but the cut write's own changes over the write bench's run, at every corner and both ends of the temperature range, critical deck from the extracted core | at most 0 cells | 0 cells | typ temp=-40 | extracted core, schematic periphery |
-| ctrl_output_skew: R4: largest skew of A, D and WE (each bit, both edges) against GO's rise at the controller's outputs, fast corner (ff 1.32 V -40 C), 5% derate, routed design with extracted parasitics | at most 125 ps | 40.8 ps | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
-| model_split: the real-number model's split at SAE, from its equation on parameters from block runs at typical (model, Icarus) | at least 70, at most 250 mV | 165.25 mV | typ | model against the extracted core (schematic periphery) |
-| model_split_target: the real-number model's split at SAE inside the architecture's target band, on parameters from block runs at typical (model, Icarus) | at least 95, at most 190 mV | 165.25 mV | typ | model against the extracted core (schematic periphery) |
-| write_window_ratio_mismatch: the far cell's window (wordline and WEN above VDD/2) over its flip, the lesser of two writes, in each of 20 fixed-seed mismatch samples at typical, short deck on the critical core generated from the extraction | at least 1.5 x | 2.7606 x (2.7606 to 3.0995) | typ sample 2 | short deck on the critical core generated from the extraction, schematic periphery |
-| write_end_order: R5: RWL_FAR's 50% fall after the far data wordline's in the write bench's two whole writes, at every corner and both ends of the temperature range, critical deck from the extracted core | at least 0 ns | 0.10755 ns (0.10755 to 0.2372) | fast_hot temp=-40 | extracted core, schematic periphery |
-| write_window_ratio: the far cell's window (wordline and WEN above VDD/2) over its flip, the least of the bench's writes, at every corner and both ends of the temperature range, critical deck from the extracted core | at least 2 x | 2.0397 x (2.0397 to 3.6927) | fast_hot temp=125 | extracted core, schematic periphery |
-| write_window_ratio_max: the same ratio, the greatest of the bench's writes: a window the write replica stretches past three flips wastes the cycle | at most 3 x | 3.829 x (2.0873 to 3.829), unmet (signoff/pending) | slow_cold temp=-40 | extracted core, schematic periphery |
-| write_cycle_done_fall: CLK at the controller's pin to DONE's fall in a write, the slower of the bench's two whole writes, at ss 1.08 V 125 C, critical deck from the extracted core | at most 7 ns | 9.6392 ns, unmet (signoff/pending) | slow_cold temp=125 | extracted core, schematic periphery |
+| ctrl_output_skew: R4: largest skew of A, D and WE (each bit, both edges) against GO's rise at the controller's outputs, fast corner (ff 1.32 V -40 C), 5% derate, routed design with extracted parasitics | at most 125 ps | 38 ps | typ | the controller's routed layout (OpenROAD flow, OpenSTA) |
+| model_split: the real-number model's split at SAE, from its equation on parameters from block runs at typical (model, Icarus) | at least 70, at most 250 mV | 165 mV | typ | model against the extracted core (schematic periphery) |
+| model_split_target: the real-number model's split at SAE inside the architecture's target band, on parameters from block runs at typical (model, Icarus) | at least 95, at most 190 mV | 165 mV | typ | model against the extracted core (schematic periphery) |
+| write_window_ratio_mismatch: the far cell's window (wordline and WEN above VDD/2) over its flip, the lesser of two writes, in each of 20 fixed-seed mismatch samples at typical, short deck on the critical core generated from the extraction | at least 1.5 x | 2.7495 x (2.7495 to 3.1115) | typ sample 15 | short deck on the critical core generated from the extraction, schematic periphery |
+| read_after_write: the read at the edge after a write of the same word, lost or wrong, in each of 10 fixed-seed mismatch samples at ss 1.08 V 125 C, short deck on the critical core generated from the extraction | at most 0 reads | 0 reads | slow_cold temp=125 sample 1 | short deck on the critical core generated from the extraction, schematic periphery |
+| write_end_order: R5: RWL_FAR's 50% fall after the far data wordline's in the write bench's two whole writes, at every corner and both ends of the temperature range, critical deck from the extracted core | at least 0 ns | 0.10739 ns (0.10739 to 0.23721) | fast_hot temp=-40 | extracted core, schematic periphery |
+| write_window_ratio: the far cell's window (wordline and WEN above VDD/2) over its flip, the least of the bench's writes, at every corner and both ends of the temperature range, critical deck from the extracted core | at least 2 x | 2.046 x (2.046 to 3.703) | fast_hot temp=125 | extracted core, schematic periphery |
+| write_window_ratio_max: the same ratio, the greatest of the bench's writes: a window the write replica stretches past three flips wastes the cycle | at most 3 x | 3.8325 x (2.0942 to 3.8325), unmet (signoff/pending) | slow_cold temp=-40 | extracted core, schematic periphery |
+| write_cycle_done_fall: CLK at the controller's pin to DONE's fall in a write, the slower of the bench's two whole writes, at ss 1.08 V 125 C, critical deck from the extracted core | at most 7 ns | 9.5987 ns, unmet (signoff/pending) | slow_cold temp=125 | extracted core, schematic periphery |
 | write_replica_restored: R22: every write, the one cut by reset too, starts with both write-replica cells in their start state (preloaded flipped at power-up; a write after the cut one), critical deck from the extracted core | at most 0 writes | 0 writes | typ temp=-40 | extracted core, schematic periphery |
 | storage_node_high: the far cell's highest storage node in writes, cut writes and reads, non-quasi-static access devices, at every corner and both ends of the temperature range, extracted wires on a schematic cell | at most 1.6 V | 1.4903 V (1.1905 to 1.4903) | fast_hot temp=-40 | schematic cell and periphery with the extraction's capacitors, non-quasi-static access devices |
 | storage_node_low: the far cell's lowest storage node in full writes and reads, non-quasi-static access devices, at every corner and both ends of the temperature range, extracted wires on a schematic cell | at least -0.1 V | -0.055127 V (-0.055127 to -0.02195) | fast_hot temp=-40 | schematic cell and periphery with the extraction's capacitors, non-quasi-static access devices |
 | storage_node_low_cut: the far cell's lowest storage node in a write cut by reset as its wordline closes, non-quasi-static access devices, at every corner and both ends of the temperature range, extracted wires on a schematic cell | at least -0.1 V | -0.07604 V (-0.07604 to -0.024189) | slow_cold temp=125 | schematic cell and periphery with the extraction's capacitors, non-quasi-static access devices |
-| core_macro_split (islant_core): 100 \|core.split_mv - core.crit_split_mv\| / core.crit_split_mv: the drawn core's critical-column split against the critical deck's | at most 15 % | 0.0084672 % | typ | extracted core, schematic periphery |
+| core_macro_split (islant_core): 100 \|core.split_mv - core.crit_split_mv\| / core.crit_split_mv: the drawn core's critical-column split against the critical deck's | at most 15 % | 0.011068 % | typ | extracted core, schematic periphery |
 
 ## Area
 
@@ -357,8 +363,8 @@ column multiplexer of 2, in 28,127 um2 (6.9 um2 a bit, the foundry's own cell an
 Islant's drawn core is 17.8 um2 a bit on the kit's logic rules, periphery not drawn); clock to data
 out 5.06 ns (rising) at 1.08 V 125 C, 3.02 ns at 1.20 V 25 C and 1.86 ns at 1.32 V -55 C, from its
 Liberty characterisation; leakage 326.6 nW at 1.08 V 125 C and 49.5 nW at 1.20 V 25 C; 20.31 uW/MHz
-(about 20 pJ an access) at 1.20 V 25 C. Islant's figures at the nearest points (CI of 9d76d85): access 3.18 ns at
-ss 1.08 V 125 C and 1.80 to 2.15 ns at typ (-40 / 125 C); standby 0.037 uA at typ (45 nW, before
+(about 20 pJ an access) at 1.20 V 25 C. Islant's figures at the nearest points (CI of 61f435a): access 3.13 ns at
+ss 1.08 V 125 C and 1.76 to 2.12 ns at typ (-40 / 125 C); standby 0.037 uA at typ (45 nW, before
 issue 13, runs/datasheet_runs.md); 2.6 to 2.9 pJ an access at typ. Its bitlines hold 16 cells against the kit macro's much longer columns, and
 its decoder four address bits against eight, so most of the difference in access and energy is size,
 not timing style; the comparison of timing styles is the measured one above.
@@ -389,21 +395,21 @@ split from an Icarus read and the transistors' read on the critical deck at the 
 
 | at typ (tt 1.20 V 25 C) | model (Icarus, block-run parameters) | transistors (read bench's deck, extracted core) |
 |---|---|---|
-| CLK to GO (ns) | 0.231 | 0.231 |
-| GO to WL (ns) | 0.475 | 0.474 |
-| WL to SAE (ns) | 0.867 | 0.867 |
-| SAE to Q (ns) | 0.348 | 0.355 |
-| read access (ns) | 1.921 | 1.927 |
-| split at SAE (mV) | 165.3 | 170.8 |
+| CLK to GO (ns) | 0.215 | 0.215 |
+| GO to WL (ns) | 0.454 | 0.453 |
+| WL to SAE (ns) | 0.866 | 0.868 |
+| SAE to Q (ns) | 0.348 | 0.356 |
+| read access (ns) | 1.883 | 1.892 |
+| split at SAE (mV) | 165.0 | 170.9 |
 
-Row model_access_agreement: 0.33% apart (limit 15%, target 5%); the split 3.3% apart (the model
+Row model_access_agreement: 0.48% apart (limit 15%, target 5%); the split 3.5% apart (the model
 leaves out the latch's kickback onto the bitlines as SAE rises). The parameters at typ: T_GO_WL
-0.475 ns, T_WL_RWL 0.035 ns, V_trip 448 mV, C_RBL 19.8 fF, K_REP 8, I_rep 2.82 uA, C_BL 24.7 fF,
-I_cell 4.70 uA, t_u 0.171 ns, T_SAE_Q 0.348 ns, sense margin 42.4 mV (4 sigma of the sense bench's
+0.454 ns, T_WL_RWL 0.035 ns, V_trip 448 mV, C_RBL 19.8 fF, K_REP 8, I_rep 2.82 uA, C_BL 24.7 fF,
+I_cell 4.70 uA, t_u 0.170 ns, T_SAE_Q 0.348 ns, sense margin 42.4 mV (4 sigma of the sense bench's
 offset, a recorded figure, not a block run), write flip 1.40 ns, the write replica's stages 1.14,
-1.29 and 0.46 ns (GO to DONE in a write 3.41 ns), DONE falling 1.52 ns after GO; standby current 3.48 uA is row 6's recorded figure, not a block run
-(bench model's command.log and params.json, CI of 9d76d85). With K_REP halved (the replica-ratio fault, run by CI on its planted copy: the schematic and the
-drawn replica column, make layout crit) the model's split at typ is 225 mV and its access 2.15 ns, 0.42% from that copy's transistors (229 mV in the CI of d02a587): out of the
+1.29 and 0.47 ns (GO to DONE in a write 3.39 ns), DONE falling 1.51 ns after GO; standby current 3.48 uA is row 6's recorded figure, not a block run
+(bench model's command.log and params.json, CI of 61f435a). With K_REP halved (the replica-ratio fault, run by CI on its planted copy: the schematic and the
+drawn replica column, make layout crit) the model's split at typ is 225 mV and its access 2.11 ns, 0.41% from that copy's transistors (split 234 mV): out of the
 architecture's 95 to 190 mV band (row model_split_target), though still inside the locked 70 to
 250 mV, since part of RBL's fall (RWL's rise, each forced cell's charge step) does not scale with
 K_REP.
@@ -422,12 +428,13 @@ cycles, 0 failures (runs/ctrl_long.md, model).
 - The write replica's own storage nodes and the other cells of the critical row and column in the
   non-quasi-static form: bench onecell holds the far cell; the read and write benches print the
   critical row's and column's nodes in the quasi-static form only.
-- The write's timing over mismatch at the corners: bench wrep's 20 samples run at typ only, and the
-  write bench's figures rest on the quasi-static PSP form (about 3% short on the flip, above).
+- The write's timing over mismatch at the corners: bench wrep's 20 samples run at typ only, bench
+  wrrd's 10 (the write's DONE and the read after it) at ss 1.08 V 125 C only, and the write bench's
+  figures rest on the quasi-static PSP form (about 3% short on the flip, above).
 - Mismatch at the crossings: runs/crossings.md holds each block's shortest bench beyond the five
   corners on the drawn core (make crossings, nominal devices): every binding row met at every
   crossing, the access stretch missed as at the corners.
 - The controller as laid out in the transistor benches: they run Yosys's netlist without its clock
-  tree; the flow's CLK-to-GO at the slow corner is 0.595 ns against the benches' 0.36 ns, so a
-  placed controller adds about 0.23 ns to the read access (3.18 ns worst; limit 4).
+  tree; the flow's CLK-to-GO at the slow corner is 0.595 ns against the benches' 0.34 ns, so a
+  placed controller adds about 0.26 ns to the read access (3.13 ns worst; limit 4).
 - The items open in signoff/pending, each with its reason.

@@ -5,39 +5,42 @@ clone with an empty HOME. A machine of 2 cores must finish CI within 120 minutes
 within 200 CPU-minutes (architecture, budgets). Until issue 13 this table summed each run folder's
 wall seconds instead (275 for the tree of 9319e13, whose CPU time was 208 minutes).
 
-**The CI run of 9d76d85 (issue 13) took 265 CPU-minutes** (15,777 s user and 102 s sys by
-/usr/bin/time, 44.9 minutes of wall time on 8 cores; islant SIGNOFF OPEN with its two open rows
+**The CI run of 61f435a (issue 20) took 345 CPU-minutes** (20,572 s user and 106 s sys by
+/usr/bin/time, 61.1 minutes of wall time on 8 cores; islant SIGNOFF OPEN with its two open rows
 listed in signoff/pending, islant_core SIGNOFF PASS). **That is over the 200 budget**;
-signoff/pending keeps ci_core_minutes open. The CI run of 8407dec, the same simulations (its
-table equal to the last digit), took 285 CPU-minutes (17,101 s) and 49.1 minutes of wall time: a
-single CI run's CPU time moves by about 8% with the machine.
+signoff/pending keeps ci_core_minutes open. The CI runs of issue 13 took 265 (9d76d85) and 285
+(8407dec, the same simulations, 49.1 minutes of wall time). In the run of 61f435a the benches whose
+decks did not change took 1.3 to 1.5 times as long a run (onecell 90 against 60 s, hold 23 against
+17.5, sense 14 against 11), so most of the rise is the machine's: a single CI run's CPU time moves
+with the machine by more than the work added. Issue 20 added bench wrrd (10 runs, 9.2 minutes).
 
-The table gives each bench's share: its runs' summed wall seconds in that CI run (each run folder
-from its first file to its last). The machine ran nothing else, signoff ran 8 runs at once on 8
-cores with one ngspice thread each, and the runs' wall sum (256 minutes for the two configurations)
-came within 4% of the whole's CPU time, so a run's wall seconds stand for its CPU seconds here; the
-rest (about 9 minutes) is the set-up, pytest (87 s), the faults and the flow's second thread.
+The table gives each bench's share: its runs' summed wall seconds in the CI run of 61f435a (each
+run folder from its first file to its last). The machine ran nothing else, signoff ran 8 runs at
+once on 8 cores with one ngspice thread each, and the runs' wall sum (331 minutes for the two
+configurations) came within 4% of the whole's CPU time, so a run's wall seconds stand for its CPU
+seconds here; the rest is the set-up, pytest (155 s), the faults and the flow's second thread.
 
 | bench | deck | simulated | CPU s a run | runs | rows that use the runs | CPU-minutes |
 |---|---|---|---|---|---|---|
 | snm | two bitcells, DC | two sweeps | 0.7 | 5 | read_snm | 0.1 |
-| read | critical deck from the extraction + controller | 15 ns, 1 preloaded cycle | 72 | 30 | read_access, bitline_split(_mismatch), untracked_share, stretch | 35.9 |
-| write | critical deck from the extraction + controller | 65 ns, 6 cycles (the write replica preloaded flipped, a cut write, a write after it) | 215 | 10 | write_readback, write_reset_*, write_window_ratio(_max), write_cycle_done_fall, write_replica_restored, write_end_order | 35.9 |
-| lowv | schematic critical deck + islant_go | 2 x 25 ns | 110 | 41 | low_supply_checkerboard, lowv_q_before_sae_fall, 0v9 stretch | 75.0 |
-| rw | whole macro, core extracted, + controller | 125 ns, 12 cycles, trtol 30 | 480 | 5 | function_typ, function | 40.0 |
-| standby | the macro's blocks, a source each, core extracted, + islant_go | 45 ns | 106 | 1 | standby_current | 1.8 |
-| power | whole macro, core extracted | 65 ns, 6 cycles | 351 | 1 | supply_current | 5.8 |
-| sense | one sense amplifier and the SAE path | 6 to 9 transients of 3 ns | 11 | 45 | sense_offset_* | 8.1 |
-| retention | whole macro, core extracted, + islant_go | 16 reads after a standby hold | 714 | 1 (fs_hot) | retention_errors, retention_q_rail | 11.9 |
-| hold | core extracted + footer | hold and wake, steps of up to 1 ns in the hold | 17.5 | 25 | retention_cells(_mismatch) | 7.3 |
-| onecell (issue 13) | command: the far cell, non-quasi-static access devices | a four-cycle run and two cut writes | 60 | 10 | storage_node_high, storage_node_low, storage_node_low_cut | 10.0 |
-| wrep (issue 13) | the write replica and the far column, critical core from the extraction | 22 ns, two writes | 35 | 20 (samples at typ) | write_window_ratio_mismatch | 11.5 |
-| model | command: seven block decks, the model in Icarus, the read bench's deck | block runs, then 15 ns | 139 | 1 | model_access_agreement, model_split, model_split_target | 2.3 |
+| read | critical deck from the extraction + controller | 15 ns, 1 preloaded cycle | 81 | 30 | read_access, bitline_split(_mismatch), untracked_share, stretch | 40.6 |
+| write | critical deck from the extraction + controller | 65 ns, 6 cycles (the write replica preloaded flipped, a cut write, a write after it) | 250 | 10 | write_readback, write_reset_*, write_window_ratio(_max), write_cycle_done_fall, write_replica_restored, write_end_order | 41.7 |
+| lowv | schematic critical deck + islant_go | 2 x 25 ns | 127 | 41 | low_supply_checkerboard, lowv_q_before_sae_fall, 0v9 stretch | 86.9 |
+| rw | whole macro, core extracted, + controller | 125 ns, 12 cycles, trtol 30 | 604 | 5 | function_typ, function | 50.3 |
+| standby | the macro's blocks, a source each, core extracted, + islant_go | 45 ns | 137 | 1 | standby_current | 2.3 |
+| power | whole macro, core extracted | 65 ns, 6 cycles | 483 | 1 | supply_current | 8.0 |
+| sense | one sense amplifier and the SAE path | 6 to 9 transients of 3 ns | 14 | 45 | sense_offset_* | 10.8 |
+| retention | whole macro, core extracted, + islant_go | 16 reads after a standby hold | 1110 | 1 (fs_hot) | retention_errors, retention_q_rail | 18.5 |
+| hold | core extracted + footer | hold and wake, steps of up to 1 ns in the hold | 23 | 25 | retention_cells(_mismatch) | 9.4 |
+| onecell (issue 13) | command: the far cell, non-quasi-static access devices | a four-cycle run and two cut writes | 90 | 10 | storage_node_high, storage_node_low, storage_node_low_cut | 15.0 |
+| wrep (issue 13) | the write replica and the far column, critical core from the extraction | 22 ns, two writes | 58 | 20 (samples at typ) | write_window_ratio_mismatch | 19.5 |
+| wrrd (issue 20) | a write and the read after it, on the short deck of wrep | 20 ns, a write and a read | 55 | 10 (samples at ss 1.08 V 125 C) | read_after_write | 9.2 |
+| model | command: seven block decks, the model in Icarus, the read bench's deck | block runs, then 15 ns | 179 | 1 | model_access_agreement, model_split, model_split_target | 3.0 |
 | ctrl | command: Icarus | | under 1 | 1 | ctrl_bench, ctrl_reset, ctrl_reset_r6 | under 0.1 |
-| flow | command: the stock OpenROAD flow on islant_ctrl (two threads) | | 72 (wall) | 1 | ctrl_*, ctrl_output_skew | 1.2 (wall) |
-| core (signoff/islant_core.toml) | drawn core extracted + periphery, beside the critical deck | 15 ns, 1 preloaded read | 110 | 5 | core_split, core_macro_split | 9.2 |
-| faults, drc, lvs, pex, set-up and pytest | | | | | | about 9 |
-| **whole, CI of 9d76d85** | | | | 212 | | **265 (measured)** |
+| flow | command: the stock OpenROAD flow on islant_ctrl (two threads) | | 111 (wall) | 1 | ctrl_*, ctrl_output_skew | 1.9 (wall) |
+| core (signoff/islant_core.toml) | drawn core extracted + periphery, beside the critical deck | 15 ns, 1 preloaded read | 170 | 5 | core_split, core_macro_split | 14.1 |
+| faults, drc, lvs, pex, set-up and pytest | | | | | | about 14 |
+| **whole, CI of 61f435a** | | | | 222 | | **345 (measured)** |
 
 Against earlier runs: the CI of d02a587 took 272 minutes of user CPU by `time` (runs/signoff-ci.md
 of that run), and the tree of 9319e13, the same circuits with their documents, 208 (issue 13's
@@ -46,12 +49,12 @@ known to perhaps 25%, and the first rounds' estimate of "about 181", made by sca
 seconds by 208/275, was too low. Since then rw's cut took its runs from about 900 to 480 s; onecell
 (10.0) and wrep (11.5) are new; the write bench grew with its sixth cycle and the write replica (201
 to 215 s a run); every other bench's runs took within about 15% of their wall seconds in the CI of
-d02a587. The measured 265 is the figure.
+d02a587. The measured 265 was the figure for issue 13; 345 is the figure of the CI run of 61f435a.
 
-Where the rest must come from: lowv (75) is more than a quarter, and its solver steps are held by the
-timestep trap (below); read and write (36 each) run the critical deck at every corner and both
-temperatures and read's 20 samples, all locked; rw (40) is the locked whole-circuit row at five
-corners. No cut found in this issue reaches the 65 CPU-minutes needed without cutting a locked
+Where the rest must come from (shares of the CI run of 61f435a): lowv (87) is a quarter, and its solver steps are held by the
+timestep trap (below); read and write (41 and 42) run the critical deck at every corner and both
+temperatures and read's 20 samples, all locked; rw (50) is the locked whole-circuit row at five
+corners. No cut found in issue 13 reached the 65 CPU-minutes then needed (145 now) without cutting a locked
 row's corner, sample or temperature; the candidates left are below and in signoff/pending.
 
 What the cuts give up. rw runs the March with D preloaded in place of its first element (up, write
