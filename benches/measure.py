@@ -587,14 +587,20 @@ def wrep_figures(t, table, vdd, data=WREP_DATA):
     return fig
 
 
+def _short_deck(folder, vdd, file, stop, figures):
+    """A short deck's one table, run to at least stop, measured by figures(t, table, vdd) and
+    printed."""
+    table = read_table(folder / file)
+    t = column(table, "time")
+    if t[-1] < stop - stimulus.EDGE:
+        raise MeasureError(f"{file}: the run ends at {t[-1]:.4g} s, before {stop:.4g} s")
+    for name, value in figures(t, table, vdd).items():
+        say(name, value)
+
+
 def wrep(folder, vdd):
     """The short deck of the write replica and the far column (wrep_figures)."""
-    table = read_table(folder / "wrep.txt")
-    t = column(table, "time")
-    if t[-1] < WREP_STOP - stimulus.EDGE:
-        raise MeasureError(f"wrep.txt: the run ends at {t[-1]:.4g} s, before {WREP_STOP:.4g} s")
-    for name, value in wrep_figures(t, table, vdd).items():
-        say(name, value)
+    _short_deck(folder, vdd, "wrep.txt", WREP_STOP, wrep_figures)
 
 
 # A write and the read of the same word at the next edge (benches/wrrd.sp): row 15 written 1 over its
@@ -639,12 +645,7 @@ def wrrd_figures(t, table, vdd):
 
 def wrrd(folder, vdd):
     """A write and the read of the same word at the next edge (wrrd_figures)."""
-    table = read_table(folder / "wrrd.txt")
-    t = column(table, "time")
-    if t[-1] < WRRD_STOP - stimulus.EDGE:
-        raise MeasureError(f"wrrd.txt: the run ends at {t[-1]:.4g} s, before {WRRD_STOP:.4g} s")
-    for name, value in wrrd_figures(t, table, vdd).items():
-        say(name, value)
+    _short_deck(folder, vdd, "wrrd.txt", WRRD_STOP, wrrd_figures)
 
 
 def lowv(folder, vdd):

@@ -158,8 +158,9 @@ ff 1.32 V -40 C, 5.24 and 6.78 ns at typ -40 and 125 C. The 10 ns cycle of rows 
 longer at every corner, by 0.40 ns at ss 1.08 V 125 C. With the kit's mismatch models a write's DONE
 falls 9.43 to 9.77 ns after CLK there (10 fixed-seed samples; bench wrrd, a write and the read of
 the same word at the next edge, CI, extracted), and the read at the next edge held in every sample
-(row read_after_write); with nominal devices it holds until DONE falls 0.27 ns after the edge,
-0.70 ns later than its fall in the 10 ns cycle (runs/read_after_write.md). flow/islant_ctrl.sdc
+(row read_after_write); with nominal devices it still held with DONE falling 0.27 ns after the
+edge, 0.70 ns later than its fall in the 10 ns cycle, and was lost with DONE 0.65 ns after it
+(runs/read_after_write.md). flow/islant_ctrl.sdc
 clocks the controller's flow at 9.60 ns.
 
 Before the write replica (CI of d02a587, the delay chain of nine inverters) the write's DONE fell

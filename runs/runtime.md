@@ -12,7 +12,8 @@ signoff/pending keeps ci_core_minutes open. The CI runs of issue 13 took 265 (9d
 (8407dec, the same simulations, 49.1 minutes of wall time). In the run of 61f435a the benches whose
 decks did not change took 1.3 to 1.5 times as long a run (onecell 90 against 60 s, hold 23 against
 17.5, sense 14 against 11), so most of the rise is the machine's: a single CI run's CPU time moves
-with the machine by more than the work added. Issue 20 added bench wrrd (10 runs, 9.2 minutes).
+with the machine by more than the work added: the CI run of 2086445, the same simulations, took 383
+CPU-minutes and 65.9 minutes of wall time. Issue 20 added bench wrrd (10 runs, 9.2 minutes).
 
 The table gives each bench's share: its runs' summed wall seconds in the CI run of 61f435a (each
 run folder from its first file to its last). The machine ran nothing else, signoff ran 8 runs at

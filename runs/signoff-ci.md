@@ -9,9 +9,12 @@ rows, fault core_contact caught; islant_core.area_um2 = 4552.7); the read margin
 76.9 mV at least; exit 0. /usr/bin/time: 20,572 s user and 106 s sys (345 CPU-minutes), 61.1
 minutes of wall time. Against the CI runs of issue 13 (9d76d85, 265 CPU-minutes; 8407dec, 285),
 the benches whose decks did not change (onecell, hold, sense) took 1.3 to 1.5 times as long a run,
-and bench wrrd is new (9.2 minutes; runs/runtime.md). The tables below are signoff's own summaries
-of the run (build/signoff/islant/spec/table.md and build/signoff/islant_core/spec/table.md), copied
-here unchanged.
+and bench wrrd is new (9.2 minutes; runs/runtime.md). The CI run of 2086445, whose tree differs only
+in the records and documents, the model's write-replica defaults (used by bench ctrl alone) and
+benches/margin.py's printed header, gave the same two tables to the last digit, SIGNOFF OPEN and
+PASS, exit 0, in 383 CPU-minutes (22,889 s user, 117 s sys) and 65.9 minutes of wall time. The
+tables below are signoff's own summaries of the run of 61f435a (build/signoff/islant/spec/table.md
+and build/signoff/islant_core/spec/table.md), copied here unchanged.
 
 ## signoff/islant.toml
 

@@ -1,10 +1,12 @@
 # The write cycle and the least cycle, before and after the write replica (issue 13)
 
 CLK at the controller's pin to DONE's 50% fall, the slower of each bench's two whole writes and of
-its two reads, and the least cycle (the slower of the two, then GO low for 0.31 ns before the next
-edge; docs/datasheet.md, "Timing"). Both runs are bench write at every corner and both ends of the
-temperature range, nominal devices, on the critical deck generated from each tree's extracted core,
-periphery schematic, in the kit's quasi-static PSP form.
+its two reads, and the least cycle as issue 13 defined it (the slower of the two, then GO low for
+0.31 ns before the next edge). Since issue 20 the GO flop's clear lets go before DONE falls, and the
+least cycle is the slower DONE fall alone (docs/datasheet.md, "Timing"; runs/read_after_write.md).
+Both runs are bench write at every corner and both ends of the temperature range, nominal devices,
+on the critical deck generated from each tree's extracted core, periphery schematic, in the kit's
+quasi-static PSP form.
 
 - Before: the tree of 9319e13 (a write ends on the replica's trip and nine long-channel inverters),
   `signoff sim -j 8 signoff/islant.toml write --samples 0` on a clone of that commit with its own
