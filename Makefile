@@ -106,7 +106,7 @@ demo: venv ctrl crit
 	@echo "== make demo: bench rw at typ (tt, 1.2 V, 25 C): the whole circuit, controller included, as"
 	@echo "   transistors in ngspice (one thread), the drawn core as extracted, reads words 0, 5, 10 and"
 	@echo "   15 from their preloads, writes their inverse and reads that back (12 cycles of 10 ns). It"
-	@echo "   takes about 9 minutes here (8.9 minutes for make demo on a fresh clone of b020e6f, set-up"
+	@echo "   takes about 11 minutes here (10.8 minutes for make demo on a fresh clone of d11a448, set-up"
 	@echo "   included); the"
 	@echo "   waveforms go to build/demo_rw_typ.png."
 	signoff sim signoff/islant.toml rw --corner typ

@@ -150,7 +150,7 @@ replica's logic) is not drawn yet, so the macro's whole area is not known.
 ## Commands
 
     make demo        # draws and extracts the core, then the whole circuit, controller included, reads words
-                     # 0, 5, 10, 15, writes their inverse and reads it back at typ (about 9 minutes), prints
+                     # 0, 5, 10, 15, writes their inverse and reads it back at typ (about 11 minutes), prints
                      # its figures and draws its waveforms into build/demo_rw_typ.png
     make test        # pytest, then signoff run on each configuration in signoff/, the read margin, then the pending list
     bash .ci/run     # what CI runs: installs what is missing, then make all and make test
