@@ -637,6 +637,7 @@ def wrrd_figures(t, table, vdd):
     if go_up is not None:
         fig["read_clk_go_ns"] = (go_up - read_edge) * 1e9
         pre_up = crossing(t, pre_n, vdd / 2, "rise", read_edge, t[-1])
+        fig["found_read_pre_n"] = int(pre_up is not None)
         if pre_up is not None:
             fig["rbl_at_read_start_pct"] = value_at(t, rbl, pre_up) / vdd * 100
     fig["read_errors"] = int(sae_up is None or go_up is None or bit(value_at(t, q, t[-1]), vdd) != 1)

@@ -1,10 +1,4 @@
-* wrrd: a write and the read of the same word on the next edge, in the 10 ns cycle
-* The short deck of bench wrep (the controller's GO flop with DONE connected, islant_timing,
-* islant_decoder, the critical core generated from the drawn core's extraction, islant_rlogic with the
-* write replica, column 15's sense amplifier and write driver), run as row 5 runs the macro: row 15
-* written with every bit flipped (0 to 1), then read at the next CLK edge, WE falling as the
-* controller's flop would move it. The read is lost if the write's DONE is still high when the
-* read's GO rises, since DONE then clears that GO at once (rtl/islant_ctrl.sv).
+* wrrd: a write, then a read of the same word at the next edge
 .include ../build/crit/islant_critcore_ext.sp
 .include ../build/ctrl/islant_go.sp
 .param vdd=1.2

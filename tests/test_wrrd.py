@@ -1,6 +1,3 @@
-"""Tests of benches/measure.py's wrrd figures (a write and the read of the same word at the next
-edge, benches/wrrd.sp), without ngspice: synthetic tables with piecewise-linear edges whose answers
-are exact."""
 import sys
 from pathlib import Path
 
@@ -53,7 +50,7 @@ def test_known_answer():
     t, waves = table()
     fig = measure.wrrd_figures(t, waves, VDD)
     assert fig["found_done_fall"] == 1 and fig["read_go_rose"] == 1
-    assert fig["read_wl_rose"] == 1 and fig["read_sae_after_wl"] == 1
+    assert fig["read_wl_rose"] == 1 and fig["read_sae_after_wl"] == 1 and fig["found_read_pre_n"] == 1
     assert fig["t_clk_done_fall_ns"] == pytest.approx(7.6, abs=TOL)
     assert fig["done_fall_before_edge_ns"] == pytest.approx(2.4, abs=TOL)
     assert fig["read_clk_go_ns"] == pytest.approx(0.33, abs=TOL)
@@ -66,6 +63,13 @@ def test_rbl_level_at_read_start():
     t, waves = table(rbl_full=13.0)
     fig = measure.wrrd_figures(t, waves, VDD)
     assert fig["rbl_at_read_start_pct"] == pytest.approx((12.43 - 9.5) / (13.0 - 9.5) * 100, abs=0.5)
+
+
+def test_precharge_that_stays_on_leaves_rbl_out():
+    t, waves = table()
+    waves["v(pre_n)"] = ramp(t, [(0, 0), (2.35, 0), (2.45, 1), (9.0, 1), (9.1, 0), (20, 0)])
+    fig = measure.wrrd_figures(t, waves, VDD)
+    assert fig["found_read_pre_n"] == 0 and "rbl_at_read_start_pct" not in fig
 
 
 def test_done_falling_after_the_edge_is_negative():

@@ -1286,4 +1286,9 @@ temp=125`, extracted core, schematic periphery (runs/read_after_write.md).
   read_sae_after_wl). The read holds while DONE falls before the new GO rises, 0.30 ns after the
   edge: in the 10 ns cycle that leaves 0.73 ns at ss 1.08 V 125 C, six times the sigma of DONE's
   fall, where the NOR2B's clear left 0.09 ns. The CI run of 61f435a gave the same figures
-  (runs/signoff-ci.md; runs/read_after_write.md).
+  (runs/signoff-ci.md; runs/read_after_write.md). All of these rest on the quasi-static PSP form;
+  the non-quasi-static form's 3% longer flip (runs/onecell.md) would move DONE's fall about 0.2 ns
+  later at ss 1.08 V 125 C, leaving about 0.5 ns (an estimate, not a run).
+- Seen while measuring the room: a read whose GO DONE cleared at once opened no wordline, yet SAE
+  fired (TRIP still high as WE fell) and latched the write's bitlines, so Q held the right word.
+  Fix: the bench counts a read lost unless the wordline rose and SAE fired after it.

@@ -160,8 +160,9 @@ falls 9.43 to 9.77 ns after CLK there (10 fixed-seed samples; bench wrrd, a writ
 the same word at the next edge, CI, extracted), and the read at the next edge held in every sample
 (row read_after_write); with nominal devices it still held with DONE falling 0.27 ns after the
 edge, 0.70 ns later than its fall in the 10 ns cycle, and was lost with DONE 0.65 ns after it
-(runs/read_after_write.md). flow/islant_ctrl.sdc
-clocks the controller's flow at 9.60 ns.
+(runs/read_after_write.md). These rest on the quasi-static PSP form; the non-quasi-static form's
+3% longer flip would put DONE's fall about 0.2 ns later there (an estimate, not a run).
+flow/islant_ctrl.sdc clocks the controller's flow at 9.60 ns.
 
 Before the write replica (CI of d02a587, the delay chain of nine inverters) the write's DONE fell
 9.20 ns after CLK at ss 1.08 V 125 C (least cycle 9.51 ns); the first write replica gave 9.17 ns

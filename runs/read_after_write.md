@@ -94,3 +94,9 @@ holds while DONE falls before the new GO rises, about 0.30 ns after the edge at 
 the 10 ns cycle that is 0.73 ns beyond DONE's nominal fall, six times the sigma of DONE's fall over
 the 10 samples (0.12 ns); before the mend the read was lost once DONE fell less than about 0.3 ns
 before the edge, 0.09 ns from its nominal fall.
+
+These runs rest on the kit's quasi-static PSP form. In its non-quasi-static form, the right one for
+the 3 um access device, the far cell's flip is about 3% longer (runs/onecell.md) and the write
+replica's cells, the same cells, slow with it; 3% of the 7.3 ns window at ss 1.08 V 125 C would put
+DONE's fall about 0.2 ns later and leave about 0.5 ns of the 0.73 ns. That is an estimate from the
+one-cell deck's flip, not a run of this bench in that form.
